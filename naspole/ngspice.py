@@ -6,6 +6,9 @@ import subprocess
 from pathlib import Path
 
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+# An error line, a failed measure or an aborted run. A figure may be named error_..., and a
+# failed gmin stepping is only a note when source stepping then converges.
+FAILURE = re.compile(r"^\s*error\b|^(?!.*\bstepping failed).*\bfailed\b|\baborted\b", re.I | re.M)
 
 
 class BenchError(Exception):
@@ -60,9 +63,20 @@ def run_deck(text: str, folder: Path, name: str = "bench") -> str:
     output = done.stdout + done.stderr
     (folder / f"{name}.out").write_text(output)
     # ngspice exits 0 after a failed measure, so its messages are read too.
-    if done.returncode != 0 or re.search(r"^\s*error|failed", output, re.I | re.M):
-        raise BenchError(f"ngspice failed, see {folder / (name + '.out')}")
+    line = failure(output)
+    if done.returncode != 0 or line:
+        raise BenchError(f"ngspice failed ({line or f'exit {done.returncode}'}), see {folder / (name + '.out')}")
     return done.stdout
+
+
+def failure(output: str) -> str | None:
+    """The first line of ngspice's output that shows the run failed."""
+    found = FAILURE.search(output)
+    if found is None:
+        return None
+    start = output.rfind("\n", 0, found.start()) + 1
+    end = output.find("\n", found.end())
+    return output[start:end if end >= 0 else len(output)].strip()
 
 
 def figures(output: str) -> dict[str, float]:
