@@ -20,3 +20,31 @@ The figures below come from `signoff sim signoff/miller_ota.toml psrr --corner C
 | fs_hot | 49.4 | 93.9 |
 
 The row is met at every corner, and the least margin is 16.5 dB at ss_hot_rlow. The hot corners lose 10 to 14 dB at 1 MHz, while their rejection at 10 Hz stays above 74 dB.
+
+## CMRR
+
+The cmrr bench, `xschem/tb_cmrr.sch`, takes the differential and the common-mode gain of the open-loop OTA at 1 kHz with the 2 pF load, and prints `cmrr_db` with `adm_db` and `acm_db` beside it. Each gain is read from the node voltages of its own AC run. An inductor Lhold of 1 GH from `out` to `inn` closes the loop at DC, so `out` sits near 0.3 V as in the follower. A capacitor Chold of 1 F ties `inn` to the drive node. At 1 kHz Lhold is 6.3 TOhm and Chold 0.16 mOhm, so only 2.5e-17 of `out` reaches `inn`, and Lhold loads `out` with 0.16 pS against the 13 nS of the load capacitor. In scratch runs on the schematic netlist at tt, both elements made 1000 times larger or 1000 times smaller left all three figures unchanged in their seven printed digits.
+
+We split the differential drive into plus and minus 0.5 V on the two inputs, where the plan had 1 V on `inp` alone. With one source the differential run also carries 0.5 V of common mode, so it reads A_dm + A_cm/2 in place of A_dm. That error is only 0.05 percent at 60 dB, but it makes a stand-in with A_cm above A_dm read wrong, and with the split each run holds one gain exactly.
+
+The second method opens the loop. `tests/cases/cmrr_open.spice` biases `inn` with a plain DC source at the value that a separate follower's operating point gives, and takes both gains with ngspice's `tf` analysis, which works at DC. The open-loop output then sits within 0.4 uV of the follower's. Both runs below come from `tests/test_cmrr.py::test_bench_agrees_with_open_loop_transfer_functions` at tt on the schematic netlist, which holds them within 2 dB. The 0.002 dB between the two differential gains is the first pole's roll-off at 1 kHz.
+
+| run | adm_db | acm_db | cmrr_db |
+|---|---|---|---|
+| cmrr bench, AC at 1 kHz | 56.872 | -15.293 | 72.166 |
+| open loop, `tf` at DC | 56.874 | -15.292 | 72.166 |
+
+The corner figures come from `signoff sim signoff/miller_ota.toml cmrr --corner C` on the RC-extracted netlist, one corner at a time.
+
+| corner | adm_db | acm_db | cmrr_db |
+|---|---|---|---|
+| tt | 56.80 | -15.53 | 72.33 |
+| ss_hot | 53.44 | -21.60 | 75.04 |
+| ss_hot_rlow | 51.64 | -30.54 | 82.18 |
+| ss_cold | 58.70 | -17.78 | 76.48 |
+| ff_cold | 57.89 | -14.46 | 72.35 |
+| ff_hot | 50.14 | -18.08 | 68.22 |
+| sf_cold | 58.07 | -18.70 | 76.77 |
+| fs_hot | 52.71 | -15.30 | 68.01 |
+
+The cmrr row of at least 60 dB holds at all eight corners, with the least margin at fs_hot. These runs have no mismatch, so they give the systematic CMRR only. A mismatch in the mirror M3, M4 turns common-mode current into a differential one and would lower these figures, and no bench here measures that yet.
