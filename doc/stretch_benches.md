@@ -48,3 +48,33 @@ The corner figures come from `signoff sim signoff/miller_ota.toml cmrr --corner 
 | fs_hot | 52.71 | -15.30 | 68.01 |
 
 The cmrr row of at least 60 dB holds at all eight corners, with the least margin at fs_hot. These runs have no mismatch, so they give the systematic CMRR only. A mismatch in the mirror M3, M4 turns common-mode current into a differential one and would lower these figures, and no bench here measures that yet.
+
+## Noise
+
+The noise bench, `xschem/tb_noise.sch`, holds the OTA as a follower at 0.3 V with 2 pF on `out`, fed from the source `Vin`. It runs `noise v(out) vin dec 20 1k 100meg` and takes the input-referred spectrum, which ngspice gives as a density in V/rtHz (it gives the square only under `set sqrnoise`). ngspice's `meas` does not read noise plots, so an AC run on the same grid carries the spectrum, and the bench measures it at 1 MHz for `vn_1mhz_nv` (the noise row) and at 10 kHz for `vn_10khz_nv` (for the record). ngspice floors the squared gain at 1e-20 when it refers noise to the input, so the bench fails instead of printing a figure when the gain from `Vin` to `out` is below 1e-3.
+
+The tests in `tests/test_noise.py` run the bench on stand-in cells of a gain and one resistor. A 10 kOhm resistor gives 12.87 nV/rtHz, and 1 kOhm, 10 kOhm and 100 kOhm each give sqrt(4kTR) at 27 degC within 0.1 percent. Gains of 2, 0.5 and 1.1e-3 divide the figure by the gain, while gains of 0 and 0.9e-3, a missing netlist and a garbled cell all fail.
+
+The hand checks are tests at tt on the schematic netlist, with gm and the model's noise densities of M1 to M4 from an operating point of the same follower. The bench gives 18.41 nV/rtHz there.
+
+| check | figure | bench against it |
+|---|---|---|
+| thermal noise of pair and mirror with gamma = 2/3 | 13.07 nV/rtHz | 41 percent above, a listed miss (strict xfail) at the 30 percent tolerance |
+| the model's own channel noise (sid) and flicker noise (sfl/f) of M1 to M4, divided by gm1 | 18.33 nV/rtHz | 0.4 percent above, held within 5 percent |
+
+The first check misses because the model gives the pmos pair a channel noise of 1.36 times 4kT gm at this bias, twice the 2/3 of the long-channel formula, while the nmos mirror has 0.76. Flicker noise still makes about 15 percent of the power at 1 MHz, since the knees lie near 160 kHz for M1 and 230 kHz for M3. The tail, the second stage, Rz and the bias cell add 0.9 percent of the power, most of it from M14 of the bias cell, in the per-device summary of a noise run at 1 MHz on the same netlist.
+
+The corner figures come from `signoff sim signoff/miller_ota.toml noise --corner C` on the RC-extracted netlist, one corner at a time, with the bench as committed on this branch.
+
+| corner | vn_1mhz_nv (nV/rtHz) | vn_10khz_nv (nV/rtHz) |
+|---|---|---|
+| tt | 18.43 | 73.8 |
+| ss_hot | 21.85 | 88.5 |
+| ss_hot_rlow | 20.64 | 89.0 |
+| ss_cold | 17.34 | 66.0 |
+| ff_cold | 15.58 | 62.3 |
+| ff_hot | 19.58 | 83.3 |
+| sf_cold | 16.36 | 63.9 |
+| fs_hot | 20.85 | 86.5 |
+
+The noise meets its limit of 30 nV/rtHz at every corner, and the worst is 21.85 nV/rtHz at ss_hot. The extracted netlist adds less than 0.2 percent at tt.
