@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This is the project's table of the findings in *Design review of the plan* (DR1 to DR7) and of the cases in *Cases from a second review of the plan* that held for our design. Figures named "CI run" come from the ``signoff run`` inside the timed ``.ci/run`` of the README. Figures named "scratch run" come from ngspice runs made while picking the sizes or probing a case, on a plain netlist or a copy of the schematic netlist, and are not in the repository.
+This is the project's table of the findings in *Design review of the plan* (DR1 to DR7, and DR11 of its second round) and of the cases in *Cases from a second review of the plan* that held for our design. Figures named "CI run" come from the ``signoff run`` inside the timed ``.ci/run`` of the README. Figures named "scratch run" come from ngspice runs made while picking the sizes or probing a case, on a plain netlist or a copy of the schematic netlist, and are not in the repository.
 
 Findings of the first review
 ----------------------------
@@ -19,17 +19,17 @@ Findings of the first review
      - GBW under 40 MHz at tt and ss_hot with a 10/1 input pair
      - serious
      - M1 and M2 are 35/1 um and give gm1 = 222 uS at the tt operating point. Cc (24 by 24 um) and Rz (6 kOhm) put the left-half-plane zero below the crossing, which lifts the crossing above gm1/(2 pi Cc) in place of the budget's smaller Cc. The worst corner is ss_cold, not ss_hot.
-     - the gbw row at all eight corners, 47.3 MHz at ss_cold in the CI run. The test of the sizing's ss_hot prediction is not built yet (``naspole:size``).
+     - the gbw row at all eight corners, 48.5 MHz at ss_cold in the CI run. The test of the sizing's ss_hot prediction is not built yet (``naspole:size``).
    * - DR2
      - DC gain under 50 dB at ff_hot when gds is read at 0.6 V
      - serious
      - M3 and M4 are 2 um long as budgeted and M6 is 1.2 um long, so the gain at ff_hot holds at the real drain voltages. The phase margin includes the mirror pair.
-     - the dc_gain row at all eight corners, 50.8 dB at ff_hot in the CI run, and the lookup test that compares ID, gm and gds of each device at VDS = 0.3 V from the tables with a direct operating point
+     - the dc_gain row at all eight corners, 50.1 dB at ff_hot in the CI run, and the lookup test that compares ID, gm and gds of each device at VDS = 0.3 V from the tables with a direct operating point
    * - DR3
      - offset sigma near 3.2 mV against 2.5 mV
      - serious
      - M1 and M2 have W L = 35 um2 and M3 and M4 have 14 um2, sized for at most 1.8 mV. gm3/gm1 is 0.72 at tt, above the budget's 0.5, and the threshold terms give 1.18 mV. ``doc/offset_sizing.md`` records both attempts.
-     - the offset_sigma row, 40 fixed-seed samples at tt at -40, 27 and 125 degC, 1.46 mV at -40 degC in the CI run. The offset_systematic row at all eight corners, -0.05 to 0.21 mV.
+     - the offset_sigma row, 40 fixed-seed samples at tt at -40, 27 and 125 degC, 1.46 mV at -40 degC in the CI run. The offset_systematic row at all eight corners, -0.03 to 0.24 mV.
    * - DR4
      - the start-up row passes a bias cell that never starts
      - serious
@@ -49,7 +49,27 @@ Findings of the first review
      - current growth to ss_hot_rlow taken as 1.6 times tt
      - minor
      - the budget uses 1.8 times
-     - the supply_current row, 169 uA at tt, 267 uA at ss_hot_rlow and 299 uA at ff_hot (1.77 times tt) in the CI run
+     - the supply_current row, 169 uA at tt, 266 uA at ss_hot_rlow and 299 uA at ff_hot (1.77 times tt) in the CI run
+
+Findings of the second round
+----------------------------
+
+The other findings of the second round (DR8 to DR10, DR12 and DR13) belong to the sizing and report work that follows, and get their rows with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 34 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR11
+     - the tran bench's low level of 0.15 V leaves the follower's linear range, where M6 enters triode at ff_hot
+     - serious
+     - The tran bench sweeps the follower's input at DC and takes the loop gain from the slope. Every corner holds 40 dB from 0.246 V (ff_hot) to 0.637 V (ss_hot_rlow), so the step runs from 0.3 to 0.6 V. Settling is measured to 0.3 mV around each level's own end, and the static error at each level is printed beside it.
+     - our own row step_gain, the least loop gain over the step, at all eight corners, 42.6 dB at ss_hot_rlow in the CI run, and the bench's ``linear_low_v`` and ``linear_high_v`` at every corner in ``doc/stretch_benches.md``
 
 Cases of the second review
 --------------------------

@@ -18,28 +18,34 @@ Every size lives in `sizing/miller_ota.toml`. `naspole stamp` writes the sizes i
 
 ## Results
 
-These figures come from the `signoff run` inside the timed `.ci/run` on a clean clone with 8 cores (below), which ended `SIGNOFF PASS`. Each row is judged on the extracted netlist at the eight corners of the specification, and the table gives the worst case. The offset sigma is taken over 40 fixed-seed mismatch samples at tt, at each of -40, 27 and 125 degC.
+These figures come from the `signoff run` inside the timed `.ci/run` on a clean clone with 8 cores (below), which ended `SIGNOFF PASS`. Each row is judged at the eight corners of the specification on the netlist extracted with wire resistance (`parasitics = "rc"`), and the table gives the worst case. The offset sigma is taken over 40 fixed-seed mismatch samples at tt, at each of -40, 27 and 125 degC.
 
 | row | limit | worst | where |
 |---|---|---|---|
-| dc_gain | at least 50 dB | 50.8 dB | ff_hot |
-| gbw | at least 40 MHz | 47.3 MHz | ss_cold |
-| phase_margin | at least 55 deg | 61.9 deg | ff_hot |
+| dc_gain | at least 50 dB | 50.1 dB | ff_hot |
+| gbw | at least 40 MHz | 48.5 MHz | ss_cold |
+| phase_margin | at least 55 deg | 61.4 deg | ff_hot |
 | supply_current | at most 400 uA | 299 uA | ff_hot |
 | offset_sigma | at most 2.5 mV | 1.46 mV | -40 degC |
-| offset_systematic | within 0.5 mV | 0.21 mV | ss_hot_rlow |
+| offset_systematic | within 0.5 mV | 0.24 mV | ss_hot_rlow |
 | startup | at most 5 us | 0.95 us | ss_hot_rlow |
 | startup_current | at least 50 uA | 105 uA | ss_cold |
 | area | at most 6000 um2 | 2613 um2 | layout |
 | startup_hold_current (ours) | at least 50 uA | 105 uA | ss_cold |
 | startup_slow_current (ours) | at least 50 uA | 105 uA | ss_cold |
 | startup_dip_current (ours) | at least 50 uA | 105 uA | ss_cold |
+| step_gain (ours) | at least 40 dB | 42.6 dB | ss_hot_rlow |
+| slew (stretch) | at least 20 V/us | 15.1 V/us, missed | ss_cold, rising edge |
+| settling (stretch) | at most 50 ns | 54.5 ns, missed | ss_cold, rising edge |
+| psrr (stretch) | at least 30 dB | 46.5 dB | ss_hot_rlow |
+| cmrr (stretch) | at least 60 dB | 68.0 dB | fs_hot |
+| noise (stretch) | at most 30 nV/rtHz | 21.8 nV/rtHz | ss_hot |
 
-DRC, LVS and extraction pass, and every planted fault below is caught. The stretch rows (slew, settling, psrr, cmrr, noise) have no benches yet, gate nothing and stand in `signoff/pending` with the other open items. The sizes went through two attempts, which `doc/offset_sizing.md` records.
+DRC, LVS and extraction pass, and every planted fault below is caught. The wire resistance costs 0.7 dB of gain at ff_hot, where the capacitance-only extraction read 50.8 dB. The stretch rows gate nothing. Slew and settling miss at ss_cold and stand in `signoff/pending` (see Benches). The sizes went through two attempts, which `doc/offset_sizing.md` records.
 
 ## Benches
 
-Each bench is an xschem testbench in `xschem/` with the OTA as a follower at 0.3 V, netlisted into `build/benches/` by `make views`.
+Each bench is an xschem testbench in `xschem/`, netlisted into `build/benches/` by `make views`. All but cmrr hold the OTA as a follower, at 0.3 V unless the table says otherwise.
 
 | bench | run | figures |
 |---|---|---|
@@ -50,10 +56,22 @@ Each bench is an xschem testbench in `xschem/` with the OTA as a follower at 0.3
 | startup_hold | vdd at full supply, the bias cell let go from its zero-current state, 20 us | `idd_end_ua` |
 | startup_slow | supply ramp of 10 ms, 12 ms in all | `idd_end_ua` |
 | startup_dip | from the operating point at full supply, a dip to `vdip` at 50 us in 10 us, held 100 us, a recovery of 1 ms and 1 ms more | `idd_before_ua`, `vdd_dip_v`, `idd_end_ua` |
+| tran | a DC sweep of the input from 0 to 1.2 V, then with 2 pF a step from 0.3 to 0.6 V at 100 ns and back at 1100 ns, each edge 1 ns, over 2.1 us in fixed steps of 0.1 ns | `step_gain_db`, `linear_low_v`, `linear_high_v`, then for each edge `slew_vus` and `settle_ns` (also as `slew_rise_vus`, `slew_fall_vus`, `settle_rise_ns`, `settle_fall_ns`), `error_high_mv`, `error_low_mv`, `pbias_kick_rise_mv`, `pbias_kick_fall_mv` |
+| psrr | AC on vdd with 2 pF | `psrr_1mhz_db`, `psrr_dc_db` |
+| cmrr | open loop with 2 pF, `out` held near 0.3 V at DC by 1 GH to `inn`, which 1 F ties to the drive, one AC run for each gain | `cmrr_db`, `adm_db` and `acm_db` at 1 kHz |
+| noise | input-referred noise with 2 pF, and an AC run on the same grid | `vn_1mhz_nv`, `vn_10khz_nv` |
 
 `settle_us` is the last moment the supply current lies outside 10 percent of its value at 20 us. A current that ends at exactly zero settles only at the end of the run. A bias cell that never started still draws some leakage, which may settle early, so the startup_current row is the one that catches it.
 
 Our own rows hold the supply monitor to 50 uA after a slow ramp, after dips to 0.2, 0.4 and 0.6 V, and after a start from the zero-current state with the supply already up. Only the last needs the start-up branch (at tt, ss_cold, ff_cold and sf_cold in the no_startup_hold fault run), because the bare beta multiplier restarts on a slow ramp and after a dip through its own leakage.
+
+### The step of the tran bench
+
+The tran bench takes the follower's loop gain from the slope s of its DC sweep as s/(1 - s). In the CI run every corner keeps at least 40 dB from 0.246 V (ff_hot, where M6 enters triode at a low output) to 0.637 V (ss_hot_rlow, where the tail leaves saturation). A 0.3 V step fits in that window, and we step from 0.3 to 0.6 V so that the low level is the common mode of the other benches. A step from 0.2 V would start at 24.5 dB of loop gain at ff_hot. Our own row step_gain holds the least loop gain over the step to 40 dB at every corner.
+
+Each edge is measured in its own window of 1 us from its input edge, by a measure that names its direction, so a rising edge can't stand in for a falling one. Slew is taken between 20 and 80 percent of the output's own swing. Settling is the last exit from a band of 0.3 mV (0.1 percent of the step) around the level at the window's end, counted from the start of the input edge, and the static error at each level is printed beside it. A measure that fails voids the run.
+
+Slew misses at ss_cold, at 15.05 V/us rising and 17.69 V/us falling, because the tail carries only 17.3 uA there in an operating point of the schematic netlist. Settling misses there too, at 54.47 and 51.90 ns. Both close with about 45 percent more tail current at the cold corners, with M7 raised by the offset condition so that the rising edge keeps its second-stage margin. The slow tail after each edge follows `pbias`, which the edge kicks by 7 to 10 mV in the CI run. In scratch runs the tail decayed with 36 ns at tt and 47 ns at ss_cold. At most corners it peaks just inside the settling band. A bypass capacitor on `pbias` removes it, which helps the rising edge at ss_hot_rlow (49.4 to 31.6 ns), but it lengthens the settling at tt and ss_cold, so it does not close the row by itself. `doc/stretch_benches.md` gives every corner's figures, the checks at tt and these scratch runs.
 
 ## Planted faults
 
