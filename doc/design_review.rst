@@ -69,7 +69,7 @@ The other findings of the second round (DR8 to DR10, DR12 and DR13) belong to th
      - the tran bench's low level of 0.15 V leaves the follower's linear range, where M6 enters triode at ff_hot
      - serious
      - The tran bench sweeps the follower's input at DC and takes the loop gain from the slope. Every corner holds 40 dB from 0.246 V (ff_hot) to 0.637 V (ss_hot_rlow), so the step runs from 0.3 to 0.6 V. Settling is measured to 0.3 mV around each level's own end, and the static error at each level is printed beside it.
-     - our own row step_gain, the least loop gain over the step, at all eight corners, 42.6 dB at ss_hot_rlow in the CI run, and the bench's ``linear_low_v`` and ``linear_high_v`` at every corner in ``doc/stretch_benches.md``
+     - our own row step_gain, the least loop gain over the step, at all eight corners, 42.2 dB at ss_hot_rlow in the CI run, and the bench's ``linear_low_v`` and ``linear_high_v`` at every corner in ``doc/stretch_benches.md``
 
 Cases of the second review
 --------------------------

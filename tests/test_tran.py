@@ -60,9 +60,21 @@ def banded(offset_v: float) -> str:
     )
 
 
-# Gain 0.6 G (1 - ((out - 0.6)/0.6)^2), which is 59.08 dB at 0.3 V.
-SATURATING = "Eout out vss vol='0.6 + 0.6*tanh(2000*(v(inp) - v(inn)))'"
+def saturating(center: float, swing: float, dip: float = 0.0) -> str:
+    """An amplifier of out = center + swing tanh(2000 x) - dip tanh(20000 x), with x = inp - inn."""
+    return f"Eout out vss vol='{center} + {swing}*tanh(2000*(v(inp) - v(inn))) - {dip}*tanh(20000*(v(inp) - v(inn)))'"
 
+
+def follower_error_mv(level: float, center: float, swing: float, dip: float) -> float:
+    """out - in of that amplifier as a follower at out = level, by bisection on x."""
+    low, high = -0.01, 0.01
+    for _ in range(100):
+        x = (low + high) / 2
+        if center + swing * math.tanh(2000 * x) - dip * math.tanh(20000 * x) < level:
+            low = x
+        else:
+            high = x
+    return -x * 1e3
 
 @pytest.mark.parametrize("rise_a, fall_a", [(80e-6, 50e-6), (50e-6, 80e-6)])
 def test_each_edge_has_its_own_slew(rise_a, fall_a, tmp_path):
@@ -94,16 +106,38 @@ def test_offset_just_inside_the_band_settles_with_the_edge(tmp_path):
     assert found["settle_fall_ns"] == pytest.approx(3.70, abs=0.1)
 
 
-def test_loop_gain_and_static_error_of_a_known_amplifier(tmp_path):
-    found = tran(stand_in(SATURATING, tmp_path / "cell"), tmp_path / "run")
-    assert found["step_gain_db"] == pytest.approx(20 * math.log10(1200 * 0.75), abs=0.05)
-    # out - in is atanh((out - 0.6)/0.6)/2000 below zero, so +0.275 mV at 0.3 V and 0 at 0.6 V.
-    assert found["error_low_mv"] == pytest.approx(0.2747, abs=0.005)
-    assert found["error_high_mv"] == pytest.approx(0.0, abs=0.005)
-    linear = figures(run(BENCH, tmp_path / "cell/stand_in.spice", tmp_path / "again"))
-    # The gain falls to 40 dB where (out - 0.6)^2 = 0.36 (11/12), at 0.0255 and 1.1745 V.
-    assert linear["linear_low_v"] == pytest.approx(0.0255, abs=0.002)
-    assert linear["linear_high_v"] == pytest.approx(1.1745, abs=0.002)
+# The gain is 2000 swing (1 - ((out - center)/swing)^2), less 200 near out = center where there is a dip.
+# The least over the step lies at 0.3 V, at 0.6 V and at the dip at 0.45 V in the three cases, and each
+# crosses 40 dB within a millivolt of where 2000 swing (1 - u^2) = 100, with out = center + swing u.
+@pytest.mark.parametrize("center, swing, dip, least_db, low_v, high_v", [
+    (0.6, 0.6, 0.0, 20 * math.log10(1200 * 0.75), 0.0255, 1.1745),
+    (0.4, 0.4, 0.0, 20 * math.log10(800 * 0.75), 0.0258, 0.7742),
+    (0.45, 0.45, 0.01, 20 * math.log10(900 - 200), 0.0357, 0.8643),
+])
+def test_loop_gain_and_static_error_of_a_known_amplifier(center, swing, dip, least_db, low_v, high_v, tmp_path):
+    found = figures(run(BENCH, stand_in(saturating(center, swing, dip), tmp_path / "cell"), tmp_path / "run"))
+    assert found["step_gain_db"] == pytest.approx(least_db, abs=0.05)
+    assert found["linear_low_v"] == pytest.approx(low_v, abs=0.002)
+    assert found["linear_high_v"] == pytest.approx(high_v, abs=0.002)
+    for name, level in (("error_low_mv", 0.3), ("error_high_mv", 0.6)):
+        assert found[name] == pytest.approx(follower_error_mv(level, center, swing, dip), abs=0.005)
+
+
+def test_window_is_the_one_around_the_step(tmp_path):
+    # 1 - slope is 1e-3 + 0.0356 (v - 0.6)^2 + 0.02 sech^2((v - 0.85)/0.03), so the gain drops under
+    # 40 dB near 0.82 V and rises over it again before it falls for good near 1.1 V.
+    transfer = ("Eout out vss vol='(1 - 1e-3)*v(inp) - 0.0356*(v(inp) - 0.6)^3/3"
+                " - 0.02*0.03*tanh((v(inp) - 0.85)/0.03)'")
+
+    def error(v):
+        return 1e-3 + 0.0356 * (v - 0.6) ** 2 + 0.02 / math.cosh((v - 0.85) / 0.03) ** 2 - 1 / 101
+
+    low, high = 0.6, 0.85
+    for _ in range(60):
+        low, high = ((low + high) / 2, high) if error((low + high) / 2) < 0 else (low, (low + high) / 2)
+    found = figures(run(BENCH, stand_in(transfer, tmp_path / "cell"), tmp_path / "run"))
+    assert found["linear_high_v"] == pytest.approx(low, abs=0.003)
+    assert found["linear_high_v"] < 0.9
 
 
 def test_both_edges_print_under_the_row_names(tmp_path):

@@ -60,10 +60,16 @@ option reltol=1e-5 vntol=1e-9
 dc vin 0 1.2 5m
 let slope = deriv(v(out))
 let gain_db = db(abs(slope/(1 - slope)) + 1e-30)
-meas dc step_gain min gain_db from=$&v_low to=$&v_high
-meas dc linear_low when gain_db=40 cross=1
-meas dc linear_high when gain_db=40 cross=last
-let step_gain_db = step_gain
+* least gain of the two levels and the points between them, since a window from
+* v_low to v_high can leave out its last point by rounding
+meas dc gain_low find gain_db at=$&v_low
+meas dc gain_high find gain_db at=$&v_high
+meas dc gain_inside min gain_db from=$&v_low to=$&v_high
+let gain_ends = gain_low - (gain_low - gain_high)*(gain_high lt gain_low)
+let step_gain_db = gain_ends - (gain_ends - gain_inside)*(gain_inside lt gain_ends)
+* the window of 40 dB around the step
+meas dc linear_low when gain_db=40 rise=last to=$&v_low
+meas dc linear_high when gain_db=40 fall=1 from=$&v_high
 let linear_low_v = linear_low
 let linear_high_v = linear_high
 print step_gain_db

@@ -34,7 +34,7 @@ These figures come from the `signoff run` inside the timed `.ci/run` on a clean 
 | startup_hold_current (ours) | at least 50 uA | 105 uA | ss_cold |
 | startup_slow_current (ours) | at least 50 uA | 105 uA | ss_cold |
 | startup_dip_current (ours) | at least 50 uA | 105 uA | ss_cold |
-| step_gain (ours) | at least 40 dB | 42.6 dB | ss_hot_rlow |
+| step_gain (ours) | at least 40 dB | 42.2 dB | ss_hot_rlow |
 | slew (stretch) | at least 20 V/us | 15.1 V/us, missed | ss_cold, rising edge |
 | settling (stretch) | at most 50 ns | 54.5 ns, missed | ss_cold, rising edge |
 | psrr (stretch) | at least 30 dB | 46.5 dB | ss_hot_rlow |

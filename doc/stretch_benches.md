@@ -9,11 +9,11 @@ The four benches of the stretch rows are xschem testbenches in `xschem/`, and si
 | psrr | psrr | at least 30 dB at 1 MHz | 46.48 dB at ss_hot_rlow |
 | cmrr | cmrr | at least 60 dB at 1 kHz | 68.01 dB at fs_hot |
 | noise | noise | at most 30 nV/rtHz at 1 MHz | 21.85 nV/rtHz at ss_hot |
-| tran | step_gain (ours) | at least 40 dB | 42.56 dB at ss_hot_rlow |
+| tran | step_gain (ours) | at least 40 dB | 42.22 dB at ss_hot_rlow |
 
 ## Tran
 
-The tran bench, `xschem/tb_tran.sch`, drives the OTA as a follower with 2 pF on `out`. It first sweeps the input from 0 to 1.2 V in steps of 5 mV and takes the follower's loop gain from the slope s of that sweep as s/(1 - s). It prints the least loop gain between the two step levels as `step_gain_db`, and the inputs where the gain crosses 40 dB as `linear_low_v` and `linear_high_v`. Then a transient of 2.1 us in fixed steps of 0.1 ns steps the input from 0.3 to 0.6 V at 100 ns and back at 1100 ns, each edge 1 ns long.
+The tran bench, `xschem/tb_tran.sch`, drives the OTA as a follower with 2 pF on `out`. It first sweeps the input from 0 to 1.2 V in steps of 5 mV and takes the follower's loop gain from the slope s of that sweep as s/(1 - s). It prints the least loop gain over the step, at either level or between them, as `step_gain_db`, and the edges of the window of at least 40 dB around the step as `linear_low_v` and `linear_high_v`. Then a transient of 2.1 us in fixed steps of 0.1 ns steps the input from 0.3 to 0.6 V at 100 ns and back at 1100 ns, each edge 1 ns long.
 
 Each edge is measured only in its own window, from its input edge to 1 us later, and each measure asks for a rising or a falling crossing by name. The output's own levels 1 ns before the edge and 1 ns before the window ends set the 20 and 80 percent points, between which the bench takes the slew. Settling is the last time the output leaves a band of 0.3 mV (0.1 percent of the step) around its level at the window's end, counted from the start of the input edge. The static error is out minus in at the end of each level, and the bench also prints how far each edge kicks the bias line `pbias`. Both edges print their slew and settling under the row names `slew_vus` and `settle_ns`, so signoff judges both.
 
@@ -23,16 +23,16 @@ A follower at a low output loses its loop gain as M6 enters triode, and at a hig
 
 | corner | linear_low_v | linear_high_v | step_gain_db (0.3 to 0.6 V) |
 |---|---|---|---|
-| tt | 0.147 | 0.712 | 55.85 |
-| ss_hot | 0.218 | 0.663 | 45.39 |
-| ss_hot_rlow | 0.239 | 0.637 | 42.56 |
-| ss_cold | 0.101 | 0.695 | 57.27 |
+| tt | 0.147 | 0.712 | 54.65 |
+| ss_hot | 0.218 | 0.663 | 44.88 |
+| ss_hot_rlow | 0.239 | 0.637 | 42.22 |
+| ss_cold | 0.101 | 0.695 | 55.69 |
 | ff_cold | 0.114 | 0.765 | 59.72 |
-| ff_hot | 0.246 | 0.714 | 50.56 |
+| ff_hot | 0.246 | 0.714 | 49.86 |
 | sf_cold | 0.119 | 0.754 | 59.15 |
-| fs_hot | 0.217 | 1.076 | 45.26 |
+| fs_hot | 0.217 | 0.664 | 44.76 |
 
-Every corner holds 40 dB from 0.246 V (ff_hot) to 0.637 V (ss_hot_rlow), which leaves room for a 0.3 V step. We chose 0.3 to 0.6 V, so that the low level is the common mode of every other bench. The least gain over the step is 42.56 dB, at 0.6 V at ss_hot_rlow. A step from 0.2 V would start at 34.8 dB at ss_hot and 24.5 dB at ff_hot. In a scratch sweep of the same follower over 45 combinations of the five processes, -40, 27 and 125 degC and both passives at typ, bcs or wcs, the step still kept 42.56 dB, and the narrowest points were sf at 125 degC with bcs passives at the low end (0.264 V) and ss_hot_rlow at the top.
+Every corner holds 40 dB from 0.246 V (ff_hot) to 0.637 V (ss_hot_rlow), which leaves room for a 0.3 V step. We chose 0.3 to 0.6 V, so that the low level is the common mode of every other bench. The least gain over the step is 42.22 dB, at 0.6 V at ss_hot_rlow. A step from 0.2 V would start at 34.8 dB at ss_hot and 24.5 dB at ff_hot. In a scratch sweep of the same follower over 45 combinations of the five processes, -40, 27 and 125 degC and both passives at typ, bcs or wcs, the step still kept 42.22 dB, and the narrowest points were sf at 125 degC with bcs passives at the low end (0.264 V) and ss_hot_rlow at the top.
 
 The slope of the DC sweep reads the follower's whole incremental error, so it also holds the change of offset with the common mode and the output level. At 0.3 V at tt it gave 58.4 dB in a scratch run where the loop bench reads 56.8 dB. Near 0.53 V at tt the two terms cancel and the slope's gain peaks. At the top of the range it falls faster than the loop probe's, because the tail leaves saturation there.
 
@@ -51,7 +51,7 @@ The slope of the DC sweep reads the follower's whole incremental error, so it al
 
 Slew misses 20 V/us at ss_cold on both edges, and settling misses 50 ns at ss_cold on both edges. Both stretch rows are listed in `signoff/pending`. Every rising edge is slower than its falling one, because on a rising input the tail must also charge the input pair's n-well, which is tied to `tail`.
 
-The check against the operating point is `tests/test_tran.py::test_ota_slew_against_the_operating_point`. At tt on the schematic netlist the operating point gives a tail current of 28.2 uA, 124.2 uA in M7 and Cc = 0.868 pF. The tail over Cc is 32.5 V/us, and M7 over the load and Cc is 43.3 V/us, so both edges should slew near 32.5 V/us. The bench reads 28.9 V/us on the rise and 31.7 V/us on the fall there, and the test holds each within 25 percent. `test_ota_edges_keep_their_figures_when_the_step_is_reversed` runs a copy with the falling edge first, which gives the same figure for each edge within 2 percent. The stand-in tests of the same file check each measure against a figure known in closed form. These are a follower that charges the load at a fixed current on each edge (in both orders of size), an offset of 0.31 or 0.29 mV for 30 ns (just past and just inside the band), and an amplifier of known gain for the sweep.
+The check against the operating point is `tests/test_tran.py::test_ota_slew_against_the_operating_point`. At tt on the schematic netlist the operating point gives a tail current of 28.2 uA, 124.2 uA in M7 and Cc = 0.868 pF. The tail over Cc is 32.5 V/us, and M7 over the load and Cc is 43.3 V/us, so both edges should slew near 32.5 V/us. The bench reads 28.9 V/us on the rise and 31.7 V/us on the fall there, and the test holds each within 25 percent. `test_ota_edges_keep_their_figures_when_the_step_is_reversed` runs a copy with the falling edge first, which gives the same figure for each edge within 2 percent. The stand-in tests of the same file check each measure against a figure known in closed form. These are a follower that charges the load at a fixed current on each edge (in both orders of size), an offset of 0.31 or 0.29 mV for 30 ns (just past and just inside the band), amplifiers of known gain whose least gain over the step lies at either level or between them, and a transfer whose gain dips under 40 dB above the step and then recovers, which must end the window at the dip.
 
 ### What the scratch runs showed
 
@@ -101,14 +101,14 @@ The corner figures come from the CI run.
 
 | corner | adm_db | acm_db | cmrr_db |
 |---|---|---|---|
-| tt | 56.80 | -15.53 | 72.33 |
-| ss_hot | 53.44 | -21.60 | 75.04 |
-| ss_hot_rlow | 51.64 | -30.54 | 82.18 |
-| ss_cold | 58.70 | -17.78 | 76.48 |
-| ff_cold | 57.89 | -14.46 | 72.35 |
-| ff_hot | 50.14 | -18.08 | 68.22 |
-| sf_cold | 58.07 | -18.70 | 76.77 |
-| fs_hot | 52.71 | -15.30 | 68.01 |
+| tt | 56.80 | -15.53 | 54.65 |
+| ss_hot | 53.44 | -21.60 | 44.88 |
+| ss_hot_rlow | 51.64 | -30.54 | 42.22 |
+| ss_cold | 58.70 | -17.78 | 55.69 |
+| ff_cold | 57.89 | -14.46 | 59.72 |
+| ff_hot | 50.14 | -18.08 | 49.86 |
+| sf_cold | 58.07 | -18.70 | 59.15 |
+| fs_hot | 52.71 | -15.30 | 44.76 |
 
 The cmrr row of at least 60 dB holds at all eight corners, with the least margin at fs_hot. These runs have no mismatch, so they give the systematic CMRR only. A mismatch in the mirror M3, M4 turns common-mode current into a differential one and would lower these figures, and no bench here measures that yet.
 
