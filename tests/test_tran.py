@@ -10,7 +10,6 @@ ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "build/benches/tran.spice"
 NETLIST = ROOT / "build/netlist/miller_ota.spice"
 LOAD_F = 2e-12
-STEP_V = 0.3
 PARAMS = ".param v_low=0.3 v_high=0.6 t_rise=100n t_fall=1100n t_edge=1n t_hold=1u"
 SOURCE = "pwl(0 {v_low} {t_rise} {v_low} {t_rise+t_edge} {v_high} {t_fall} {v_high} {t_fall+t_edge} {v_low})"
 EDGES = ("slew_rise_vus", "slew_fall_vus", "settle_rise_ns", "settle_fall_ns", "error_high_mv", "error_low_mv")
@@ -38,7 +37,7 @@ def tran(cell: Path, folder: Path, bench: Path = BENCH) -> dict[str, float]:
     return {name: figure(output, name) for name in EDGES + ("step_gain_db",)}
 
 
-# A DC transfer with a loop gain of 1/(1e-3 + 0.04 (v - 0.6)^2) - 1, which crosses 40 dB at 0.1025 and 1.0975 V.
+# A DC transfer with a loop gain of 1/(1e-3 + 0.04 (v - 0.6)^2) - 1, which crosses 40 dB at 0.128 and 1.072 V.
 SHAPED = "Etarget target vss vol='(1 - 1e-3)*v(inp) - 0.04*(v(inp) - 0.6)^3/3'"
 
 
@@ -76,6 +75,7 @@ def follower_error_mv(level: float, center: float, swing: float, dip: float) -> 
             high = x
     return -x * 1e3
 
+
 @pytest.mark.parametrize("rise_a, fall_a", [(80e-6, 50e-6), (50e-6, 80e-6)])
 def test_each_edge_has_its_own_slew(rise_a, fall_a, tmp_path):
     found = tran(stand_in(slewing(rise_a, fall_a), tmp_path / "cell"), tmp_path / "run")
@@ -108,7 +108,8 @@ def test_offset_just_inside_the_band_settles_with_the_edge(tmp_path):
 
 # The gain is 2000 swing (1 - ((out - center)/swing)^2), less 200 near out = center where there is a dip.
 # The least over the step lies at 0.3 V, at 0.6 V and at the dip at 0.45 V in the three cases, and each
-# crosses 40 dB within a millivolt of where 2000 swing (1 - u^2) = 100, with out = center + swing u.
+# crosses 40 dB within a millivolt of where 2000 swing (1 - u^2) = 100, with out = center + swing u,
+# less the dip once u is more than a few percent from zero.
 @pytest.mark.parametrize("center, swing, dip, least_db, low_v, high_v", [
     (0.6, 0.6, 0.0, 20 * math.log10(1200 * 0.75), 0.0255, 1.1745),
     (0.4, 0.4, 0.0, 20 * math.log10(800 * 0.75), 0.0258, 0.7742),
@@ -175,7 +176,7 @@ def ota(tmp_path_factory):
 
 def test_ota_edges_keep_their_figures_when_the_step_is_reversed(ota):
     forward, backward = ota
-    # The rising edge is the slower one, because the tail must also charge the pair's well.
+    # The rising edge is the slower one, because part of the tail current must charge the tail node.
     assert forward["slew_rise_vus"] < 0.95 * forward["slew_fall_vus"]
     assert backward["slew_rise_vus"] == pytest.approx(forward["slew_rise_vus"], rel=0.02)
     assert backward["slew_fall_vus"] == pytest.approx(forward["slew_fall_vus"], rel=0.02)

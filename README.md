@@ -71,7 +71,7 @@ The tran bench takes the follower's loop gain from the slope s of its DC sweep a
 
 Each edge is measured in its own window of 1 us from its input edge, by a measure that names its direction, so a rising edge can't stand in for a falling one. Slew is taken between 20 and 80 percent of the output's own swing. Settling is the last exit from a band of 0.3 mV (0.1 percent of the step) around the level at the window's end, counted from the start of the input edge, and the static error at each level is printed beside it. A measure that fails voids the run.
 
-Slew misses at ss_cold, at 15.05 V/us rising and 17.69 V/us falling, because the tail carries only 17.3 uA there in an operating point of the schematic netlist. Settling misses there too, at 54.47 and 51.90 ns. Both close with about 45 percent more tail current at the cold corners, with M7 raised by the offset condition so that the rising edge keeps its second-stage margin. The slow tail after each edge follows `pbias`, which the edge kicks by 7 to 10 mV in the CI run. In scratch runs the tail decayed with 36 ns at tt and 47 ns at ss_cold. At most corners it peaks just inside the settling band. A bypass capacitor on `pbias` removes it, which helps the rising edge at ss_hot_rlow (49.4 to 31.6 ns), but it lengthens the settling at tt and ss_cold, so it does not close the row by itself. `doc/stretch_benches.md` gives every corner's figures, the checks at tt and these scratch runs.
+Slew misses at ss_cold, at 15.05 V/us rising and 17.69 V/us falling, because the tail carries only 17.3 uA there in an operating point of the schematic netlist. Settling misses there too, at 54.47 and 51.90 ns. In a scratch copy of the schematic netlist with M5 widened from 14 to 20 um, ss_cold slewed at 21.5 and 29.2 V/us and settled in 45 ns. That copy breaks the offset condition, so the resize must raise M7 with the tail current. The slow tail after each edge follows `pbias`, which the edge kicks by 7 to 10 mV in the CI run. In scratch runs the tail decayed with 36 ns at tt and 47 ns at ss_cold. At tt and ss_cold it peaks near 0.25 mV, just inside the settling band, and at ss_hot_rlow it sets the rising edge's settling. A bypass capacitor on `pbias` removes it, which helps the rising edge at ss_hot_rlow (49.4 to 31.6 ns), but it lengthens the settling at tt and ss_cold, so it does not close the row by itself. `doc/stretch_benches.md` gives every corner's figures, the checks at tt and these scratch runs.
 
 ## Planted faults
 

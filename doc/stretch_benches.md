@@ -34,7 +34,7 @@ A follower at a low output loses its loop gain as M6 enters triode, and at a hig
 
 Every corner holds 40 dB from 0.246 V (ff_hot) to 0.637 V (ss_hot_rlow), which leaves room for a 0.3 V step. We chose 0.3 to 0.6 V, so that the low level is the common mode of every other bench. The least gain over the step is 42.22 dB, at 0.6 V at ss_hot_rlow. A step from 0.2 V would start at 34.8 dB at ss_hot and 24.5 dB at ff_hot. In a scratch sweep of the same follower over 45 combinations of the five processes, -40, 27 and 125 degC and both passives at typ, bcs or wcs, the step still kept 42.22 dB, and the narrowest points were sf at 125 degC with bcs passives at the low end (0.264 V) and ss_hot_rlow at the top.
 
-The slope of the DC sweep reads the follower's whole incremental error, so it also holds the change of offset with the common mode and the output level. At 0.3 V at tt it gave 58.4 dB in a scratch run where the loop bench reads 56.8 dB. Near 0.53 V at tt the two terms cancel and the slope's gain peaks. At the top of the range it falls faster than the loop probe's, because the tail leaves saturation there.
+The slope of the DC sweep reads the follower's whole incremental error, so it also holds the change of offset with the common mode and the output level. At 0.3 V at tt the sweep gives 58.4 dB in the CI run (the measure `gain_low`), where the loop bench reads 56.8 dB. Near 0.53 V at tt the two terms cancel and the slope's gain peaks. At the top of the range it falls faster than the loop probe's, because the tail leaves saturation there.
 
 ### Slew and settling
 
@@ -49,7 +49,7 @@ The slope of the DC sweep reads the follower's whole incremental error, so it al
 | sf_cold | 20.60 | 23.33 | 42.70 | 41.51 | -0.124 | 0.062 | 7.48, 7.45 |
 | fs_hot | 39.38 | 49.14 | 38.74 | 38.42 | 0.205 | 0.040 | 9.01, 8.98 |
 
-Slew misses 20 V/us at ss_cold on both edges, and settling misses 50 ns at ss_cold on both edges. Both stretch rows are listed in `signoff/pending`. Every rising edge is slower than its falling one, because on a rising input the tail must also charge the input pair's n-well, which is tied to `tail`.
+Slew misses 20 V/us at ss_cold on both edges, and settling misses 50 ns at ss_cold on both edges. Both stretch rows are listed in `signoff/pending`. Every rising edge is slower than its falling one. On a rising input part of the tail current charges the capacitance of the `tail` node (the junctions of M1, M2 and M5), and on a falling input that charge adds to it.
 
 The check against the operating point is `tests/test_tran.py::test_ota_slew_against_the_operating_point`. At tt on the schematic netlist the operating point gives a tail current of 28.2 uA, 124.2 uA in M7 and Cc = 0.868 pF. The tail over Cc is 32.5 V/us, and M7 over the load and Cc is 43.3 V/us, so both edges should slew near 32.5 V/us. The bench reads 28.9 V/us on the rise and 31.7 V/us on the fall there, and the test holds each within 25 percent. `test_ota_edges_keep_their_figures_when_the_step_is_reversed` runs a copy with the falling edge first, which gives the same figure for each edge within 2 percent. The stand-in tests of the same file check each measure against a figure known in closed form. These are a follower that charges the load at a fixed current on each edge (in both orders of size), an offset of 0.31 or 0.29 mV for 30 ns (just past and just inside the band), amplifiers of known gain whose least gain over the step lies at either level or between them, and a transfer whose gain dips under 40 dB above the step and then recovers, which must end the window at the dip.
 
@@ -57,7 +57,7 @@ The check against the operating point is `tests/test_tran.py::test_ota_slew_agai
 
 These runs used copies of the bench's deck on the RC-extracted netlist, with the waveforms written out. They are not in the repository.
 
-The slow tail after each edge is real and follows `pbias`. At tt `pbias` rises 8.2 mV on the rising edge and decays with a time constant of 38 ns, and the output's tail decays with 36 ns (47 ns at ss_cold). The kick comes from the output edge through the gate-drain capacitance of the wide M7 and from the tail node through M5. The tail peaks near 0.25 mV, just inside the band, so it sets the settling only where it grows past 0.3 mV, as on the rising edge at ss_hot_rlow.
+The slow tail after each edge is real and follows `pbias`. At tt `pbias` rises 8.2 mV on the rising edge and decays with a time constant of 38 ns, and the output's tail decays with 36 ns (47 ns at ss_cold). We take the kick to come from the output edge through the gate-drain capacitance of the wide M7 and from the tail node through M5, and did not separate the two. The tail peaks near 0.25 mV, just inside the band, so it sets the settling only where it grows past 0.3 mV, as on the rising edge at ss_hot_rlow.
 
 A bypass capacitor on `pbias` does not close the settling row by itself. With 2 pF, 5 pF or 1 nF from `pbias` to `vdd` the tail disappears, and the rising edge at ss_hot_rlow settles in 31.6 ns in place of 49.4 ns. But at tt and ss_cold the main loop's own approach then settles monotonically with a time constant of 8 to 12 ns, where the tail had pulled the output into the band sooner. Settling became 44 to 46 ns at tt and 60 to 62 ns at ss_cold.
 
