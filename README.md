@@ -224,4 +224,4 @@ Both make a virtual environment in `build/venv`. `make test` leaves the committe
 
 ## CI time
 
-We timed `bash .ci/run` with an empty HOME on fresh clones on this 8-core machine, with the tables built from source. The whole run took 144 s of wall time and 7.7 CPU-minutes. Held to two cores with `taskset -c 0,1` on the processes it starts, it took 377 s of wall time and 10.6 CPU-minutes. CPU time counts user and system time. Both runs ended with `SIGNOFF PASS`. The budget is 45 minutes on two cores.
+We timed `bash .ci/run` with an empty HOME on fresh clones on this 8-core machine, with the tables built from source. The whole run took 208 s of wall time and 12.4 CPU-minutes. Held to two cores with `taskset -c 0,1` on the processes it starts, it took 377 s of wall time and 10.6 CPU-minutes. CPU time counts user and system time. Both runs ended with `SIGNOFF PASS`. The budget is 45 minutes on two cores.
