@@ -11,7 +11,7 @@ BENCHES := $(patsubst xschem/tb_%.sch,build/benches/%.spice,$(wildcard xschem/tb
 GDS := build/gds/miller_ota.gds
 TABLES := build/tables/.built
 
-.PHONY: all test stamp views pytest tables signoff clean
+.PHONY: all test stamp views pytest tables predict signoff clean
 .DELETE_ON_ERROR:
 
 all: stamp
@@ -34,19 +34,25 @@ views: $(NETLIST) $(BENCHES) $(GDS)
 signoff: views
 	signoff run signoff/miller_ota.toml
 
-# gm/ID tables of the lv devices at every corner, swept on all the CPUs we may use.
-$(TABLES): $(PY) naspole/devices/sweep.py naspole/ngspice.py $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib
-	$(PY) -m naspole.cli tables --out build/tables
+# gm/ID tables of the lv devices and the passives at every corner, with the finger widths and
+# lengths of the sizing record, swept on all the CPUs we may use.
+MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
+$(TABLES): $(PY) naspole/devices/sweep.py naspole/devices/passives.py naspole/ngspice.py sizing/miller_ota.toml \
+		$(MODELS)/cornerMOSlv.lib $(MODELS)/cornerRES.lib $(MODELS)/cornerCAP.lib
+	$(PY) -m naspole.cli tables --out build/tables --sizes sizing/miller_ota.toml
 	touch $@
 
 tables: $(TABLES)
 
-pytest: $(PY) $(NETLIST) $(BENCHES)
+predict: $(TABLES)
+	$(PY) -m naspole.cli predict
+
+# The predictions' tests read the built tables.
+pytest: $(PY) $(NETLIST) $(BENCHES) $(TABLES)
 	$(PY) -m pytest -q
 
 # The tests read the committed schematics, so `make test` never stamps first.
 test: pytest
-	$(MAKE) tables
 	$(MAKE) signoff
 
 clean:

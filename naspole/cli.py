@@ -3,6 +3,7 @@
 import argparse
 import importlib.util
 import sys
+import time
 from pathlib import Path
 
 from naspole.equations.examples_pairs import cc_ce, ce
@@ -23,7 +24,15 @@ def main(argv=None):
                                help="ngspice runs at once (default: the CPUs this process may use)")
     tables_parser.add_argument("--out", default="build/tables", help="table folder (default: %(default)s)")
     tables_parser.add_argument("--plot", action="store_true", help="also draw the tables into OUT/plots")
+    tables_parser.add_argument("--sizes", default=None,
+                               help="also sweep the finger widths and lengths of this sizing record")
+    predict_parser = commands.add_parser("predict", help="predict the OTA's figures at every grid point from the tables")
+    predict_parser.add_argument("--sizes", default="sizing/miller_ota.toml", help="sizing record (default: %(default)s)")
+    predict_parser.add_argument("--tables", default="build/tables", help="table folder (default: %(default)s)")
     arguments = parser.parse_args(argv)
+
+    if arguments.command == "predict":
+        return predict(arguments)
 
     if arguments.command == "equations":
         examples = [two_stage(), two_stage_zero(), cc_ce(), ce()]
@@ -47,8 +56,26 @@ def main(argv=None):
     return 0
 
 
+def predict(arguments) -> int:
+    from naspole.predict import PredictError, predict as run, report
+
+    started = time.monotonic()
+    try:
+        results = run(Path(arguments.sizes), Path(arguments.tables))
+        text = report(results)
+    except PredictError as error:
+        print(f"naspole predict: error: {error}", file=sys.stderr)
+        return 1
+    print(text)
+    print(f"\n{len(results)} grid points in {time.monotonic() - started:.1f} s")
+    return 0
+
+
 def tables(arguments) -> int:
-    from naspole.devices.sweep import SweepError, build
+    from naspole.devices.passives import RPPD_WIDTHS
+    from naspole.devices.passives import build as build_passives
+    from naspole.devices.sweep import LENGTHS, WIDTH_UM, SweepError, build
+    from naspole.predict import PredictError, read_record, sweep_needs
 
     if arguments.jobs is not None and arguments.jobs < 1:
         print("naspole tables: error: --jobs needs at least 1", file=sys.stderr)
@@ -59,8 +86,16 @@ def tables(arguments) -> int:
         return 1
     out = Path(arguments.out)
     try:
-        written = build(out, jobs=arguments.jobs)
-    except SweepError as error:
+        if arguments.sizes is None:
+            widths, lengths, resistors = None, LENGTHS, RPPD_WIDTHS
+        else:
+            needs = sweep_needs(read_record(Path(arguments.sizes)))
+            widths = {device: tuple(sorted({WIDTH_UM, *values})) for device, values in needs.widths.items()}
+            lengths = tuple(sorted({*LENGTHS, *needs.lengths}))
+            resistors = tuple(sorted({*RPPD_WIDTHS, *needs.resistor_widths}))
+        written = build(out, lengths=lengths, widths=widths, jobs=arguments.jobs)
+        written.append(build_passives(out, rppd_widths=resistors, jobs=arguments.jobs))
+    except (SweepError, PredictError) as error:
         print(f"naspole tables: error: {error}", file=sys.stderr)
         return 1
     print(f"wrote {len(written)} tables into {out}")

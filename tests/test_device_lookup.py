@@ -38,7 +38,7 @@ def synthetic() -> dict[str, np.ndarray]:
     )
 
 
-def write(folder: Path, arrays: dict, name: str = "sg13_lv_nmos_mos_tt_27.npz") -> Path:
+def write(folder: Path, arrays: dict, name: str = "sg13_lv_nmos_mos_tt_27_w5.npz") -> Path:
     path = folder / name
     np.savez(path, **arrays)
     return path
@@ -47,7 +47,7 @@ def write(folder: Path, arrays: dict, name: str = "sg13_lv_nmos_mos_tt_27.npz") 
 @pytest.fixture
 def table(tmp_path):
     write(tmp_path, synthetic())
-    return lookup.load("sg13_lv_nmos", "mos_tt", 27, tmp_path)
+    return lookup.load("sg13_lv_nmos", "mos_tt", 27, tmp_path, 5.0)
 
 
 def direct(device: str, width_um: float, L: float, VGS: float, VDS: float, VSB: float, folder: Path):
@@ -214,20 +214,20 @@ def broken(arrays: dict, fault: str) -> dict:
 def test_bad_tables(tmp_path, fault, message):
     path = write(tmp_path, broken(synthetic(), fault))
     with pytest.raises(lookup.TableError, match=message) as raised:
-        lookup.load("sg13_lv_nmos", "mos_tt", 27, tmp_path)
+        lookup.load("sg13_lv_nmos", "mos_tt", 27, tmp_path, 5.0)
     assert str(path) in str(raised.value)
 
 
 def test_missing_and_garbled(tmp_path):
     with pytest.raises(lookup.TableError, match="no such table") as raised:
         lookup.load("sg13_lv_nmos", "mos_ss", 125, tmp_path)
-    assert "sg13_lv_nmos_mos_ss_125.npz" in str(raised.value)
+    assert "sg13_lv_nmos_mos_ss_125_w2.npz" in str(raised.value)
     path = write(tmp_path, synthetic())
     whole = path.read_bytes()
     for text in (b"not a table", whole[: len(whole) // 2], whole[:200] + bytes(200) + whole[400:]):
         path.write_bytes(text)
         with pytest.raises(lookup.TableError, match="not a readable table") as raised:
-            lookup.load("sg13_lv_nmos", "mos_tt", 27, tmp_path)
+            lookup.load("sg13_lv_nmos", "mos_tt", 27, tmp_path, 5.0)
         assert str(path) in str(raised.value)
 
 
@@ -237,3 +237,26 @@ def test_plots(tmp_path):
     assert {path.name for path in written} == names
     for path in written:
         assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_one_figure_at_a_vgs_is_what_every_figure_gives(table):
+    every = lookup.at_vgs(table, 0.63, 0.8, 0.35, 0.1)
+    for name in ("id", "gm", "gds", "cgd"):
+        assert lookup.figure_at_vgs(table, name, 0.63, 0.8, 0.35, 0.1) == pytest.approx(every[name], rel=1e-12)
+    # cgg of at_vgs holds the overlaps, the raw figure does not.
+    assert every["cgg"] == pytest.approx(lookup.figure_at_vgs(table, "cgg", 0.63, 0.8, 0.35, 0.1) + 0.3e-15)
+
+
+def test_vgs_at_a_current_inverts_the_current(table):
+    for vgs in (0.41, 0.77):
+        current = lookup.figure_at_vgs(table, "id", vgs, 0.8, 0.3, 0.0)
+        assert lookup.vgs_at_id_w(table, current, 0.8, 0.3, 0.0) == pytest.approx(vgs, abs=2e-3)
+    top = lookup.figure_at_vgs(table, "id", table.VGS[-1], 0.8, 0.3, 0.0)
+    with pytest.raises(lookup.RangeError, match="ID/W"):
+        lookup.vgs_at_id_w(table, top * 1.01, 0.8, 0.3, 0.0)
+
+
+def test_a_table_under_another_finger_width_is_refused(tmp_path):
+    write(tmp_path, synthetic(), "sg13_lv_nmos_mos_tt_27_w2.npz")
+    with pytest.raises(lookup.TableError, match="with 5 um fingers, not what its name says"):
+        lookup.load("sg13_lv_nmos", "mos_tt", 27, tmp_path)

@@ -63,8 +63,8 @@ def test_pmos_deck_biases_are_negative_and_grids_are_magnitudes(tmp_path):
 
 
 def test_ngspice_error_names_the_deck(tmp_path, monkeypatch):
-    monkeypatch.setattr(sweep, "deck_text", lambda deck, grid, width: "* broken\nxm1 d g\n.end\n")
-    with pytest.raises(SweepError, match="sg13_lv_nmos_mos_tt_27_l1"):
+    monkeypatch.setattr(sweep, "deck_text", lambda deck, grid: "* broken\nxm1 d g\n.end\n")
+    with pytest.raises(SweepError, match="sg13_lv_nmos_mos_tt_27_w2_l1"):
         sweep.build(tmp_path, devices=("sg13_lv_nmos",), corners=("mos_tt",), temperatures=(27,),
                     lengths=(1.0,), grid=TINY, jobs=1)
 
@@ -73,7 +73,7 @@ def test_small_real_sweep(tmp_path):
     grid = Grid(vgs=Steps(1.2, 0.1), vds=Steps(1.2, 0.3), vsb=(0.0, 0.3))
     written = sweep.build(tmp_path, devices=("sg13_lv_pmos",), corners=("mos_tt",), temperatures=(27,),
                           lengths=(0.5, 2.0), grid=grid, jobs=2)
-    assert [path.name for path in written] == ["sg13_lv_pmos_mos_tt_27.npz"]
+    assert [path.name for path in written] == ["sg13_lv_pmos_mos_tt_27_w2.npz"]
     with np.load(written[0]) as table:
         assert table["id"].shape == (2, 2, 5, 13)
         # Saturated, from well below threshold to full gate drive.
@@ -87,8 +87,26 @@ def test_small_real_sweep(tmp_path):
 
 def test_unit_test_tables_hold_the_format():
     for device in sweep.DEVICES:
-        with np.load(TABLES / f"{device}_mos_tt_27.npz") as table:
+        with np.load(TABLES / f"{device}_mos_tt_27_w2.npz") as table:
             shape = tuple(len(table[name]) for name in ("L", "VSB", "VDS", "VGS"))
             assert shape == (3, 2, 4, 49)
             assert all(table[name].shape == shape for name in sweep.QUANTITIES)
             assert str(table["device"]) == device and str(table["corner"]) == "mos_tt" and int(table["temp"]) == 27
+
+
+def test_each_finger_width_gets_its_own_table(tmp_path):
+    grid = Grid(vgs=Steps(1.2, 0.3), vds=Steps(1.2, 0.6), vsb=(0.0,))
+    written = sweep.build(tmp_path, devices=("sg13_lv_nmos",), corners=("mos_tt",), temperatures=(27,),
+                          lengths=(1.0,), grid=grid, widths={"sg13_lv_nmos": (1.0, 9.0)}, jobs=2)
+    assert sorted(path.name for path in written) == ["sg13_lv_nmos_mos_tt_27_w1.npz", "sg13_lv_nmos_mos_tt_27_w9.npz"]
+    narrow, wide = (np.load(tmp_path / name) for name in sorted(path.name for path in written))
+    assert float(narrow["width_um"]) == 1.0 and float(wide["width_um"]) == 9.0
+    # The nmos carries more current per width in a wider finger, at full gate drive.
+    assert wide["id"][0, 0, -1, -1] > 1.05 * narrow["id"][0, 0, -1, -1]
+
+
+@pytest.mark.parametrize("widths", [{"sg13_lv_pmos": (2.0,)}, {"sg13_lv_nmos": ()}, {"sg13_lv_nmos": (0.0,)}])
+def test_bad_finger_widths(tmp_path, widths):
+    with pytest.raises(SweepError, match="finger widths"):
+        sweep.build(tmp_path, devices=("sg13_lv_nmos",), corners=("mos_tt",), temperatures=(27,),
+                    lengths=(1.0,), grid=TINY, widths=widths, jobs=1)

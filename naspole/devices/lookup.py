@@ -12,6 +12,9 @@ FIGURES = ("id", "gm", "gds", "gmb", "cgg", "cgd", "cdd", "vth")
 SCALARS = ("width_um", "device", "corner", "temp")
 # The model's cgg leaves out the gate overlaps, which the sweep stores beside it.
 OVERLAPS = ("cgsol", "cgdol")
+# Held by the full tables, which the predictions need, and not by the small test tables.
+EXTRAS = ("cdg", "cjd", "sid", "sfl")
+WIDTH_UM = 2.0
 UNITS = {"L": "um", "VSB": "V", "VDS": "V", "VGS": "V", "gm/ID": "S/A", "ID/W": "A/um"}
 # A value this close to an end of a range, relative to the end, counts as the end itself.
 EDGE = 1e-9
@@ -74,18 +77,19 @@ class Point:
     vgs: float
 
 
-def path_of(device: str, corner: str, temp: int, folder: Path = FOLDER) -> Path:
+def path_of(device: str, corner: str, temp: int, folder: Path = FOLDER, width_um: float = WIDTH_UM) -> Path:
     if int(temp) != temp:
         raise TableError(f"the temperature {temp} degC is not a whole number, so no table is named for it")
-    return Path(folder) / f"{device}_{corner}_{int(temp)}.npz"
+    return Path(folder) / f"{device}_{corner}_{int(temp)}_w{width_um:g}.npz"
 
 
-def load(device: str, corner: str, temp: int, folder: Path = FOLDER) -> Table:
-    path = path_of(device, corner, temp, folder)
+def load(device: str, corner: str, temp: int, folder: Path = FOLDER, width_um: float = WIDTH_UM) -> Table:
+    path = path_of(device, corner, temp, folder, width_um)
     table = read(path)
-    found = (table.device, table.corner, table.temp)
-    if found != (device, corner, float(temp)):
-        raise TableError(f"{path} holds {found[0]} {found[1]} at {found[2]:g} degC, not what its name says")
+    found = (table.device, table.corner, table.temp, table.width_um)
+    if found[:3] != (device, corner, float(temp)) or abs(found[3] - width_um) > EDGE * width_um:
+        raise TableError(f"{path} holds {found[0]} {found[1]} at {found[2]:g} degC with {found[3]:g} um fingers, "
+                         f"not what its name says")
     return table
 
 
@@ -105,7 +109,8 @@ def read(path: Path) -> Table:
             overlaps = tuple(name for name in OVERLAPS if name in names)
             if overlaps and len(overlaps) < len(OVERLAPS):
                 raise TableError(f"{path} holds {overlaps[0]} without the other gate overlap")
-            arrays = {name: data[name] for name in GRIDS + FIGURES + overlaps + SCALARS}
+            optional = overlaps + tuple(name for name in EXTRAS if name in names)
+            arrays = {name: data[name] for name in GRIDS + FIGURES + optional + SCALARS}
     except (OSError, ValueError, EOFError, zipfile.BadZipFile) as error:
         raise TableError(f"{path} is not a readable table ({error})") from None
 
@@ -120,7 +125,7 @@ def read(path: Path) -> Table:
     if arrays["VGS"].size < 2:
         raise TableError(f"{path}: VGS needs at least two points")
     shape = tuple(arrays[name].size for name in GRIDS)
-    for name in FIGURES + overlaps:
+    for name in FIGURES + optional:
         figure = arrays[name]
         if figure.shape != shape or not np.issubdtype(figure.dtype, np.number):
             raise TableError(f"{path}: {name} has shape {figure.shape}, the grids give {shape}")
@@ -142,7 +147,7 @@ def read(path: Path) -> Table:
         path=path, device=str(arrays["device"]), corner=str(arrays["corner"]), temp=float(arrays["temp"]),
         width_um=float(arrays["width_um"]),
         **{name: arrays[name].astype(float) for name in GRIDS},
-        figures={name: arrays[name].astype(float) for name in FIGURES + overlaps},
+        figures={name: arrays[name].astype(float) for name in FIGURES + optional},
     )
 
 
@@ -244,3 +249,47 @@ def gm_id_at_id_w(table: Table, id_w: float, L: float, VDS: float, VSB: float) -
             f"VSB = {line.VSB:g} V")
     neighbours(table, "ID/W", current, id_w)
     return float(np.interp(id_w, current, line.gm_id))
+
+
+def at_vgs(table: Table, VGS: float, L: float, VDS: float, VSB: float) -> dict[str, float]:
+    """Every figure per unit width at a VGS, linear in VGS between its grid points, with the overlaps in cgg."""
+    line = curve(table, L, VDS, VSB)
+    neighbours(table, "VGS", line.VGS, VGS)
+    found = {name: float(np.interp(VGS, line.VGS, values)) for name, values in line.figures.items()}
+    found["cgg"] = float(np.interp(VGS, line.VGS, line.cgg))
+    return found
+
+
+def vgs_at_id_w(table: Table, id_w: float, L: float, VDS: float, VSB: float) -> float:
+    """The VGS at which the current per width in A/um flows, linear in ID/W between the VGS grid points."""
+    line = curve(table, L, VDS, VSB)
+    current = line.figures["id"]
+    # Far below threshold the model's current is flat within its noise, so we invert only the part
+    # above the first point at which the current stops rising.
+    rising = current.size - 1
+    while rising > 0 and current[rising - 1] < current[rising]:
+        rising -= 1
+    if rising == current.size - 1:
+        raise TableError(
+            f"{table.path}: ID/W does not rise at the last VGS at L = {line.L:g} um, VDS = {line.VDS:g} V, "
+            f"VSB = {line.VSB:g} V")
+    part = slice(rising, current.size)
+    neighbours(table, "ID/W", current[part], id_w)
+    return float(np.interp(id_w, current[part], line.VGS[part]))
+
+
+def figure_at_vgs(table: Table, name: str, VGS: float, L: float, VDS: float, VSB: float) -> float:
+    """One figure per unit width at a VGS, as `at_vgs` gives it, without working out the others."""
+    around = [neighbours(table, axis, getattr(table, axis), value)
+              for axis, value in (("L", L), ("VSB", VSB), ("VDS", VDS))]
+    (g, wg), *rest = neighbours(table, "VGS", table.VGS, VGS)
+    values = table.figures[name]
+    total = 0.0
+    for i, wi in around[0]:
+        for j, wj in around[1]:
+            for k, wk in around[2]:
+                weight = wi * wj * wk
+                total += weight * wg * values[i, j, k, g]
+                for g2, wg2 in rest:
+                    total += weight * wg2 * values[i, j, k, g2]
+    return float(total)

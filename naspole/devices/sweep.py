@@ -1,19 +1,21 @@
 """Sweeps the kit's lv devices in ngspice into gm/ID tables.
 
-Each deck holds one device at one corner, temperature and length. It sweeps VGS inside VDS in a
-nested dc analysis, once for each VSB, and writes the device's operating-point quantities with
-wrdata. We assemble the decks of one device, corner and temperature into one .npz, which holds the
-lengths, the bias grids and each quantity over (L, VSB, VDS, VGS). For the pmos the grids, the
-currents, the conductances and vth are magnitudes.
+Each deck holds one device at one corner, temperature, finger width and length. It sweeps VGS
+inside VDS in a nested dc analysis, once for each VSB, and writes the device's operating-point
+quantities with wrdata. We assemble the decks of one device, corner, temperature and finger width
+into one .npz, which holds the lengths, the bias grids and each quantity over (L, VSB, VDS, VGS).
+For the pmos the grids, the currents, the conductances and vth are magnitudes.
 
-We sweep a single finger 2 um wide and divide every current, conductance and capacitance by that
-width, so a lookup assumes that a device scales with its width. The OTA's fingers are 1 to 9 um wide
-and 2 um is their median. Across that range the model's nmos current per width still rises by about
-20 percent, because its threshold falls as the finger widens, so a size taken from the tables is a
-first cut that a simulation of the circuit confirms.
+We sweep a single finger and divide every current, conductance and capacitance by its width, so a
+lookup assumes that a device scales with its number of fingers. The finger width matters, because the
+model's nmos current per width rises by about 20 percent from 1 to 9 um fingers as its threshold falls.
+So every table holds one finger width, 2 um by default, and `naspole tables --sizes` adds the finger
+widths and lengths of a sizing record, so that each of its devices is looked up at its own finger.
 
-The model reports cgg, cgd and cdd without the overlap and junction parts, so we store those too as
-cgsol, cgdol (gate overlap and fringe to source and drain) and cjd (drain junction of one finger).
+The model reports cgg, cgd, cdg and cdd without the overlap and junction parts, so we store those too
+as cgsol, cgdol (gate overlap and fringe to source and drain) and cjd (drain junction of one finger).
+cdg is the transcapacitance -dQd/dVg of the drain's charge.
+sid is the channel's thermal noise current and sfl its flicker noise current at 1 Hz, both in A^2/Hz.
 """
 
 import math
@@ -31,14 +33,14 @@ from naspole.ngspice import BenchError, kit_init, run_deck
 DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 CORNERS = ("mos_tt", "mos_ss", "mos_ff", "mos_sf", "mos_fs")
 TEMPERATURES = (-40, 27, 125)
-LENGTHS = (0.13, 0.25, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0)
+LENGTHS = (0.13, 0.25, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0)
 WIDTH_UM = 2.0
 
 # Table name and the model's name of each quantity.
 QUANTITIES = {
     "id": "ids", "gm": "gm", "gds": "gds", "gmb": "gmb",
-    "cgg": "cgg", "cgd": "cgd", "cdd": "cdd", "vth": "vth",
-    "cgsol": "cgsol", "cgdol": "cgdol", "cjd": "cjd",
+    "cgg": "cgg", "cgd": "cgd", "cdg": "cdg", "cdd": "cdd", "vth": "vth",
+    "cgsol": "cgsol", "cgdol": "cgdol", "cjd": "cjd", "sid": "sid", "sfl": "sfl",
 }
 PER_WIDTH = tuple(name for name in QUANTITIES if name != "vth")
 
@@ -78,10 +80,11 @@ class Deck:
     corner: str
     temp: int
     length: float
+    width: float = WIDTH_UM
 
     @property
     def name(self) -> str:
-        return f"{self.device}_{self.corner}_{self.temp}_l{self.length:g}"
+        return f"{self.device}_{self.corner}_{self.temp}_w{self.width:g}_l{self.length:g}"
 
     @property
     def sign(self) -> int:
@@ -97,21 +100,21 @@ def vectors(deck: Deck) -> list[str]:
     return ["v(g)", "v(d)", "v(b)"] + [f"@{deck.instance}[{name}]" for name in QUANTITIES.values()]
 
 
-def deck_text(deck: Deck, grid: Grid = GRID, width_um: float = WIDTH_UM) -> str:
-    """The ngspice deck of one device, corner, temperature and length."""
+def deck_text(deck: Deck, grid: Grid = GRID) -> str:
+    """The ngspice deck of one device, corner, temperature, finger width and length."""
     if deck.device not in DEVICES or deck.corner not in CORNERS:
         raise SweepError(f"no such device or corner: {deck.device} {deck.corner}")
     s = deck.sign
     saved = " ".join(vectors(deck))
     # The bulk takes -VSB for the nmos and +VSB for the pmos, with the source at 0 V.
     bulk = " ".join(f"{-s * vsb:g}" if vsb else "0" for vsb in grid.vsb)
-    return f"""* {deck.device} {deck.corner} {deck.temp} degC L={deck.length:g} um
+    return f"""* {deck.device} {deck.corner} {deck.temp} degC W={deck.width:g} um L={deck.length:g} um
 .lib cornerMOSlv.lib {deck.corner}
 .temp {deck.temp}
 vg g 0 0
 vd d 0 0
 vb b 0 0
-xm1 d g 0 b {deck.device} w={width_um:g}u l={deck.length:g}u ng=1
+xm1 d g 0 b {deck.device} w={deck.width:g}u l={deck.length:g}u ng=1
 .control
 set wr_singlescale
 set wr_vecnames
@@ -170,24 +173,25 @@ def parse(folder: Path, deck: Deck, grid: Grid = GRID) -> dict[str, np.ndarray]:
     return {name: found[:, :, 3 + column].reshape(shape) for column, name in enumerate(QUANTITIES)}
 
 
-def run(deck: Deck, folder: Path, grid: Grid = GRID, width_um: float = WIDTH_UM) -> dict[str, np.ndarray]:
+def run(deck: Deck, folder: Path, grid: Grid = GRID) -> dict[str, np.ndarray]:
     """Runs one deck in its own folder with one thread and returns its parsed quantities."""
     kit_init(folder)
     try:
-        run_deck(deck_text(deck, grid, width_um), folder, "sweep")
+        run_deck(deck_text(deck, grid), folder, "sweep")
     except BenchError as error:
         raise SweepError(f"deck {deck.name}: {error}") from None
     return parse(folder, deck, grid)
 
 
-def table(decks: list[Deck], results: list[dict[str, np.ndarray]], grid: Grid = GRID,
-          width_um: float = WIDTH_UM) -> dict[str, np.ndarray]:
-    """The arrays of one device, corner and temperature, from its decks in ascending length."""
+def table(decks: list[Deck], results: list[dict[str, np.ndarray]], grid: Grid = GRID) -> dict[str, np.ndarray]:
+    """The arrays of one device, corner, temperature and finger width, from its decks in ascending length."""
     first = decks[0]
+    width_um = first.width
     lengths = [deck.length for deck in decks]
     if lengths != sorted(set(lengths)) or any(
-            (deck.device, deck.corner, deck.temp) != (first.device, first.corner, first.temp) for deck in decks):
-        raise SweepError(f"decks of {first.device} {first.corner} {first.temp} do not form one table")
+            (deck.device, deck.corner, deck.temp, deck.width) != (first.device, first.corner, first.temp, width_um)
+            for deck in decks):
+        raise SweepError(f"decks of {first.device} {first.corner} {first.temp} W={width_um:g} do not form one table")
     arrays = {
         "L": np.array(lengths),
         "VSB": np.array(grid.vsb, dtype=float),
@@ -215,8 +219,8 @@ def save(path: Path, arrays: dict[str, np.ndarray], compressed: bool = False):
     partial.replace(path)
 
 
-def table_path(out: Path, device: str, corner: str, temp: int) -> Path:
-    return out / f"{device}_{corner}_{temp}.npz"
+def table_path(out: Path, device: str, corner: str, temp: int, width_um: float = WIDTH_UM) -> Path:
+    return out / f"{device}_{corner}_{temp}_w{width_um:g}.npz"
 
 
 def workers() -> int:
@@ -236,14 +240,23 @@ class Progress:
 
 
 def build(out: Path, devices=DEVICES, corners=CORNERS, temperatures=TEMPERATURES, lengths=LENGTHS,
-          grid: Grid = GRID, width_um: float = WIDTH_UM, jobs: int | None = None, stream=sys.stderr) -> list[Path]:
-    """Runs every deck in parallel and writes one table per device, corner and temperature."""
+          grid: Grid = GRID, widths: dict[str, tuple[float, ...]] | None = None, jobs: int | None = None,
+          stream=sys.stderr) -> list[Path]:
+    """Runs every deck in parallel and writes one table per device, corner, temperature and finger width.
+
+    widths gives each device's finger widths in um, WIDTH_UM alone where it is None or leaves a device out.
+    """
     jobs = jobs or workers()
     if jobs < 1:
         raise SweepError("the sweep needs at least one worker")
-    lengths = sorted(lengths)
-    groups = {(device, corner, temp): [Deck(device, corner, temp, length) for length in lengths]
-              for device in devices for corner in corners for temp in temperatures}
+    lengths = sorted(set(lengths))
+    widths = widths or {}
+    for device, values in widths.items():
+        if device not in devices or not values or any(not (width > 0) for width in values):
+            raise SweepError(f"the finger widths {values} of {device} are not positive widths of a swept device")
+    groups = {(device, corner, temp, width): [Deck(device, corner, temp, length, width) for length in lengths]
+              for device in devices for width in sorted(set(widths.get(device, (WIDTH_UM,))))
+              for corner in corners for temp in temperatures}
     decks = [deck for group in groups.values() for deck in group]
     work = out / "decks"
     if work.exists():
@@ -253,7 +266,7 @@ def build(out: Path, devices=DEVICES, corners=CORNERS, temperatures=TEMPERATURES
     progress = Progress(len(decks), stream)
     print(f"tables: {len(decks)} decks on {jobs} workers", file=stream, flush=True)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        running = {pool.submit(run, deck, work / deck.name, grid, width_um): deck for deck in decks}
+        running = {pool.submit(run, deck, work / deck.name, grid): deck for deck in decks}
         for future in as_completed(running):
             deck = running[future]
             if future.exception() is not None:
@@ -264,10 +277,10 @@ def build(out: Path, devices=DEVICES, corners=CORNERS, temperatures=TEMPERATURES
             # Each deck leaves a few hundred kB of text, so it goes once parsed.
             shutil.rmtree(work / deck.name)
             progress.step()
-            key = (deck.device, deck.corner, deck.temp)
+            key = (deck.device, deck.corner, deck.temp, deck.width)
             if all(member in results for member in groups[key]):
                 path = table_path(out, *key)
-                save(path, table(groups[key], [results.pop(member) for member in groups[key]], grid, width_um))
+                save(path, table(groups[key], [results.pop(member) for member in groups[key]], grid))
                 written.append(path)
     work.rmdir()
     return written

@@ -66,6 +66,79 @@ def response(Gm1, Gm2, R1, R2, C1, C2, Cc, Rz=0):
     }
 
 
+# The small-signal network of the OTA in the loop bench. Each MOS device is a two-port from its
+# gate and drain to its source, with its bulk on the source or on AC ground. None is AC ground.
+NODES = ("tail", "mirror", "n1", "cap", "out", "pbias", "nbias", "rb", "inn")
+TERMINALS = {
+    "M1": ("inn", "mirror", "tail"), "M2": (None, "n1", "tail"),
+    "M3": ("mirror", "mirror", None), "M4": ("mirror", "n1", None),
+    "M5": ("pbias", "tail", None), "M6": ("n1", "out", None), "M7": ("pbias", "out", None),
+    "M12": ("nbias", "pbias", "rb"), "M13": ("nbias", "nbias", None),
+    "M14": ("pbias", "pbias", None), "M15": ("pbias", "nbias", None),
+}
+# M12 alone has its bulk on vss while its source sits on RB.
+BULK_ON_GROUND = ("M12",)
+TWO_PORT = ("gm", "gds", "Cgg", "Cgd", "Cdg", "Cdd")
+
+
+def ota_nodes(devices, Cc, Rz, RB, CL):
+    """The nodal equations (G + s C) v = i of the OTA's small-signal network over NODES.
+
+    Each device's gate current is s (Cgg vgs - Cgd vds) and its drain current is
+    (gm - s Cdg) vgs + (gds + s Cdd) vds, the source taking the rest. Cdg is the transcapacitance
+    of the drain's charge, which the notes' model of "Two-stage operational amplifier: frequency
+    response" leaves out. In saturation it is far above Cgd and delays the drain current of M1,
+    M4, M6 and M7. The capacitances include the overlaps and the drain junction. Rz sits between
+    `cap` and out and Cc between n1 and `cap`. The equations have no source, so a bench adds its
+    own, and `inn` is a node of its own, as in the loop bench before its probe joins it to out.
+    """
+    index = {name: k for k, name in enumerate(NODES)}
+    G = sympy.zeros(len(NODES))
+    C = sympy.zeros(len(NODES))
+
+    def add(matrix, row, column, value):
+        if row is not None and column is not None:
+            matrix[index[row], index[column]] += value
+
+    def branch(matrix, a, b, value):
+        add(matrix, a, a, value)
+        add(matrix, b, b, value)
+        add(matrix, a, b, -value)
+        add(matrix, b, a, -value)
+
+    for name, (gate, drain, source) in TERMINALS.items():
+        if name not in devices:
+            raise EquationError(f"the small-signal values of {name} are missing")
+        values = devices[name]
+        gm, gds = positive(f"gm of {name}", values["gm"]), positive(f"gds of {name}", values["gds"])
+        Cgg, Cgd, Cdg, Cdd = (not_negative(f"{key} of {name}", values[key]) for key in TWO_PORT[2:])
+        # Rows of the gate and the drain, in the columns of gate, drain and source.
+        for matrix, (gg, gd, dg, dd) in ((G, (0, 0, gm, gds)), (C, (Cgg, -Cgd, -Cdg, Cdd))):
+            for row, (by_gate, by_drain) in ((gate, (gg, gd)), (drain, (dg, dd))):
+                add(matrix, row, gate, by_gate)
+                add(matrix, row, drain, by_drain)
+                add(matrix, row, source, -(by_gate + by_drain))
+                add(matrix, source, gate, -by_gate)
+                add(matrix, source, drain, -by_drain)
+                add(matrix, source, source, by_gate + by_drain)
+        if name in BULK_ON_GROUND:
+            gmb = not_negative(f"gmb of {name}", values.get("gmb", 0))
+            add(G, drain, source, -gmb)
+            add(G, source, source, gmb)
+    branch(C, "n1", "cap", positive("Cc", Cc))
+    branch(G, "cap", "out", 1 / positive("Rz", Rz))
+    branch(G, "rb", None, 1 / positive("RB", RB))
+    branch(C, "out", None, positive("CL", CL))
+    return G, C
+
+
+def not_negative(name, value):
+    value = given(name, value)
+    if value.is_negative:
+        raise EquationError(f"{name} must not be negative, not {value}")
+    return value
+
+
 def roots(polynomial):
     found = sympy.roots(sympy.Poly(polynomial, s))
     return [root for root, count in found.items() for _ in range(count)]

@@ -2,7 +2,7 @@
 
 Run from the top of the project with `build/venv/bin/python tests/cases/tables/make_tables.py`.
 We sweep VDS from 0 to 0.6 V in 0.1 V steps and keep 0.2, 0.3, 0.4 and 0.6 V. The files are
-compressed, which np.load reads the same way, so the two stay near 70 kB each.
+compressed, which np.load reads the same way, so the two stay near 100 kB each.
 """
 
 import sys

@@ -1,0 +1,736 @@
+"""Predicts the Miller OTA's figures from the gm/ID tables at every point of the sizing grid.
+
+doc/prediction_model.md explains the model. In short, each grid point solves the beta multiplier on
+its own tables, sets every device at the bias and drain voltage it has in unity feedback at 0.3 V,
+and feeds the looked-up gm, gds and capacitances into the nodal equations of
+naspole.equations.miller.
+"""
+
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from naspole.devices import lookup, passives
+from naspole.devices.lookup import RangeError, TableError
+from naspole.stamp import StampError, read_sizes
+
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+TEMPERATURES = (-40, 27, 125)
+PASSIVE_CORNERS = ("bcs", "typ", "wcs")
+
+VDD = 1.2
+COMMON_MODE = 0.3
+LOAD_F = 2e-12
+NOISE_HZ = 1e6
+BOLTZMANN = 1.380649e-23
+
+NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
+# The devices the model uses, with the model each must have.
+MODELS = {
+    "M1": PMOS, "M2": PMOS, "M3": NMOS, "M4": NMOS, "M5": PMOS, "M6": NMOS, "M7": PMOS,
+    "M12": NMOS, "M13": NMOS, "M14": PMOS, "M15": PMOS,
+    "Cc": "cap_cmim", "Rz": "rppd", "RB": "rppd",
+}
+# M16 to M18 only start the bias cell. They are off in operation, and M17 (0.15 by 10 um) lies
+# outside the tables, so the model leaves them out.
+START_UP = ("M16", "M17", "M18")
+
+
+class PredictError(Exception):
+    """A record, table or grid point that the model cannot predict."""
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    model: str
+    w: float
+    l: float
+    ng: int = 1
+
+    @property
+    def finger(self) -> float:
+        return self.w / self.ng
+
+
+@dataclass(frozen=True)
+class Needs:
+    widths: dict[str, tuple[float, ...]]
+    lengths: tuple[float, ...]
+    resistor_widths: tuple[float, ...]
+
+
+def read_record(path: Path) -> dict[str, Device]:
+    """The devices of a sizing record that the model uses, after the stamp's own checks."""
+    try:
+        entries = read_sizes(Path(path))
+    except StampError as error:
+        raise PredictError(f"sizing record: {error}") from None
+    missing = [name for name in MODELS if name not in entries]
+    if missing:
+        raise PredictError(f"{path}: the record lacks {', '.join(missing)}, which the model needs")
+    devices = {}
+    for name, model in MODELS.items():
+        entry = entries[name]
+        if entry["model"] != model:
+            raise PredictError(f"{path}: {name} is a {entry['model']}, the model needs a {model}")
+        devices[name] = Device(name, model, float(entry["w"]), float(entry["l"]), int(entry.get("ng", 1)))
+    return devices
+
+
+def sweep_needs(devices: dict[str, Device]) -> Needs:
+    """The finger widths of each MOS model, the lengths and the rppd widths that the tables must hold."""
+    widths: dict[str, set[float]] = {NMOS: set(), PMOS: set()}
+    lengths = set()
+    for device in devices.values():
+        if device.model in widths:
+            widths[device.model].add(round(device.finger, 9))
+            lengths.add(device.l)
+    resistors = {device.w for device in devices.values() if device.model == "rppd"}
+    return Needs({model: tuple(sorted(values)) for model, values in widths.items()},
+                 tuple(sorted(lengths)), tuple(sorted(resistors)))
+
+
+@dataclass(frozen=True)
+class Point:
+    """One point of the grid: a process, a temperature and the corner of both passives."""
+    process: str
+    temp: int
+    passives: str
+
+    @property
+    def name(self) -> str:
+        return f"{self.process} {self.temp} {self.passives}"
+
+
+def grid() -> list[Point]:
+    return [Point(process, temp, corner)
+            for process in PROCESSES for temp in TEMPERATURES for corner in PASSIVE_CORNERS]
+
+
+@dataclass
+class State:
+    """A device at its bias, with its figures scaled to the whole device."""
+    device: Device
+    vgs: float
+    vds: float
+    vsb: float
+    figures: dict[str, float] = field(default_factory=dict)
+
+    def __getattr__(self, name):
+        try:
+            return self.__dict__["figures"][name]
+        except KeyError:
+            raise AttributeError(name) from None
+
+    @property
+    def cgd_total(self) -> float:
+        """Gate to drain, the intrinsic part and the overlap."""
+        return self.figures["cgd"] + self.figures["cgdol"]
+
+    @property
+    def cgs_rest(self) -> float:
+        """The rest of the gate's capacitance, to the source and the bulk."""
+        return self.figures["cgg"] - self.cgd_total
+
+    @property
+    def cdrain(self) -> float:
+        """The drain's capacitance to everything but the gate, with the junction."""
+        return self.figures["cdd"] - self.figures["cgd"] + self.figures["cjd"]
+
+
+def drain_area(w: float, ng: int, z1: float = 0.34, z2: float = 0.38) -> float:
+    """The drain area in um2 that the kit's model gives a device without ad, from its own formula."""
+    finger = w / ng
+    if ng % 2:
+        return finger * (z1 + (ng - 1) / 2 * z2)
+    return finger * z2 / 2 * ng
+
+
+class Tables:
+    """The device tables and passives of one grid point, loaded once each."""
+
+    def __init__(self, folder: Path, point: Point):
+        self.folder, self.point = Path(folder), point
+        self.loaded: dict[tuple[str, float], lookup.Table] = {}
+        try:
+            self.passives = passives.read(self.folder)
+        except TableError as error:
+            raise PredictError(str(error)) from None
+
+    def table(self, device: Device) -> lookup.Table:
+        key = (device.model, round(device.finger, 9))
+        if key not in self.loaded:
+            try:
+                self.loaded[key] = lookup.load(device.model, f"mos_{self.point.process}", self.point.temp,
+                                               self.folder, device.finger)
+            except TableError as error:
+                if "no such table" in str(error):
+                    raise PredictError(
+                        f"{device.name}: no table of {device.model} with {device.finger:g} um fingers at "
+                        f"{self.point.name}, run `naspole tables --sizes` with this record") from None
+                raise PredictError(str(error)) from None
+        return self.loaded[key]
+
+    def state(self, device: Device, vgs: float, vds: float, vsb: float = 0.0) -> State:
+        found = self.lookup(device, lookup.at_vgs, vgs, vds, vsb)
+        if "cjd" not in found or "sid" not in found:
+            raise PredictError(f"{self.table(device).path} lacks cjd, sid or sfl, run `naspole tables` again")
+        scaled = {name: value if name == "vth" else value * device.w for name, value in found.items()}
+        # The table's junction is that of a lone finger, and a device of several fingers shares its drains.
+        scaled["cjd"] *= drain_area(device.w, device.ng) / (device.ng * drain_area(device.finger, 1))
+        return State(device, vgs, vds, vsb, scaled)
+
+    def current(self, device: Device, vgs: float, vds: float, vsb: float = 0.0) -> float:
+        if vgs <= 0:
+            return 0.0
+        return self.lookup(device, lambda *values: lookup.figure_at_vgs(values[0], "id", *values[1:]),
+                           vgs, vds, vsb) * device.w
+
+    def vgs(self, device: Device, current: float, vds: float, vsb: float = 0.0) -> float:
+        return self.lookup(device, lookup.vgs_at_id_w, current / device.w, vds, vsb)
+
+    def diode(self, device: Device, current: float, vsb: float = 0.0) -> float:
+        """The VGS of a device whose drain is its gate, along VGS = VDS."""
+        if not 0 < current <= self.current(device, VDD, VDD, vsb):
+            raise PredictError(f"{device.name} at {self.point.name}: {current * 1e6:.4g} uA is beyond what the "
+                               f"device carries as a diode at {VDD:g} V")
+        return root(lambda vgs: self.current(device, vgs, vgs, vsb) - current, 0.0, VDD, 1e-7)
+
+    def lookup(self, device: Device, function, value: float, vds: float, vsb: float):
+        try:
+            return function(self.table(device), value, device.l, vds, vsb)
+        except (RangeError, TableError) as error:
+            raise PredictError(f"{device.name} at {self.point.name}: {error}") from None
+
+
+def root(function, low: float, high: float, tolerance: float) -> float:
+    """The root of a function that changes sign between low and high, by the Illinois method.
+
+    It keeps the root bracketed like a bisection and converges nearly as fast as the secant.
+    """
+    f_low, f_high = function(low), function(high)
+    if f_low == 0:
+        return low
+    if f_high == 0:
+        return high
+    if (f_low > 0) == (f_high > 0):
+        raise PredictError(f"no sign change between {low:g} and {high:g}")
+    side = 0
+    for _ in range(200):
+        middle = (low * f_high - high * f_low) / (f_high - f_low)
+        f_middle = function(middle)
+        if f_middle == 0 or high - low < tolerance:
+            return middle
+        if (f_middle > 0) == (f_high > 0):
+            high, f_high = middle, f_middle
+            if side == -1:
+                f_low /= 2
+            side = -1
+        else:
+            low, f_low = middle, f_middle
+            if side == 1:
+                f_high /= 2
+            side = 1
+    raise PredictError(f"the root between {low:g} and {high:g} did not converge")
+
+
+@dataclass
+class Bias:
+    current: float
+    mirrored: float
+    vsg14: float
+    vgs13: float
+    rb: float
+
+
+def beta_multiplier(devices: dict[str, Device], tables: Tables) -> Bias:
+    """The current of the beta multiplier, where VGS13 - VGS12 = I RB on this point's tables.
+
+    M14 is the diode of the PMOS mirror and carries I with M12. M15 copies it into the diode M13,
+    at its own drain voltage, and M12 sits on RB with its bulk at vss.
+    """
+    point = tables.point
+    m12, m13, m14, m15, rb = (devices[name] for name in ("M12", "M13", "M14", "M15", "RB"))
+    try:
+        resistance = passives.resistance(tables.passives, point.passives, point.temp, rb.w, rb.l)
+    except RangeError as error:
+        raise PredictError(f"RB at {point.name}: {error}") from None
+
+    def branches(current):
+        vsg14 = tables.diode(m14, current)
+
+        # M15 copies into the diode M13, whose voltage sets M15's own drain voltage. Where M15
+        # nears triode a plain iteration rings, so we bisect the copy between its bounds.
+        def surplus(mirrored):
+            # Past what M13 carries with its gate at vdd, M15 would need a negative drain voltage.
+            if mirrored >= ceiling:
+                return -mirrored
+            return tables.current(m15, vsg14, VDD - tables.diode(m13, mirrored)) - mirrored
+
+        ceiling = tables.current(m13, VDD, VDD)
+        low, high = current * 1e-3, min(current * 10, ceiling)
+        if not surplus(low) > 0 or not surplus(high) < 0:
+            raise PredictError(f"the mirror M15 to M13 has no solution at {current * 1e6:.3g} uA at {point.name}")
+        mirrored = root(surplus, low, high, 1e-7 * current)
+        return vsg14, mirrored, tables.diode(m13, mirrored)
+
+    def excess(current):
+        vsg14, _, vgs13 = branches(current)
+        source = current * resistance
+        drain = VDD - vsg14 - source
+        # Past the current at which M12 runs out of drain voltage it can carry nothing.
+        if drain <= 0:
+            return -current
+        return tables.current(m12, vgs13 - source, drain, source) - current
+
+    # The zero-current state also solves the loop, so we search above it, up to the source
+    # voltage that the tables' VSB reaches.
+    low, high = 0.1e-6, 0.59 / resistance
+    if not excess(low) > 0 or not excess(high) < 0:
+        raise PredictError(f"the beta multiplier has no operating point between {low * 1e6:g} and "
+                           f"{high * 1e6:.3g} uA at {point.name}")
+    current = root(excess, low, high, 1e-6 * low)
+    vsg14, mirrored, vgs13 = branches(current)
+    return Bias(current, mirrored, vsg14, vgs13, resistance)
+
+
+@dataclass
+class OperatingPoint:
+    """The amplifier in unity feedback at 0.3 V, every device at its own bias."""
+    bias: Bias
+    states: dict[str, State]
+    currents: dict[str, float]
+    nodes: dict[str, float]
+    tail: float
+    second: float
+    cc: float
+    rz: float
+
+
+def operating_point(devices: dict[str, Device], tables: Tables) -> OperatingPoint:
+    point = tables.point
+    bias = beta_multiplier(devices, tables)
+    d = devices
+    vsg = bias.vsg14
+    second = tables.current(d["M7"], vsg, VDD - COMMON_MODE)
+    n1 = tables.vgs(d["M6"], second, COMMON_MODE)
+
+    # The tail's drain voltage depends on the pair's VSG, which depends on the tail current.
+    tail_node = COMMON_MODE + 0.5
+    for _ in range(100):
+        tail = tables.current(d["M5"], vsg, VDD - tail_node)
+        vgs3 = tables.diode(d["M3"], tail / 2)
+        vsg1 = tables.vgs(d["M1"], tail / 2, tail_node - vgs3)
+        following = COMMON_MODE + vsg1
+        if abs(following - tail_node) < 1e-7:
+            break
+        tail_node = following
+    else:
+        raise PredictError(f"the tail node did not converge at {point.name}")
+
+    states = {
+        "M1": tables.state(d["M1"], vsg1, tail_node - vgs3),
+        "M2": tables.state(d["M2"], vsg1, tail_node - n1),
+        "M3": tables.state(d["M3"], vgs3, vgs3),
+        "M4": tables.state(d["M4"], vgs3, n1),
+        "M5": tables.state(d["M5"], vsg, VDD - tail_node),
+        "M6": tables.state(d["M6"], n1, COMMON_MODE),
+        "M7": tables.state(d["M7"], vsg, VDD - COMMON_MODE),
+    }
+    currents = {
+        "M1": tail / 2, "M2": tail / 2, "M3": tail / 2, "M4": tail / 2, "M5": tail,
+        "M6": second, "M7": second,
+        "M12": bias.current, "M14": bias.current, "M13": bias.mirrored, "M15": bias.mirrored,
+    }
+    try:
+        cc = passives.capacitance(tables.passives, point.passives, point.temp, d["Cc"].w, d["Cc"].l)
+        rz = passives.resistance(tables.passives, point.passives, point.temp, d["Rz"].w, d["Rz"].l)
+    except RangeError as error:
+        raise PredictError(f"Cc or Rz at {point.name}: {error}") from None
+    nodes = {"pbias": VDD - vsg, "nbias": bias.vgs13, "tail": tail_node, "mirror": vgs3, "n1": n1,
+             "out": COMMON_MODE}
+    return OperatingPoint(bias, states, currents, nodes, tail, second, cc, rz)
+
+
+def two_port(state: State) -> dict[str, float]:
+    """The device's values for naspole.equations.miller.ota_nodes, with overlaps and the drain junction."""
+    f = state.figures
+    return {"gm": f["gm"], "gds": f["gds"], "gmb": f["gmb"], "Cgg": f["cgg"], "Cgd": f["cgd"] + f["cgdol"],
+            "Cdg": f["cdg"] + f["cgdol"], "Cdd": f["cdd"] + f["cgdol"] + f["cjd"]}
+
+
+class Network:
+    """The OTA's small-signal network at one grid point, as numbers, with each device's state."""
+
+    def __init__(self, G: np.ndarray, C: np.ndarray, states: dict[str, State]):
+        from naspole.equations import miller
+
+        self.G, self.C, self.states = np.asarray(G, dtype=float), np.asarray(C, dtype=float), states
+        self.nodes = miller.NODES
+
+    @classmethod
+    def build(cls, op: OperatingPoint, tables: Tables, devices: dict[str, Device]) -> "Network":
+        from naspole.equations import miller
+
+        states = dict(op.states)
+        bias = op.bias
+        vsg, source = bias.vsg14, bias.current * bias.rb
+        states["M14"] = tables.state(devices["M14"], vsg, vsg)
+        states["M15"] = tables.state(devices["M15"], vsg, VDD - bias.vgs13)
+        states["M13"] = tables.state(devices["M13"], bias.vgs13, bias.vgs13)
+        states["M12"] = tables.state(devices["M12"], bias.vgs13 - source, VDD - vsg - source, source)
+        G, C = miller.ota_nodes({name: two_port(state) for name, state in states.items()},
+                                op.cc, op.rz, bias.rb, LOAD_F)
+        return cls(np.array(G.tolist(), dtype=float), np.array(C.tolist(), dtype=float), states)
+
+    def loop_gain(self, frequencies: np.ndarray) -> np.ndarray:
+        """The loop gain by the loop bench's own method, a voltage and a current injection at inn.
+
+        A probe source between out and inn joins the two, its current is one more unknown, and
+        T = u / (1 - u) with u = v(inn) of the voltage run minus the probe current of the current run.
+        """
+        n = len(self.nodes)
+        out, inn = self.nodes.index("out"), self.nodes.index("inn")
+        G = np.zeros((n + 1, n + 1))
+        C = np.zeros((n + 1, n + 1))
+        G[:n, :n], C[:n, :n] = self.G, self.C
+        G[out, n], G[inn, n] = 1, -1
+        G[n, out], G[n, inn] = 1, -1
+        s = 2j * np.pi * np.asarray(frequencies, dtype=float)
+        matrices = G[None] + s[:, None, None] * C[None]
+        voltage = np.zeros(n + 1)
+        voltage[n] = 1
+        current = np.zeros(n + 1)
+        current[inn] = 1
+        by_voltage = np.linalg.solve(matrices, np.broadcast_to(voltage, (s.size, n + 1))[..., None])[..., 0]
+        by_current = np.linalg.solve(matrices, np.broadcast_to(current, (s.size, n + 1))[..., None])[..., 0]
+        u = by_voltage[:, inn] - by_current[:, n]
+        return u / (1 - u)
+
+    def open_loop(self) -> tuple[np.ndarray, np.ndarray]:
+        """Poles and zeros in rad/s of out over inn, with inn driven and out loaded by the gate of M1."""
+        inn, out = self.nodes.index("inn"), self.nodes.index("out")
+        kept = [k for k in range(len(self.nodes)) if k != inn]
+        G, C = self.G[np.ix_(kept, kept)], self.C[np.ix_(kept, kept)].copy()
+        place = kept.index(out)
+        C[place, place] += two_port(self.states["M1"])["Cgg"]
+        poles = roots_of_pencil(G, C)
+        # The zeros are those of the system matrix [[G + s C, -b], [e_out, 0]] with b the drive of inn.
+        n = len(kept)
+        system_g, system_c = np.zeros((n + 1, n + 1)), np.zeros((n + 1, n + 1))
+        system_g[:n, :n], system_c[:n, :n] = G, C
+        system_g[:n, n], system_c[:n, n] = self.G[kept, inn], self.C[kept, inn]
+        system_g[n, place] = 1
+        zeros = roots_of_pencil(system_g, system_c)
+        return poles, zeros
+
+    def input_noise(self, frequency: float) -> float:
+        """The input-referred noise density in V/rtHz from every device's channel noise.
+
+        Each device's thermal and flicker noise current flows from its drain to its source. We
+        refer the noise at out to the input by the open-loop gain, which is what a follower's
+        input-referred noise comes to as well.
+        """
+        from naspole.equations.miller import TERMINALS
+
+        inn, out = self.nodes.index("inn"), self.nodes.index("out")
+        kept = [k for k in range(len(self.nodes)) if k != inn]
+        s = 2j * math.pi * frequency
+        matrix = self.G[np.ix_(kept, kept)] + s * self.C[np.ix_(kept, kept)]
+        place = kept.index(out)
+        matrix[place, place] += s * two_port(self.states["M1"])["Cgg"]
+        drive = -(self.G[kept, inn] + s * self.C[kept, inn])
+        gain = abs(np.linalg.solve(matrix, drive)[place])
+        # The row of the inverse at out maps a current injected at each node to the voltage at out.
+        to_out = np.linalg.solve(matrix.T, np.eye(len(kept))[place])
+        total = 0.0
+        for name, state in self.states.items():
+            _, drain, source = TERMINALS[name]
+            transfer = sum(sign * to_out[kept.index(self.nodes.index(node))]
+                           for node, sign in ((drain, 1), (source, -1)) if node is not None)
+            total += (state.figures["sid"] + state.figures["sfl"] / frequency) * abs(transfer) ** 2
+        return math.sqrt(total) / gain
+
+
+def roots_of_pencil(G: np.ndarray, C: np.ndarray) -> np.ndarray:
+    """The finite s at which G + s C is singular, from the eigenvalues 1/s of -G^-1 C."""
+    try:
+        eigenvalues = np.linalg.eigvals(-np.linalg.solve(G, C))
+    except np.linalg.LinAlgError:
+        raise PredictError("the small-signal network has no DC solution") from None
+    scale = np.max(np.abs(eigenvalues)) if eigenvalues.size else 0
+    finite = eigenvalues[np.abs(eigenvalues) > 1e-9 * scale]
+    return 1 / finite
+
+
+@dataclass
+class Figures:
+    supply_current_ua: float
+    dc_gain_db: float
+    gbw_mhz: float
+    phase_margin_deg: float
+    p2_mhz: float
+    p2_damping: float | None
+    zero_mhz: float
+    zero_lead_deg: float
+    slew_rise_vus: float
+    slew_fall_vus: float
+    offset_sigma_mv: float
+    noise_nv: float
+
+
+def crossing(network: Network) -> tuple[float, float]:
+    """The first falling unity crossing in Hz and the phase margin in degrees, as the loop bench measures them."""
+    frequencies = np.logspace(0, 10, 1001)
+    gain = network.loop_gain(frequencies)
+    magnitude = np.abs(gain)
+    below = np.flatnonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))
+    if magnitude[0] < 1 or below.size == 0:
+        raise PredictError("the loop gain never falls through unity between 1 Hz and 10 GHz")
+    k = below[0]
+    low, high = math.log(frequencies[k]), math.log(frequencies[k + 1])
+    for _ in range(40):
+        middle = (low + high) / 2
+        low, high = (middle, high) if abs(network.loop_gain(np.array([math.exp(middle)]))[0]) >= 1 else (low, middle)
+    unity = math.exp((low + high) / 2)
+    # The phase is followed from DC, where the loop gain is positive, up to the crossing.
+    path = np.append(frequencies[: k + 1], unity)
+    phase = np.unwrap(np.angle(network.loop_gain(path)))
+    return unity, 180 + math.degrees(phase[-1])
+
+
+DOUBLET = 0.05
+
+
+def without_doublets(poles: np.ndarray, zeros: np.ndarray) -> tuple[list[complex], list[complex]]:
+    """The poles and zeros left after each real pole with a real zero within 5 percent drops out with it.
+
+    The tail node and the bias line each give such a pair, which barely moves the loop gain.
+    """
+    poles, zeros = list(poles), list(zeros)
+    for pole in sorted(poles, key=abs):
+        if abs(pole.imag) > 1e-6 * abs(pole):
+            continue
+        near = [zero for zero in zeros if abs(zero.imag) <= 1e-6 * abs(zero)
+                and abs(zero.real - pole.real) <= DOUBLET * abs(pole.real)]
+        if near:
+            poles.remove(pole)
+            zeros.remove(min(near, key=lambda zero: abs(zero.real - pole.real)))
+    return poles, zeros
+
+
+def second_pole(poles) -> tuple[float, float | None]:
+    """The second pole's frequency in Hz and, where it and the third form a complex pair, their damping."""
+    poles = sorted(poles, key=abs)
+    if len(poles) < 2:
+        raise PredictError("the loop model has fewer than two poles")
+    pole = poles[1]
+    if abs(pole.imag) > 1e-6 * abs(pole):
+        return abs(pole) / (2 * math.pi), -pole.real / abs(pole)
+    return abs(pole) / (2 * math.pi), None
+
+
+def lowest_zero(zeros) -> float:
+    """The zero of least magnitude as a root in Hz, negative in the left half plane."""
+    zeros = sorted(zeros, key=abs)
+    if not zeros:
+        raise PredictError("the loop model has no zero")
+    zero = zeros[0]
+    if abs(zero.imag) > 1e-6 * abs(zero):
+        raise PredictError("the lowest zero of the loop model is complex")
+    return zero.real / (2 * math.pi)
+
+
+def slew(op: OperatingPoint) -> tuple[float, float]:
+    """Slew of the rising and the falling output in V/us.
+
+    The tail current charges Cc and the gate-drain capacitance of M6 on both edges. On a rising
+    input M2 turns off and the tail node rises with the output, so part of the tail current charges
+    the tail node's own capacitance. On a falling input the tail node follows the input's fast edge
+    and then stands still. On the rising edge M7 must also carry the tail current and the load.
+    """
+    m = op.states
+    miller = op.cc + m["M6"].cgd_total
+    tail_node = m["M5"].cgd_total + m["M5"].cdrain + m["M1"].cdrain + m["M2"].cdrain
+    load = LOAD_F + m["M6"].cdrain + m["M7"].cgd_total + m["M7"].cdrain + m["M1"].cgg
+    rise = min(op.tail / (miller + tail_node), (op.second - op.tail) / load)
+    fall = op.tail / miller
+    return rise * 1e-6, fall * 1e-6
+
+
+MISMATCH_LIBRARY = "libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib"
+MISMATCH_NAMES = ("delvto", "factuo", "dw", "dl")
+
+
+def mismatch_parameters(kit: Path) -> dict[str, dict[str, float]]:
+    """The one-sigma mismatch parameters of the kit's lv devices, from its mismatch library."""
+    path = Path(kit) / MISMATCH_LIBRARY
+    if not path.is_file():
+        raise PredictError(f"{path}: the kit's mismatch library is missing")
+    found: dict[str, dict[str, float]] = {NMOS: {}, PMOS: {}}
+    for line in path.read_text().splitlines():
+        words = line.replace("=", " = ").split()
+        if len(words) != 4 or words[0].lower() != ".param" or words[2] != "=":
+            continue
+        for model, short in ((NMOS, "sg13g2_lv_nmos_"), (PMOS, "sg13g2_lv_pmos_")):
+            for name in MISMATCH_NAMES:
+                if words[1] == f"{short}{name}_mm":
+                    try:
+                        found[model][name] = float(words[3])
+                    except ValueError:
+                        raise PredictError(f"{path}: {words[1]} is not a number: {words[3]}") from None
+    for model, values in found.items():
+        missing = [name for name in MISMATCH_NAMES if name not in values]
+        if missing:
+            raise PredictError(f"{path} gives no {', '.join(missing)} for {model}")
+    return found
+
+
+def length_slope(tables: Tables, state: State) -> float:
+    """d ln(ID)/dL in 1/um at the device's bias, from the two swept lengths around its own."""
+    table = tables.table(state.device)
+    lengths = table.L
+    k = int(np.clip(np.searchsorted(lengths, state.device.l), 1, lengths.size - 1))
+    low, high = lengths[k - 1], lengths[k]
+    values = [tables.lookup(Device(state.device.name, state.device.model, state.device.w, length,
+                                   state.device.ng), lookup.at_vgs, state.vgs, state.vds, state.vsb)["id"]
+              for length in (low, high)]
+    return (math.log(values[1]) - math.log(values[0])) / (high - low)
+
+
+def offset_sigma(op: OperatingPoint, tables: Tables, kit: dict[str, dict[str, float]]) -> float:
+    """The input offset sigma in V that the kit's mismatch model gives the drawn pair and mirror.
+
+    The extraction splits each device into its fingers, and the kit draws every finger on its own,
+    with a threshold and a mobility sigma over the root of the finger's area and absolute sigmas of
+    its width and length. doc/offset_extraction.md derives the terms.
+    """
+    m = op.states
+    gm1 = (m["M1"].gm + m["M2"].gm) / 2
+    total = 0.0
+    for name in ("M1", "M2", "M3", "M4"):
+        state, device = m[name], m[name].device
+        p = kit[device.model]
+        area = device.finger * device.l
+        # Per finger, then over ng independent fingers in parallel.
+        threshold = p["delvto"] / math.sqrt(area) / math.sqrt(device.ng)
+        current = math.sqrt((p["factuo"] / math.sqrt(area)) ** 2 + (p["dw"] * 1e6 / device.finger) ** 2
+                            + (p["dl"] * 1e6 * length_slope(tables, state)) ** 2) / math.sqrt(device.ng)
+        total += (state.gm / gm1 * threshold) ** 2 + (state.id / gm1 * current) ** 2
+    return math.sqrt(total)
+
+
+def predict_point(devices: dict[str, Device], folder: Path, point: Point,
+                  kit: dict[str, dict[str, float]]) -> tuple[Figures, OperatingPoint]:
+    tables = Tables(folder, point)
+    op = operating_point(devices, tables)
+    network = Network.build(op, tables, devices)
+    try:
+        unity, margin = crossing(network)
+        poles, zeros = without_doublets(*network.open_loop())
+        p2, damping = second_pole(poles)
+        zero = lowest_zero(zeros)
+    except PredictError as error:
+        raise PredictError(f"{point.name}: {error}") from None
+    lead = math.degrees(math.atan(unity / -zero))
+    rise, fall = slew(op)
+    dc = abs(network.loop_gain(np.array([10.0]))[0])
+    supply = op.tail + op.second + op.bias.current + op.bias.mirrored
+    figures = Figures(
+        supply_current_ua=supply * 1e6,
+        dc_gain_db=20 * math.log10(dc),
+        gbw_mhz=unity / 1e6,
+        phase_margin_deg=margin,
+        p2_mhz=p2 / 1e6,
+        p2_damping=damping,
+        zero_mhz=zero / 1e6,
+        zero_lead_deg=lead,
+        slew_rise_vus=rise,
+        slew_fall_vus=fall,
+        offset_sigma_mv=offset_sigma(op, tables, kit) * 1e3,
+        noise_nv=network.input_noise(NOISE_HZ) * 1e9,
+    )
+    return figures, op
+
+
+# Each figure, its unit and whether its worst is the least (-1) or the greatest (+1) over the grid.
+# The second pole is worst where it is lowest, and the zero where it gives the least phase lead
+# at that point's own crossing.
+WORST = {
+    "supply_current_ua": ("uA", 1),
+    "dc_gain_db": ("dB", -1),
+    "gbw_mhz": ("MHz", -1),
+    "phase_margin_deg": ("deg", -1),
+    "p2_mhz": ("MHz", -1),
+    "zero_lead_deg": ("deg", -1),
+    "slew_rise_vus": ("V/us", -1),
+    "slew_fall_vus": ("V/us", -1),
+    "offset_sigma_mv": ("mV", 1),
+    "noise_nv": ("nV/rtHz", 1),
+}
+
+
+def worst(results: dict[Point, Figures]) -> dict[str, Point]:
+    """The grid point where each figure is worst. A tie goes to the earlier point of the grid."""
+    if not results:
+        raise PredictError("no grid point was predicted")
+    found = {}
+    for name, (_, sense) in WORST.items():
+        best_point, best_value = None, None
+        for point, figures in results.items():
+            value = getattr(figures, name)
+            if not math.isfinite(value):
+                raise PredictError(f"{name} is not a number at {point.name}")
+            if best_value is None or sense * (value - best_value) > 0:
+                best_point, best_value = point, value
+        found[name] = best_point
+    return found
+
+
+def kit_root() -> Path:
+    import os
+
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+
+
+def predict(record: Path, folder: Path, points: list[Point] | None = None) -> dict[Point, Figures]:
+    devices = read_record(record)
+    kit = mismatch_parameters(kit_root())
+    return {point: predict_point(devices, folder, point, kit)[0] for point in (points or grid())}
+
+
+COLUMNS = (
+    ("idd uA", "supply_current_ua", "{:.1f}"),
+    ("gain dB", "dc_gain_db", "{:.2f}"),
+    ("GBW MHz", "gbw_mhz", "{:.1f}"),
+    ("PM deg", "phase_margin_deg", "{:.1f}"),
+    ("p2 MHz", "p2_mhz", "{:.1f}"),
+    ("zeta", "p2_damping", "{:.2f}"),
+    ("zero MHz", "zero_mhz", "{:.1f}"),
+    ("lead deg", "zero_lead_deg", "{:.1f}"),
+    ("rise V/us", "slew_rise_vus", "{:.1f}"),
+    ("fall V/us", "slew_fall_vus", "{:.1f}"),
+    ("vos mV", "offset_sigma_mv", "{:.2f}"),
+    ("noise nV", "noise_nv", "{:.1f}"),
+)
+
+
+def report(results: dict[Point, Figures]) -> str:
+    rows = [["point"] + [title for title, _, _ in COLUMNS]]
+    for point, figures in results.items():
+        cells = [point.name]
+        for _, name, form in COLUMNS:
+            value = getattr(figures, name)
+            cells.append("real" if value is None else form.format(value))
+        rows.append(cells)
+    widths = [max(len(row[i]) for row in rows) for i in range(len(rows[0]))]
+    lines = ["  ".join(cell.rjust(width) if i else cell.ljust(width) for i, (cell, width)
+                       in enumerate(zip(row, widths))) for row in rows]
+    lines += ["", "worst grid point of each figure"]
+    for name, point in worst(results).items():
+        unit = WORST[name][0]
+        lines.append(f"  {name:<18} {getattr(results[point], name):10.3f} {unit:<8} at {point.name}")
+    return "\n".join(lines)

@@ -1,0 +1,134 @@
+"""The engine's small-signal network of the OTA against ngspice running the same network."""
+
+import math
+
+import numpy as np
+import pytest
+import sympy
+
+from naspole.equations import miller
+from naspole.equations.values import EquationError
+from naspole.ngspice import figures, kit_init, run_deck
+from naspole.predict import Network
+
+# Round values near the tt operating point of the OTA, one device at a time.
+DEVICES = {
+    "M1": dict(gm=220e-6, gds=1.9e-6, Cgg=250e-15, Cgd=15e-15, Cdg=85e-15, Cdd=25e-15),
+    "M2": dict(gm=220e-6, gds=1.9e-6, Cgg=250e-15, Cgd=15e-15, Cdg=85e-15, Cdd=25e-15),
+    "M3": dict(gm=160e-6, gds=5e-6, Cgg=100e-15, Cgd=4e-15, Cdg=36e-15, Cdd=6e-15),
+    "M4": dict(gm=160e-6, gds=5e-6, Cgg=100e-15, Cgd=4e-15, Cdg=36e-15, Cdd=6e-15),
+    "M5": dict(gm=240e-6, gds=2.7e-6, Cgg=120e-15, Cgd=7e-15, Cdg=50e-15, Cdd=10e-15),
+    "M6": dict(gm=1.4e-3, gds=57e-6, Cgg=320e-15, Cgd=22e-15, Cdg=120e-15, Cdd=30e-15),
+    "M7": dict(gm=1.06e-3, gds=5.2e-6, Cgg=510e-15, Cgd=27e-15, Cdg=180e-15, Cdd=40e-15),
+    "M12": dict(gm=100e-6, gds=0.5e-6, gmb=20e-6, Cgg=60e-15, Cgd=1e-15, Cdg=20e-15, Cdd=3e-15),
+    "M13": dict(gm=60e-6, gds=0.3e-6, Cgg=20e-15, Cgd=0.3e-15, Cdg=6e-15, Cdd=1e-15),
+    "M14": dict(gm=100e-6, gds=1e-6, Cgg=35e-15, Cgd=2e-15, Cdg=12e-15, Cdd=4e-15),
+    "M15": dict(gm=100e-6, gds=1e-6, Cgg=35e-15, Cgd=2e-15, Cdg=12e-15, Cdd=4e-15),
+}
+PASSIVES = dict(Cc=0.87e-12, Rz=5.7e3, RB=24.5e3, CL=2e-12)
+FREQUENCIES = (1e3, 1e6, 2e7, 6e7, 2e8)
+
+
+def linear_deck() -> str:
+    """The network as ngspice elements, with the loop bench's probe and its two AC runs.
+
+    A device's gate sees Cgg - Cgd to its source and Cgd to its drain. The drain also sees gm, gds
+    and Cdd - Cgd to the source, and the rest of Cdg as a current s (Cdg - Cgd) vgs out of the
+    drain, which a capacitor on a copy of vgs makes and a current-controlled source carries over.
+    """
+    def node(name):
+        return "0" if name is None else name
+
+    lines = ["* the engine's OTA network"]
+    for name, (gate, drain, source) in miller.TERMINALS.items():
+        values = DEVICES[name]
+        g, d, s = node(gate), node(drain), node(source)
+        lines += [
+            f"cgs_{name} {g} {s} {values['Cgg'] - values['Cgd']}",
+            f"cgd_{name} {g} {d} {values['Cgd']}",
+            f"g_{name} {d} {s} {g} {s} {values['gm']}",
+            f"r_{name} {d} {s} {1 / values['gds']}",
+            f"cdd_{name} {d} {s} {values['Cdd'] - values['Cgd']}",
+            f"e_{name} copy_{name} 0 {g} {s} 1",
+            f"v_{name} copy_{name} sense_{name} 0",
+            f"ccopy_{name} sense_{name} 0 {values['Cdg'] - values['Cgd']}",
+            f"f_{name} {s} {d} v_{name} 1",
+        ]
+        if name in miller.BULK_ON_GROUND:
+            lines.append(f"gb_{name} {d} {s} 0 {s} {values['gmb']}")
+    lines += [
+        f"ccc n1 cap {PASSIVES['Cc']}", f"rz cap out {PASSIVES['Rz']}", f"rb rb 0 {PASSIVES['RB']}",
+        f"cl out 0 {PASSIVES['CL']}",
+        "vprobe out inn dc 0 ac 0", "iprobe 0 inn dc 0 ac 0",
+        ".control",
+    ]
+    for k, frequency in enumerate(FREQUENCIES):
+        lines += [
+            "alter @vprobe[acmag] = 1", "alter @iprobe[acmag] = 0",
+            f"ac lin 1 {frequency:g} {frequency:g}", "set voltage_run = $curplot",
+            "alter @vprobe[acmag] = 0", "alter @iprobe[acmag] = 1",
+            f"ac lin 1 {frequency:g} {frequency:g}",
+            "let u = {$voltage_run}.v(inn) - i(vprobe)", "let t = u / (1 - u)",
+            f"let t{k}_re = real(t)", f"let t{k}_im = imag(t)", f"print t{k}_re", f"print t{k}_im",
+        ]
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def engine_network() -> Network:
+    G, C = miller.ota_nodes(DEVICES, **PASSIVES)
+    return Network(np.array(G.tolist(), dtype=float), np.array(C.tolist(), dtype=float), {})
+
+
+def test_loop_gain_agrees_with_ngspice_on_the_same_network(tmp_path):
+    kit_init(tmp_path)
+    found = figures(run_deck(linear_deck(), tmp_path, "network"))
+    expected = np.array([found[f"t{k}_re"] + 1j * found[f"t{k}_im"] for k in range(len(FREQUENCIES))])
+    engine = engine_network().loop_gain(np.array(FREQUENCIES))
+    assert np.abs(engine / expected - 1) == pytest.approx(np.zeros(len(FREQUENCIES)), abs=1e-4)
+
+
+def test_dc_loop_gain_is_the_product_of_the_stage_gains():
+    # At DC the mirror copies the pair's current, so A0 = gm1 (ro2 || ro4) gm6 (ro6 || ro7).
+    d = DEVICES
+    first = d["M1"]["gm"] / (d["M2"]["gds"] + d["M4"]["gds"])
+    second = d["M6"]["gm"] / (d["M6"]["gds"] + d["M7"]["gds"])
+    found = abs(engine_network().loop_gain(np.array([0.01]))[0])
+    # The mirror's own gds and the tail's finite resistance move A0 by a few percent.
+    assert found == pytest.approx(first * second, rel=0.05)
+    assert found != pytest.approx(first * second / 2, rel=0.05)
+
+
+def test_symbols_pass_through():
+    symbols = {name: {key: sympy.Symbol(f"{key}_{name}", positive=True) for key in values}
+               for name, values in DEVICES.items()}
+    G, C = miller.ota_nodes(symbols, *sympy.symbols("Cc Rz RB CL", positive=True))
+    assert G.shape == C.shape == (len(miller.NODES), len(miller.NODES))
+    n1, out = miller.NODES.index("n1"), miller.NODES.index("out")
+    assert G[out, n1] == symbols["M6"]["gm"]
+    assert C[out, n1] == -symbols["M6"]["Cdg"]
+
+
+@pytest.mark.parametrize("change, message", [
+    (("M6", None), "values of M6 are missing"),
+    (("M6", dict(DEVICES["M6"], gm=0)), "gm of M6 must be positive"),
+    (("M7", dict(DEVICES["M7"], Cdg=-1e-15)), "Cdg of M7 must not be negative"),
+])
+def test_bad_values(change, message):
+    devices = dict(DEVICES)
+    name, values = change
+    if values is None:
+        del devices[name]
+    else:
+        devices[name] = values
+    with pytest.raises(EquationError, match=message):
+        miller.ota_nodes(devices, **PASSIVES)
+
+
+def test_unity_crossing_of_the_network_is_near_gm1_over_cc():
+    # Hand check: with the zero of Rz below the crossing the loop crosses above gm1/(2 pi Cc).
+    network = engine_network()
+    frequencies = np.logspace(6, 9, 3001)
+    gain = np.abs(network.loop_gain(frequencies))
+    unity = frequencies[np.argmax(gain < 1)]
+    estimate = DEVICES["M1"]["gm"] / (2 * math.pi * PASSIVES["Cc"])
+    assert 0.8 * estimate < unity < 1.6 * estimate

@@ -1,0 +1,174 @@
+"""naspole predict: its checks against ngspice at tt on the current sizes, and its bad input."""
+
+import hashlib
+import math
+import re
+import shutil
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from naspole import predict
+from naspole.cli import main
+from naspole.ngspice import figure, figures, run
+from naspole.predict import Figures, Point, PredictError
+
+ROOT = Path(__file__).resolve().parent.parent
+RECORD = ROOT / "sizing/miller_ota.toml"
+TABLES = ROOT / "build/tables"
+NETLIST = ROOT / "build/netlist/miller_ota.spice"
+BENCHES = ROOT / "build/benches"
+SIGNOFF = Path(__file__).parent / "fixtures/signoff_offset_sigma.toml"
+TT = Point("tt", 27, "typ")
+# The start-up devices are off in operation, and M17 lies outside the tables.
+COMPARED = ("M1", "M2", "M3", "M4", "M5", "M6", "M7", "M12", "M13", "M14", "M15")
+INSTANCES = {name: f"xbias.x{name.lower()}" if name in ("M12", "M13", "M14", "M15") else f"x{name.lower()}"
+             for name in COMPARED}
+
+
+@pytest.fixture(scope="module")
+def tt():
+    devices = predict.read_record(RECORD)
+    tables = predict.Tables(TABLES, TT)
+    op = predict.operating_point(devices, tables)
+    figures, _ = predict.predict_point(devices, TABLES, TT, predict.mismatch_parameters(predict.kit_root()))
+    return op, figures
+
+
+@pytest.fixture(scope="module")
+def simulated(tmp_path_factory):
+    """Drain currents from an op of the op bench, and the loop bench's figures, on the schematic netlist at tt."""
+    folder = tmp_path_factory.mktemp("predict_tt")
+    probes = []
+    for name, instance in INSTANCES.items():
+        kind = "pmos" if predict.MODELS[name] == predict.PMOS else "nmos"
+        probes += [f"let {name.lower()}_id = abs(@n.xdut.{instance}.nsg13_lv_{kind}[ids])", f"print {name.lower()}_id"]
+    control = "\n".join([".control", "op", *probes, ".endc"])
+    text, count = re.subn(r"^\.control$.*?^\.endc$", lambda match: control, (BENCHES / "op.spice").read_text(),
+                          flags=re.M | re.S)
+    assert count == 1
+    bench = folder / "currents.spice"
+    bench.write_text(text)
+    currents = figures(run(bench, NETLIST, folder / "op"))
+    loop = figures(run(BENCHES / "loop.spice", NETLIST, folder / "loop"))
+    return {name: currents[f"{name.lower()}_id"] for name in COMPARED}, loop
+
+
+@pytest.mark.parametrize("name", COMPARED)
+def test_drain_current_within_ten_percent(tt, simulated, name):
+    op, _ = tt
+    assert op.currents[name] == pytest.approx(simulated[0][name], rel=0.10)
+
+
+def test_bias_current_within_five_percent(tt, simulated):
+    op, _ = tt
+    assert op.bias.current == pytest.approx(simulated[0]["M12"], rel=0.05)
+    assert op.bias.mirrored == pytest.approx(simulated[0]["M13"], rel=0.05)
+
+
+def test_dc_gain_within_one_db(tt, simulated):
+    assert abs(tt[1].dc_gain_db - simulated[1]["dc_gain_db"]) <= 1
+
+
+def test_gbw_within_ten_percent(tt, simulated):
+    assert tt[1].gbw_mhz == pytest.approx(simulated[1]["gbw_mhz"], rel=0.10)
+
+
+def test_phase_margin_within_three_degrees(tt, simulated):
+    assert abs(tt[1].phase_margin_deg - simulated[1]["pm_deg"]) <= 3
+
+
+def test_offset_sigma_within_fifteen_percent_of_signoff(tt):
+    signoff = tomllib.loads(SIGNOFF.read_text())
+    # The figure belongs to one sizing, so a new record needs a new signoff figure.
+    assert hashlib.sha256(RECORD.read_bytes()).hexdigest() == signoff["sizing_sha256"]
+    assert tt[1].offset_sigma_mv == pytest.approx(signoff["sigma_mv"]["27"], rel=0.15)
+
+
+def test_every_grid_point_predicts(capsys):
+    assert main(["predict", "--sizes", str(RECORD), "--tables", str(TABLES)]) == 0
+    text = capsys.readouterr().out
+    assert text.count("\n") > len(predict.grid())
+    for name in predict.WORST:
+        assert re.search(rf"^  {name} .* at \w+ -?\d+ \w+$", text, re.M)
+
+
+def make(value: float) -> Figures:
+    return Figures(*(value,) * 5, None, *(value,) * 6)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_point_in_both_orders(order):
+    low, high = Point("ss", -40, "wcs"), Point("ff", 125, "bcs")
+    results = dict([(low, make(1.0)), (high, make(2.0))][::order])
+    found = predict.worst(results)
+    assert found["dc_gain_db"] == low and found["gbw_mhz"] == low
+    assert found["supply_current_ua"] == high and found["offset_sigma_mv"] == high
+
+
+def test_worst_refuses_a_missing_number():
+    with pytest.raises(PredictError, match="not a number"):
+        predict.worst({TT: make(math.nan)})
+    with pytest.raises(PredictError, match="no grid point"):
+        predict.worst({})
+
+
+@pytest.mark.parametrize("spread, poles_left, zeros_left", [(0.049, 3, 1), (0.051, 4, 2)])
+def test_doublets_within_five_percent_drop_out(spread, poles_left, zeros_left):
+    poles = np.array([-1e5, -1e7, complex(-4e8, 4e8), complex(-4e8, -4e8)])
+    zeros = np.array([-1e7 * (1 + spread), -2e8])
+    left = predict.without_doublets(poles, zeros)
+    assert (len(left[0]), len(left[1])) == (poles_left, zeros_left)
+
+
+def test_second_pole_of_a_pair_and_of_a_real_pole():
+    pair = predict.second_pole([-1e5, complex(-3, 4) * 1e8, complex(-3, -4) * 1e8])
+    assert pair[0] == pytest.approx(5e8 / (2 * math.pi)) and pair[1] == pytest.approx(0.6)
+    assert predict.second_pole([-2e8, -1e5, -9e8]) == (pytest.approx(2e8 / (2 * math.pi)), None)
+
+
+def test_root_finds_a_root_and_refuses_no_sign_change():
+    assert predict.root(lambda x: x**3 - 2, 0, 2, 1e-12) == pytest.approx(2 ** (1 / 3))
+    with pytest.raises(PredictError, match="no sign change"):
+        predict.root(lambda x: x * x + 1, -1, 1, 1e-9)
+
+
+def bad_record(tmp_path, change):
+    text = RECORD.read_text()
+    path = tmp_path / "record.toml"
+    path.write_text(change(text))
+    return path
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: re.sub(r"\[M6\][^\[]*", "", text), "lacks M6"),
+    (lambda text: text.replace("[M6]", "[M6", 1), "not valid TOML"),
+    (lambda text: text.replace('[M5]\nmodel = "sg13_lv_pmos"', '[M5]\nmodel = "sg13_lv_nmos"', 1),
+     "M5 is a sg13_lv_nmos"),
+    (lambda text: text.replace("w = 36.0\nl = 1.2", "w = 36.0\nl = 9.0", 1), "L = 9 um lies outside"),
+    (lambda text: text.replace("w = 36.0\nl = 1.2\nng = 4", "w = 36.0\nl = 1.2\nng = 3", 1),
+     "no table of sg13_lv_nmos with 12 um fingers"),
+    (lambda text: text.replace("w = 0.5\nl = 48.0", "w = 0.7\nl = 48.0", 1), "rppd width 0.7 um"),
+])
+def test_bad_record(tmp_path, capsys, change, message):
+    path = bad_record(tmp_path, change)
+    with pytest.raises(PredictError, match=message):
+        predict.predict(path, TABLES, [TT])
+    assert main(["predict", "--sizes", str(path), "--tables", str(TABLES)]) == 1
+    assert message.split()[0] in capsys.readouterr().err
+
+
+def test_missing_tables_say_how_to_build_them(tmp_path, capsys):
+    assert main(["predict", "--sizes", str(RECORD), "--tables", str(tmp_path)]) == 1
+    assert "run `naspole tables`" in capsys.readouterr().err
+    shutil.copy(TABLES / "passives.npz", tmp_path)
+    with pytest.raises(PredictError, match="run `naspole tables --sizes`"):
+        predict.predict(RECORD, tmp_path, [TT])
+
+
+def test_tables_hold_what_the_record_needs():
+    needs = predict.sweep_needs(predict.read_record(RECORD))
+    assert needs.widths == {predict.NMOS: (1.0, 3.5, 9.0), predict.PMOS: (2.0, 8.75)}
+    assert needs.lengths == (1.0, 1.2, 2.0, 4.2) and needs.resistor_widths == (0.5,)
