@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This is the project's table of the findings in *Design review of the plan* (DR1 to DR7, and DR11 of its second round) and of the cases in *Cases from a second review of the plan* that held for our design. Figures named "CI run" come from the ``signoff run`` inside the timed ``.ci/run`` of the README. Figures named "scratch run" come from ngspice runs made while picking the sizes or probing a case, on a plain netlist or a copy of the schematic netlist, and are not in the repository.
+This is the project's table of the findings in *Design review of the plan* (DR1 to DR7, and DR9, DR11 and DR12 of its second round) and of the cases in *Cases from a second review of the plan* that held for our design. Figures named "CI run" come from the ``signoff run`` inside the timed ``.ci/run`` of the README. Figures named "scratch run" come from ngspice runs made while picking the sizes or probing a case, on a plain netlist or a copy of the schematic netlist, and are not in the repository.
 
 Findings of the first review
 ----------------------------
@@ -54,7 +54,7 @@ Findings of the first review
 Findings of the second round
 ----------------------------
 
-The other findings of the second round (DR8 to DR10, DR12 and DR13) belong to the sizing and report work that follows, and get their rows with it.
+The other findings of the second round (DR8, DR10 and DR13) belong to the sizing and report work that follows, and get their rows with it.
 
 .. list-table::
    :header-rows: 1
@@ -65,11 +65,21 @@ The other findings of the second round (DR8 to DR10, DR12 and DR13) belong to th
      - severity
      - fix
      - covered by
+   * - DR9
+     - the engine's two-node transfer function gives 27 percent too much GBW and 14 deg too much phase margin, because the zero of Rz lies below the crossing
+     - serious
+     - ``naspole predict`` uses the engine's whole small-signal network of the loop bench (``ota_nodes``), every device a two-port with the transcapacitance cdg of its drain's charge, probed as the loop bench probes. Adding only the mirror pair and Cgd6 still gave 8.8 deg too much phase margin, because cdg (69 fF in M1, 99 fF in M6, 156 fF in M7) delays the drain currents above 20 MHz. ``doc/prediction_model.md`` records both attempts.
+     - ``tests/test_predict.py``, which holds the prediction at tt within 1 dB, 10 percent and 3 deg of the loop bench on the schematic netlist (56.82 against 56.87 dB, 56.4 against 58.83 MHz, 71.2 against 70.8 deg), and ``tests/test_ota_network.py``, which holds the engine's loop gain within 0.01 percent of ngspice running the same network
    * - DR11
      - the tran bench's low level of 0.15 V leaves the follower's linear range, where M6 enters triode at ff_hot
      - serious
      - The tran bench sweeps the follower's input at DC and takes the loop gain from the slope. Every corner holds 40 dB from 0.246 V (ff_hot) to 0.637 V (ss_hot_rlow), so the step runs from 0.3 to 0.6 V. Settling is measured to 0.3 mV around each level's own end, and the static error at each level is printed beside it.
      - our own row step_gain, the least loop gain over the step, at all eight corners, 42.2 dB at ss_hot_rlow in the CI run, and the bench's ``linear_low_v`` and ``linear_high_v`` at every corner in ``doc/stretch_benches.md``
+   * - DR12
+     - signoff's offset sigma on the extracted netlist reads 1.24 to 1.33 times the Pelgrom method and the schematic
+     - serious
+     - The extraction does not raise the sigma. With 2000 samples in scratch runs the extracted netlist reads 1.161 mV and the schematic 1.221 mV at 27 degC. signoff's 40 fixed seeds draw the mirror's thresholds 17 percent wide for the extracted device list, and the same seeds serve every temperature. ``naspole predict`` aims at the expectation on the extracted netlist, finger by finger, with the kit's threshold, mobility, width and length terms. ``doc/offset_extraction.md`` gives the runs and the terms.
+     - ``tests/test_predict.py``, which holds the prediction at tt (1.195 mV) within 15 percent of signoff's 1.398 mV at 27 degC in the CI run
 
 Cases of the second review
 --------------------------

@@ -172,3 +172,18 @@ def test_tables_hold_what_the_record_needs():
     needs = predict.sweep_needs(predict.read_record(RECORD))
     assert needs.widths == {predict.NMOS: (1.0, 3.5, 9.0), predict.PMOS: (2.0, 8.75)}
     assert needs.lengths == (1.0, 1.2, 2.0, 4.2) and needs.resistor_widths == (0.5,)
+
+
+def test_zero_and_second_pole_against_the_notes_by_hand(tt):
+    op, figures = tt
+    m = op.states
+    gm6 = m["M6"].gm
+    # The zero of Cc and Rz, 1/(Cc (1/Gm2 - Rz)), from "Two-stage operational amplifier: frequency response".
+    zero = 1 / (op.cc * (1 / gm6 - op.rz)) / (2 * math.pi)
+    assert figures.zero_mhz * 1e6 == pytest.approx(zero, rel=0.05)
+    # The notes' second pole Gm2 Cc / (C1 C2 + Cc (C1 + C2)) with n1's and out's own capacitances. It
+    # leaves out Rz, which parts the second and third poles into a pair, so we only hold it within 2 times.
+    c1 = m["M2"].cgd_total + m["M2"].cdrain + m["M4"].cdrain + m["M6"].cgg
+    c2 = predict.LOAD_F + m["M6"].cdrain + m["M7"].cgd_total + m["M7"].cdrain + m["M1"].cgg
+    p2 = gm6 * op.cc / (c1 * c2 + op.cc * (c1 + c2)) / (2 * math.pi)
+    assert 0.5 * p2 < figures.p2_mhz * 1e6 < 2 * p2

@@ -184,20 +184,42 @@ Formulas without a printed example (the cascodes, Darlington, CC-CB, CD-CG and t
 
 ## Device tables
 
-`naspole tables` sweeps sg13_lv_nmos and sg13_lv_pmos at the five sections of cornerMOSlv.lib, at -40, 27 and 125 degC and at nine lengths from 0.13 to 4 um. Each of the 270 ngspice decks runs in its own folder with one thread, and sweeps VGS and VDS from 0 to 1.2 V in steps of 25 and 50 mV at VSB of 0, 0.2, 0.4 and 0.6 V. The tables go to `build/tables`, one file per device, corner and temperature, and are never committed. `make tables` took 20 s of wall time and 2.1 CPU-minutes on this 8-core machine, and 57 s and 1.9 CPU-minutes held to two cores with `taskset -c 0,1`. `make test` builds them from source.
+`naspole tables` sweeps sg13_lv_nmos and sg13_lv_pmos at the five sections of cornerMOSlv.lib, at -40, 27 and 125 degC and at eleven lengths from 0.13 to 8 um, in single fingers 2 um wide. With `--sizes FILE` it adds every finger width and length of that sizing record, so that each device is looked up at its own finger. For the committed record that makes four nmos and two pmos finger widths and 13 lengths, 1170 ngspice decks. Each deck runs in its own folder with one thread, and sweeps VGS and VDS from 0 to 1.2 V in steps of 25 and 50 mV at VSB of 0, 0.2, 0.4 and 0.6 V. The same command measures the kit's rppd and cmim at bcs, typ and wcs and at each temperature, in nine more decks. The tables go to `build/tables`, one file per device, corner, temperature and finger width, and are never committed. `make tables` took 83 s of wall time and 6.4 CPU-minutes on five of this machine's cores. `make test` builds them from source before the tests, which read them.
 
-`naspole.devices.lookup` reads the gm/ID tables that `naspole tables` sweeps into `build/tables`, one file per device, corner and temperature, and looks a device up in the manner of Jespers and Murmann, *Systematic Design of Analog CMOS Circuits*. It interpolates linearly in L, VDS and VSB between the two neighbouring grid points of each, then along VGS. It refuses a lookup outside the swept range of any coordinate, and a gm/ID above the curve's maximum, below which gm/ID has two VGS values.
+`naspole.devices.lookup` reads the gm/ID tables and looks a device up in the manner of Jespers and Murmann, *Systematic Design of Analog CMOS Circuits*. It interpolates linearly in L, VDS and VSB between the two neighbouring grid points of each, then along VGS. It refuses a lookup outside the swept range of any coordinate, and a gm/ID above the curve's maximum, below which gm/ID has two VGS values.
 
 | function | gives |
 |---|---|
-| `load(device, corner, temp, folder)` | the table, after checks of its arrays |
+| `load(device, corner, temp, folder, width_um)` | the table of one finger width, after checks of its arrays |
 | `at_gm_id(table, gm_id, L, VDS, VSB)` | ID/W, gm/gds, fT, Cgg/W and VGS at that gm/ID |
+| `at_vgs(table, VGS, L, VDS, VSB)` | every figure per width at that VGS |
+| `vgs_at_id_w(table, id_w, L, VDS, VSB)` | the VGS at which a current per width flows |
 | `gm_id_at_vgs(table, VGS, L, VDS, VSB)` | gm/ID at a VGS |
 | `gm_id_at_id_w(table, id_w, L, VDS, VSB)` | gm/ID at a current per width |
 
-Figures per width are per um of the width the sweep used. Cgg includes the gate overlaps, because the model's own cgg leaves them out. For the pmos every bias and figure is a magnitude. `naspole tables --plot` draws gm/ID against ID/W, gm/gds and fT for both devices at tt 27 degC, ss 125 degC and ff -40 degC. The chart below comes from the small fixed test table and is written by `build/venv/bin/python doc/make_gm_id_example.py`.
+Figures per width are per um of the finger the sweep used. Cgg includes the gate overlaps, because the model's own cgg leaves them out. The tables also hold cdg, the transcapacitance of the drain's charge, and the channel's noise currents sid and sfl. For the pmos every bias and figure is a magnitude. `naspole tables --plot` draws gm/ID against ID/W, gm/gds and fT for both devices at tt 27 degC, ss 125 degC and ff -40 degC. The chart below comes from the small fixed test table and is written by `build/venv/bin/python doc/make_gm_id_example.py`.
 
 ![gm/ID charts of the lv nmos at tt and 27 degC](doc/gm_id_example.png)
+
+## Predictions
+
+`naspole predict` (or `make predict`) reads the sizing record and the tables and prints the predicted supply current, dc gain, GBW, phase margin, second pole, zero, slew on each edge, offset sigma and input noise at 1 MHz at 45 grid points, the five processes at -40, 27 and 125 degC with both passives at bcs, typ and wcs. It also names the worst grid point of each figure. `doc/prediction_model.md` explains the model. On the built tables it took 7.6 s for the whole grid.
+
+The table puts the predictions at tt, with the passives at typ, beside the figures of the `signoff run` in the timed CI run below, which are taken on the netlist extracted with wire resistance. The tests compare the predictions with the schematic netlist instead (see the model's note). signoff does not yet measure the second pole or the zero.
+
+| figure | predicted | CI run |
+|---|---|---|
+| supply current | 169.0 uA | 169.3 uA |
+| dc gain | 56.82 dB | 56.80 dB |
+| GBW | 56.4 MHz | 59.09 MHz |
+| phase margin | 71.2 deg | 68.7 deg |
+| second pole | 90.5 MHz, a complex pair with damping 0.73 | not measured |
+| zero | -36.5 MHz, in the left half plane | not measured |
+| slew, rising and falling | 31.0 and 31.8 V/us | 28.69 and 32.17 V/us |
+| offset sigma at 27 degC | 1.195 mV, the expectation | 1.398 mV, 40 fixed seeds |
+| input noise at 1 MHz | 18.5 nV/rtHz | 18.43 nV/rtHz |
+
+Over the grid the model puts the least dc gain at sf, 125 degC and bcs (49.89 dB), the most current at ff, 125 degC and bcs (297 uA), the least GBW at fs, -40 degC and wcs (46.7 MHz) and the least phase margin at ff, 125 degC and bcs (62.8 deg). The first of these lies outside the locked corners, as DR8 of the design review found. The sizing of the next release adds such points to the sign-off.
 
 ## Set-up
 
@@ -206,7 +228,7 @@ The project needs `signoff`, the project's sign-off command, together with ngspi
 On a fresh machine these two commands are all that is needed:
 
     make        # stamp the sizes, netlist, draw and sign off the OTA on the default specification
-    make test   # run the tests, sweep the device tables, then sign off the OTA without stamping
+    make test   # sweep the device tables, run the tests, then sign off the OTA without stamping
 
 Both make a virtual environment in `build/venv`. `make test` leaves the committed schematics alone, because a test compares them with a fresh stamp. `.ci/run` installs the Debian packages it needs, makes a `~/.xschem` folder for xschem, calls `make test` and prints `signoff/pending`.
 
@@ -214,7 +236,7 @@ Both make a virtual environment in `build/venv`. `make test` leaves the committe
 
 | folder | contents |
 |---|---|
-| naspole/ | the Python package (equation engine, device tables and lookups, stamp, our own ngspice runs, sense check, command line) |
+| naspole/ | the Python package (equation engine, device tables and lookups, predictions, stamp, our own ngspice runs, sense check, command line) |
 | sizing/ | the sizes of every device |
 | xschem/ | schematics, symbols and testbenches with their netlist rules |
 | layout/ | the KLayout layout script and its make rule |

@@ -17,4 +17,4 @@ The offset condition of *Electronics II, Unit 5: Multistage Amplifiers* (Two-sta
 
 Equal lengths null the offset. In scratch runs of a plain netlist with M3, M4 and M6 all at 2 um, the offset fell to -0.36 to -0.29 mV. We take the residue to come from the drain voltages of M5 and M7, which differ by about 0.4 V. But the larger M6 gate loads `n1` so much that the phase margin fell to 38 deg. We kept the condition exact and set M3 and M4 to 2 um, the budget's length, and M6 to 1.2 um, which leaves a small positive offset from the length difference that cancels the residue. Rz and Cc were then set again for the phase margin.
 
-The offset sigma rose from 0.76 to 1.40 mV at 27 degC, because the mirror area fell from 31.5 to 14 um2 and gm3/gm1 rose to 0.72 (222 and 159 uS in an operating point of the schematic netlist at tt). That is above the 0.5 of the budget, but the sigma stays under the 1.8 mV that the design review asks us to size for. With the device sigmas of the design review, the threshold terms give 0.53 mV from the pair and 1.06 mV from the mirror, 1.18 mV together. The same sizes gave 1.10 mV on the schematic netlist with 40 seeds, and 1.40 mV on the extracted one, whose devices are split finger by finger. We have not found the cause of the 27 percent between the two.
+The offset sigma rose from 0.76 to 1.40 mV at 27 degC, because the mirror area fell from 31.5 to 14 um2 and gm3/gm1 rose to 0.72 (222 and 159 uS in an operating point of the schematic netlist at tt). That is above the 0.5 of the budget, but the sigma stays under the 1.8 mV that the design review asks us to size for. With the device sigmas of the design review, the threshold terms give 0.53 mV from the pair and 1.06 mV from the mirror, 1.18 mV together. The same sizes gave 1.10 mV on the schematic netlist with 40 seeds, and 1.40 mV on the extracted one, whose devices are split finger by finger. `doc/offset_extraction.md` finds that the 27 percent between the two is the draw of the fixed seeds and not the extraction.
