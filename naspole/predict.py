@@ -7,6 +7,7 @@ naspole.equations.miller.
 """
 
 import math
+import os
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -14,6 +15,7 @@ import numpy as np
 
 from naspole.devices import lookup, passives
 from naspole.devices.lookup import RangeError, TableError
+from naspole.equations import miller
 from naspole.stamp import StampError, read_sizes
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
@@ -131,11 +133,6 @@ class State:
         return self.figures["cgd"] + self.figures["cgdol"]
 
     @property
-    def cgs_rest(self) -> float:
-        """The rest of the gate's capacitance, to the source and the bulk."""
-        return self.figures["cgg"] - self.cgd_total
-
-    @property
     def cdrain(self) -> float:
         """The drain's capacitance to everything but the gate, with the junction."""
         return self.figures["cdd"] - self.figures["cgd"] + self.figures["cjd"]
@@ -176,8 +173,9 @@ class Tables:
 
     def state(self, device: Device, vgs: float, vds: float, vsb: float = 0.0) -> State:
         found = self.lookup(device, lookup.at_vgs, vgs, vds, vsb)
-        if "cjd" not in found or "sid" not in found:
-            raise PredictError(f"{self.table(device).path} lacks cjd, sid or sfl, run `naspole tables` again")
+        missing = [name for name in lookup.EXTRAS if name not in found]
+        if missing:
+            raise PredictError(f"{self.table(device).path} lacks {', '.join(missing)}, run `naspole tables` again")
         scaled = {name: value if name == "vth" else value * device.w for name, value in found.items()}
         # The table's junction is that of a lone finger, and a device of several fingers shares its drains.
         scaled["cjd"] *= drain_area(device.w, device.ng) / (device.ng * drain_area(device.finger, 1))
@@ -186,8 +184,10 @@ class Tables:
     def current(self, device: Device, vgs: float, vds: float, vsb: float = 0.0) -> float:
         if vgs <= 0:
             return 0.0
-        return self.lookup(device, lambda *values: lookup.figure_at_vgs(values[0], "id", *values[1:]),
-                           vgs, vds, vsb) * device.w
+        def drain_current(table, vgs, length, vds, vsb):
+            return lookup.figure_at_vgs(table, "id", vgs, length, vds, vsb)
+
+        return self.lookup(device, drain_current, vgs, vds, vsb) * device.w
 
     def vgs(self, device: Device, current: float, vds: float, vsb: float = 0.0) -> float:
         return self.lookup(device, lookup.vgs_at_id_w, current / device.w, vds, vsb)
@@ -366,15 +366,11 @@ class Network:
     """The OTA's small-signal network at one grid point, as numbers, with each device's state."""
 
     def __init__(self, G: np.ndarray, C: np.ndarray, states: dict[str, State]):
-        from naspole.equations import miller
-
         self.G, self.C, self.states = np.asarray(G, dtype=float), np.asarray(C, dtype=float), states
         self.nodes = miller.NODES
 
     @classmethod
     def build(cls, op: OperatingPoint, tables: Tables, devices: dict[str, Device]) -> "Network":
-        from naspole.equations import miller
-
         states = dict(op.states)
         bias = op.bias
         vsg, source = bias.vsg14, bias.current * bias.rb
@@ -434,8 +430,6 @@ class Network:
         refer the noise at out to the input by the open-loop gain, which is what a follower's
         input-referred noise comes to as well.
         """
-        from naspole.equations.miller import TERMINALS
-
         inn, out = self.nodes.index("inn"), self.nodes.index("out")
         kept = [k for k in range(len(self.nodes)) if k != inn]
         s = 2j * math.pi * frequency
@@ -448,7 +442,7 @@ class Network:
         to_out = np.linalg.solve(matrix.T, np.eye(len(kept))[place])
         total = 0.0
         for name, state in self.states.items():
-            _, drain, source = TERMINALS[name]
+            _, drain, source = miller.TERMINALS[name]
             transfer = sum(sign * to_out[kept.index(self.nodes.index(node))]
                            for node, sign in ((drain, 1), (source, -1)) if node is not None)
             total += (state.figures["sid"] + state.figures["sfl"] / frequency) * abs(transfer) ** 2
@@ -553,11 +547,11 @@ def slew(op: OperatingPoint) -> tuple[float, float]:
     and then stands still. On the rising edge M7 must also carry the tail current and the load.
     """
     m = op.states
-    miller = op.cc + m["M6"].cgd_total
+    compensation = op.cc + m["M6"].cgd_total
     tail_node = m["M5"].cgd_total + m["M5"].cdrain + m["M1"].cdrain + m["M2"].cdrain
     load = LOAD_F + m["M6"].cdrain + m["M7"].cgd_total + m["M7"].cdrain + m["M1"].cgg
-    rise = min(op.tail / (miller + tail_node), (op.second - op.tail) / load)
-    fall = op.tail / miller
+    rise = min(op.tail / (compensation + tail_node), (op.second - op.tail) / load)
+    fall = op.tail / compensation
     return rise * 1e-6, fall * 1e-6
 
 
@@ -691,8 +685,6 @@ def worst(results: dict[Point, Figures]) -> dict[str, Point]:
 
 
 def kit_root() -> Path:
-    import os
-
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 
 

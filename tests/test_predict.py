@@ -187,3 +187,13 @@ def test_zero_and_second_pole_against_the_notes_by_hand(tt):
     c2 = predict.LOAD_F + m["M6"].cdrain + m["M7"].cgd_total + m["M7"].cdrain + m["M1"].cgg
     p2 = gm6 * op.cc / (c1 * c2 + op.cc * (c1 + c2)) / (2 * math.pi)
     assert 0.5 * p2 < figures.p2_mhz * 1e6 < 2 * p2
+
+
+def test_tables_without_the_new_figures_are_refused(tmp_path):
+    for path in TABLES.glob("*_mos_tt_27_w*.npz"):
+        with np.load(path) as data:
+            arrays = {name: data[name] for name in data.files if name != "cdg"}
+        np.savez(tmp_path / path.name, **arrays)
+    shutil.copy(TABLES / "passives.npz", tmp_path)
+    with pytest.raises(PredictError, match="lacks cdg, run `naspole tables` again"):
+        predict.predict(RECORD, tmp_path, [TT])

@@ -162,11 +162,16 @@ def outside(value: float, low: float, high: float) -> int:
 
 def neighbours(table: Table, name: str, grid: np.ndarray, value: float) -> list[tuple[int, float]]:
     """The one or two grid points around the value with their linear weights."""
+    return bracket(table.path.name, name, UNITS[name], grid, value)
+
+
+def bracket(where: str, name: str, unit: str, grid: np.ndarray, value: float) -> list[tuple[int, float]]:
+    """The one or two points of an ascending grid around the value, with their linear weights."""
     value = float(value)
     if outside(value, grid[0], grid[-1]):
         raise RangeError(
-            f"{table.path.name}: {name} = {value:g} {UNITS[name]} lies outside the swept "
-            f"{grid[0]:g} to {grid[-1]:g} {UNITS[name]}, and the tables never extrapolate")
+            f"{where}: {name} = {value:g} {unit} lies outside the swept "
+            f"{grid[0]:g} to {grid[-1]:g} {unit}, and the tables never extrapolate")
     if grid.size == 1:
         return [(0, 1.0)]
     value = min(max(value, grid[0]), grid[-1])

@@ -16,7 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
-from naspole.devices.lookup import EDGE, RangeError, TableError
+from naspole.devices.lookup import EDGE, RangeError, TableError, bracket
 from naspole.devices.sweep import TEMPERATURES, SweepError, save, workers
 from naspole.ngspice import BenchError, figures, kit_init, run_deck
 
@@ -151,18 +151,6 @@ def index(table: Passives, corner: str, temp: float) -> tuple[int, int]:
     return table.corners.index(corner), int(found[0])
 
 
-def weights(table: Passives, name: str, grid: np.ndarray, value: float) -> list[tuple[int, float]]:
-    if value < grid[0] - EDGE * grid[0] or value > grid[-1] + EDGE * grid[-1]:
-        raise RangeError(f"{table.path.name}: {name} = {value:g} um lies outside the swept {grid[0]:g} to "
-                         f"{grid[-1]:g} um, and the tables never extrapolate")
-    if grid.size == 1:
-        return [(0, 1.0)]
-    value = min(max(value, grid[0]), grid[-1])
-    k = min(int(np.searchsorted(grid, value, side="right")) - 1, grid.size - 2)
-    t = (value - grid[k]) / (grid[k + 1] - grid[k])
-    return [(k, 1.0 - t), (k + 1, t)]
-
-
 def resistance(table: Passives, corner: str, temp: float, w: float, l: float) -> float:
     """The rppd's resistance in Ohm. Its width must be one the table swept, because R goes as 1/w."""
     c, t = index(table, corner, temp)
@@ -171,12 +159,12 @@ def resistance(table: Passives, corner: str, temp: float, w: float, l: float) ->
         raise RangeError(f"{table.path.name}: rppd width {w:g} um is not one of the swept widths "
                          f"{', '.join(f'{value:g}' for value in table.rppd_w)} um, run `naspole tables --sizes`")
     return sum(weight * table.rppd[c, t, found[0], k]
-               for k, weight in weights(table, "rppd length", table.rppd_l, l))
+               for k, weight in bracket(table.path.name, "rppd length", "um", table.rppd_l, l))
 
 
 def capacitance(table: Passives, corner: str, temp: float, w: float, l: float) -> float:
     """The cmim's capacitance in F."""
     c, t = index(table, corner, temp)
     return sum(wi * wj * table.cmim[c, t, i, j]
-               for i, wi in weights(table, "cmim width", table.cmim_side, w)
-               for j, wj in weights(table, "cmim length", table.cmim_side, l))
+               for i, wi in bracket(table.path.name, "cmim width", "um", table.cmim_side, w)
+               for j, wj in bracket(table.path.name, "cmim length", "um", table.cmim_side, l))

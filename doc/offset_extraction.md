@@ -12,7 +12,7 @@ The 1.18 mV of the Pelgrom method equals the threshold terms alone. The current 
 
 ## Runs
 
-All runs are at tt and 27 degC unless the row says otherwise. The interval is the 95 percent chi-square interval of a sample standard deviation, which is what signoff reports. Scratch runs of our own used one thread each and the kit's libraries with the mismatch sections, with the same deck header and seeds as signoff, and were started from /work/scratch/offset.
+All runs are at tt and 27 degC unless the row says otherwise. The interval is the 95 percent chi-square interval of a sample standard deviation, which is what signoff reports. Scratch runs of our own used one thread each and the kit's libraries with the mismatch sections, with the same deck header and seeds as signoff, from a scratch folder outside the repository.
 
 | run | netlist | samples | seeds | sigma (mV) | 95 percent interval (mV) |
 |---|---|---|---|---|---|
@@ -31,7 +31,7 @@ All runs are at tt and 27 degC unless the row says otherwise. The interval is th
 
 The commands were these.
 
-- A is `signoff sim signoff/miller_ota.toml offset --samples 300 --at temp=27 --schematic -j 3 --out /work/scratch/mc/sch` and B the same without `--schematic` and with `--out /work/scratch/mc/ext`, run from the project root.
+- A is `signoff sim signoff/miller_ota.toml offset --samples 300 --at temp=27 --schematic -j 3 --out OUT` and B the same without `--schematic`, run from the project root with a scratch folder as OUT.
 - C to H are `python3 tools/mc.py VARIANT 2000 27 3` (300 for D), where VARIANT is sch, sch_pl0, sch_split, sch_splitall, ext and ext_short. Each seed is one ngspice run of the offset bench's deck on a netlist in `nets/`, written by `python3 tools/variants.py`.
 
 The split netlists have one instance per finger with the finger's width, ng=1 and no m, as the extraction writes them. The shorted netlist merges the nets that the extraction's wiring resistors join.
