@@ -17,12 +17,14 @@ TABLES := build/tables/.built
 all: stamp
 	$(MAKE) signoff
 
-$(PY): pyproject.toml
+# The venv's python is a link to the system's interpreter, so the stamp is a file of our own.
+INSTALLED := $(VENV)/.installed
+$(INSTALLED): pyproject.toml
 	$(PYTHON311) -m venv $(VENV)
 	$(PY) -m pip install -q -e '.[test]'
 	touch $@
 
-stamp: $(PY)
+stamp: $(INSTALLED)
 	$(PY) -m naspole.cli stamp
 
 include xschem/netlist.mk
@@ -37,7 +39,7 @@ signoff: views
 # gm/ID tables of the lv devices and the passives at every corner, with the finger widths and
 # lengths of the sizing record, swept on all the CPUs we may use.
 MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
-$(TABLES): $(PY) naspole/devices/sweep.py naspole/devices/passives.py naspole/ngspice.py sizing/miller_ota.toml \
+$(TABLES): $(INSTALLED) naspole/devices/sweep.py naspole/devices/passives.py naspole/ngspice.py sizing/miller_ota.toml \
 		$(MODELS)/cornerMOSlv.lib $(MODELS)/cornerRES.lib $(MODELS)/cornerCAP.lib
 	$(PY) -m naspole.cli tables --out build/tables --sizes sizing/miller_ota.toml
 	touch $@
@@ -48,7 +50,7 @@ predict: $(TABLES)
 	$(PY) -m naspole.cli predict
 
 # The predictions' tests read the built tables.
-pytest: $(PY) $(NETLIST) $(BENCHES) $(TABLES)
+pytest: $(INSTALLED) $(NETLIST) $(BENCHES) $(TABLES)
 	$(PY) -m pytest -q
 
 # The tests read the committed schematics, so `make test` never stamps first.

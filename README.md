@@ -184,7 +184,7 @@ Formulas without a printed example (the cascodes, Darlington, CC-CB, CD-CG and t
 
 ## Device tables
 
-`naspole tables` sweeps sg13_lv_nmos and sg13_lv_pmos at the five sections of cornerMOSlv.lib, at -40, 27 and 125 degC and at eleven lengths from 0.13 to 8 um, in single fingers 2 um wide. With `--sizes FILE` it adds every finger width and length of that sizing record, so that each device is looked up at its own finger. For the committed record that makes four nmos and two pmos finger widths and 13 lengths, 1170 ngspice decks. Each deck runs in its own folder with one thread, and sweeps VGS and VDS from 0 to 1.2 V in steps of 25 and 50 mV at VSB of 0, 0.2, 0.4 and 0.6 V. The same command measures the kit's rppd and cmim at bcs, typ and wcs and at each temperature, in nine more decks. The tables go to `build/tables`, one file per device, corner, temperature and finger width, and are never committed. `make tables` took 83 s of wall time and 6.4 CPU-minutes on five of this machine's cores. `make test` builds them from source before the tests, which read them.
+`naspole tables` sweeps sg13_lv_nmos and sg13_lv_pmos at the five sections of cornerMOSlv.lib, at -40, 27 and 125 degC and at eleven lengths from 0.13 to 8 um, in single fingers 2 um wide. With `--sizes FILE` it adds every finger width and length of that sizing record, so that each device is looked up at its own finger. For the committed record that makes four nmos and two pmos finger widths and 13 lengths, 1170 ngspice decks. Each deck runs in its own folder with one thread, and sweeps VGS and VDS from 0 to 1.2 V in steps of 25 and 50 mV at VSB of 0, 0.2, 0.4 and 0.6 V. The same command measures the kit's rppd and cmim at bcs, typ and wcs and at each temperature, in nine more decks. The tables go to `build/tables`, one file per device, corner, temperature and finger width, and are never committed. `make tables` took 65 s of wall time and 6.9 CPU-minutes on this 8-core machine, and 193 s and 6.3 CPU-minutes held to two cores with `taskset -c 0,1`. `make test` builds them from source before the tests, which read them.
 
 `naspole.devices.lookup` reads the gm/ID tables and looks a device up in the manner of Jespers and Murmann, *Systematic Design of Analog CMOS Circuits*. It interpolates linearly in L, VDS and VSB between the two neighbouring grid points of each, then along VGS. It refuses a lookup outside the swept range of any coordinate, and a gm/ID above the curve's maximum, below which gm/ID has two VGS values.
 
@@ -203,7 +203,7 @@ Figures per width are per um of the finger the sweep used. Cgg includes the gate
 
 ## Predictions
 
-`naspole predict` (or `make predict`) reads the sizing record and the tables and prints the predicted supply current, dc gain, GBW, phase margin, second pole, zero, slew on each edge, offset sigma and input noise at 1 MHz at 45 grid points, the five processes at -40, 27 and 125 degC with both passives at bcs, typ and wcs. It also names the worst grid point of each figure. `doc/prediction_model.md` explains the model. On the built tables it took 7.6 s for the whole grid.
+`naspole predict` (or `make predict`) reads the sizing record and the tables and prints the predicted supply current, dc gain, GBW, phase margin, second pole, zero, slew on each edge, offset sigma and input noise at 1 MHz at 45 grid points, the five processes at -40, 27 and 125 degC with both passives at bcs, typ and wcs. It also names the worst grid point of each figure. `doc/prediction_model.md` explains the model. On the tables of the CI run below it took 7.4 s for the whole grid on one core.
 
 The table puts the predictions at tt, with the passives at typ, beside the figures of the `signoff run` in the timed CI run below, which are taken on the netlist extracted with wire resistance. The tests compare the predictions with the schematic netlist instead (see the model's note). signoff does not yet measure the second pole or the zero.
 
