@@ -71,3 +71,10 @@ def test_deck_measures_every_part():
     text = passives.deck_text("wcs", 125, (0.5,), (10.0, 20.0), (5.0,))
     assert ".lib cornerRES.lib res_wcs" in text and ".lib cornerCAP.lib cap_wcs" in text and ".temp 125" in text
     assert text.count("print rppd_") == 2 and text.count("print cmim_") == 1
+
+
+def test_a_value_missing_from_ngspice_fails(tmp_path, monkeypatch):
+    whole = passives.deck_text
+    monkeypatch.setattr(passives, "deck_text", lambda *values: whole(*values).replace("print cmim_0_0\n", ""))
+    with pytest.raises(passives.SweepError, match="no positive cmim_0_0"):
+        passives.measure(tmp_path, "typ", 27, (0.5,), (10.0,), (5.0,))

@@ -197,3 +197,9 @@ def test_tables_without_the_new_figures_are_refused(tmp_path):
     shutil.copy(TABLES / "passives.npz", tmp_path)
     with pytest.raises(PredictError, match="lacks cdg, run `naspole tables` again"):
         predict.predict(RECORD, tmp_path, [TT])
+
+
+def test_tables_refuse_a_bad_record_before_sweeping(tmp_path, capsys):
+    assert main(["tables", "--sizes", str(tmp_path / "missing.toml"), "--out", str(tmp_path / "tables")]) == 1
+    assert "sizes file not found" in capsys.readouterr().err
+    assert not (tmp_path / "tables").exists()

@@ -8,6 +8,7 @@ for the rppd's resistance (linear in its length) and the cmim's capacitance (lin
 and length apart).
 """
 
+import shutil
 import sys
 import zipfile
 from concurrent.futures import ThreadPoolExecutor
@@ -100,11 +101,7 @@ def build(out: Path, rppd_widths=RPPD_WIDTHS, rppd_lengths=RPPD_LENGTHS, sides=C
     }
     path = Path(out) / NAME
     save(path, arrays)
-    for folder in work.iterdir():
-        for file in folder.iterdir():
-            file.unlink()
-        folder.rmdir()
-    work.rmdir()
+    shutil.rmtree(work)
     print(f"passives: {len(points)} decks", file=stream, flush=True)
     return path
 
