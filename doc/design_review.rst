@@ -44,7 +44,7 @@ Findings of the first review
      - CI over 60 minutes on two cores
      - minor
      - CI is timed on 8 cores and held to two cores
-     - the README's CI time, 208 s on 8 cores and 377 s on two
+     - the README's CI time, 238 s on 8 cores and 562 s on two
    * - DR7
      - current growth to ss_hot_rlow taken as 1.6 times tt
      - minor

@@ -246,4 +246,4 @@ Both make a virtual environment in `build/venv`. `make test` leaves the committe
 
 ## CI time
 
-We timed `bash .ci/run` with an empty HOME on fresh clones on this 8-core machine, with the tables built from source. The whole run took 208 s of wall time and 12.4 CPU-minutes. Held to two cores with `taskset -c 0,1` on the processes it starts, it took 377 s of wall time and 10.6 CPU-minutes. CPU time counts user and system time. Both runs ended with `SIGNOFF PASS`. The budget is 45 minutes on two cores.
+We timed `bash .ci/run` with an empty HOME on fresh clones on this 8-core machine, with the tables built from source. The whole run took 238 s of wall time and 15.5 CPU-minutes. Held to two cores with `taskset -c 0,1` on the processes it starts, it took 562 s of wall time and 16.4 CPU-minutes. The tables for the predictions take about 6.5 CPU-minutes of that. CPU time counts user and system time. Both runs ended with `SIGNOFF PASS`. The budget is 45 minutes on two cores.
