@@ -8,7 +8,7 @@ naspole.equations.miller.
 
 import math
 import os
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -26,7 +26,6 @@ VDD = 1.2
 COMMON_MODE = 0.3
 LOAD_F = 2e-12
 NOISE_HZ = 1e6
-BOLTZMANN = 1.380649e-23
 
 NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
 # The devices the model uses, with the model each must have.
@@ -37,7 +36,6 @@ MODELS = {
 }
 # M16 to M18 only start the bias cell. They are off in operation, and M17 (0.15 by 10 um) lies
 # outside the tables, so the model leaves them out.
-START_UP = ("M16", "M17", "M18")
 
 
 class PredictError(Exception):
@@ -589,8 +587,7 @@ def length_slope(tables: Tables, state: State) -> float:
     lengths = table.L
     k = int(np.clip(np.searchsorted(lengths, state.device.l), 1, lengths.size - 1))
     low, high = lengths[k - 1], lengths[k]
-    values = [tables.lookup(Device(state.device.name, state.device.model, state.device.w, length,
-                                   state.device.ng), lookup.at_vgs, state.vgs, state.vds, state.vsb)["id"]
+    values = [tables.current(replace(state.device, l=length), state.vgs, state.vds, state.vsb)
               for length in (low, high)]
     return (math.log(values[1]) - math.log(values[0])) / (high - low)
 

@@ -180,16 +180,19 @@ def bracket(where: str, name: str, unit: str, grid: np.ndarray, value: float) ->
     return [(k, 1.0 - t), (k + 1, t)]
 
 
-def curve(table: Table, L: float, VDS: float, VSB: float) -> Curve:
-    """Multilinear in L, VSB and VDS between the neighbouring grid points of each."""
+def corners(table: Table, L: float, VDS: float, VSB: float) -> list[tuple[int, int, int, float]]:
+    """The neighbouring grid points in L, VSB and VDS with their multilinear weights."""
     around = [neighbours(table, name, getattr(table, name), value)
               for name, value in (("L", L), ("VSB", VSB), ("VDS", VDS))]
+    return [(i, j, k, wi * wj * wk) for i, wi in around[0] for j, wj in around[1] for k, wk in around[2]]
+
+
+def curve(table: Table, L: float, VDS: float, VSB: float) -> Curve:
+    """Multilinear in L, VSB and VDS between the neighbouring grid points of each."""
     figures = {name: np.zeros(table.VGS.size) for name in table.figures}
-    for i, wi in around[0]:
-        for j, wj in around[1]:
-            for k, wk in around[2]:
-                for name in figures:
-                    figures[name] += wi * wj * wk * table.figures[name][i, j, k]
+    for i, j, k, weight in corners(table, L, VDS, VSB):
+        for name in figures:
+            figures[name] += weight * table.figures[name][i, j, k]
     return Curve(table, float(L), float(VDS), float(VSB), table.VGS, figures)
 
 
@@ -285,16 +288,7 @@ def vgs_at_id_w(table: Table, id_w: float, L: float, VDS: float, VSB: float) -> 
 
 def figure_at_vgs(table: Table, name: str, VGS: float, L: float, VDS: float, VSB: float) -> float:
     """One figure per unit width at a VGS, as `at_vgs` gives it, without working out the others."""
-    around = [neighbours(table, axis, getattr(table, axis), value)
-              for axis, value in (("L", L), ("VSB", VSB), ("VDS", VDS))]
-    (g, wg), *rest = neighbours(table, "VGS", table.VGS, VGS)
+    along = neighbours(table, "VGS", table.VGS, VGS)
     values = table.figures[name]
-    total = 0.0
-    for i, wi in around[0]:
-        for j, wj in around[1]:
-            for k, wk in around[2]:
-                weight = wi * wj * wk
-                total += weight * wg * values[i, j, k, g]
-                for g2, wg2 in rest:
-                    total += weight * wg2 * values[i, j, k, g2]
-    return float(total)
+    return float(sum(weight * weight_gs * values[i, j, k, g]
+                     for i, j, k, weight in corners(table, L, VDS, VSB) for g, weight_gs in along))

@@ -23,10 +23,7 @@ def stage_gain(gm, ro_a, ro_b):
 
 
 def nulling_resistor(Rz):
-    Rz = given("Rz", Rz)
-    if Rz.is_negative:
-        raise EquationError(f"Rz must not be negative, not {Rz}")
-    return Rz
+    return not_negative("Rz", Rz)
 
 
 def response(Gm1, Gm2, R1, R2, C1, C2, Cc, Rz=0):
