@@ -149,11 +149,16 @@ class Tables:
 
     def __init__(self, folder: Path, point: Point):
         self.folder, self.point = Path(folder), point
-        self.loaded: dict[tuple[str, float], lookup.Table] = {}
-        try:
-            self.passives = passives.read(self.folder)
-        except TableError as error:
-            raise PredictError(str(error)) from None
+        # A search predicts many records on one grid, so every Tables of a folder and point shares its loads.
+        key = (str(self.folder.resolve()), point.process, point.temp)
+        self.loaded: dict[tuple[str, float], lookup.Table] = LOADED.setdefault(key, {})
+        self.diodes: dict[tuple, tuple[np.ndarray, np.ndarray]] = DIODES.setdefault(key, {})
+        if key[0] not in PASSIVES:
+            try:
+                PASSIVES[key[0]] = passives.read(self.folder)
+            except TableError as error:
+                raise PredictError(str(error)) from None
+        self.passives = PASSIVES[key[0]]
 
     def table(self, device: Device) -> lookup.Table:
         key = (device.model, round(device.finger, 9))
@@ -192,16 +197,66 @@ class Tables:
 
     def diode(self, device: Device, current: float, vsb: float = 0.0) -> float:
         """The VGS of a device whose drain is its gate, along VGS = VDS."""
-        if not 0 < current <= self.current(device, VDD, VDD, vsb):
+        vgs, log_current = self.diode_curve(device, vsb)
+        per_width = current / device.w
+        if not 0 < per_width <= math.exp(log_current[-1]) * (1 + lookup.EDGE):
             raise PredictError(f"{device.name} at {self.point.name}: {current * 1e6:.4g} uA is beyond what the "
                                f"device carries as a diode at {VDD:g} V")
-        return root(lambda vgs: self.current(device, vgs, vgs, vsb) - current, 0.0, VDD, 1e-7)
+        # Deep below threshold the curve is cut where the model's current stops rising, so the
+        # root finder takes over there.
+        if per_width < math.exp(log_current[0]):
+            return root(lambda value: self.current(device, value, value, vsb) - current, 0.0, vgs[0], 1e-7)
+        return float(np.interp(math.log(per_width), log_current, vgs))
+
+    def diode_curve(self, device: Device, vsb: float) -> tuple[np.ndarray, np.ndarray]:
+        """VGS and the log of the current per width along VGS = VDS, on a fine grid from the table.
+
+        Each point is the table's own multilinear value, and the diode's VGS is then linear in the
+        log of the current between points 2.5 mV apart, within 0.01 percent of the exact root.
+        """
+        key = (device.model, round(device.finger, 9), device.l, round(vsb, 9))
+        if key not in self.diodes:
+            table = self.table(device)
+            try:
+                around = [lookup.neighbours(table, name, getattr(table, name), value)
+                          for name, value in (("L", device.l), ("VSB", vsb))]
+            except RangeError as error:
+                raise PredictError(f"{device.name} at {self.point.name}: {error}") from None
+            plane = sum(wi * wj * table.figures["id"][i, j] for i, wi in around[0] for j, wj in around[1])
+            vgs = np.linspace(DIODE_STEP, VDD, int(round(VDD / DIODE_STEP)))
+            current = bilinear(plane, table.VDS, table.VGS, vgs, vgs)
+            rising = current.size - 1
+            while rising > 0 and 0 < current[rising - 1] < current[rising]:
+                rising -= 1
+            if rising > current.size - 3:
+                raise PredictError(f"{table.path}: the diode current of {device.name} does not rise towards {VDD:g} V")
+            self.diodes[key] = (vgs[rising:], np.log(current[rising:]))
+        return self.diodes[key]
 
     def lookup(self, device: Device, function, value: float, vds: float, vsb: float):
         try:
             return function(self.table(device), value, device.l, vds, vsb)
         except (RangeError, TableError) as error:
             raise PredictError(f"{device.name} at {self.point.name}: {error}") from None
+
+
+LOADED: dict[tuple, dict] = {}
+DIODES: dict[tuple, dict] = {}
+PASSIVES: dict[str, passives.Passives] = {}
+DIODE_STEP = 0.0025
+
+
+def bilinear(plane: np.ndarray, rows: np.ndarray, columns: np.ndarray, x: np.ndarray, y: np.ndarray) -> np.ndarray:
+    """plane[rows, columns] at the points (x, y), linear in each between the grid points."""
+    def weights(grid, values):
+        values = np.clip(values, grid[0], grid[-1])
+        k = np.clip(np.searchsorted(grid, values, side="right") - 1, 0, grid.size - 2)
+        return k, (values - grid[k]) / (grid[k + 1] - grid[k])
+
+    i, t = weights(rows, x)
+    j, u = weights(columns, y)
+    return ((1 - t) * (1 - u) * plane[i, j] + t * (1 - u) * plane[i + 1, j]
+            + (1 - t) * u * plane[i, j + 1] + t * u * plane[i + 1, j + 1])
 
 
 def root(function, low: float, high: float, tolerance: float) -> float:
@@ -276,6 +331,9 @@ def beta_multiplier(devices: dict[str, Device], tables: Tables) -> Bias:
         return vsg14, mirrored, tables.diode(m13, mirrored)
 
     def excess(current):
+        # Past what M14 carries as a diode at full supply the loop can't hold the current either.
+        if current > tables.current(m14, VDD, VDD):
+            return -current
         vsg14, _, vgs13 = branches(current)
         source = current * resistance
         drain = VDD - vsg14 - source
@@ -526,14 +584,16 @@ def second_pole(poles) -> tuple[float, float | None]:
 
 
 def lowest_zero(zeros) -> float:
-    """The zero of least magnitude as a root in Hz, negative in the left half plane."""
+    """The zero of least magnitude as a root in Hz, negative in the left half plane.
+
+    Where Rz puts its zero near the mirror's own zero the two can join into a complex pair, and
+    the pair's natural frequency stands for it, with the sign of its real part.
+    """
     zeros = sorted(zeros, key=abs)
     if not zeros:
         raise PredictError("the loop model has no zero")
     zero = zeros[0]
-    if abs(zero.imag) > 1e-6 * abs(zero):
-        raise PredictError("the lowest zero of the loop model is complex")
-    return zero.real / (2 * math.pi)
+    return math.copysign(abs(zero), zero.real) / (2 * math.pi)
 
 
 def slew(op: OperatingPoint) -> tuple[float, float]:
