@@ -5,8 +5,9 @@ from pathlib import Path
 import pya
 
 ROOT = Path(__file__).resolve().parent.parent
-SIZES = ROOT / "sizing" / "miller_ota.toml"
-GDS = ROOT / "build" / "gds" / "miller_ota.gds"
+# `naspole size` draws each candidate it would write with -rd sizes=FILE -rd gds=FILE, to see that it fits.
+SIZES = Path(globals().get("sizes") or ROOT / "sizing" / "miller_ota.toml")
+GDS = Path(globals().get("gds") or ROOT / "build" / "gds" / "miller_ota.gds")
 PNG = ROOT / "build" / "miller_ota.png"
 TOP = "miller_ota"
 
@@ -336,6 +337,23 @@ def within(x, span, what):
     return x
 
 
+def reach(canvas, x, y, lower, span, level, upper_lower):
+    """Joins a point on metal index lower to a line at y = level that spans x0 to x1 on metal index
+    upper_lower. Where the line spans x the join runs straight on Metal3, or else on Metal4, which
+    nothing else in this block uses, along x and then along the line to its nearest end."""
+    x0, x1 = span
+    pads = lambda index: (M1,) if index == 0 else None
+    if x0 + 0.2 <= x <= x1 - 0.2:
+        canvas.via(x, y, lower, 2, pads=pads(lower))
+        canvas.wire(M3, [(x, y), (x, level)])
+        canvas.via(x, level, upper_lower, 2, pads=pads(upper_lower))
+        return
+    landing = snap(min(max(x, x0 + 0.5), x1 - 0.5))
+    canvas.via(x, y, lower, 3, pads=pads(lower))
+    canvas.wire(M4, [(x, y), (x, level), (landing, level)])
+    canvas.via(landing, level, upper_lower, 3, pads=pads(upper_lower))
+
+
 def draw():
     sizes = Sizes(SIZES)
     canvas = Canvas()
@@ -434,10 +452,8 @@ def draw():
 
     # Rz beside Cc, cap_top at its foot, out at its head
     canvas.place(rz, pya.DTrans(pya.DVector(island.x - rz_pads[0].center().x, island.y - rz_pads[0].center().y)))
-    rz_top = pya.DPoint(within(island.x, out_track, "Rz under the drains of M7"), island.y + rz_span)
-    canvas.via(rz_top.x, rz_top.y, 0, 2, pads=(M1,))
-    canvas.wire(M3, [(rz_top.x, rz_top.y), (rz_top.x, out_track[2])])
-    canvas.via(rz_top.x, out_track[2], 1, 2)
+    rz_top = pya.DPoint(island.x, island.y + rz_span)
+    reach(canvas, rz_top.x, rz_top.y, 0, out_track[:2], out_track[2], 1)
 
     # RB along the bottom, rb_top at its right end under M12
     rb = canvas.pcell("rppd", {"model": "res_rppd", "w": um(rb_size["w"]), "l": um(rb_size["l"]), "b": "0"})
@@ -487,17 +503,11 @@ def draw():
     canvas.via(tab, spine, 1, 4, pads=(M5,))
 
     # out
-    x = within(sinks.stripe_x("out")[-1], out_track, "M6 under the drains of M7")
-    canvas.via(x, m6_out[2], 1, 2)
-    canvas.wire(M3, [(x, m6_out[2]), (x, out_track[2])])
-    canvas.via(x, out_track[2], 1, 2)
+    reach(canvas, sinks.stripe_x("out")[-1], m6_out[2], 1, out_track[:2], out_track[2], 1)
 
     # nbias, pbias, start and the pull-up's gate, down from the vdd well
     nbias_strap = bias.strap("nbias")
-    x = within(sources.stripe_x("nbias")[0], nbias_strap[:2], "M15 over the nbias gates")
-    canvas.via(x, nbias_track[2], 1, 2)
-    canvas.wire(M3, [(x, nbias_track[2]), (x, nbias_strap[2])])
-    canvas.via(x, nbias_strap[2], 0, 2)
+    reach(canvas, sources.stripe_x("nbias")[0], nbias_track[2], 1, nbias_strap[:2], nbias_strap[2], 0)
     x = within(snap(bias.stripe_x("pbias")[-1] - 0.7), pbias_track, "pbias")
     canvas.via(x, sources.strap("pbias")[2], 0, 2)
     canvas.wire(M3, [(x, sources.strap("pbias")[2]), (x, pbias_track[2])])
@@ -553,7 +563,10 @@ def main():
     canvas = draw()
     GDS.parent.mkdir(parents=True, exist_ok=True)
     canvas.layout.write(str(GDS))
-    picture(PNG)
+    extent = canvas.top.dbbox()
+    print(f"area_um2 = {extent.width() * extent.height():.1f}")
+    if "gds" not in globals():
+        picture(PNG)
 
 
 main()

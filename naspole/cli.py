@@ -29,10 +29,22 @@ def main(argv=None):
     predict_parser = commands.add_parser("predict", help="predict the OTA's figures at every grid point from the tables")
     predict_parser.add_argument("--sizes", default="sizing/miller_ota.toml", help="sizing record (default: %(default)s)")
     predict_parser.add_argument("--tables", default="build/tables", help="table folder (default: %(default)s)")
+    size_parser = commands.add_parser("size", help="size the OTA for its targets and write the sizing record")
+    size_parser.add_argument("--targets", default="sizing/miller_ota.targets.toml",
+                             help="targets file (default: %(default)s)")
+    size_parser.add_argument("--limits", default="signoff/miller_ota.limits.toml",
+                             help="limits file of the specification (default: %(default)s)")
+    size_parser.add_argument("--tables", default="build/tables", help="table folder (default: %(default)s)")
+    size_parser.add_argument("--out", default="sizing/miller_ota.toml", help="sizing record (default: %(default)s)")
+    size_parser.add_argument("--jobs", type=int, default=None,
+                             help="candidates at once (default: the CPUs this process may use)")
     arguments = parser.parse_args(argv)
 
     if arguments.command == "predict":
         return predict(arguments)
+
+    if arguments.command == "size":
+        return size(arguments)
 
     if arguments.command == "equations":
         examples = [two_stage(), two_stage_zero(), cc_ce(), ce()]
@@ -68,6 +80,29 @@ def predict(arguments) -> int:
         return 1
     print(text)
     print(f"\n{len(results)} grid points in {time.monotonic() - started:.1f} s")
+    return 0
+
+
+def size(arguments) -> int:
+    from naspole.predict import PredictError
+    from naspole.size import SizeError, chosen, search, write
+
+    if arguments.jobs is not None and arguments.jobs < 1:
+        print("naspole size: error: --jobs needs at least 1", file=sys.stderr)
+        return 1
+    started = time.monotonic()
+    try:
+        best, targets, factor, lines = search(Path(arguments.targets), Path(arguments.limits), Path(arguments.tables),
+                                              arguments.jobs)
+        write(best, Path(arguments.out))
+    except (SizeError, PredictError) as error:
+        print(f"naspole size: error: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    print(f"chose {best.choice.describe()}")
+    print(f"least worst supply current {best.worst_current:.1f} uA, written to {arguments.out}")
+    print("\n".join(chosen(best, targets, factor)))
+    print(f"in {time.monotonic() - started:.1f} s")
     return 0
 
 

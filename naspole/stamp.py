@@ -19,6 +19,7 @@ KINDS = {
     "cap_cmim": ("w", "l"),
 }
 LENGTHS = ("w", "l")
+RECORD_TABLES = ("choices", "predictions")
 
 
 class StampError(Exception):
@@ -69,6 +70,10 @@ def read_sizes(path):
         raise StampError(f"{path}: not valid TOML ({error})") from None
     except UnicodeDecodeError as error:
         raise StampError(f"{path}: not valid TOML ({error})") from None
+    # A generated record also holds the search's choices and its predictions, which are no devices.
+    for name in RECORD_TABLES:
+        if name in data and not isinstance(data.pop(name), dict):
+            raise StampError(f"{path}: {name} is not a table")
     if not data:
         raise StampError(f"{path}: no devices")
     for name, entry in data.items():

@@ -1,0 +1,624 @@
+"""Sizes the Miller OTA for its specification rows with margin at every grid point of `naspole predict`.
+
+doc/sizing.md explains the steps. Each candidate of a small fixed grid of design choices is sized
+in the order of the architecture's section Sizing, predicted at a few screening points and then
+over the whole grid, and the one with the least supply current at its worst point is written.
+"""
+
+import itertools
+import math
+import multiprocessing
+import os
+import subprocess
+import tempfile
+import tomllib
+from dataclasses import dataclass, fields, replace
+from fractions import Fraction
+from pathlib import Path
+
+from naspole import predict
+from naspole.devices import lookup, passives
+from naspole.devices.lookup import RangeError, TableError
+from naspole.predict import NMOS, PMOS, Device, Point, PredictError, Tables
+
+TT = Point("tt", 27, "typ")
+GRID = 0.005
+ROOT = Path(__file__).resolve().parent.parent
+LAYOUT = ROOT / "layout" / "miller_ota.py"
+# Drawing a candidate takes a few seconds, so a run stops its drawings at this count.
+MOST_DRAWN = 8
+DRAW_TIMEOUT = 300
+
+# Each row the sizing can size for and the predicted figures that stand for it.
+PREDICTED = {
+    "dc_gain": ("dc_gain_db",),
+    "gbw": ("gbw_mhz",),
+    "phase_margin": ("phase_margin_deg",),
+    "supply_current": ("supply_current_ua",),
+    "offset_sigma": ("offset_sigma_mv",),
+    "slew": ("slew_rise_vus", "slew_fall_vus"),
+    "noise": ("noise_nv",),
+    "area": (),
+}
+# The few points where the hand-sized OTA was worst for some row. A candidate is predicted there
+# first, and over the whole grid only once it meets every target there.
+SCREEN = (Point("ff", 125, "bcs"), Point("sf", 125, "bcs"), Point("fs", -40, "wcs"), Point("ss", -40, "wcs"), TT)
+
+# The structure that every candidate shares. The PMOS sources and the bias mirror are units of one
+# device, so every mirror ratio is an exact count, and M6 shares the finger of M3 and M4.
+PAIR_FINGER = 8.75
+UNIT_FINGER = 2.0
+MIRROR_FINGER = 9.0
+BIAS_UNITS = 1
+RESISTOR_WIDTH = 0.5
+FIXED = {
+    "M12": Device("M12", NMOS, 4.0, 4.2, 4),
+    "M13": Device("M13", NMOS, 1.0, 4.2, 1),
+    "M16": Device("M16", NMOS, 1.0, 1.0, 1),
+    "M17": Device("M17", PMOS, 0.15, 10.0, 1),
+    "M18": Device("M18", NMOS, 1.0, 1.0, 1),
+}
+# The drain voltages at which the first cut reads the pair's and the mirror's current density.
+PAIR_VDS = 0.45
+MIRROR_VDS = 0.4
+# The first cut of gm1 aims this far above the GBW target at the candidate's worst cold point.
+GBW_AIM = 1.03
+# A candidate whose first cut misses by more than this is far from working, and a larger step
+# would only make its currents absurd.
+AIM_RANGE = (0.7, 1.5)
+
+
+class SizeError(Exception):
+    """A targets file, limits file or search that gives no sizing."""
+
+
+@dataclass(frozen=True)
+class Target:
+    row: str
+    figures: tuple[str, ...]
+    bound: float
+    sense: int
+    unit: str
+    everywhere: bool
+
+    def met(self, value: float) -> bool:
+        return self.sense * (value - self.bound) >= 0
+
+    def describe(self) -> str:
+        return f"{self.row} {'at least' if self.sense > 0 else 'at most'} {self.bound:.4g} {self.unit}"
+
+
+@dataclass(frozen=True)
+class Choice:
+    compensation_pf: float
+    pair_gm_id: float
+    pair_length: float
+    mirror_length: float
+    source_length: float
+    second_length: float
+    second_pole: float
+    zero: float
+    bias_ua: float
+    mirror_gm_id: float
+
+    def describe(self) -> str:
+        return ", ".join(f"{field.name} {getattr(self, field.name):g}" for field in fields(self))
+
+
+CHOICES = tuple(field.name for field in fields(Choice))
+TARGET_KEYS = {"margin", "margin_percent", "at"}
+
+
+def read_toml(path: Path, what: str) -> dict:
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except FileNotFoundError:
+        raise SizeError(f"{path}: no such {what}") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise SizeError(f"{path}: not valid TOML ({error})") from None
+
+
+def number(path: Path, where: str, value) -> float:
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SizeError(f"{path}: {where} is not a number: {value!r}")
+    return float(value)
+
+
+def sample_factor(samples: int, z: float = 1.645) -> float:
+    """How far above the true sigma the sigma of this many samples reads, at its 95th percentile.
+
+    The sample variance has samples - 1 degrees of freedom, and we take the chi-square quantile by
+    the Wilson and Hilferty approximation, which is within 0.1 percent here.
+    """
+    k = samples - 1
+    if k < 2:
+        raise SizeError(f"a sigma of {samples} samples has no spread to size for")
+    quantile = k * (1 - 2 / (9 * k) + z * math.sqrt(2 / (9 * k))) ** 3
+    return math.sqrt(quantile / k)
+
+
+def read_targets(path: Path, limits_path: Path) -> tuple[list[Target], dict[str, list[float]], float]:
+    """The targets with their bounds from the limits file, the grid of choices, and the offset's sample factor."""
+    data = read_toml(Path(path), "targets file")
+    unknown = sorted(set(data) - {"targets", "choices"})
+    if unknown:
+        raise SizeError(f"{path}: unknown key {', '.join(unknown)}, expected targets and choices")
+    if not isinstance(data.get("targets"), dict) or not data["targets"]:
+        raise SizeError(f"{path}: no [targets] table")
+    if not isinstance(data.get("choices"), dict):
+        raise SizeError(f"{path}: no [choices] table")
+    rows = {spec.get("name"): spec for spec in read_toml(Path(limits_path), "limits file").get("spec", [])}
+    targets, samples = [], None
+    for row, entry in data["targets"].items():
+        if row not in rows:
+            raise SizeError(f"{path}: the target {row} names no row of {limits_path}")
+        if row not in PREDICTED:
+            raise SizeError(f"{path}: the target {row} has no prediction to size for, only "
+                            f"{', '.join(PREDICTED)}")
+        if not isinstance(entry, dict):
+            raise SizeError(f"{path}: targets.{row} is not a table")
+        extra = sorted(set(entry) - TARGET_KEYS)
+        if extra:
+            raise SizeError(f"{path}: targets.{row} has unknown key {', '.join(extra)}")
+        if ("margin" in entry) == ("margin_percent" in entry):
+            raise SizeError(f"{path}: targets.{row} needs one of margin and margin_percent")
+        at = entry.get("at", "every point")
+        if at not in ("every point", "tt"):
+            raise SizeError(f"{path}: targets.{row} at = {at!r}, expected 'every point' or 'tt'")
+        spec = rows[row]
+        if ("min" in spec) == ("max" in spec):
+            raise SizeError(f"{limits_path}: the row {row} needs one bound, a min or a max, to size for")
+        sense = 1 if "min" in spec else -1
+        limit = number(Path(limits_path), f"the bound of {row}", spec["min" if sense > 0 else "max"])
+        if "margin" in entry:
+            margin = number(Path(path), f"targets.{row}.margin", entry["margin"])
+            bound = limit + sense * margin
+        else:
+            margin = number(Path(path), f"targets.{row}.margin_percent", entry["margin_percent"])
+            bound = limit * (1 + sense * margin / 100)
+        if margin < 0:
+            raise SizeError(f"{path}: targets.{row} has a negative margin, which would ease the row")
+        if "samples" in spec:
+            samples = int(spec["samples"])
+        targets.append(Target(row, PREDICTED[row], bound, sense, str(spec.get("unit", "")), at == "every point"))
+    choices = {}
+    for name in CHOICES:
+        values = data["choices"].get(name)
+        if not isinstance(values, list) or not values:
+            raise SizeError(f"{path}: choices.{name} should be a list of numbers")
+        choices[name] = [number(Path(path), f"choices.{name}", value) for value in values]
+    extra = sorted(set(data["choices"]) - set(CHOICES))
+    if extra:
+        raise SizeError(f"{path}: unknown choice {', '.join(extra)}")
+    return targets, choices, sample_factor(samples) if samples else 1.0
+
+
+def candidates(choices: dict[str, list[float]]) -> list[Choice]:
+    return [Choice(*values) for values in itertools.product(*(choices[name] for name in CHOICES))]
+
+
+def lengths_needed(choices: dict[str, list[float]]) -> tuple[float, ...]:
+    """Every device length a candidate can have, for `naspole tables`."""
+    found = {device.l for device in FIXED.values() if device.name != "M17"}
+    found |= set(choices["pair_length"]) | set(choices["source_length"]) | set(choices["mirror_length"])
+    found |= set(choices["second_length"])
+    return tuple(sorted(found))
+
+
+FINGERS = {NMOS: (1.0, MIRROR_FINGER), PMOS: (UNIT_FINGER, PAIR_FINGER)}
+
+
+def snap(value: float) -> float:
+    return round(round(value / GRID) * GRID, 3)
+
+
+def side_for(table: passives.Passives, capacitance: float) -> float:
+    """The side of a square cmim of this capacitance at tt and 27 degC, on the drawing grid."""
+    def excess(side):
+        return passives.capacitance(table, TT.passives, TT.temp, side, side) - capacitance
+
+    sides = table.cmim_side
+    try:
+        return snap(predict.root(excess, float(sides[0]), float(sides[-1]), 1e-4))
+    except PredictError:
+        raise SizeError(f"a cmim of {capacitance * 1e12:g} pF lies outside the swept sides") from None
+
+
+def bias_cell(choice: Choice, tables: Tables) -> dict[str, Device]:
+    """The bias devices, with RB long enough that the beta multiplier carries bias_ua at tt."""
+    unit = Device("unit", PMOS, BIAS_UNITS * UNIT_FINGER, choice.source_length, BIAS_UNITS)
+    devices = dict(FIXED)
+    devices["M14"] = replace(unit, name="M14")
+    devices["M15"] = replace(unit, name="M15")
+    target = choice.bias_ua * 1e-6
+    lengths = tables.passives.rppd_l
+
+    def excess(length):
+        devices["RB"] = Device("RB", "rppd", RESISTOR_WIDTH, length)
+        # A resistor too short for the cell's devices to carry its current counts as too much current.
+        try:
+            return predict.beta_multiplier(devices, tables).current - target
+        except PredictError:
+            return target
+
+    length = snap(predict.root(excess, float(lengths[0]), float(lengths[-1]), 1e-3))
+    devices["RB"] = Device("RB", "rppd", RESISTOR_WIDTH, length)
+    return devices
+
+
+def point_at(tables: Tables, model: str, finger: float, length: float, gm_id: float, vds: float) -> lookup.Point:
+    """Figures per um of width at a gm/ID, from the tt table of this finger."""
+    table = tables.table(Device("density", model, finger, length))
+    return lookup.at_gm_id(table, gm_id, length, vds, 0.0)
+
+
+def counts(tail_units: float, second_units: float, mirror_fingers: int, ratio: Fraction) -> tuple[int, int, int]:
+    """Whole unit counts of M5 and M7 near these, for which M6 has a whole number of fingers.
+
+    The offset condition of the notes gives (W/L)6 / (W/L)4 = 2 (W/L)7 / (W/L)5. M6 has the finger
+    of M4 and ratio times its length, so M6 has 2 ratio mirror_fingers n7 / n5 fingers.
+    """
+    best = None
+    for n5 in range(max(1, math.floor(tail_units)), math.ceil(tail_units) + 2):
+        for n7 in range(max(1, math.ceil(second_units * 0.95)), math.ceil(second_units * 1.3) + 2):
+            fingers = 2 * ratio * Fraction(mirror_fingers * n7, n5)
+            if fingers.denominator != 1:
+                continue
+            cost = abs(n5 - tail_units) / tail_units + abs(n7 - second_units) / second_units
+            if best is None or cost < best[0]:
+                best = (cost, n5, n7, int(fingers))
+    if best is None:
+        raise SizeError(f"no whole counts near {tail_units:.3g} and {second_units:.3g} units keep the offset condition")
+    return best[1], best[2], best[3]
+
+
+def design(choice: Choice, folder: Path, gbw_hz: float, aim: float = 1.0) -> dict[str, Device]:
+    """One candidate's devices, sized in the order of the architecture's section Sizing."""
+    tables = Tables(folder, TT)
+    # Step 1: Cc from the load and the phase-margin choice.
+    cc = choice.compensation_pf * 1e-12
+    side = side_for(tables.passives, cc)
+    # Step 5 comes first in the code, because the bias current sets the unit current of every source.
+    devices = bias_cell(choice, tables)
+    unit_current = predict.beta_multiplier(devices, tables).current / BIAS_UNITS
+
+    # Step 2: gm1 from the GBW target, and the tail from gm1 and the pair's gm/ID.
+    gm1 = 2 * math.pi * gbw_hz * cc * aim
+    half_tail = gm1 / choice.pair_gm_id
+    pair = point_at(tables, PMOS, PAIR_FINGER, choice.pair_length, choice.pair_gm_id, PAIR_VDS)
+    pair_fingers = max(2, round(half_tail / pair.id_w / PAIR_FINGER))
+
+    # Step 3: gm6 from the second pole, with the gate of M6 on n1 and of M1 on out, and I6 at the
+    # mirror's gm/ID, which the offset condition gives M6 as well.
+    mirror = point_at(tables, NMOS, MIRROR_FINGER, choice.mirror_length, choice.mirror_gm_id, MIRROR_VDS)
+    second = point_at(tables, NMOS, MIRROR_FINGER, choice.second_length, choice.mirror_gm_id, predict.COMMON_MODE)
+    out = predict.LOAD_F + pair.cgg_w * pair_fingers * PAIR_FINGER
+    gm6 = 2 * math.pi * choice.second_pole * gbw_hz * out
+    for _ in range(20):
+        n1 = second.cgg_w * gm6 / choice.mirror_gm_id / second.id_w
+        wanted = 2 * math.pi * choice.second_pole * gbw_hz * (out + n1 + n1 * out / cc)
+        if abs(wanted - gm6) < 1e-3 * gm6:
+            break
+        gm6 = wanted
+    else:
+        raise SizeError(f"no gm6 gives a second pole at {choice.second_pole:g} times the GBW target")
+    mirror_fingers = max(1, round(half_tail / mirror.id_w / MIRROR_FINGER))
+    ratio = Fraction(str(choice.second_length)) / Fraction(str(choice.mirror_length))
+    n5, n7, m6_fingers = counts(2 * half_tail / unit_current, gm6 / choice.mirror_gm_id / unit_current,
+                                mirror_fingers, ratio)
+
+    def unit(name, count):
+        return Device(name, PMOS, count * UNIT_FINGER, choice.source_length, count)
+
+    devices.update({
+        "M1": Device("M1", PMOS, pair_fingers * PAIR_FINGER, choice.pair_length, pair_fingers),
+        "M2": Device("M2", PMOS, pair_fingers * PAIR_FINGER, choice.pair_length, pair_fingers),
+        "M3": Device("M3", NMOS, mirror_fingers * MIRROR_FINGER, choice.mirror_length, mirror_fingers),
+        "M4": Device("M4", NMOS, mirror_fingers * MIRROR_FINGER, choice.mirror_length, mirror_fingers),
+        "M5": unit("M5", n5),
+        "M6": Device("M6", NMOS, m6_fingers * MIRROR_FINGER, choice.second_length, m6_fingers),
+        "M7": unit("M7", n7),
+        "Cc": Device("Cc", "cap_cmim", side, side),
+        "Rz": Device("Rz", "rppd", RESISTOR_WIDTH, 10.0),
+    })
+    # Step 3 ends with Rz from the real gm6 at tt and the place of the zero.
+    op = predict.operating_point(devices, tables)
+    rz = 1 / op.states["M6"].gm + 1 / (2 * math.pi * choice.zero * gbw_hz * op.cc)
+    devices["Rz"] = Device("Rz", "rppd", RESISTOR_WIDTH, resistor_length(tables, rz))
+    return devices
+
+
+def resistor_length(tables: Tables, resistance: float) -> float:
+    lengths = tables.passives.rppd_l
+
+    def excess(length):
+        return passives.resistance(tables.passives, TT.passives, TT.temp, RESISTOR_WIDTH, length) - resistance
+
+    try:
+        return snap(predict.root(excess, float(lengths[0]), float(lengths[-1]), 1e-4))
+    except PredictError:
+        raise SizeError(f"an rppd of {resistance:.4g} Ohm lies outside the swept lengths") from None
+
+
+@dataclass
+class Outcome:
+    choice: Choice
+    devices: dict[str, Device] | None = None
+    results: dict[Point, predict.Figures] | None = None
+    failure: tuple[str, str, float | None] | None = None  # row, point, figure
+    area: float | None = None
+
+    @property
+    def worst_current(self) -> float:
+        return max(figures.supply_current_ua for figures in self.results.values())
+
+
+def value_of(target: Target, figures: predict.Figures, factor: float) -> float:
+    """The target's figure at one point, the worse of its edges, as signoff would read it."""
+    values = [getattr(figures, name) for name in target.figures]
+    value = min(values) if target.sense > 0 else max(values)
+    return value * factor if target.row == "offset_sigma" else value
+
+
+def first_miss(targets: list[Target], results: dict[Point, predict.Figures], factor: float):
+    """The first target missed, in the order of the points and then of the targets, or None."""
+    for point, figures in results.items():
+        for target in targets:
+            if not target.figures or not target.everywhere and point != TT:
+                continue
+            value = value_of(target, figures, factor)
+            if not target.met(value):
+                return target.row, point.name, value
+    return None
+
+
+class Search:
+    """The state each worker needs, set once before the pool forks."""
+    targets: list[Target] = []
+    factor: float = 1.0
+    folder: Path = Path("build/tables")
+    kit: dict = {}
+    gbw_hz: float = 0.0
+
+
+def evaluate(devices: dict[str, Device], points) -> dict[Point, predict.Figures]:
+    return {point: predict.predict_point(devices, Search.folder, point, Search.kit)[0] for point in points}
+
+
+def screen(choice: Choice) -> Outcome:
+    """A candidate sized, its gm1 set once from the cold points, and predicted at the screening points."""
+    outcome = Outcome(choice)
+    try:
+        devices = design(choice, Search.folder, Search.gbw_hz)
+        cold = evaluate(devices, [point for point in SCREEN if point.temp == -40])
+        least = min(figures.gbw_mhz for figures in cold.values()) * 1e6
+        aim = min(max(GBW_AIM * Search.gbw_hz / least, AIM_RANGE[0]), AIM_RANGE[1])
+        devices = design(choice, Search.folder, Search.gbw_hz, aim)
+        outcome.devices = devices
+        outcome.results = evaluate(devices, SCREEN)
+    except (PredictError, SizeError, RangeError, TableError) as error:
+        outcome.failure = ("sizing", str(error), None)
+        return outcome
+    outcome.failure = first_miss(Search.targets, outcome.results, Search.factor)
+    return outcome
+
+
+def complete(outcome: Outcome) -> Outcome:
+    """The rest of the grid for a candidate that passed the screening points."""
+    try:
+        rest = evaluate(outcome.devices, [point for point in predict.grid() if point not in outcome.results])
+    except (PredictError, RangeError, TableError) as error:
+        outcome.failure = ("sizing", str(error), None)
+        return outcome
+    merged = {**outcome.results, **rest}
+    outcome.results = {point: merged[point] for point in predict.grid()}
+    outcome.failure = first_miss(Search.targets, outcome.results, Search.factor)
+    return outcome
+
+
+def by_current(outcomes: list[Outcome]) -> list[Outcome]:
+    """The passing candidates from the least supply current at their worst point, the earlier one first on a tie."""
+    passing = [outcome for outcome in outcomes if outcome.failure is None and outcome.results is not None]
+    return sorted(passing, key=lambda outcome: outcome.worst_current)
+
+
+def drawn_area(outcome: Outcome) -> float:
+    """The bounding box in um2 that the layout script draws for this candidate's record."""
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
+    with tempfile.TemporaryDirectory(prefix="naspole_draw_") as folder:
+        sizes, gds = Path(folder) / "sizes.toml", Path(folder) / "candidate.gds"
+        sizes.write_text(record_text(outcome))
+        # The kit's PCell library writes its modules under TMPDIR by fixed names, see layout/layout.mk.
+        environment = dict(os.environ, TMPDIR=folder, KLAYOUT_PATH=str(kit))
+        try:
+            done = subprocess.run(["klayout", "-zz", "-rd", f"sizes={sizes}", "-rd", f"gds={gds}", "-r", str(LAYOUT)],
+                                  capture_output=True, text=True, env=environment, timeout=DRAW_TIMEOUT)
+        except FileNotFoundError:
+            raise SizeError("klayout is not on the PATH, so no candidate can be drawn") from None
+        except subprocess.TimeoutExpired:
+            raise SizeError(f"the layout script did not finish within {DRAW_TIMEOUT} s") from None
+    found = [line.split("=")[1] for line in done.stdout.splitlines() if line.startswith("area_um2 =")]
+    if done.returncode != 0 or len(found) != 1:
+        said = (done.stdout + done.stderr).strip().splitlines()
+        errors = [line for line in said if line.startswith("ERROR:")]
+        reason = errors[0] if errors else said[-1] if said else f"the layout script exited with {done.returncode}"
+        raise DrawingFailed(reason.removeprefix("ERROR: "))
+    return float(found[0])
+
+
+class DrawingFailed(SizeError):
+    """The layout script could not draw a candidate."""
+
+
+def best_reached(outcomes: list[Outcome], target: Target) -> tuple[float, str] | None:
+    """The best figure over the candidates, each at its worst evaluated point for the target."""
+    best = None
+    for outcome in outcomes:
+        if target.figures:
+            if outcome.results is None:
+                continue
+            found = [(value_of(target, figures, Search.factor), point.name)
+                     for point, figures in outcome.results.items() if target.everywhere or point == TT]
+            if not found:
+                continue
+            worst = min(found, key=lambda item: target.sense * item[0])
+        elif outcome.failure is not None and outcome.failure[0] == target.row and outcome.failure[2] is not None:
+            worst = (outcome.failure[2], outcome.failure[1])
+        else:
+            continue
+        if best is None or target.sense * (worst[0] - best[0]) > 0:
+            best = worst
+    return best
+
+
+def summary(outcomes: list[Outcome], targets: list[Target]) -> list[str]:
+    """How many candidates were tried and why the rest failed, by row."""
+    failed: dict[str, list[Outcome]] = {}
+    for outcome in outcomes:
+        if outcome.failure is not None:
+            failed.setdefault(outcome.failure[0], []).append(outcome)
+    lines = [f"tried {len(outcomes)} candidates, {len(outcomes) - sum(map(len, failed.values()))} met every target"]
+    for row, group in failed.items():
+        measured = [outcome for outcome in group if outcome.failure[2] is not None]
+        target = next((target for target in targets if target.row == row), None)
+        if target is None or not measured:
+            lines.append(f"  {len(group):4d} failed by {row}, first: {group[0].failure[1]}")
+            continue
+        worst = min(measured, key=lambda outcome: target.sense * outcome.failure[2])
+        lines.append(f"  {len(group):4d} missed {target.describe()} first, the worst at "
+                     f"{worst.failure[2]:.4g} {target.unit} ({worst.failure[1]})")
+    return lines
+
+
+def drawn(outcomes: list[Outcome], area: Target | None) -> Outcome | None:
+    """The first candidate by current that the layout script draws within the area target, or None.
+
+    A candidate it can't draw, or draws too large, fails by the row area.
+    """
+    for count, outcome in enumerate(by_current(outcomes)):
+        if count == MOST_DRAWN:
+            outcome.failure = ("area", f"not drawn, past the first {MOST_DRAWN} drawings", None)
+            continue
+        try:
+            figure = drawn_area(outcome)
+        except DrawingFailed as error:
+            outcome.failure = ("drawing", str(error), None)
+            continue
+        if area is not None and not area.met(figure):
+            outcome.failure = ("area", "layout", figure)
+            continue
+        outcome.area = figure
+        return outcome
+    return None
+
+
+def chosen(outcome: Outcome, targets: list[Target], factor: float) -> list[str]:
+    """Each target beside the chosen candidate's worst figure for it, as signoff would read it."""
+    lines = []
+    for target in targets:
+        if target.figures:
+            value, where = min(((value_of(target, figures, factor), point.name)
+                                for point, figures in outcome.results.items() if target.everywhere or point == TT),
+                               key=lambda item: target.sense * item[0])
+        else:
+            value, where = outcome.area, "layout"
+        lines.append(f"  {target.describe():<36} worst {value:.4g} at {where}")
+    return lines
+
+
+def workers(jobs: int | None) -> int:
+    return jobs if jobs else len(os.sched_getaffinity(0))
+
+
+def search(targets_path: Path, limits_path: Path, folder: Path, jobs: int | None = None):
+    targets, choices, factor = read_targets(targets_path, limits_path)
+    gbw = next((target for target in targets if target.row == "gbw"), None)
+    if gbw is None:
+        raise SizeError(f"{targets_path}: the sizing needs a gbw target to set gm1")
+    Search.targets, Search.factor, Search.folder = targets, factor, Path(folder)
+    Search.kit = predict.mismatch_parameters(predict.kit_root())
+    Search.gbw_hz = gbw.bound * 1e6
+    tried = candidates(choices)
+    # Every worker loads the tables once, so the pool forks after the search state is set.
+    with multiprocessing.get_context("fork").Pool(workers(jobs)) as pool:
+        screened = pool.map(screen, tried, chunksize=1)
+        passed = [outcome for outcome in screened if outcome.failure is None]
+        completed = dict(zip(map(id, passed), pool.map(complete, passed, chunksize=1)))
+    outcomes = [completed.get(id(outcome), outcome) for outcome in screened]
+    best = drawn(outcomes, next((target for target in targets if target.row == "area"), None))
+    lines = summary(outcomes, targets)
+    if best is None:
+        misses = []
+        for target in targets:
+            reached = best_reached(outcomes, target)
+            if reached is None or not target.met(reached[0]):
+                where = ("no candidate got that far" if reached is None
+                         else f"the best reached {reached[0]:.4g} {target.unit} at {reached[1]}")
+                misses.append(f"{target.describe()}: no candidate meets it, {where}")
+        detail = "; ".join(misses) if misses else "each target is met by some candidate, but none meets all"
+        raise SizeError(f"no candidate meets every target ({detail})\n" + "\n".join(lines)) from None
+    return best, targets, factor, lines
+
+
+ORDER = ("M1", "M2", "M3", "M4", "M5", "M6", "M7", "Cc", "Rz", "M12", "M13", "M14", "M15", "M16", "M17", "M18", "RB")
+HEADER = ("# Generated by `naspole size` (naspole/size.py) from sizing/miller_ota.targets.toml and the tables of\n"
+          "# `make tables`. Do not edit it. `make size` writes it again. Sizes are in um.\n")
+
+
+def second_stage(devices: dict[str, Device]) -> Device:
+    """M6 as the offset condition of the notes gives it from the written M4, M5 and M7.
+
+    (W/L)6 / (W/L)4 = 2 (W/L)7 / (W/L)5, with M6 on the finger of M4. The record takes M6 from here
+    and not from the search, so the condition holds in the written sizes exactly.
+    """
+    m4, m5, m7, m6 = devices["M4"], devices["M5"], devices["M7"], devices["M6"]
+    ratio = (Fraction(str(m7.w)) / Fraction(str(m7.l))) / (Fraction(str(m5.w)) / Fraction(str(m5.l)))
+    width = 2 * ratio * Fraction(str(m4.w)) / Fraction(str(m4.l)) * Fraction(str(m6.l))
+    fingers = width / Fraction(str(m4.finger))
+    if fingers.denominator != 1:
+        raise SizeError(f"the offset condition gives M6 {float(fingers):g} fingers, not a whole number")
+    return Device("M6", NMOS, snap(float(width)), m6.l, int(fingers))
+
+
+def toml_number(value: float) -> str:
+    text = f"{value:.4g}"
+    return text if any(mark in text for mark in ".en") else f"{text}.0"
+
+
+def record_text(outcome: Outcome) -> str:
+    devices = dict(outcome.devices)
+    devices["M6"] = second_stage(devices)
+    lines = [HEADER]
+    for name in ORDER:
+        device = devices[name]
+        lines.append(f"[{name}]")
+        lines.append(f'model = "{device.model}"')
+        lines.append(f"w = {device.w!r}")
+        lines.append(f"l = {device.l!r}")
+        if device.model == "rppd":
+            lines.append("b = 0")
+        elif device.model != "cap_cmim":
+            lines.append(f"ng = {device.ng}")
+        lines.append("")
+    lines.append("# The chosen point of the grid of choices in sizing/miller_ota.targets.toml.")
+    lines.append("[choices]")
+    lines += [f"{field.name} = {getattr(outcome.choice, field.name)!r}" for field in fields(Choice)]
+    lines.append("")
+    lines.append("# The predictions of `naspole predict` for these sizes at every grid point.")
+    for point, figures in outcome.results.items():
+        lines.append(f'[predictions."{point.name}"]')
+        for field in fields(predict.Figures):
+            value = getattr(figures, field.name)
+            if value is not None:
+                lines.append(f"{field.name} = {toml_number(float(value))}")
+        lines.append("")
+    return "\n".join(lines)
+
+
+def write(outcome: Outcome, path: Path) -> None:
+    """Writes the record in one step, so a failed run leaves the old one."""
+    text = record_text(outcome)
+    temporary = Path(path).with_suffix(".toml.new")
+    temporary.write_text(text)
+    os.replace(temporary, path)
