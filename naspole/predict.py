@@ -36,6 +36,9 @@ MODELS = {
 }
 # M16 to M18 only start the bias cell. They are off in operation, and M17 (0.15 by 10 um) lies
 # outside the tables, so the model leaves them out.
+# Devices a record may hold, which the model uses where they are present: a bypass capacitor
+# from pbias to vdd.
+OPTIONAL = {"Cb": "cap_cmim"}
 
 
 class PredictError(Exception):
@@ -63,7 +66,10 @@ class Needs:
 
 
 def read_record(path: Path) -> dict[str, Device]:
-    """The devices of a sizing record that the model uses, after the stamp's own checks."""
+    """The devices of a sizing record that the model uses, after the stamp's own checks.
+
+    A bypass capacitor Cb joins them where the record has one.
+    """
     try:
         entries = read_sizes(Path(path))
     except StampError as error:
@@ -72,7 +78,9 @@ def read_record(path: Path) -> dict[str, Device]:
     if missing:
         raise PredictError(f"{path}: the record lacks {', '.join(missing)}, which the model needs")
     devices = {}
-    for name, model in MODELS.items():
+    for name, model in {**MODELS, **OPTIONAL}.items():
+        if name not in entries:
+            continue
         entry = entries[name]
         if entry["model"] != model:
             raise PredictError(f"{path}: {name} is a {entry['model']}, the model needs a {model}")
@@ -361,11 +369,18 @@ def two_port(state: State) -> dict[str, float]:
 
 
 class Network:
-    """The OTA's small-signal network at one grid point, as numbers, with each device's state."""
+    """The OTA's small-signal network at one grid point, as numbers, with each device's state.
+
+    full_G and full_C hold every node of miller.NODES. G and C hold the nodes of the loop bench,
+    with vdd and inp at AC ground, which the loop gain, the poles and zeros and the noise use.
+    """
 
     def __init__(self, G: np.ndarray, C: np.ndarray, states: dict[str, State]):
-        self.G, self.C, self.states = np.asarray(G, dtype=float), np.asarray(C, dtype=float), states
-        self.nodes = miller.NODES
+        self.full_G, self.full_C = np.asarray(G, dtype=float), np.asarray(C, dtype=float)
+        self.states = states
+        kept = [k for k, name in enumerate(miller.NODES) if name not in miller.SOURCES]
+        self.G, self.C = self.full_G[np.ix_(kept, kept)], self.full_C[np.ix_(kept, kept)]
+        self.nodes = tuple(miller.NODES[k] for k in kept)
 
     @classmethod
     def build(cls, op: OperatingPoint, tables: Tables, devices: dict[str, Device]) -> "Network":
@@ -377,7 +392,7 @@ class Network:
         states["M13"] = tables.state(devices["M13"], bias.vgs13, bias.vgs13)
         states["M12"] = tables.state(devices["M12"], bias.vgs13 - source, VDD - vsg - source, source)
         G, C = miller.ota_nodes({name: two_port(state) for name, state in states.items()},
-                                op.cc, op.rz, bias.rb, LOAD_F)
+                                op.cc, op.rz, bias.rb, LOAD_F, bypass(devices, tables))
         return cls(np.array(G.tolist(), dtype=float), np.array(C.tolist(), dtype=float), states)
 
     def loop_gain(self, frequencies: np.ndarray) -> np.ndarray:
@@ -442,9 +457,64 @@ class Network:
         for name, state in self.states.items():
             _, drain, source = miller.TERMINALS[name]
             transfer = sum(sign * to_out[kept.index(self.nodes.index(node))]
-                           for node, sign in ((drain, 1), (source, -1)) if node is not None)
+                           for node, sign in ((drain, 1), (source, -1)) if node in self.nodes)
             total += (state.figures["sid"] + state.figures["sfl"] / frequency) * abs(transfer) ** 2
         return math.sqrt(total) / gain
+
+    def driven(self, drives: dict[str, float], follower: bool) -> "Driven":
+        """The network with the given nodes driven and the other sources at AC ground.
+
+        In a follower inn is joined to out. The unknowns v satisfy (G + s C) v = g + s c, where g
+        and c are the currents that the driven nodes push into them.
+        """
+        index = {name: k for k, name in enumerate(miller.NODES)}
+        names = [name for name in miller.NODES if name not in miller.SOURCES and name not in drives
+                 and not (follower and name == "inn")]
+        joined = np.zeros((len(miller.NODES), len(names)))
+        for k, name in enumerate(names):
+            joined[index[name], k] = 1
+        if follower:
+            joined[index["inn"], names.index("out")] = 1
+        drive = np.zeros(len(miller.NODES))
+        for name, value in drives.items():
+            drive[index[name]] = value
+        G, C = joined.T @ self.full_G @ joined, joined.T @ self.full_C @ joined
+        return Driven(tuple(names), G, C, -joined.T @ self.full_G @ drive, -joined.T @ self.full_C @ drive)
+
+    def psrr(self, frequency: float) -> float:
+        """The supply rejection in dB of the follower with inp at AC ground, minus the dB of out over vdd."""
+        return -20 * math.log10(abs(self.driven({"vdd": 1.0}, follower=True).out(frequency)))
+
+    def cmrr(self, frequency: float) -> tuple[float, float]:
+        """The open-loop differential and common-mode gains in dB, as the cmrr bench drives the inputs."""
+        differential = self.driven({"inp": 0.5, "inn": -0.5}, follower=False).out(frequency)
+        common = self.driven({"inp": 1.0, "inn": 1.0}, follower=False).out(frequency)
+        return 20 * math.log10(abs(differential)), 20 * math.log10(abs(common))
+
+
+@dataclass
+class Driven:
+    """A network with its driven nodes moved into the drive vectors g and c."""
+    names: tuple[str, ...]
+    G: np.ndarray
+    C: np.ndarray
+    g: np.ndarray
+    c: np.ndarray
+
+    def out(self, frequency: float) -> complex:
+        s = 2j * math.pi * frequency
+        return np.linalg.solve(self.G + s * self.C, self.g + s * self.c)[self.names.index("out")]
+
+
+def bypass(devices: dict[str, Device], tables: Tables) -> float | None:
+    """The capacitance of the bypass capacitor Cb at this point, or None without one."""
+    if "Cb" not in devices:
+        return None
+    point, cb = tables.point, devices["Cb"]
+    try:
+        return passives.capacitance(tables.passives, point.passives, point.temp, cb.w, cb.l)
+    except RangeError as error:
+        raise PredictError(f"Cb at {point.name}: {error}") from None
 
 
 def roots_of_pencil(G: np.ndarray, C: np.ndarray) -> np.ndarray:

@@ -27,10 +27,11 @@ DEVICES = {
 }
 PASSIVES = dict(Cc=0.87e-12, Rz=5.7e3, RB=24.5e3, CL=2e-12)
 FREQUENCIES = (1e3, 1e6, 2e7, 6e7, 2e8)
+BYPASS = 2e-12
 
 
-def linear_deck() -> str:
-    """The network as ngspice elements, with the loop bench's probe and its two AC runs.
+def network_lines(Cb=None) -> list[str]:
+    """The network as ngspice elements, with vdd and inp driven by sources of no AC drive.
 
     A device's gate sees Cgg - Cgd to its source and Cgd to its drain. The drain also sees gm, gds
     and Cdd - Cgd to the source, and the rest of Cdg as a current s (Cdg - Cgd) vgs out of the
@@ -58,10 +59,16 @@ def linear_deck() -> str:
             lines.append(f"gb_{name} {d} {s} 0 {s} {values['gmb']}")
     lines += [
         f"ccc n1 cap {PASSIVES['Cc']}", f"rz cap out {PASSIVES['Rz']}", f"rb rb 0 {PASSIVES['RB']}",
-        f"cl out 0 {PASSIVES['CL']}",
-        "vprobe out inn dc 0 ac 0", "iprobe 0 inn dc 0 ac 0",
-        ".control",
+        f"cl out 0 {PASSIVES['CL']}", "vvdd vdd 0 dc 0 ac 0", "vinp inp 0 dc 0 ac 0",
     ]
+    if Cb is not None:
+        lines.append(f"cb pbias vdd {Cb}")
+    return lines
+
+
+def linear_deck() -> str:
+    """The network with the loop bench's probe and its two AC runs, vdd and inp at AC ground."""
+    lines = network_lines() + ["vprobe out inn dc 0 ac 0", "iprobe 0 inn dc 0 ac 0", ".control"]
     for k, frequency in enumerate(FREQUENCIES):
         lines += [
             "alter @vprobe[acmag] = 1", "alter @iprobe[acmag] = 0",
@@ -74,9 +81,30 @@ def linear_deck() -> str:
     return "\n".join(lines + [".endc", ".end", ""])
 
 
-def engine_network() -> Network:
-    G, C = miller.ota_nodes(DEVICES, **PASSIVES)
+def driven_deck(Cb, follower: bool, runs: dict[str, dict[str, float]]) -> str:
+    """The network with inn joined to out or driven, and one AC run per entry of runs.
+
+    Each run sets the AC drive of the named sources and prints out at every frequency.
+    """
+    lines = network_lines(Cb)
+    lines.append("vjoin out inn dc 0" if follower else "vinn inn 0 dc 0 ac 0")
+    lines.append(".control")
+    for run, drives in runs.items():
+        for source in ("vdd", "inp") + (() if follower else ("inn",)):
+            lines.append(f"alter @v{source}[acmag] = {drives.get(source, 0)}")
+        for k, frequency in enumerate(FREQUENCIES):
+            lines += [f"ac lin 1 {frequency:g} {frequency:g}", f"let {run}{k}_re = real(v(out))",
+                      f"let {run}{k}_im = imag(v(out))", f"print {run}{k}_re", f"print {run}{k}_im"]
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def engine_network(Cb=None) -> Network:
+    G, C = miller.ota_nodes(DEVICES, **PASSIVES, Cb=Cb)
     return Network(np.array(G.tolist(), dtype=float), np.array(C.tolist(), dtype=float), {})
+
+
+def printed(found, run):
+    return np.array([found[f"{run}{k}_re"] + 1j * found[f"{run}{k}_im"] for k in range(len(FREQUENCIES))])
 
 
 def test_loop_gain_agrees_with_ngspice_on_the_same_network(tmp_path):
@@ -85,6 +113,31 @@ def test_loop_gain_agrees_with_ngspice_on_the_same_network(tmp_path):
     expected = np.array([found[f"t{k}_re"] + 1j * found[f"t{k}_im"] for k in range(len(FREQUENCIES))])
     engine = engine_network().loop_gain(np.array(FREQUENCIES))
     assert np.abs(engine / expected - 1) == pytest.approx(np.zeros(len(FREQUENCIES)), abs=1e-4)
+
+
+@pytest.mark.parametrize("Cb", [None, BYPASS])
+def test_supply_and_input_transfers_agree_with_ngspice_on_the_same_network(tmp_path, Cb):
+    # The follower from vdd and from inp, and the open loop from both inputs as the cmrr bench drives them.
+    kit_init(tmp_path)
+    follower = figures(run_deck(driven_deck(Cb, True, {"supply": {"vdd": 1}, "input": {"inp": 1}}),
+                                tmp_path, "follower"))
+    open_loop = figures(run_deck(driven_deck(Cb, False, {"dm": {"inp": 0.5, "inn": -0.5},
+                                                          "cm": {"inp": 1, "inn": 1}}), tmp_path, "open"))
+    network = engine_network(Cb)
+    cases = [
+        (follower, "supply", network.driven({"vdd": 1.0}, follower=True)),
+        (follower, "input", network.driven({"inp": 1.0}, follower=True)),
+        (open_loop, "dm", network.driven({"inp": 0.5, "inn": -0.5}, follower=False)),
+        (open_loop, "cm", network.driven({"inp": 1.0, "inn": 1.0}, follower=False)),
+    ]
+    for found, run, system in cases:
+        engine = np.array([system.out(frequency) for frequency in FREQUENCIES])
+        assert np.abs(engine / printed(found, run) - 1) == pytest.approx(np.zeros(len(FREQUENCIES)), abs=1e-4), run
+    # The figures are the dB of the same transfers.
+    assert network.psrr(1e6) == pytest.approx(-20 * math.log10(abs(printed(follower, "supply")[1])), abs=1e-3)
+    adm, acm = network.cmrr(1e3)
+    assert adm == pytest.approx(20 * math.log10(abs(printed(open_loop, "dm")[0])), abs=1e-3)
+    assert acm == pytest.approx(20 * math.log10(abs(printed(open_loop, "cm")[0])), abs=1e-3)
 
 
 def test_dc_loop_gain_is_the_product_of_the_stage_gains():
@@ -101,11 +154,34 @@ def test_dc_loop_gain_is_the_product_of_the_stage_gains():
 def test_symbols_pass_through():
     symbols = {name: {key: sympy.Symbol(f"{key}_{name}", positive=True) for key in values}
                for name, values in DEVICES.items()}
-    G, C = miller.ota_nodes(symbols, *sympy.symbols("Cc Rz RB CL", positive=True))
+    passives = sympy.symbols("Cc Rz RB CL", positive=True)
+    G, C = miller.ota_nodes(symbols, *passives)
     assert G.shape == C.shape == (len(miller.NODES), len(miller.NODES))
-    n1, out = miller.NODES.index("n1"), miller.NODES.index("out")
+    n1, out, tail, pbias, vdd, inp = (miller.NODES.index(name) for name in ("n1", "out", "tail", "pbias", "vdd", "inp"))
     assert G[out, n1] == symbols["M6"]["gm"]
     assert C[out, n1] == -symbols["M6"]["Cdg"]
+    # M2's gate is inp, and M5's source is vdd, whose drain current leaves through it.
+    assert G[n1, inp] == symbols["M2"]["gm"]
+    assert G[tail, vdd] == -(symbols["M5"]["gm"] + symbols["M5"]["gds"])
+    Cb = sympy.Symbol("Cb", positive=True)
+    bypassed = miller.ota_nodes(symbols, *passives, Cb)[1]
+    assert sympy.expand(bypassed[pbias, vdd] - C[pbias, vdd]) == -Cb
+    assert sympy.expand(bypassed[pbias, pbias] - C[pbias, pbias]) == Cb
+
+
+def test_sources_at_ground_leave_the_loop_network_as_it_was():
+    # vdd and inp come last, so the loop's matrices are the first rows and columns. Cb only adds to pbias.
+    G, C = (np.array(matrix.tolist(), dtype=float) for matrix in miller.ota_nodes(DEVICES, **PASSIVES))
+    loop = len(miller.NODES) - len(miller.SOURCES)
+    assert miller.NODES[loop:] == miller.SOURCES
+    network, bypassed = engine_network(), engine_network(BYPASS)
+    assert network.nodes == bypassed.nodes == miller.NODES[:loop]
+    assert np.array_equal(network.G, G[:loop, :loop]) and np.array_equal(network.C, C[:loop, :loop])
+    pbias = miller.NODES.index("pbias")
+    added = bypassed.C - network.C
+    assert added[pbias, pbias] == pytest.approx(BYPASS)
+    added[pbias, pbias] = 0
+    assert not added.any() and np.array_equal(bypassed.G, network.G)
 
 
 @pytest.mark.parametrize("change, message", [

@@ -160,6 +160,47 @@ def test_bad_record(tmp_path, capsys, change, message):
     assert message.split()[0] in capsys.readouterr().err
 
 
+CB = '\n[Cb]\nmodel = "cap_cmim"\nw = {w}\nl = 20.0\n'
+
+
+def test_a_record_without_cb_predicts_without_it():
+    devices = predict.read_record(RECORD)
+    assert "Cb" not in devices
+    assert predict.bypass(devices, predict.Tables(TABLES, TT)) is None
+
+
+def test_a_record_with_cb_puts_it_on_the_bias_line(tmp_path):
+    path = bad_record(tmp_path, lambda text: text + CB.format(w=20.0))
+    devices = predict.read_record(path)
+    assert devices["Cb"] == predict.Device("Cb", "cap_cmim", 20.0, 20.0)
+    tables = predict.Tables(TABLES, TT)
+    network = predict.Network.build(predict.operating_point(devices, tables), tables, devices)
+    plain = predict.read_record(RECORD)
+    bare = predict.Network.build(predict.operating_point(plain, tables), tables, plain)
+    # The cmim of 20 by 20 um, about 0.6 pF, joins pbias to vdd, and nothing else moves.
+    cb = predict.passives.capacitance(tables.passives, "typ", 27, 20.0, 20.0)
+    assert 0.4e-12 < cb < 0.8e-12
+    pbias, vdd = predict.miller.NODES.index("pbias"), predict.miller.NODES.index("vdd")
+    added = network.full_C - bare.full_C
+    assert added[pbias, pbias] == pytest.approx(cb) and added[pbias, vdd] == pytest.approx(-cb)
+    added[[pbias, pbias, vdd, vdd], [pbias, vdd, pbias, vdd]] = 0
+    assert not added.any() and np.array_equal(network.full_G, bare.full_G)
+    assert network.psrr(1e6) != bare.psrr(1e6)
+    predict.predict(path, TABLES, [TT])
+
+
+@pytest.mark.parametrize("cb, message", [
+    ('\n[Cb]\nmodel = "rppd"\nw = 0.5\nl = 10.0\nb = 0\n', "Cb is a rppd, the model needs a cap_cmim"),
+    ('\n[Cb]\nmodel = "cap_cmim"\nw = 20.0\n', "device Cb lacks key 'l'"),
+    ('\n[Cb]\nmodel = "cap_cmim"\nw = "big"\nl = 20.0\n', "device Cb key 'w' is not a number"),
+    (CB.format(w=200.0), "Cb at tt 27 typ: .*200"),
+])
+def test_a_garbled_cb_fails(tmp_path, cb, message):
+    path = bad_record(tmp_path, lambda text: text + cb)
+    with pytest.raises(PredictError, match=message):
+        predict.predict(path, TABLES, [TT])
+
+
 def test_missing_tables_say_how_to_build_them(tmp_path, capsys):
     assert main(["predict", "--sizes", str(RECORD), "--tables", str(tmp_path)]) == 1
     assert "run `naspole tables`" in capsys.readouterr().err

@@ -63,22 +63,25 @@ def response(Gm1, Gm2, R1, R2, C1, C2, Cc, Rz=0):
     }
 
 
-# The small-signal network of the OTA in the loop bench. Each MOS device is a two-port from its
-# gate and drain to its source, with its bulk on the source or on AC ground. None is AC ground.
-NODES = ("tail", "mirror", "n1", "cap", "out", "pbias", "nbias", "rb", "inn")
+# The small-signal network of the OTA. Each MOS device is a two-port from its gate and drain to
+# its source, with its bulk on the source or on AC ground. None is AC ground (vss). The supply vdd
+# and the input inp come last, so a bench that holds both at AC ground drops the last two rows and
+# columns and keeps the network of the loop bench as it was.
+NODES = ("tail", "mirror", "n1", "cap", "out", "pbias", "nbias", "rb", "inn", "vdd", "inp")
+SOURCES = ("vdd", "inp")
 TERMINALS = {
-    "M1": ("inn", "mirror", "tail"), "M2": (None, "n1", "tail"),
+    "M1": ("inn", "mirror", "tail"), "M2": ("inp", "n1", "tail"),
     "M3": ("mirror", "mirror", None), "M4": ("mirror", "n1", None),
-    "M5": ("pbias", "tail", None), "M6": ("n1", "out", None), "M7": ("pbias", "out", None),
+    "M5": ("pbias", "tail", "vdd"), "M6": ("n1", "out", None), "M7": ("pbias", "out", "vdd"),
     "M12": ("nbias", "pbias", "rb"), "M13": ("nbias", "nbias", None),
-    "M14": ("pbias", "pbias", None), "M15": ("pbias", "nbias", None),
+    "M14": ("pbias", "pbias", "vdd"), "M15": ("pbias", "nbias", "vdd"),
 }
 # M12 alone has its bulk on vss while its source sits on RB.
 BULK_ON_GROUND = ("M12",)
 TWO_PORT = ("gm", "gds", "Cgg", "Cgd", "Cdg", "Cdd")
 
 
-def ota_nodes(devices, Cc, Rz, RB, CL):
+def ota_nodes(devices, Cc, Rz, RB, CL, Cb=None):
     """The nodal equations (G + s C) v = i of the OTA's small-signal network over NODES.
 
     Each device's gate current is s (Cgg vgs - Cgd vds) and its drain current is
@@ -88,6 +91,8 @@ def ota_nodes(devices, Cc, Rz, RB, CL):
     M4, M6 and M7. The capacitances include the overlaps and the drain junction. Rz sits between
     `cap` and out and Cc between n1 and `cap`. The equations have no source, so a bench adds its
     own, and `inn` is a node of its own, as in the loop bench before its probe joins it to out.
+    vdd and inp are nodes too, which a bench drives or holds at AC ground. An optional bypass
+    capacitor Cb sits between pbias and vdd.
     """
     index = {name: k for k, name in enumerate(NODES)}
     G = sympy.zeros(len(NODES))
@@ -126,6 +131,8 @@ def ota_nodes(devices, Cc, Rz, RB, CL):
     branch(G, "cap", "out", 1 / positive("Rz", Rz))
     branch(G, "rb", None, 1 / positive("RB", RB))
     branch(C, "out", None, positive("CL", CL))
+    if Cb is not None:
+        branch(C, "pbias", "vdd", positive("Cb", Cb))
     return G, C
 
 
