@@ -26,6 +26,15 @@ VDD = 1.2
 COMMON_MODE = 0.3
 LOAD_F = 2e-12
 NOISE_HZ = 1e6
+PSRR_HZ = 1e6
+CMRR_HZ = 1e3
+# The tran bench's step: 0.3 V from 0.3 V in an edge of 1 ns, settled to 0.1 percent of the step
+# within a window of 1 us, which the bench samples every 0.1 ns.
+STEP_V = 0.3
+EDGE_S = 1e-9
+BAND = 1e-3
+WINDOW_S = 1e-6
+TIME_STEP_S = 0.1e-9
 
 NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
 # The devices the model uses, with the model each must have.
@@ -542,6 +551,10 @@ class Figures:
     slew_fall_vus: float
     offset_sigma_mv: float
     noise_nv: float
+    psrr_db: float
+    cmrr_db: float
+    settle_rise_ns: float
+    settle_fall_ns: float
 
 
 def crossing(network: Network) -> tuple[float, float]:
@@ -623,6 +636,55 @@ def slew(op: OperatingPoint) -> tuple[float, float]:
     return rise * 1e-6, fall * 1e-6
 
 
+def step_response(network: Network, slew_vus: float, times: np.ndarray) -> np.ndarray:
+    """The follower's output in V at the given times after a step of STEP_V whose input is held to the slew rate.
+
+    The input rises in a ramp at the slew rate, or in the bench's edge of 1 ns where that is
+    slower, and the linear network follows it. While the amplifier slews, its output ramps at the
+    slew rate, which the linear follower also does on such a ramp, with the current through Cc, Rz
+    and the Cgd of M7 that the ramp asks for. Once the ramp ends, the network settles from that
+    state as the linear closed loop. The response comes in closed form from the modes of the
+    network, since the input is piecewise linear.
+    """
+    system = network.driven({"inp": 1.0}, follower=True)
+    try:
+        inverse_c = np.linalg.inv(system.C)
+        eigenvalues, modes = np.linalg.eig(-inverse_c @ system.G)
+        to_modes = np.linalg.inv(modes)
+    except np.linalg.LinAlgError:
+        raise PredictError("the follower's network has no modal form") from None
+    rate = min(slew_vus * 1e6, STEP_V / EDGE_S)
+    ramp = STEP_V / rate
+    # With x = modes z, each mode obeys z' = l z + a u + b u', u being the input.
+    a, b = to_modes @ (inverse_c @ system.g), to_modes @ (inverse_c @ system.c)
+    lam = eigenvalues[:, None]
+    during = np.minimum(times, ramp)[None, :]
+    grown = np.expm1(lam * during)
+    # On the ramp u = rate t and u' = rate.
+    z = rate * (a[:, None] * (grown - lam * during) / lam**2 + b[:, None] * grown / lam)
+    after = np.maximum(times - ramp, 0)[None, :]
+    z = np.exp(lam * after) * z + a[:, None] * STEP_V * np.expm1(lam * after) / lam
+    return (modes[system.names.index("out")] @ z).real
+
+
+def settling(network: Network, slew_vus: float) -> float:
+    """Settling in s to a band of BAND times the step, as the tran bench measures it.
+
+    The band lies around the output at the end of the window, and the settling time is the last
+    exit from it, counted from the start of the input edge and interpolated between samples.
+    """
+    times = np.arange(0, WINDOW_S + TIME_STEP_S / 2, TIME_STEP_S)
+    output = step_response(network, slew_vus, times)
+    outside = np.abs(output - output[-1]) - BAND * STEP_V
+    out = np.flatnonzero(outside > 0)
+    if out.size == 0:
+        return 0.0
+    k = out[-1]
+    if k + 1 >= times.size:
+        raise PredictError("the follower does not settle within the window of the step")
+    return times[k] + outside[k] / (outside[k] - outside[k + 1]) * TIME_STEP_S
+
+
 MISMATCH_LIBRARY = "libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib"
 MISMATCH_NAMES = ("delvto", "factuo", "dw", "dl")
 
@@ -699,6 +761,7 @@ def predict_point(devices: dict[str, Device], folder: Path, point: Point,
     lead = math.degrees(math.atan(unity / -zero))
     rise, fall = slew(op)
     dc = abs(network.loop_gain(np.array([10.0]))[0])
+    differential, common = network.cmrr(CMRR_HZ)
     supply = op.tail + op.second + op.bias.current + op.bias.mirrored
     figures = Figures(
         supply_current_ua=supply * 1e6,
@@ -713,13 +776,17 @@ def predict_point(devices: dict[str, Device], folder: Path, point: Point,
         slew_fall_vus=fall,
         offset_sigma_mv=offset_sigma(op, tables, kit) * 1e3,
         noise_nv=network.input_noise(NOISE_HZ) * 1e9,
+        psrr_db=network.psrr(PSRR_HZ),
+        cmrr_db=differential - common,
+        settle_rise_ns=settling(network, rise) * 1e9,
+        settle_fall_ns=settling(network, fall) * 1e9,
     )
     return figures, op
 
 
 # Each figure, its unit and whether its worst is the least (-1) or the greatest (+1) over the grid.
 # The second pole is worst where it is lowest, and the zero where it gives the least phase lead
-# at that point's own crossing.
+# at that point's own crossing. The rejections are worst where least, the settling where longest.
 WORST = {
     "supply_current_ua": ("uA", 1),
     "dc_gain_db": ("dB", -1),
@@ -731,6 +798,10 @@ WORST = {
     "slew_fall_vus": ("V/us", -1),
     "offset_sigma_mv": ("mV", 1),
     "noise_nv": ("nV/rtHz", 1),
+    "psrr_db": ("dB", -1),
+    "cmrr_db": ("dB", -1),
+    "settle_rise_ns": ("ns", 1),
+    "settle_fall_ns": ("ns", 1),
 }
 
 
@@ -774,6 +845,10 @@ COLUMNS = (
     ("fall V/us", "slew_fall_vus", "{:.1f}"),
     ("vos mV", "offset_sigma_mv", "{:.2f}"),
     ("noise nV", "noise_nv", "{:.1f}"),
+    ("psrr dB", "psrr_db", "{:.1f}"),
+    ("cmrr dB", "cmrr_db", "{:.1f}"),
+    ("settle r ns", "settle_rise_ns", "{:.1f}"),
+    ("settle f ns", "settle_fall_ns", "{:.1f}"),
 )
 
 

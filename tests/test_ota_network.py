@@ -9,7 +9,7 @@ import sympy
 from naspole.equations import miller
 from naspole.equations.values import EquationError
 from naspole.ngspice import figures, kit_init, run_deck
-from naspole.predict import Network
+from naspole.predict import Network, step_response
 
 # Round values near the tt operating point of the OTA, one device at a time.
 DEVICES = {
@@ -138,6 +138,23 @@ def test_supply_and_input_transfers_agree_with_ngspice_on_the_same_network(tmp_p
     adm, acm = network.cmrr(1e3)
     assert adm == pytest.approx(20 * math.log10(abs(printed(open_loop, "dm")[0])), abs=1e-3)
     assert acm == pytest.approx(20 * math.log10(abs(printed(open_loop, "cm")[0])), abs=1e-3)
+
+
+@pytest.mark.parametrize("slew_vus", [20.0, 1000.0])
+def test_step_response_agrees_with_a_transient_of_the_same_network(tmp_path, slew_vus):
+    # The input ramps by 0.3 V at the slew rate, or in 1 ns where that is slower, as the settling model drives it.
+    ramp = max(0.3 / (slew_vus * 1e6), 1e-9)
+    lines = [line for line in network_lines() if not line.startswith("vinp")]
+    lines += [f"vinp inp 0 pwl(0 0 {ramp:g} 0.3)", "vjoin out inn dc 0", ".control",
+              "tran 0.01n 200n 0 0.01n"]
+    times = np.array([2e-9, 5e-9, 10e-9, 15e-9, 20e-9, 30e-9, 50e-9, 100e-9, 199e-9])
+    for k, time in enumerate(times):
+        lines += [f"meas tran out{k} find v(out) at={time:g}"]
+    kit_init(tmp_path)
+    found = figures(run_deck("\n".join(lines + [".endc", ".end", ""]), tmp_path, "step"))
+    expected = np.array([found[f"out{k}"] for k in range(len(times))])
+    engine = step_response(engine_network(), slew_vus, times)
+    assert engine == pytest.approx(expected, abs=5e-6)
 
 
 def test_dc_loop_gain_is_the_product_of_the_stage_gains():

@@ -96,7 +96,7 @@ def test_every_grid_point_predicts(capsys):
 
 
 def make(value: float) -> Figures:
-    return Figures(*(value,) * 5, None, *(value,) * 6)
+    return Figures(*(value,) * 5, None, *(value,) * 10)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -106,6 +106,9 @@ def test_worst_point_in_both_orders(order):
     found = predict.worst(results)
     assert found["dc_gain_db"] == low and found["gbw_mhz"] == low
     assert found["supply_current_ua"] == high and found["offset_sigma_mv"] == high
+    # The rejections are worst where least, the settling where longest.
+    assert found["psrr_db"] == low and found["cmrr_db"] == low
+    assert found["settle_rise_ns"] == high and found["settle_fall_ns"] == high
 
 
 def test_worst_refuses_a_missing_number():
