@@ -21,6 +21,7 @@ TABLES = ROOT / "build/tables"
 NETLIST = ROOT / "build/netlist/miller_ota.spice"
 BENCHES = ROOT / "build/benches"
 SIGNOFF = Path(__file__).parent / "fixtures/signoff_offset_sigma.toml"
+BENCH_FIGURES = Path(__file__).parent / "fixtures/signoff_figures.toml"
 TT = Point("tt", 27, "typ")
 # The start-up devices are off in operation, and M17 lies outside the tables.
 COMPARED = ("M1", "M2", "M3", "M4", "M5", "M6", "M7", "M12", "M13", "M14", "M15")
@@ -85,6 +86,30 @@ def test_offset_sigma_within_fifteen_percent_of_signoff(tt):
     # The figure belongs to one sizing, so a new record needs a new signoff figure.
     assert hashlib.sha256(RECORD.read_bytes()).hexdigest() == signoff["sizing_sha256"]
     assert tt[1].offset_sigma_mv == pytest.approx(signoff["sigma_mv"]["27"], rel=0.15)
+
+
+@pytest.fixture(scope="module")
+def benches():
+    """The psrr, cmrr and tran benches' figures at tt on the schematic netlist, for this sizing record."""
+    found = tomllib.loads(BENCH_FIGURES.read_text())
+    # The figures belong to one sizing, so a new record needs a new signoff run.
+    assert hashlib.sha256(RECORD.read_bytes()).hexdigest() == found["sizing_sha256"]
+    assert (found["corner"], found["netlist"]) == ("tt", "schematic")
+    return found
+
+
+def test_psrr_within_three_db_of_the_bench(tt, benches):
+    assert abs(tt[1].psrr_db - benches["psrr"]["psrr_1mhz_db"]) <= 3
+
+
+def test_cmrr_within_three_db_of_the_bench(tt, benches):
+    assert abs(tt[1].cmrr_db - benches["cmrr"]["cmrr_db"]) <= 3
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_settling_within_25_percent_of_the_bench(tt, benches, edge):
+    predicted = getattr(tt[1], f"settle_{edge}_ns")
+    assert predicted == pytest.approx(benches["tran"][f"settle_{edge}_ns"], rel=0.25)
 
 
 def test_every_grid_point_predicts(capsys):
