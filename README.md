@@ -203,7 +203,7 @@ Figures per width are per um of the finger the sweep used. Cgg includes the gate
 
 ## Predictions
 
-`naspole predict` (or `make predict`) reads the sizing record and the tables and prints the predicted supply current, dc gain, GBW, phase margin, second pole, zero, slew on each edge, offset sigma and input noise at 1 MHz at 45 grid points, the five processes at -40, 27 and 125 degC with both passives at bcs, typ and wcs. It also names the worst grid point of each figure. `doc/prediction_model.md` explains the model. On the tables of the timed 8-core CI run below it took 8.6 s for the whole grid on one core.
+`naspole predict` (or `make predict`) reads the sizing record and the tables and prints the predicted supply current, dc gain, GBW, phase margin, second pole, zero, slew on each edge, offset sigma, input noise at 1 MHz, supply rejection at 1 MHz, common-mode rejection at 1 kHz and settling on each edge at 45 grid points, the five processes at -40, 27 and 125 degC with both passives at bcs, typ and wcs. It also names the worst grid point of each figure. `doc/prediction_model.md` explains the model. On the tables of the timed 8-core CI run below it took 8.6 s for the whole grid on one core.
 
 The table puts the predictions at tt, with the passives at typ, beside the figures of the `signoff run` in the timed CI run below, which are taken on the netlist extracted with wire resistance. The tests compare the predictions with the schematic netlist instead (see the model's note). signoff does not yet measure the second pole or the zero.
 
@@ -218,8 +218,11 @@ The table puts the predictions at tt, with the passives at typ, beside the figur
 | slew, rising and falling | 31.0 and 31.8 V/us | 28.69 and 32.17 V/us |
 | offset sigma at 27 degC | 1.195 mV, the expectation | 1.398 mV, 40 fixed seeds |
 | input noise at 1 MHz | 18.5 nV/rtHz | 18.43 nV/rtHz |
+| psrr at 1 MHz | 60.6 dB | 60.6 dB |
+| cmrr at 1 kHz | 72.0 dB | 72.33 dB (adm 56.80 dB, acm -15.53 dB) |
+| settling, rising and falling | 42.1 and 41.9 ns | 40.35 and 39.58 ns |
 
-Over the grid the model puts the least dc gain at sf, 125 degC and bcs (49.89 dB), the most current at ff, 125 degC and bcs (297 uA), the least GBW at fs, -40 degC and wcs (46.7 MHz) and the least phase margin at ff, 125 degC and bcs (62.8 deg). The first of these lies outside the locked corners, as DR8 of the design review found. The sizing of the next release adds such points to the sign-off.
+Over the grid the model puts the least dc gain at sf, 125 degC and bcs (49.89 dB), the most current at ff, 125 degC and bcs (297 uA), the least GBW at fs, -40 degC and wcs (46.7 MHz) and the least phase margin at ff, 125 degC and bcs (62.8 deg). It puts the least psrr at ss, 125 degC and bcs (46.6 dB), the least cmrr at ff, 125 degC and bcs (66.6 dB) and the longest settling at fs, -40 degC and wcs (56.3 ns rising). The first of these lies outside the locked corners, as DR8 of the design review found. The sizing of the next release adds such points to the sign-off.
 
 ## Set-up
 

@@ -18,7 +18,7 @@ The OTA sits in unity feedback at 0.3 V, as in every bench. M5 and M7 copy the b
 
 ## Loop
 
-The engine's nodal equations, `naspole.equations.miller.ota_nodes`, hold the whole small-signal network of the loop bench. Each MOS device is a two-port with gate current s (Cgg vgs - Cgd vds) and drain current (gm - s Cdg) vgs + (gds + s Cdd) vds. The nodes are the tail, the mirror, `n1`, the node between Cc and Rz, out, the bias cell's three nodes and inn. We get the loop gain as the loop bench does, from a voltage and a current injection at inn, T = u / (1 - u). DC gain is read at 10 Hz, GBW at the first falling unity crossing, and the phase margin there.
+The engine's nodal equations, `naspole.equations.miller.ota_nodes`, hold the whole small-signal network of the loop bench. Each MOS device is a two-port with gate current s (Cgg vgs - Cgd vds) and drain current (gm - s Cdg) vgs + (gds + s Cdd) vds. The nodes are the tail, the mirror, `n1`, the node between Cc and Rz, out, the bias cell's three nodes and inn, and last vdd and inp, which the loop, the poles and zeros and the noise hold at AC ground by dropping their rows and columns, so their numbers are those of the network without them (the same to the last bit at all 45 points). A bypass capacitor Cb from `pbias` to vdd joins the network where the sizing record has a cap_cmim named Cb. The committed record has none. We get the loop gain as the loop bench does, from a voltage and a current injection at inn, T = u / (1 - u). DC gain is read at 10 Hz, GBW at the first falling unity crossing, and the phase margin there.
 
 For p2 and the zero we drive inn from an ideal source, load out with M1's gate, and take the poles and zeros of out over inn as generalized eigenvalues of the network. The tail node and the bias line each give a real pole with a zero within 5 percent of it. Such a doublet barely moves the loop, so it is dropped before we name p2 and the zero. At tt the second and third poles form a complex pair with damping 0.73, and p2 is their natural frequency.
 
@@ -44,6 +44,22 @@ The tail current charges Cc and the gate-drain capacitance of M6 on both edges. 
 
 Each device's thermal and flicker noise current flows from its drain to its source. We sum their densities at out at 1 MHz through the open-loop network and refer the sum to the input by the open-loop gain.
 
+## Supply rejection
+
+The psrr bench holds the follower at 0.3 V with 2 pF and AC 1 on the supply, and prints `psrr_1mhz_db`, minus the dB of v(out)/v(vdd) at 1 MHz, so it is positive when out moves less than vdd. The model drives the node vdd of the same network with 1, joins inn to out as the follower does, holds inp at AC ground and solves for out at 1 MHz (`Network.psrr`). The supply reaches the network through the sources of M5, M7, M14 and M15, their gate and drain capacitances and Cb where there is one. `pbias` follows vdd through the diode M14, so the gates of M5 and M7 largely move with their sources.
+
+## Common-mode rejection
+
+The cmrr bench runs the OTA open loop with 2 pF, with out held near 0.3 V at DC by a large inductor to inn, and prints `cmrr_db` = `adm_db` - `acm_db` at 1 kHz, each gain from its own AC run: plus and minus 0.5 on inp and inn for the differential gain, 1 on both for the common-mode gain. The model drives inp and inn of the same network in the same two ways, with vdd at AC ground and out loaded by the 2 pF alone, and takes out over the differential and over the common-mode input (`Network.cmrr`). Its operating point is the follower's at 0.3 V, which is where the bench's inductor holds the output. Like the bench it has no mismatch, so it gives the systematic CMRR only.
+
+## Settling
+
+The tran bench steps the follower's input from 0.3 to 0.6 V in an edge of 1 ns and back, and takes the last exit from a band of 0.3 mV (0.1 percent of the step) around the output's level at the end of its window of 1 us, counted from the start of the input edge. The rising and the falling edge are measured apart.
+
+The model (`step_response` and `settling`) drives inp of the follower's network with a ramp of 0.3 V at the predicted slew rate of that edge (`slew`), or in the bench's 1 ns where the slew rate is faster, and takes the linear network's exact response in closed form from its modes, since the input is piecewise linear. While the amplifier slews, its output ramps at the slew rate with the tail current in Cc. A linear follower driven by a ramp at the same rate does the same: its output lags the ramp by about one closed-loop time constant, and Cc, Rz, the Cgd of M7 and the bias line carry what the ramp asks of them. When the ramp ends, the network settles from that state as the linear closed loop, which is the slew phase followed by the linear response. The band and the last exit are taken as the bench takes them, on samples every 0.1 ns with linear interpolation, around the output at the end of the window. The linearisation is that of 0.3 V for both edges, so the two edges differ only in their slew rate.
+
+We chose the ramp over the textbook split, a slew at the slew rate down to the error at which the linear response's steepest slope equals the slew rate, then the linear step response from that error alone. The split scales every slow mode by the remaining error (about 120 mV at tt) and not by the whole step. The slow mode here is the bias line. `doc/stretch_benches.md` takes its kick to come from the output edge through the Cgd of the wide M7 and from the tail node through M5, both in proportion to the whole swing, and it decays with 33 ns in the model (36 to 38 ns in the scratch runs of `doc/stretch_benches.md`). In the model's response at tt the output overshoots by this mode to 0.26 mV near 60 ns, just inside the band, as the scratch runs found. The closed-loop poles at tt are at 4.8 MHz (this mode), 22 MHz and 76 MHz (real), a pair at 102 MHz with damping 0.31, and higher ones. The split gives 40.4 ns rising and 40.3 ns falling at tt, and the plain linear response to the bench's 1 ns edge gives 36.4 ns, which ignores slew. `tests/test_ota_network.py` holds the closed-form response against a transient of the same linear network in ngspice within 5 uV, for a ramp of 15 ns and for the 1 ns edge.
+
 ## Offset
 
 The offset prediction aims at the expected sigma of the extracted netlist, in which the kit's mismatch library draws each finger on its own. For M1 to M4 it sums the threshold, mobility, width and length terms of that library, each taken per finger and averaged over the fingers. Each device's gm and current come from its operating point, and the slope of its current with length from the tables at the swept lengths around its own. `doc/offset_extraction.md` derives the terms and finds the cause of DR12. The extraction does not raise the sigma, and the gap came from the fixed seeds.
@@ -62,5 +78,11 @@ These tests in `tests/test_predict.py` compare the predictions for the committed
 | GBW | within 10 percent | 56.4 MHz | 58.83 MHz |
 | phase margin | within 3 deg | 71.2 deg | 70.8 deg |
 | offset sigma | within 15 percent | 1.195 mV | 1.40 mV (signoff, 40 samples) |
+| psrr at 1 MHz | within 3 dB | 60.63 dB | 60.88 dB |
+| cmrr at 1 kHz | within 3 dB | 72.03 dB (adm 56.82, acm -15.21 dB) | 72.17 dB (adm 56.87, acm -15.29 dB) |
+| settling, rising edge | within 25 percent | 42.09 ns (slew 30.99 V/us) | 39.70 ns (slew 28.94 V/us) |
+| settling, falling edge | within 25 percent | 41.92 ns (slew 31.76 V/us) | 39.16 ns (slew 31.71 V/us) |
+
+The psrr, cmrr and settling figures come from the real benches at tt on the schematic netlist, `signoff sim signoff/miller_ota.toml psrr cmrr tran --corner tt --schematic -j 3 --out build/signoff_figures` (signoff 1.6c, ngspice-45), read from each bench's `run.log` in that folder and kept in `tests/fixtures/signoff_figures.toml` with the checksum of the sizing record. All four hold at the first attempt, the settling 6 and 7 percent long, so no miss is listed. The 3 dB and 25 percent bounds catch a factor of 2 in either rejection (6 dB) or in the settling, and a rejection of the wrong sign.
 
 The start-up devices M16 to M18 are left out of the current check. They are off in operation, and M17 (0.15 by 10 um) lies outside the tables.
