@@ -756,10 +756,11 @@ def predict_point(devices: dict[str, Device], folder: Path, point: Point,
         poles, zeros = without_doublets(*network.open_loop())
         p2, damping = second_pole(poles)
         zero = lowest_zero(zeros)
+        rise, fall = slew(op)
+        settle_rise, settle_fall = settling(network, rise), settling(network, fall)
     except PredictError as error:
         raise PredictError(f"{point.name}: {error}") from None
     lead = math.degrees(math.atan(unity / -zero))
-    rise, fall = slew(op)
     dc = abs(network.loop_gain(np.array([10.0]))[0])
     differential, common = network.cmrr(CMRR_HZ)
     supply = op.tail + op.second + op.bias.current + op.bias.mirrored
@@ -778,8 +779,8 @@ def predict_point(devices: dict[str, Device], folder: Path, point: Point,
         noise_nv=network.input_noise(NOISE_HZ) * 1e9,
         psrr_db=network.psrr(PSRR_HZ),
         cmrr_db=differential - common,
-        settle_rise_ns=settling(network, rise) * 1e9,
-        settle_fall_ns=settling(network, fall) * 1e9,
+        settle_rise_ns=settle_rise * 1e9,
+        settle_fall_ns=settle_fall * 1e9,
     )
     return figures, op
 
