@@ -26,6 +26,15 @@ VDD = 1.2
 COMMON_MODE = 0.3
 LOAD_F = 2e-12
 NOISE_HZ = 1e6
+PSRR_HZ = 1e6
+CMRR_HZ = 1e3
+# The tran bench's step: 0.3 V from 0.3 V in an edge of 1 ns, settled to 0.1 percent of the step
+# within a window of 1 us, which the bench samples every 0.1 ns.
+STEP_V = 0.3
+EDGE_S = 1e-9
+BAND = 1e-3
+WINDOW_S = 1e-6
+TIME_STEP_S = 0.1e-9
 
 NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
 # The devices the model uses, with the model each must have.
@@ -36,6 +45,9 @@ MODELS = {
 }
 # M16 to M18 only start the bias cell. They are off in operation, and M17 (0.15 by 10 um) lies
 # outside the tables, so the model leaves them out.
+# Devices a record may hold, which the model uses where they are present: a bypass capacitor
+# from pbias to vdd.
+OPTIONAL = {"Cb": "cap_cmim"}
 
 
 class PredictError(Exception):
@@ -63,7 +75,10 @@ class Needs:
 
 
 def read_record(path: Path) -> dict[str, Device]:
-    """The devices of a sizing record that the model uses, after the stamp's own checks."""
+    """The devices of a sizing record that the model uses, after the stamp's own checks.
+
+    A bypass capacitor Cb joins them where the record has one.
+    """
     try:
         entries = read_sizes(Path(path))
     except StampError as error:
@@ -72,7 +87,9 @@ def read_record(path: Path) -> dict[str, Device]:
     if missing:
         raise PredictError(f"{path}: the record lacks {', '.join(missing)}, which the model needs")
     devices = {}
-    for name, model in MODELS.items():
+    for name, model in {**MODELS, **OPTIONAL}.items():
+        if name not in entries:
+            continue
         entry = entries[name]
         if entry["model"] != model:
             raise PredictError(f"{path}: {name} is a {entry['model']}, the model needs a {model}")
@@ -419,11 +436,18 @@ def two_port(state: State) -> dict[str, float]:
 
 
 class Network:
-    """The OTA's small-signal network at one grid point, as numbers, with each device's state."""
+    """The OTA's small-signal network at one grid point, as numbers, with each device's state.
+
+    full_G and full_C hold every node of miller.NODES. G and C hold the nodes of the loop bench,
+    with vdd and inp at AC ground, which the loop gain, the poles and zeros and the noise use.
+    """
 
     def __init__(self, G: np.ndarray, C: np.ndarray, states: dict[str, State]):
-        self.G, self.C, self.states = np.asarray(G, dtype=float), np.asarray(C, dtype=float), states
-        self.nodes = miller.NODES
+        self.full_G, self.full_C = np.asarray(G, dtype=float), np.asarray(C, dtype=float)
+        self.states = states
+        kept = [k for k, name in enumerate(miller.NODES) if name not in miller.SOURCES]
+        self.G, self.C = self.full_G[np.ix_(kept, kept)], self.full_C[np.ix_(kept, kept)]
+        self.nodes = tuple(miller.NODES[k] for k in kept)
 
     @classmethod
     def build(cls, op: OperatingPoint, tables: Tables, devices: dict[str, Device]) -> "Network":
@@ -435,7 +459,7 @@ class Network:
         states["M13"] = tables.state(devices["M13"], bias.vgs13, bias.vgs13)
         states["M12"] = tables.state(devices["M12"], bias.vgs13 - source, VDD - vsg - source, source)
         G, C = miller.ota_nodes({name: two_port(state) for name, state in states.items()},
-                                op.cc, op.rz, bias.rb, LOAD_F)
+                                op.cc, op.rz, bias.rb, LOAD_F, bypass(devices, tables))
         return cls(np.array(G.tolist(), dtype=float), np.array(C.tolist(), dtype=float), states)
 
     def loop_gain(self, frequencies: np.ndarray) -> np.ndarray:
@@ -500,9 +524,64 @@ class Network:
         for name, state in self.states.items():
             _, drain, source = miller.TERMINALS[name]
             transfer = sum(sign * to_out[kept.index(self.nodes.index(node))]
-                           for node, sign in ((drain, 1), (source, -1)) if node is not None)
+                           for node, sign in ((drain, 1), (source, -1)) if node in self.nodes)
             total += (state.figures["sid"] + state.figures["sfl"] / frequency) * abs(transfer) ** 2
         return math.sqrt(total) / gain
+
+    def driven(self, drives: dict[str, float], follower: bool) -> "Driven":
+        """The network with the given nodes driven and the other sources at AC ground.
+
+        In a follower inn is joined to out. The unknowns v satisfy (G + s C) v = g + s c, where g
+        and c are the currents that the driven nodes push into them.
+        """
+        index = {name: k for k, name in enumerate(miller.NODES)}
+        names = [name for name in miller.NODES if name not in miller.SOURCES and name not in drives
+                 and not (follower and name == "inn")]
+        joined = np.zeros((len(miller.NODES), len(names)))
+        for k, name in enumerate(names):
+            joined[index[name], k] = 1
+        if follower:
+            joined[index["inn"], names.index("out")] = 1
+        drive = np.zeros(len(miller.NODES))
+        for name, value in drives.items():
+            drive[index[name]] = value
+        G, C = joined.T @ self.full_G @ joined, joined.T @ self.full_C @ joined
+        return Driven(tuple(names), G, C, -joined.T @ self.full_G @ drive, -joined.T @ self.full_C @ drive)
+
+    def psrr(self, frequency: float) -> float:
+        """The supply rejection in dB of the follower with inp at AC ground, minus the dB of out over vdd."""
+        return -20 * math.log10(abs(self.driven({"vdd": 1.0}, follower=True).out(frequency)))
+
+    def cmrr(self, frequency: float) -> tuple[float, float]:
+        """The open-loop differential and common-mode gains in dB, as the cmrr bench drives the inputs."""
+        differential = self.driven({"inp": 0.5, "inn": -0.5}, follower=False).out(frequency)
+        common = self.driven({"inp": 1.0, "inn": 1.0}, follower=False).out(frequency)
+        return 20 * math.log10(abs(differential)), 20 * math.log10(abs(common))
+
+
+@dataclass
+class Driven:
+    """A network with its driven nodes moved into the drive vectors g and c."""
+    names: tuple[str, ...]
+    G: np.ndarray
+    C: np.ndarray
+    g: np.ndarray
+    c: np.ndarray
+
+    def out(self, frequency: float) -> complex:
+        s = 2j * math.pi * frequency
+        return np.linalg.solve(self.G + s * self.C, self.g + s * self.c)[self.names.index("out")]
+
+
+def bypass(devices: dict[str, Device], tables: Tables) -> float | None:
+    """The capacitance of the bypass capacitor Cb at this point, or None without one."""
+    if "Cb" not in devices:
+        return None
+    point, cb = tables.point, devices["Cb"]
+    try:
+        return passives.capacitance(tables.passives, point.passives, point.temp, cb.w, cb.l)
+    except RangeError as error:
+        raise PredictError(f"Cb at {point.name}: {error}") from None
 
 
 def roots_of_pencil(G: np.ndarray, C: np.ndarray) -> np.ndarray:
@@ -530,6 +609,10 @@ class Figures:
     slew_fall_vus: float
     offset_sigma_mv: float
     noise_nv: float
+    psrr_db: float
+    cmrr_db: float
+    settle_rise_ns: float
+    settle_fall_ns: float
 
 
 def crossing(network: Network) -> tuple[float, float]:
@@ -613,6 +696,55 @@ def slew(op: OperatingPoint) -> tuple[float, float]:
     return rise * 1e-6, fall * 1e-6
 
 
+def step_response(network: Network, slew_vus: float, times: np.ndarray) -> np.ndarray:
+    """The follower's output in V at the given times after a step of STEP_V whose input is held to the slew rate.
+
+    The input rises in a ramp at the slew rate, or in the bench's edge of 1 ns where that is
+    slower, and the linear network follows it. While the amplifier slews, its output ramps at the
+    slew rate, which the linear follower also does on such a ramp, with the current through Cc, Rz
+    and the Cgd of M7 that the ramp asks for. Once the ramp ends, the network settles from that
+    state as the linear closed loop. The response comes in closed form from the modes of the
+    network, since the input is piecewise linear.
+    """
+    system = network.driven({"inp": 1.0}, follower=True)
+    try:
+        inverse_c = np.linalg.inv(system.C)
+        eigenvalues, modes = np.linalg.eig(-inverse_c @ system.G)
+        to_modes = np.linalg.inv(modes)
+    except np.linalg.LinAlgError:
+        raise PredictError("the follower's network has no modal form") from None
+    rate = min(slew_vus * 1e6, STEP_V / EDGE_S)
+    ramp = STEP_V / rate
+    # With x = modes z, each mode obeys z' = l z + a u + b u', u being the input.
+    a, b = to_modes @ (inverse_c @ system.g), to_modes @ (inverse_c @ system.c)
+    lam = eigenvalues[:, None]
+    during = np.minimum(times, ramp)[None, :]
+    grown = np.expm1(lam * during)
+    # On the ramp u = rate t and u' = rate.
+    z = rate * (a[:, None] * (grown - lam * during) / lam**2 + b[:, None] * grown / lam)
+    after = np.maximum(times - ramp, 0)[None, :]
+    z = np.exp(lam * after) * z + a[:, None] * STEP_V * np.expm1(lam * after) / lam
+    return (modes[system.names.index("out")] @ z).real
+
+
+def settling(network: Network, slew_vus: float) -> float:
+    """Settling in s to a band of BAND times the step, as the tran bench measures it.
+
+    The band lies around the output at the end of the window, and the settling time is the last
+    exit from it, counted from the start of the input edge and interpolated between samples.
+    """
+    times = np.arange(0, WINDOW_S + TIME_STEP_S / 2, TIME_STEP_S)
+    output = step_response(network, slew_vus, times)
+    outside = np.abs(output - output[-1]) - BAND * STEP_V
+    out = np.flatnonzero(outside > 0)
+    if out.size == 0:
+        return 0.0
+    k = out[-1]
+    if k + 1 >= times.size:
+        raise PredictError("the follower does not settle within the window of the step")
+    return times[k] + outside[k] / (outside[k] - outside[k + 1]) * TIME_STEP_S
+
+
 MISMATCH_LIBRARY = "libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib"
 MISMATCH_NAMES = ("delvto", "factuo", "dw", "dl")
 
@@ -684,11 +816,13 @@ def predict_point(devices: dict[str, Device], folder: Path, point: Point,
         poles, zeros = without_doublets(*network.open_loop())
         p2, damping = second_pole(poles)
         zero = lowest_zero(zeros)
+        rise, fall = slew(op)
+        settle_rise, settle_fall = settling(network, rise), settling(network, fall)
     except PredictError as error:
         raise PredictError(f"{point.name}: {error}") from None
     lead = math.degrees(math.atan(unity / -zero))
-    rise, fall = slew(op)
     dc = abs(network.loop_gain(np.array([10.0]))[0])
+    differential, common = network.cmrr(CMRR_HZ)
     supply = op.tail + op.second + op.bias.current + op.bias.mirrored
     figures = Figures(
         supply_current_ua=supply * 1e6,
@@ -703,13 +837,17 @@ def predict_point(devices: dict[str, Device], folder: Path, point: Point,
         slew_fall_vus=fall,
         offset_sigma_mv=offset_sigma(op, tables, kit) * 1e3,
         noise_nv=network.input_noise(NOISE_HZ) * 1e9,
+        psrr_db=network.psrr(PSRR_HZ),
+        cmrr_db=differential - common,
+        settle_rise_ns=settle_rise * 1e9,
+        settle_fall_ns=settle_fall * 1e9,
     )
     return figures, op
 
 
 # Each figure, its unit and whether its worst is the least (-1) or the greatest (+1) over the grid.
 # The second pole is worst where it is lowest, and the zero where it gives the least phase lead
-# at that point's own crossing.
+# at that point's own crossing. The rejections are worst where least, the settling where longest.
 WORST = {
     "supply_current_ua": ("uA", 1),
     "dc_gain_db": ("dB", -1),
@@ -721,6 +859,10 @@ WORST = {
     "slew_fall_vus": ("V/us", -1),
     "offset_sigma_mv": ("mV", 1),
     "noise_nv": ("nV/rtHz", 1),
+    "psrr_db": ("dB", -1),
+    "cmrr_db": ("dB", -1),
+    "settle_rise_ns": ("ns", 1),
+    "settle_fall_ns": ("ns", 1),
 }
 
 
@@ -764,6 +906,10 @@ COLUMNS = (
     ("fall V/us", "slew_fall_vus", "{:.1f}"),
     ("vos mV", "offset_sigma_mv", "{:.2f}"),
     ("noise nV", "noise_nv", "{:.1f}"),
+    ("psrr dB", "psrr_db", "{:.1f}"),
+    ("cmrr dB", "cmrr_db", "{:.1f}"),
+    ("settle r ns", "settle_rise_ns", "{:.1f}"),
+    ("settle f ns", "settle_fall_ns", "{:.1f}"),
 )
 
 

@@ -21,6 +21,7 @@ TABLES = ROOT / "build/tables"
 NETLIST = ROOT / "build/netlist/miller_ota.spice"
 BENCHES = ROOT / "build/benches"
 SIGNOFF = Path(__file__).parent / "fixtures/signoff_offset_sigma.toml"
+BENCH_FIGURES = Path(__file__).parent / "fixtures/signoff_figures.toml"
 TT = Point("tt", 27, "typ")
 # The start-up devices are off in operation, and M17 lies outside the tables.
 COMPARED = ("M1", "M2", "M3", "M4", "M5", "M6", "M7", "M12", "M13", "M14", "M15")
@@ -87,6 +88,30 @@ def test_offset_sigma_within_fifteen_percent_of_signoff(tt):
     assert tt[1].offset_sigma_mv == pytest.approx(signoff["sigma_mv"]["27"], rel=0.15)
 
 
+@pytest.fixture(scope="module")
+def benches():
+    """The psrr, cmrr and tran benches' figures at tt on the schematic netlist, for this sizing record."""
+    found = tomllib.loads(BENCH_FIGURES.read_text())
+    # The figures belong to one sizing, so a new record needs a new signoff run.
+    assert hashlib.sha256(RECORD.read_bytes()).hexdigest() == found["sizing_sha256"]
+    assert (found["corner"], found["netlist"]) == ("tt", "schematic")
+    return found
+
+
+def test_psrr_within_three_db_of_the_bench(tt, benches):
+    assert abs(tt[1].psrr_db - benches["psrr"]["psrr_1mhz_db"]) <= 3
+
+
+def test_cmrr_within_three_db_of_the_bench(tt, benches):
+    assert abs(tt[1].cmrr_db - benches["cmrr"]["cmrr_db"]) <= 3
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_settling_within_25_percent_of_the_bench(tt, benches, edge):
+    predicted = getattr(tt[1], f"settle_{edge}_ns")
+    assert predicted == pytest.approx(benches["tran"][f"settle_{edge}_ns"], rel=0.25)
+
+
 def test_every_grid_point_predicts(capsys):
     assert main(["predict", "--sizes", str(RECORD), "--tables", str(TABLES)]) == 0
     text = capsys.readouterr().out
@@ -96,7 +121,7 @@ def test_every_grid_point_predicts(capsys):
 
 
 def make(value: float) -> Figures:
-    return Figures(*(value,) * 5, None, *(value,) * 6)
+    return Figures(*(value,) * 5, None, *(value,) * 10)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -106,6 +131,9 @@ def test_worst_point_in_both_orders(order):
     found = predict.worst(results)
     assert found["dc_gain_db"] == low and found["gbw_mhz"] == low
     assert found["supply_current_ua"] == high and found["offset_sigma_mv"] == high
+    # The rejections are worst where least, the settling where longest.
+    assert found["psrr_db"] == low and found["cmrr_db"] == low
+    assert found["settle_rise_ns"] == high and found["settle_fall_ns"] == high
 
 
 def test_worst_refuses_a_missing_number():
@@ -158,6 +186,47 @@ def test_bad_record(tmp_path, capsys, change, message):
         predict.predict(path, TABLES, [TT])
     assert main(["predict", "--sizes", str(path), "--tables", str(TABLES)]) == 1
     assert message.split()[0] in capsys.readouterr().err
+
+
+CB = '\n[Cb]\nmodel = "cap_cmim"\nw = {w}\nl = 20.0\n'
+
+
+def test_a_record_without_cb_predicts_without_it():
+    devices = predict.read_record(RECORD)
+    assert "Cb" not in devices
+    assert predict.bypass(devices, predict.Tables(TABLES, TT)) is None
+
+
+def test_a_record_with_cb_puts_it_on_the_bias_line(tmp_path):
+    path = bad_record(tmp_path, lambda text: text + CB.format(w=20.0))
+    devices = predict.read_record(path)
+    assert devices["Cb"] == predict.Device("Cb", "cap_cmim", 20.0, 20.0)
+    tables = predict.Tables(TABLES, TT)
+    network = predict.Network.build(predict.operating_point(devices, tables), tables, devices)
+    plain = predict.read_record(RECORD)
+    bare = predict.Network.build(predict.operating_point(plain, tables), tables, plain)
+    # The cmim of 20 by 20 um, about 0.6 pF, joins pbias to vdd, and nothing else moves.
+    cb = predict.passives.capacitance(tables.passives, "typ", 27, 20.0, 20.0)
+    assert 0.4e-12 < cb < 0.8e-12
+    pbias, vdd = predict.miller.NODES.index("pbias"), predict.miller.NODES.index("vdd")
+    added = network.full_C - bare.full_C
+    assert added[pbias, pbias] == pytest.approx(cb) and added[pbias, vdd] == pytest.approx(-cb)
+    added[[pbias, pbias, vdd, vdd], [pbias, vdd, pbias, vdd]] = 0
+    assert not added.any() and np.array_equal(network.full_G, bare.full_G)
+    assert network.psrr(1e6) != bare.psrr(1e6)
+    predict.predict(path, TABLES, [TT])
+
+
+@pytest.mark.parametrize("cb, message", [
+    ('\n[Cb]\nmodel = "rppd"\nw = 0.5\nl = 10.0\nb = 0\n', "Cb is a rppd, the model needs a cap_cmim"),
+    ('\n[Cb]\nmodel = "cap_cmim"\nw = 20.0\n', "device Cb lacks key 'l'"),
+    ('\n[Cb]\nmodel = "cap_cmim"\nw = "big"\nl = 20.0\n', "device Cb key 'w' is not a number"),
+    (CB.format(w=200.0), "Cb at tt 27 typ: .*200"),
+])
+def test_a_garbled_cb_fails(tmp_path, cb, message):
+    path = bad_record(tmp_path, lambda text: text + cb)
+    with pytest.raises(PredictError, match=message):
+        predict.predict(path, TABLES, [TT])
 
 
 def test_missing_tables_say_how_to_build_them(tmp_path, capsys):
