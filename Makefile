@@ -11,10 +11,11 @@ BENCHES := $(patsubst xschem/tb_%.sch,build/benches/%.spice,$(wildcard xschem/tb
 GDS := build/gds/miller_ota.gds
 TABLES := build/tables/.built
 
-.PHONY: all test stamp views pytest tables predict signoff clean
+.PHONY: all test size stamp views pytest tables predict signoff clean
 .DELETE_ON_ERROR:
 
-all: stamp
+all: size
+	$(MAKE) stamp
 	$(MAKE) signoff
 
 # The venv's python is a link to the system's interpreter, so the stamp is a file of our own.
@@ -36,15 +37,19 @@ views: $(NETLIST) $(BENCHES) $(GDS)
 signoff: views
 	signoff run signoff/miller_ota.toml
 
-# gm/ID tables of the lv devices and the passives at every corner, with the finger widths and
-# lengths of the sizing record, swept on all the CPUs we may use.
+# gm/ID tables of the lv devices and the passives at every corner, with every finger width and
+# length that a candidate of the sizing can have, swept on all the CPUs we may use.
 MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
-$(TABLES): $(INSTALLED) naspole/devices/sweep.py naspole/devices/passives.py naspole/ngspice.py sizing/miller_ota.toml \
-		$(MODELS)/cornerMOSlv.lib $(MODELS)/cornerRES.lib $(MODELS)/cornerCAP.lib
-	$(PY) -m naspole.cli tables --out build/tables --sizes sizing/miller_ota.toml
+$(TABLES): $(INSTALLED) naspole/devices/sweep.py naspole/devices/passives.py naspole/ngspice.py \
+		sizing/miller_ota.targets.toml $(MODELS)/cornerMOSlv.lib $(MODELS)/cornerRES.lib $(MODELS)/cornerCAP.lib
+	$(PY) -m naspole.cli tables --out build/tables --targets sizing/miller_ota.targets.toml
 	touch $@
 
 tables: $(TABLES)
+
+# The sizing record is committed, and `make size` writes it again from the targets and the tables.
+size: $(TABLES)
+	$(PY) -m naspole.cli size
 
 predict: $(TABLES)
 	$(PY) -m naspole.cli predict

@@ -350,7 +350,8 @@ def reach(canvas, x, y, lower, span, level, upper_lower):
         return
     landing = snap(min(max(x, x0 + 0.5), x1 - 0.5))
     canvas.via(x, y, lower, 3, pads=pads(lower))
-    canvas.wire(M4, [(x, y), (x, level), (landing, level)])
+    # As wide as the via pads, so a short leg leaves no notch beside a pad.
+    canvas.wire(M4, [(x, y), (x, level), (landing, level)], width=0.4)
     canvas.via(landing, level, upper_lower, 3, pads=pads(upper_lower))
 
 
@@ -498,12 +499,14 @@ def draw():
     x = sinks.gate_x("n1")[0]
     canvas.wire(M1, [(x, sinks.strap("n1")[2]), (x, spine)])
     canvas.via(x, spine, 0, 1)
-    middle = (plate.bottom + plate.top) / 2
+    middle = snap((plate.bottom + plate.top) / 2)
     canvas.box(M5, tab - 0.5, min(spine - 0.5, middle), plate.left + 0.3, max(spine + 0.5, middle))
     canvas.via(tab, spine, 1, 4, pads=(M5,))
 
     # out
-    reach(canvas, sinks.stripe_x("out")[-1], m6_out[2], 1, out_track[:2], out_track[2], 1)
+    # The drain of M6 nearest the drains of M7 keeps the join short and away from the tab of Cc.
+    nearest = min(sinks.stripe_x("out"), key=lambda x: max(out_track[0] - x, x - out_track[1], 0))
+    reach(canvas, nearest, m6_out[2], 1, out_track[:2], out_track[2], 1)
 
     # nbias, pbias, start and the pull-up's gate, down from the vdd well
     nbias_strap = bias.strap("nbias")
@@ -541,7 +544,7 @@ def draw():
 
     canvas.label(M1, "vdd", vdd_well.tap.center().x, vdd_well.side("top"))
     canvas.label(M1, "vss", sinks_ring.tap.center().x, sinks_ring.side("bottom"))
-    canvas.label(M3, "out", rz_top.x, (rz_top.y + bias_ring.extent.bottom) / 2)
+    canvas.label(M2, "out", snap((out_track[0] + out_track[1]) / 2), out_track[2])
 
     # Bounding box from the origin
     extent = canvas.top.dbbox()

@@ -26,6 +26,8 @@ def main(argv=None):
     tables_parser.add_argument("--plot", action="store_true", help="also draw the tables into OUT/plots")
     tables_parser.add_argument("--sizes", default=None,
                                help="also sweep the finger widths and lengths of this sizing record")
+    tables_parser.add_argument("--targets", default=None,
+                               help="also sweep every finger width and length that this targets file's candidates can have")
     predict_parser = commands.add_parser("predict", help="predict the OTA's figures at every grid point from the tables")
     predict_parser.add_argument("--sizes", default="sizing/miller_ota.toml", help="sizing record (default: %(default)s)")
     predict_parser.add_argument("--tables", default="build/tables", help="table folder (default: %(default)s)")
@@ -111,6 +113,7 @@ def tables(arguments) -> int:
     from naspole.devices.passives import build as build_passives
     from naspole.devices.sweep import LENGTHS, WIDTH_UM, SweepError, build
     from naspole.predict import PredictError, read_record, sweep_needs
+    from naspole.size import SizeError, needs as size_needs
 
     if arguments.jobs is not None and arguments.jobs < 1:
         print("naspole tables: error: --jobs needs at least 1", file=sys.stderr)
@@ -120,17 +123,25 @@ def tables(arguments) -> int:
         print("naspole tables: error: --plot needs naspole.devices.plots, which is missing", file=sys.stderr)
         return 1
     out = Path(arguments.out)
+    if arguments.sizes is not None and arguments.targets is not None:
+        print("naspole tables: error: give --sizes or --targets, not both", file=sys.stderr)
+        return 1
     try:
-        if arguments.sizes is None:
+        if arguments.sizes is not None:
+            needs = sweep_needs(read_record(Path(arguments.sizes)))
+        elif arguments.targets is not None:
+            needs = size_needs(Path(arguments.targets))
+        else:
+            needs = None
+        if needs is None:
             widths, lengths, resistors = None, LENGTHS, RPPD_WIDTHS
         else:
-            needs = sweep_needs(read_record(Path(arguments.sizes)))
             widths = {device: tuple(sorted({WIDTH_UM, *values})) for device, values in needs.widths.items()}
             lengths = tuple(sorted({*LENGTHS, *needs.lengths}))
             resistors = tuple(sorted({*RPPD_WIDTHS, *needs.resistor_widths}))
         written = build(out, lengths=lengths, widths=widths, jobs=arguments.jobs)
         written.append(build_passives(out, rppd_widths=resistors, jobs=arguments.jobs))
-    except (SweepError, PredictError) as error:
+    except (SweepError, PredictError, SizeError) as error:
         print(f"naspole tables: error: {error}", file=sys.stderr)
         return 1
     print(f"wrote {len(written)} tables into {out}")

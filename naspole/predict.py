@@ -608,6 +608,7 @@ class Figures:
     slew_rise_vus: float
     slew_fall_vus: float
     offset_sigma_mv: float
+    offset_systematic_mv: float
     noise_nv: float
     psrr_db: float
     cmrr_db: float
@@ -806,8 +807,21 @@ def offset_sigma(op: OperatingPoint, tables: Tables, kit: dict[str, dict[str, fl
     return math.sqrt(total)
 
 
+def systematic_offset(op: OperatingPoint) -> float:
+    """The input offset in V without mismatch, out minus inp in unity feedback.
+
+    M4 sits at the gate voltage of the diode M3 but at the drain voltage n1 that M6 needs for its
+    current, so it carries more or less than M3. The pair makes up the difference, and the input
+    moves by that difference over gm of M2. The offset condition of the notes zeroes it only where
+    M6 and M4 also share their length.
+    """
+    m = op.states
+    return (m["M4"].id - m["M3"].id) / m["M2"].gm
+
+
 def predict_point(devices: dict[str, Device], folder: Path, point: Point,
-                  kit: dict[str, dict[str, float]]) -> tuple[Figures, OperatingPoint]:
+                  kit: dict[str, dict[str, float]], settle: bool = True) -> tuple[Figures, OperatingPoint]:
+    """Every figure at one grid point. The settling takes most of the time, so a search may leave it out as nan."""
     tables = Tables(folder, point)
     op = operating_point(devices, tables)
     network = Network.build(op, tables, devices)
@@ -817,7 +831,7 @@ def predict_point(devices: dict[str, Device], folder: Path, point: Point,
         p2, damping = second_pole(poles)
         zero = lowest_zero(zeros)
         rise, fall = slew(op)
-        settle_rise, settle_fall = settling(network, rise), settling(network, fall)
+        settle_rise, settle_fall = (settling(network, rise), settling(network, fall)) if settle else (math.nan,) * 2
     except PredictError as error:
         raise PredictError(f"{point.name}: {error}") from None
     lead = math.degrees(math.atan(unity / -zero))
@@ -836,6 +850,7 @@ def predict_point(devices: dict[str, Device], folder: Path, point: Point,
         slew_rise_vus=rise,
         slew_fall_vus=fall,
         offset_sigma_mv=offset_sigma(op, tables, kit) * 1e3,
+        offset_systematic_mv=systematic_offset(op) * 1e3,
         noise_nv=network.input_noise(NOISE_HZ) * 1e9,
         psrr_db=network.psrr(PSRR_HZ),
         cmrr_db=differential - common,
@@ -858,12 +873,17 @@ WORST = {
     "slew_rise_vus": ("V/us", -1),
     "slew_fall_vus": ("V/us", -1),
     "offset_sigma_mv": ("mV", 1),
+    "offset_systematic_mv": ("mV", 1),
     "noise_nv": ("nV/rtHz", 1),
     "psrr_db": ("dB", -1),
     "cmrr_db": ("dB", -1),
     "settle_rise_ns": ("ns", 1),
     "settle_fall_ns": ("ns", 1),
 }
+
+
+# A signed figure is worst where it lies farthest from zero.
+SIGNED = ("offset_systematic_mv",)
 
 
 def worst(results: dict[Point, Figures]) -> dict[str, Point]:
@@ -877,6 +897,8 @@ def worst(results: dict[Point, Figures]) -> dict[str, Point]:
             value = getattr(figures, name)
             if not math.isfinite(value):
                 raise PredictError(f"{name} is not a number at {point.name}")
+            if name in SIGNED:
+                value = abs(value)
             if best_value is None or sense * (value - best_value) > 0:
                 best_point, best_value = point, value
         found[name] = best_point
@@ -905,6 +927,7 @@ COLUMNS = (
     ("rise V/us", "slew_rise_vus", "{:.1f}"),
     ("fall V/us", "slew_fall_vus", "{:.1f}"),
     ("vos mV", "offset_sigma_mv", "{:.2f}"),
+    ("sys mV", "offset_systematic_mv", "{:.2f}"),
     ("noise nV", "noise_nv", "{:.1f}"),
     ("psrr dB", "psrr_db", "{:.1f}"),
     ("cmrr dB", "cmrr_db", "{:.1f}"),

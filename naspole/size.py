@@ -36,13 +36,22 @@ PREDICTED = {
     "phase_margin": ("phase_margin_deg",),
     "supply_current": ("supply_current_ua",),
     "offset_sigma": ("offset_sigma_mv",),
+    "offset_systematic": ("offset_systematic_mv",),
     "slew": ("slew_rise_vus", "slew_fall_vus"),
     "noise": ("noise_nv",),
+    "settling": ("settle_rise_ns", "settle_fall_ns"),
+    "psrr": ("psrr_db",),
+    "cmrr": ("cmrr_db",),
     "area": (),
 }
+# Rows with a bound on each side of zero, which the sizing holds by the figure's magnitude.
+SIGNED = ("offset_systematic",)
 # The few points where the hand-sized OTA was worst for some row. A candidate is predicted there
 # first, and over the whole grid only once it meets every target there.
-SCREEN = (Point("ff", 125, "bcs"), Point("sf", 125, "bcs"), Point("fs", -40, "wcs"), Point("ss", -40, "wcs"), TT)
+SCREEN = (Point("ff", 125, "bcs"), Point("sf", 125, "bcs"), Point("fs", -40, "wcs"), Point("ss", -40, "wcs"),
+          Point("ss", 125, "wcs"), TT)
+# The points where a first cut's GBW is least, cold and slow or hot and slow, which set gm1.
+LEAST_GBW = (Point("fs", -40, "wcs"), Point("ss", -40, "wcs"), Point("ss", 125, "wcs"))
 
 # The structure that every candidate shares. The PMOS sources and the bias mirror are units of one
 # device, so every mirror ratio is an exact count, and M6 shares the finger of M3 and M4.
@@ -85,6 +94,8 @@ class Target:
         return self.sense * (value - self.bound) >= 0
 
     def describe(self) -> str:
+        if self.row in SIGNED:
+            return f"{self.row} within {-self.sense * self.bound:.4g} {self.unit} of zero"
         return f"{self.row} {'at least' if self.sense > 0 else 'at most'} {self.bound:.4g} {self.unit}"
 
 
@@ -100,6 +111,7 @@ class Choice:
     zero: float
     bias_ua: float
     mirror_gm_id: float
+    gbw_mhz: float
 
     def describe(self) -> str:
         return ", ".join(f"{field.name} {getattr(self, field.name):g}" for field in fields(self))
@@ -167,9 +179,12 @@ def read_targets(path: Path, limits_path: Path) -> tuple[list[Target], dict[str,
         if at not in ("every point", "tt"):
             raise SizeError(f"{path}: targets.{row} at = {at!r}, expected 'every point' or 'tt'")
         spec = rows[row]
-        if ("min" in spec) == ("max" in spec):
+        if row in SIGNED:
+            if spec.get("min") != -spec.get("max", math.nan):
+                raise SizeError(f"{limits_path}: the row {row} needs bounds at equal distance each side of zero")
+        elif ("min" in spec) == ("max" in spec):
             raise SizeError(f"{limits_path}: the row {row} needs one bound, a min or a max, to size for")
-        sense = 1 if "min" in spec else -1
+        sense = 1 if "min" in spec and row not in SIGNED else -1
         limit = number(Path(limits_path), f"the bound of {row}", spec["min" if sense > 0 else "max"])
         if "margin" in entry:
             margin = number(Path(path), f"targets.{row}.margin", entry["margin"])
@@ -198,15 +213,17 @@ def candidates(choices: dict[str, list[float]]) -> list[Choice]:
     return [Choice(*values) for values in itertools.product(*(choices[name] for name in CHOICES))]
 
 
-def lengths_needed(choices: dict[str, list[float]]) -> tuple[float, ...]:
-    """Every device length a candidate can have, for `naspole tables`."""
-    found = {device.l for device in FIXED.values() if device.name != "M17"}
-    found |= set(choices["pair_length"]) | set(choices["source_length"]) | set(choices["mirror_length"])
-    found |= set(choices["second_length"])
-    return tuple(sorted(found))
+def needs(targets_path: Path, limits_path: Path = Path("signoff/miller_ota.limits.toml")) -> predict.Needs:
+    """Every finger width, length and rppd width that a candidate can have, for `naspole tables`.
 
-
-FINGERS = {NMOS: (1.0, MIRROR_FINGER), PMOS: (UNIT_FINGER, PAIR_FINGER)}
+    M17 is left out, as the model leaves it out.
+    """
+    _, choices, _ = read_targets(targets_path, limits_path)
+    lengths = {device.l for device in FIXED.values() if device.name != "M17"}
+    for name in ("pair_length", "source_length", "mirror_length", "second_length"):
+        lengths |= set(choices[name])
+    return predict.Needs({NMOS: (1.0, MIRROR_FINGER), PMOS: (UNIT_FINGER, PAIR_FINGER)}, tuple(sorted(lengths)),
+                         (RESISTOR_WIDTH,))
 
 
 def snap(value: float) -> float:
@@ -302,7 +319,8 @@ def design(choice: Choice, folder: Path, gbw_hz: float, aim: float = 1.0) -> dic
             break
         gm6 = wanted
     else:
-        raise SizeError(f"no gm6 gives a second pole at {choice.second_pole:g} times the GBW target")
+        raise SizeError(f"no gm6 gives a second pole at {choice.second_pole:g} times the GBW target of "
+                        f"{gbw_hz / 1e6:.4g} MHz")
     mirror_fingers = max(1, round(half_tail / mirror.id_w / MIRROR_FINGER))
     ratio = Fraction(str(choice.second_length)) / Fraction(str(choice.mirror_length))
     n5, n7, m6_fingers = counts(2 * half_tail / unit_current, gm6 / choice.mirror_gm_id / unit_current,
@@ -356,7 +374,8 @@ class Outcome:
 
 def value_of(target: Target, figures: predict.Figures, factor: float) -> float:
     """The target's figure at one point, the worse of its edges, as signoff would read it."""
-    values = [getattr(figures, name) for name in target.figures]
+    values = [abs(getattr(figures, name)) if target.row in SIGNED else getattr(figures, name)
+              for name in target.figures]
     value = min(values) if target.sense > 0 else max(values)
     return value * factor if target.row == "offset_sigma" else value
 
@@ -379,22 +398,31 @@ class Search:
     factor: float = 1.0
     folder: Path = Path("build/tables")
     kit: dict = {}
-    gbw_hz: float = 0.0
 
 
-def evaluate(devices: dict[str, Device], points) -> dict[Point, predict.Figures]:
-    return {point: predict.predict_point(devices, Search.folder, point, Search.kit)[0] for point in points}
+def evaluate(devices: dict[str, Device], points, everything: bool = False) -> dict[Point, predict.Figures]:
+    """The predictions at these points, with the settling only where a target reads it unless everything."""
+    settled = everything or any(target.row == "settling" and target.everywhere for target in Search.targets)
+    return {point: predict.predict_point(devices, Search.folder, point, Search.kit, settled or point == TT)[0]
+            for point in points}
+
+
+def whole_point(job: tuple[dict[str, Device], Point]) -> predict.Figures:
+    """Every prediction at one point, settling included, for the record."""
+    devices, point = job
+    return evaluate(devices, [point], everything=True)[point]
 
 
 def screen(choice: Choice) -> Outcome:
-    """A candidate sized, its gm1 set once from the cold points, and predicted at the screening points."""
+    """A candidate sized, its gm1 set once from the points of least GBW, and predicted at the screening points."""
     outcome = Outcome(choice)
     try:
-        devices = design(choice, Search.folder, Search.gbw_hz)
-        cold = evaluate(devices, [point for point in SCREEN if point.temp == -40])
-        least = min(figures.gbw_mhz for figures in cold.values()) * 1e6
-        aim = min(max(GBW_AIM * Search.gbw_hz / least, AIM_RANGE[0]), AIM_RANGE[1])
-        devices = design(choice, Search.folder, Search.gbw_hz, aim)
+        gbw = choice.gbw_mhz * 1e6
+        devices = design(choice, Search.folder, gbw)
+        first = evaluate(devices, LEAST_GBW)
+        least = min(figures.gbw_mhz for figures in first.values()) * 1e6
+        aim = min(max(GBW_AIM * gbw / least, AIM_RANGE[0]), AIM_RANGE[1])
+        devices = design(choice, Search.folder, gbw, aim)
         outcome.devices = devices
         outcome.results = evaluate(devices, SCREEN)
     except (PredictError, SizeError, RangeError, TableError) as error:
@@ -533,20 +561,19 @@ def workers(jobs: int | None) -> int:
 
 def search(targets_path: Path, limits_path: Path, folder: Path, jobs: int | None = None):
     targets, choices, factor = read_targets(targets_path, limits_path)
-    gbw = next((target for target in targets if target.row == "gbw"), None)
-    if gbw is None:
-        raise SizeError(f"{targets_path}: the sizing needs a gbw target to set gm1")
     Search.targets, Search.factor, Search.folder = targets, factor, Path(folder)
     Search.kit = predict.mismatch_parameters(predict.kit_root())
-    Search.gbw_hz = gbw.bound * 1e6
     tried = candidates(choices)
     # Every worker loads the tables once, so the pool forks after the search state is set.
     with multiprocessing.get_context("fork").Pool(workers(jobs)) as pool:
         screened = pool.map(screen, tried, chunksize=1)
         passed = [outcome for outcome in screened if outcome.failure is None]
         completed = dict(zip(map(id, passed), pool.map(complete, passed, chunksize=1)))
-    outcomes = [completed.get(id(outcome), outcome) for outcome in screened]
-    best = drawn(outcomes, next((target for target in targets if target.row == "area"), None))
+        outcomes = [completed.get(id(outcome), outcome) for outcome in screened]
+        best = drawn(outcomes, next((target for target in targets if target.row == "area"), None))
+        if best is not None:
+            points = predict.grid()
+            best.results = dict(zip(points, pool.map(whole_point, [(best.devices, point) for point in points])))
     lines = summary(outcomes, targets)
     if best is None:
         misses = []
@@ -556,6 +583,8 @@ def search(targets_path: Path, limits_path: Path, folder: Path, jobs: int | None
                 where = ("no candidate got that far" if reached is None
                          else f"the best reached {reached[0]:.4g} {target.unit} at {reached[1]}")
                 misses.append(f"{target.describe()}: no candidate meets it, {where}")
+        if all(outcome.results is None for outcome in outcomes):
+            misses = [f"no candidate could be sized, the first because {outcomes[0].failure[1]}"]
         detail = "; ".join(misses) if misses else "each target is met by some candidate, but none meets all"
         raise SizeError(f"no candidate meets every target ({detail})\n" + "\n".join(lines)) from None
     return best, targets, factor, lines

@@ -46,70 +46,70 @@ N 900 -120 980 -120 {}
 N 900 0 900 100 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 -120 0 0 {name=M1
 l=1u
-w=61.25u
-ng=7
+w=43.75u
+ng=5
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 140 -120 0 1 {name=M2
 l=1u
-w=61.25u
-ng=7
+w=43.75u
+ng=5
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} -60 0 0 1 {name=M3
-l=4u
-w=36u
-ng=4
+l=1.5u
+w=9u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=M4
-l=4u
-w=36u
-ng=4
+l=1.5u
+w=9u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -240 0 0 {name=M5
 l=2u
-w=16u
-ng=8
+w=10u
+ng=5
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 0 0 0 {name=M6
-l=1u
-w=54u
-ng=6
+l=1.5u
+w=108u
+ng=12
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 880 -240 0 0 {name=M7
 l=2u
-w=48u
-ng=24
+w=60u
+ng=30
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 500 -170 0 0 {name=Cc
 model=cap_cmim
-w=26.405u
-l=26.405u
+w=28.23u
+l=28.23u
 m=1
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 640 -170 0 0 {name=Rz
 w=0.5u
-l=10.04u
+l=8.645u
 model=rppd
 body=vss
 spiceprefix=X

@@ -1,0 +1,227 @@
+"""naspole size: its targets, its choice of candidate, its bad input and the committed record it wrote."""
+
+import math
+import re
+import tomllib
+from fractions import Fraction
+from pathlib import Path
+
+import pytest
+
+from naspole import predict, size
+from naspole.cli import main
+from naspole.predict import Figures, Point
+from naspole.size import Choice, Outcome, SizeError, Target
+
+ROOT = Path(__file__).resolve().parent.parent
+RECORD = ROOT / "sizing/miller_ota.toml"
+TARGETS = ROOT / "sizing/miller_ota.targets.toml"
+LIMITS = ROOT / "signoff/miller_ota.limits.toml"
+CONFIG = ROOT / "signoff/miller_ota.toml"
+TABLES = ROOT / "build/tables"
+# One candidate, the committed choice, so a run that must fail takes seconds.
+ONE = Path(__file__).parent / "cases/size_one_candidate.toml"
+TT = Point("tt", 27, "typ")
+
+
+def record():
+    with open(RECORD, "rb") as handle:
+        return tomllib.load(handle)
+
+
+def figures(**changed) -> Figures:
+    values = {name: 1.0 for name in Figures.__dataclass_fields__}
+    values.update(changed)
+    return Figures(**values)
+
+
+@pytest.fixture(autouse=True)
+def search_state():
+    size.Search.targets, size.Search.factor = [], 1.0
+    yield
+
+
+def targets():
+    found, _, factor = size.read_targets(TARGETS, LIMITS)
+    return {target.row: target for target in found}, factor
+
+
+def test_targets_take_their_bounds_from_the_limits():
+    found, factor = targets()
+    assert found["dc_gain"].bound == 53 and found["dc_gain"].sense == 1
+    assert found["gbw"].bound == pytest.approx(40.4)
+    assert found["phase_margin"].bound == 60
+    assert found["supply_current"].bound == pytest.approx(340) and found["supply_current"].sense == -1
+    assert found["offset_sigma"].bound == pytest.approx(1.8)
+    assert found["offset_systematic"].bound == pytest.approx(0.3)
+    assert found["dc_gain"].everywhere and not found["noise"].everywhere
+
+
+def test_sample_factor_against_the_chi_square_quantile():
+    # chi-square at 0.95 with 39 degrees of freedom is 54.572 by the tables.
+    assert size.sample_factor(40) == pytest.approx(math.sqrt(54.572 / 39), rel=1e-3)
+    with pytest.raises(SizeError):
+        size.sample_factor(2)
+
+
+@pytest.mark.parametrize("row, inside, past", [
+    ("dc_gain", 53.001, 52.999),
+    ("gbw", 40.401, 40.399),
+    ("phase_margin", 60.001, 59.999),
+    ("supply_current", 339.99, 340.01),
+    ("offset_systematic", -0.299, -0.301),
+    ("offset_systematic", 0.299, 0.301),
+    ("psrr", 30.001, 29.999),
+    ("cmrr", 60.001, 59.999),
+    ("noise", 29.99, 30.01),
+])
+def test_a_candidate_just_inside_and_just_past_each_margin(row, inside, past):
+    found, factor = targets()
+    target = found[row]
+    assert size.first_miss([target], {TT: figures(**dict.fromkeys(target.figures, inside))}, factor) is None
+    missed = size.first_miss([target], {TT: figures(**dict.fromkeys(target.figures, past))}, factor)
+    assert missed == (row, "tt 27 typ", pytest.approx(abs(past)))
+
+
+def test_either_edge_misses_the_slew():
+    slew = Target("slew", size.PREDICTED["slew"], 20.0, 1, "V/us", True)
+    for rise, fall in ((19.9, 25.0), (25.0, 19.9)):
+        missed = size.first_miss([slew], {TT: figures(slew_rise_vus=rise, slew_fall_vus=fall)}, 1.0)
+        assert missed == ("slew", "tt 27 typ", pytest.approx(19.9))
+
+
+def test_offset_reads_as_signoff_would_with_forty_samples():
+    found, factor = targets()
+    just = 1.8 / factor
+    assert size.first_miss([found["offset_sigma"]], {TT: figures(offset_sigma_mv=just * 0.999)}, factor) is None
+    assert size.first_miss([found["offset_sigma"]], {TT: figures(offset_sigma_mv=just * 1.001)}, factor)
+
+
+def test_a_tt_target_ignores_other_points():
+    found, factor = targets()
+    hot = Point("ff", 125, "bcs")
+    results = {hot: figures(noise_nv=40.0), TT: figures(noise_nv=20.0)}
+    assert size.first_miss([found["noise"]], results, factor) is None
+
+
+def outcome(currents) -> Outcome:
+    choice = Choice(*[1.0] * len(size.CHOICES))
+    return Outcome(choice, {}, {Point("tt", 27, kind): figures(supply_current_ua=value)
+                                for kind, value in zip(("typ", "bcs"), currents)})
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_least_current_in_both_orders(flip):
+    low, high = outcome([150.0, 290.0]), outcome([200.0, 280.0])
+    ordered = [high, low] if flip else [low, high]
+    assert size.by_current(ordered) == [high, low]
+
+
+def test_a_failed_candidate_is_never_chosen():
+    low, high = outcome([100.0, 120.0]), outcome([200.0, 280.0])
+    low.failure = ("gbw", "tt 27 typ", 30.0)
+    assert size.by_current([low, high]) == [high]
+
+
+def test_counts_keep_the_offset_condition_whole():
+    n5, n7, fingers = size.counts(8.2, 24.3, 4, Fraction(1, 4))
+    assert Fraction(2 * 4 * n7, n5) / 4 == fingers
+    with pytest.raises(SizeError):
+        size.counts(1.0, 1.0, 1, Fraction(1, 7))
+
+
+def test_the_committed_record_keeps_the_offset_condition_exactly():
+    data = record()
+    ratio = lambda name: Fraction(str(data[name]["w"])) / Fraction(str(data[name]["l"]))
+    assert ratio("M6") / ratio("M4") == 2 * ratio("M7") / ratio("M5")
+    assert data["M6"]["w"] / data["M6"]["ng"] == data["M4"]["w"] / data["M4"]["ng"]
+
+
+def test_the_record_names_its_generator():
+    assert RECORD.read_text().startswith("# Generated by `naspole size`")
+
+
+def test_least_predicted_gbw_over_the_grid_holds_the_row():
+    """DR1: the least GBW that the sizing predicts at any grid point is at least the row's 40 MHz."""
+    predictions = record()["predictions"]
+    assert len(predictions) == len(predict.grid())
+    assert min(point["gbw_mhz"] for point in predictions.values()) >= 40
+
+
+def test_our_corners_hold_each_worst_point_of_the_binding_rows():
+    with open(CONFIG, "rb") as handle:
+        ours = tomllib.load(handle)["corner"]
+    with open(LIMITS, "rb") as handle:
+        locked = tomllib.load(handle)["corner"]
+    corners = {(c["process"], c["temp"], c.get("res", "typ")) for c in ours + locked}
+    assert all(c.get("res", "typ") == c.get("cap", "typ") for c in ours + locked)
+    predictions = record()["predictions"]
+    for name, sense in (("dc_gain_db", -1), ("gbw_mhz", -1), ("phase_margin_deg", -1), ("supply_current_ua", 1)):
+        worst = max(predictions, key=lambda point: sense * predictions[point][name])
+        process, temp, passives = worst.split()
+        assert (process, int(temp), passives) in corners, f"{name} is worst at {worst}, which no corner runs"
+
+
+def run_size(tmp_path, targets_path, capsys):
+    out = tmp_path / "miller_ota.toml"
+    out.write_text("kept\n")
+    code = main(["size", "--targets", str(targets_path), "--tables", str(TABLES), "--out", str(out), "--jobs", "2"])
+    assert out.read_text() == "kept\n"
+    return code, capsys.readouterr().err
+
+
+def edited(tmp_path, old, new):
+    text = ONE.read_text()
+    assert old in text
+    path = tmp_path / "targets.toml"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def test_a_target_no_candidate_meets_names_row_point_and_best(tmp_path, capsys):
+    path = edited(tmp_path, "[targets.phase_margin]\nmargin = 5", "[targets.phase_margin]\nmargin = 40")
+    code, said = run_size(tmp_path, path, capsys)
+    assert code == 1
+    assert re.search(r"phase_margin at least 95 deg: no candidate meets it, the best reached [0-9.]+ deg at "
+                     r"(tt|ss|ff|sf|fs) -?[0-9]+ (bcs|typ|wcs)", said)
+
+
+def test_a_gbw_no_candidate_reaches_names_it(tmp_path, capsys):
+    path = edited(tmp_path, "[targets.gbw]\nmargin_percent = 1", "[targets.gbw]\nmargin_percent = 900")
+    code, said = run_size(tmp_path, path, capsys)
+    assert code == 1
+    assert re.search(r"gbw at least 400 MHz: no candidate meets it, the best reached [0-9.]+ MHz at ", said)
+
+
+def test_a_first_cut_that_cannot_be_sized_says_why(tmp_path, capsys):
+    path = edited(tmp_path, "gbw_mhz = [46.0]", "gbw_mhz = [400.0]")
+    code, said = run_size(tmp_path, path, capsys)
+    assert code == 1
+    assert "no candidate could be sized" in said and "GBW target of 400 MHz" in said
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("[targets.gbw]", "[targets.gbw\n", "not valid TOML"),
+    ("[choices]", "[options]", "unknown key options"),
+    ("margin_percent = 15", "margin_percent = 15\nmargin_pct = 15", "unknown key margin_pct"),
+    ("zero = [0.7]", "zero = [0.7]\nzeros = [1.0]", "unknown choice zeros"),
+    ("zero = [0.7]", "zero = 0.7", "choices.zero should be a list"),
+    ("margin = 3", "margin = \"3\"", "is not a number"),
+    ("margin = 3", "margin = -3", "negative margin"),
+    ("[targets.dc_gain]", "[targets.dc_gain_at_hot]", "names no row"),
+    ("[targets.dc_gain]", "[targets.startup]", "has no prediction"),
+])
+def test_bad_targets_fail_and_leave_the_record(tmp_path, capsys, old, new, message):
+    code, said = run_size(tmp_path, edited(tmp_path, old, new), capsys)
+    assert code == 1 and message in said
+
+
+def test_missing_targets_file_fails(tmp_path, capsys):
+    code, said = run_size(tmp_path, tmp_path / "none.toml", capsys)
+    assert code == 1 and "no such targets file" in said
+
+
+def test_the_committed_record_is_what_naspole_size_writes(tmp_path, capsys):
+    out = tmp_path / "miller_ota.toml"
+    assert main(["size", "--tables", str(TABLES), "--out", str(out)]) == 0
+    assert out.read_text() == RECORD.read_text(), "run `make size` and commit sizing/miller_ota.toml"
