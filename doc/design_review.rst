@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This is the project's table of the findings in *Design review of the plan* (DR1 to DR7, and DR9, DR11 and DR12 of its second round) and of the cases in *Cases from a second review of the plan* that held for our design. Figures named "CI run" come from the ``signoff run`` inside the timed ``.ci/run`` of the README. Figures named "scratch run" come from ngspice runs made while picking the sizes or probing a case, on a plain netlist or a copy of the schematic netlist, and are not in the repository.
+This is the project's table of the findings in *Design review of the plan* (DR1 to DR7, and DR8 to DR13 of its second round) and of the cases in *Cases from a second review of the plan* that held for our design. Figures named "CI run" come from the ``signoff run`` inside the timed ``.ci/run`` of the README. Figures named "scratch run" come from ngspice runs made while picking the sizes or probing a case, on a plain netlist or a copy of the schematic netlist, and are not in the repository.
 
 Findings of the first review
 ----------------------------
@@ -19,7 +19,7 @@ Findings of the first review
      - GBW under 40 MHz at tt and ss_hot with a 10/1 input pair
      - serious
      - M1 and M2 are 35/1 um and give gm1 = 222 uS at the tt operating point. Cc (24 by 24 um) and Rz (6 kOhm) put the left-half-plane zero below the crossing, which lifts the crossing above gm1/(2 pi Cc) in place of the budget's smaller Cc. The worst corner is ss_cold, not ss_hot.
-     - the gbw row at all eight corners, 48.5 MHz at ss_cold in the CI run. The test of the sizing's ss_hot prediction is not built yet (``naspole:size``).
+     - the gbw row at all eight corners, 48.5 MHz at ss_cold in the CI run, and the test of DR1 in ``tests/test_size.py``, which holds the least GBW that the sizing predicts over every grid point to 40 MHz.
    * - DR2
      - DC gain under 50 dB at ff_hot when gds is read at 0.6 V
      - serious
@@ -54,7 +54,7 @@ Findings of the first review
 Findings of the second round
 ----------------------------
 
-The other findings of the second round (DR8, DR10 and DR13) belong to the sizing and report work that follows, and get their rows with it.
+The rows of the first round and DR9 to DR12 were written for the hand-sized OTA, and their CI figures are that OTA's. ``naspole size`` now writes the sizes, and the README gives the resized OTA's figures.
 
 .. list-table::
    :header-rows: 1
@@ -65,6 +65,11 @@ The other findings of the second round (DR8, DR10 and DR13) belong to the sizing
      - severity
      - fix
      - covered by
+   * - DR8
+     - the locked corners miss the worst point for DC gain, sf at 125 degC with both passives at bcs
+     - serious
+     - ``naspole size`` keeps its margins at all 45 grid points of ``naspole predict``. ``signoff/miller_ota.toml`` adds our own corners at the grid points where the chosen sizes are predicted worst for gbw (ss 125 degC typ) and phase margin (ff 27 degC bcs), and keeps sf_hot_rlow, the hand-sized OTA's worst point for gain. The resized OTA's gain is worst at ff_hot, a locked corner.
+     - ``tests/test_size.py``, which fails when a binding row's worst predicted point has no corner, and the rows at all eleven corners in CI. The phase margin's worst measured corner is our own ff_room_rlow.
    * - DR9
      - the engine's two-node transfer function gives 27 percent too much GBW and 14 deg too much phase margin, because the zero of Rz lies below the crossing
      - serious
@@ -75,11 +80,21 @@ The other findings of the second round (DR8, DR10 and DR13) belong to the sizing
      - serious
      - The tran bench sweeps the follower's input at DC and takes the loop gain from the slope. Every corner holds 40 dB from 0.246 V (ff_hot) to 0.637 V (ss_hot_rlow), so the step runs from 0.3 to 0.6 V. Settling is measured to 0.3 mV around each level's own end, and the static error at each level is printed beside it.
      - our own row step_gain, the least loop gain over the step, at all eight corners, 42.2 dB at ss_hot_rlow in the CI run, and the bench's ``linear_low_v`` and ``linear_high_v`` at every corner in ``doc/stretch_benches.md``
+   * - DR10
+     - a sizing run again in the offset_mirror fault's copy finds no candidate
+     - serious
+     - ``naspole size`` writes M6 from the offset condition applied to the written M4, M5 and M7, after the search. The fault's patch drops the factor 2 there, so the search and its choice are unchanged and only the written M6 has half its fingers.
+     - the offset_mirror fault, whose copy runs ``make size stamp views`` and must fail offset_systematic
    * - DR12
      - signoff's offset sigma on the extracted netlist reads 1.24 to 1.33 times the Pelgrom method and the schematic
      - serious
      - The extraction does not raise the sigma. With 2000 samples in scratch runs the extracted netlist reads 1.161 mV and the schematic 1.221 mV at 27 degC. signoff's 40 fixed seeds draw the mirror's thresholds 17 percent wide for the extracted device list, and the same seeds serve every temperature. ``naspole predict`` aims at the expectation on the extracted netlist, finger by finger, with the kit's threshold, mobility, width and length terms. ``doc/offset_extraction.md`` gives the runs and the terms.
      - ``tests/test_predict.py``, which holds the prediction at tt (1.195 mV) within 15 percent of signoff's 1.398 mV at 27 degC in the CI run
+   * - DR13
+     - the DR1 test, p2 and the current test name the wrong corner or device
+     - minor
+     - The DR1 test takes the least GBW over every grid point. p2 is the natural frequency of the pair where the second and third poles are complex. The drain-current test covers the signal and bias devices only.
+     - ``tests/test_size.py`` (least predicted GBW 40.65 MHz at ss 125 degC typ), ``tests/test_predict.py`` for p2 and the currents
 
 Cases of the second review
 --------------------------

@@ -14,34 +14,34 @@ The OTA has a PMOS input pair (M1, M2) in its own n-well tied to the tail, an NM
 | inn | input | inverting input |
 | out | output | output, drives 2 pF |
 
-Every size lives in `sizing/miller_ota.toml`. `naspole stamp` writes the sizes into the xschem schematics, and the layout script reads the same file. For now the sizes were picked from the corrected budgets of the *Design review of the plan* and checked with operating points and loop runs at every corner. The sizing engine will write this file in a later release.
+Every size lives in `sizing/miller_ota.toml`, which `naspole size` writes and which is committed. `naspole stamp` writes the sizes into the xschem schematics, and the layout script reads the same file. The section Sizing below and `doc/sizing.md` explain how the sizes are chosen.
 
 ## Results
 
-These figures come from the `signoff run` inside the timed `.ci/run` on a clean clone with 8 cores (below), which ended `SIGNOFF PASS`. Each row is judged at the eight corners of the specification on the netlist extracted with wire resistance (`parasitics = "rc"`), and the table gives the worst case. The offset sigma is taken over 40 fixed-seed mismatch samples at tt, at each of -40, 27 and 125 degC.
+These figures come from the `signoff run` inside `.ci/run` on a clean clone of the resized OTA with 8 cores (see CI time), which ended `SIGNOFF PASS`. Each row is judged at the eight locked corners and our three own corners on the netlist extracted with wire resistance (`parasitics = "rc"`), and the table gives the worst case and its margin. The offset sigma is taken over 40 fixed-seed mismatch samples at tt, at each of -40, 27 and 125 degC.
 
-| row | limit | worst | where |
-|---|---|---|---|
-| dc_gain | at least 50 dB | 50.1 dB | ff_hot |
-| gbw | at least 40 MHz | 48.5 MHz | ss_cold |
-| phase_margin | at least 55 deg | 61.4 deg | ff_hot |
-| supply_current | at most 400 uA | 299 uA | ff_hot |
-| offset_sigma | at most 2.5 mV | 1.46 mV | -40 degC |
-| offset_systematic | within 0.5 mV | 0.24 mV | ss_hot_rlow |
-| startup | at most 5 us | 0.95 us | ss_hot_rlow |
-| startup_current | at least 50 uA | 105 uA | ss_cold |
-| area | at most 6000 um2 | 2613 um2 | layout |
-| startup_hold_current (ours) | at least 50 uA | 105 uA | ss_cold |
-| startup_slow_current (ours) | at least 50 uA | 105 uA | ss_cold |
-| startup_dip_current (ours) | at least 50 uA | 105 uA | ss_cold |
-| step_gain (ours) | at least 40 dB | 42.2 dB | ss_hot_rlow |
-| slew (stretch) | at least 20 V/us | 15.1 V/us, missed | ss_cold, rising edge |
-| settling (stretch) | at most 50 ns | 54.5 ns, missed | ss_cold, rising edge |
-| psrr (stretch) | at least 30 dB | 46.5 dB | ss_hot_rlow |
-| cmrr (stretch) | at least 60 dB | 68.0 dB | fs_hot |
-| noise (stretch) | at most 30 nV/rtHz | 21.8 nV/rtHz | ss_hot |
+| row | limit | worst | where | margin |
+|---|---|---|---|---|
+| dc_gain | at least 50 dB | 53.45 dB | ff_hot | 3.45 dB |
+| gbw | at least 40 MHz | 42.95 MHz | ss_hot_rlow | 7.4 percent |
+| phase_margin | at least 55 deg | 55.3 deg | ff_room_rlow (ours) | 0.3 deg |
+| supply_current | at most 400 uA | 340.6 uA | ff_hot | 14.8 percent |
+| offset_sigma | at most 2.5 mV | 1.53 mV | -40 degC | 0.97 mV |
+| offset_systematic | within 0.5 mV | 0.20 mV | ss_hot_rlow | 0.30 mV |
+| startup | at most 5 us | 1.07 us | ff_hot | 3.9 us |
+| startup_current | at least 50 uA | 140 uA | ss_cold | 90 uA |
+| area | at most 6000 um2 | 4391 um2 | layout | 1609 um2 |
+| startup_hold_current (ours) | at least 50 uA | 140 uA | ss_cold | 90 uA |
+| startup_slow_current (ours) | at least 50 uA | 140 uA | ss_cold | 90 uA |
+| startup_dip_current (ours) | at least 50 uA | 140 uA | ss_cold | 90 uA |
+| step_gain (ours) | at least 40 dB | 42.6 dB | ss_hot_rlow | 2.6 dB |
+| slew (stretch) | at least 20 V/us | 11.46 V/us, missed | ss_cold | |
+| settling (stretch) | at most 50 ns | 78.3 ns, missed | ss_cold | |
+| psrr (stretch) | at least 30 dB | 40.9 dB | ss_hot_rlow | 10.9 dB |
+| cmrr (stretch) | at least 60 dB | 64.8 dB | ss_hot_rlow | 4.8 dB |
+| noise (stretch) | at most 30 nV/rtHz | 21.6 nV/rtHz | ss_hot | 8.4 nV/rtHz |
 
-DRC, LVS and extraction pass, and every planted fault below is caught. The wire resistance costs 0.7 dB of gain at ff_hot, where the capacitance-only extraction read 50.8 dB. The stretch rows gate nothing. Slew and settling miss at ss_cold and stand in `signoff/pending` (see Benches). The sizes went through two attempts, which `doc/offset_sizing.md` records.
+DRC, LVS and extraction pass, and every planted fault below is caught. The phase margin is worst at ff_room_rlow, one of the corners that the sizing added at its own worst points (DR8), and it holds there by only 0.3 deg, because the model reads the phase margin about 5 deg high. Slew and settling miss at the cold corners, as the resized tail is small, and stand in `signoff/pending`. The hand-sized OTA of the previous release slewed at 15.1 V/us and settled in 54.5 ns at ss_cold, and `doc/stretch_benches.md` gives its figures at every corner.
 
 ## Benches
 
@@ -80,6 +80,7 @@ Each fault is a patch in `tests/faults/` that `signoff` applies to a copy of the
 | fault | patch | must fail |
 |---|---|---|
 | cc_halved | halves Cc in the sizes file, so the stamped schematic and the drawn cmim halve and nothing else moves | phase_margin |
+| offset_mirror | drops the factor 2 of the offset condition where `naspole size` writes M6, after its search, and the copy sizes, stamps and draws again | offset_systematic |
 | no_startup | removes M16 to M18 from the schematic, the sizes and the layout | startup_current |
 | no_startup_hold | the same patch | startup_hold_current |
 | cmim_open | leaves out the TopMetal1 wire from the top plate of Cc in the layout script | lvs |
@@ -201,28 +202,36 @@ Figures per width are per um of the finger the sweep used. Cgg includes the gate
 
 ![gm/ID charts of the lv nmos at tt and 27 degC](doc/gm_id_example.png)
 
+## Sizing
+
+`naspole size` (or `make size`) sizes the OTA for the targets in `sizing/miller_ota.targets.toml`. Each target names a row of the specification and the margin that the sizing's predictions keep inside the row's bound at all 45 grid points of `naspole predict`, or at tt where the file says so. The file also holds the grid of design choices: Cc, the pair's and the mirror's gm/ID, the length of each group, the second pole, the place of the zero, the bias current and the GBW that gm1 aims at. Every combination is one candidate. The command sizes each candidate in the order of the architecture, predicts it, draws the ones that meet every target with the layout script, and writes the one with the least supply current at its worst grid point. It prints how many candidates it tried and why the rest failed, grouped by row, and a target that no candidate meets stops it with the row, the grid point and the best figure reached, leaving the record as it was. `doc/sizing.md` gives the steps, the margins and the attempts.
+
+The committed record keeps the wanted margins of gain (3 dB), phase margin (5 deg), supply current (15 percent) and offset sigma (1.8 mV as signoff reads it), and holds the systematic offset to 0.3 mV. It keeps only 1.6 percent of GBW margin, not 15, and it misses the sizing's slew and settling targets. These misses stand in `signoff/pending`. `tests/test_size.py` fails when the committed record differs from a fresh `naspole size` on the tables that CI builds.
+
+`signoff/miller_ota.toml` adds three corners of our own to the eight locked ones: ss at 125 degC with typical passives and ff at 27 degC with both passives at bcs, where the sizing predicts the least GBW and phase margin, and sf at 125 degC with both at bcs, where the hand-sized OTA had its least gain (DR8).
+
 ## Predictions
 
 `naspole predict` (or `make predict`) reads the sizing record and the tables and prints the predicted supply current, dc gain, GBW, phase margin, second pole, zero, slew on each edge, offset sigma, input noise at 1 MHz, supply rejection at 1 MHz, common-mode rejection at 1 kHz and settling on each edge at 45 grid points, the five processes at -40, 27 and 125 degC with both passives at bcs, typ and wcs. It also names the worst grid point of each figure. `doc/prediction_model.md` explains the model. On the tables of the timed 8-core CI run below it took 8.6 s for the whole grid on one core.
 
-The table puts the predictions at tt, with the passives at typ, beside the figures of the `signoff run` in the timed CI run below, which are taken on the netlist extracted with wire resistance. The tests compare the predictions with the schematic netlist instead (see the model's note). signoff does not yet measure the second pole or the zero.
+The table puts the predictions at tt, with the passives at typ, beside the figures of the `signoff run` of the CI run above, which are taken on the netlist extracted with wire resistance. The tests compare the predictions with the schematic netlist instead (see the model's note). signoff does not yet measure the second pole or the zero.
 
 | figure | predicted | CI run |
 |---|---|---|
-| supply current | 169.0 uA | 169.3 uA |
-| dc gain | 56.82 dB | 56.80 dB |
-| GBW | 56.4 MHz | 59.09 MHz |
-| phase margin | 71.2 deg | 68.7 deg |
-| second pole | 90.5 MHz, a complex pair with damping 0.73 | not measured |
-| zero | -36.5 MHz, in the left half plane | not measured |
-| slew, rising and falling | 31.0 and 31.8 V/us | 28.69 and 32.17 V/us |
-| offset sigma at 27 degC | 1.195 mV, the expectation | 1.398 mV, 40 fixed seeds |
-| input noise at 1 MHz | 18.5 nV/rtHz | 18.43 nV/rtHz |
-| psrr at 1 MHz | 60.6 dB | 60.6 dB |
-| cmrr at 1 kHz | 72.0 dB | 72.33 dB (adm 56.80 dB, acm -15.53 dB) |
-| settling, rising and falling | 42.1 and 41.9 ns | 40.35 and 39.58 ns |
+| supply current | 222.5 uA | 221.8 uA |
+| dc gain | 56.87 dB | 56.84 dB |
+| GBW | 57.2 MHz | 61.2 MHz |
+| phase margin | 67.1 deg | 60.9 deg |
+| second pole | 75.4 MHz, a complex pair with damping 0.58 | not measured |
+| zero | -32.1 MHz, in the left half plane | not measured |
+| slew, rising and falling | 23.0 and 23.4 V/us | 20.74 and 24.11 V/us |
+| offset sigma at 27 degC | 1.319 mV, the expectation | 1.474 mV, 40 fixed seeds |
+| input noise at 1 MHz | 17.8 nV/rtHz | 17.76 nV/rtHz |
+| psrr at 1 MHz | 58.8 dB | 58.7 dB |
+| cmrr at 1 kHz | 76.6 dB | 76.7 dB |
+| settling, rising and falling | 60.3 and 60.1 ns | 59.2 and 54.7 ns |
 
-Over the grid the model puts the least dc gain at sf, 125 degC and bcs (49.89 dB), the most current at ff, 125 degC and bcs (297 uA), the least GBW at fs, -40 degC and wcs (46.7 MHz) and the least phase margin at ff, 125 degC and bcs (62.8 deg). It puts the least psrr at ss, 125 degC and bcs (46.6 dB), the least cmrr at ff, 125 degC and bcs (66.6 dB) and the longest settling at fs, -40 degC and wcs (56.3 ns rising). The first of these lies outside the locked corners, as DR8 of the design review found. The sizing of the next release adds such points to the sign-off.
+Over the grid the model puts the least dc gain and the most current at ff, 125 degC and bcs (53.41 dB, 339.2 uA), the least GBW at ss, 125 degC and typ (40.65 MHz) and the least phase margin at ff, 27 degC and bcs (60.9 deg). The whole grid took 6.0 s on one core.
 
 ## Set-up
 
@@ -249,4 +258,4 @@ Both make a virtual environment in `build/venv`. `make test` leaves the committe
 
 ## CI time
 
-We timed `bash .ci/run` with an empty HOME on fresh clones on this 8-core machine, with the tables built from source. The whole run took 238 s of wall time and 15.5 CPU-minutes. Held to two cores with `taskset -c 0,1` on the processes it starts, it took 562 s of wall time and 16.4 CPU-minutes. The tables for the predictions take about 6.5 CPU-minutes of that. CPU time counts user and system time. Both runs ended with `SIGNOFF PASS`. The budget is 45 minutes on two cores.
+We timed `bash .ci/run` with an empty HOME on a clean clone of the resized OTA on this 8-core machine, with the tables built from source. It took 324 s of wall time and ended with `SIGNOFF PASS`. Its `naspole size` in the tests sizes 512 candidates. We did not measure its CPU time, nor a run held to two cores, for this release. The previous release took 238 s and 15.5 CPU-minutes on 8 cores and 562 s and 16.4 CPU-minutes on two, and this one adds three corners, a fault that sizes again and the sizing test. The budget is 45 minutes on two cores.
