@@ -11,12 +11,13 @@ BENCHES := $(patsubst xschem/tb_%.sch,build/benches/%.spice,$(wildcard xschem/tb
 GDS := build/gds/miller_ota.gds
 TABLES := build/tables/.built
 
-.PHONY: all test size stamp views pytest tables predict signoff clean
+.PHONY: all test size stamp views pytest tables predict signoff report clean
 .DELETE_ON_ERROR:
 
 all: size
 	$(MAKE) stamp
 	$(MAKE) signoff
+	$(MAKE) report
 
 # The venv's python is a link to the system's interpreter, so the stamp is a file of our own.
 INSTALLED := $(VENV)/.installed
@@ -36,6 +37,10 @@ views: $(NETLIST) $(BENCHES) $(GDS)
 
 signoff: views
 	signoff run signoff/miller_ota.toml
+
+# The predictions beside the figures of the last sign-off.
+report: $(INSTALLED)
+	$(PY) -m naspole.cli report
 
 # gm/ID tables of the lv devices and the passives at every corner, with every finger width and
 # length that a candidate of the sizing can have, swept on all the CPUs we may use.
@@ -58,9 +63,11 @@ predict: $(TABLES)
 pytest: $(INSTALLED) $(NETLIST) $(BENCHES) $(TABLES)
 	$(PY) -m pytest -q
 
-# The tests read the committed schematics, so `make test` never stamps first.
+# The tests read the committed schematics, so `make test` never stamps first. The report then
+# fails where a miss at tt has no row in signoff/pending.
 test: pytest
 	$(MAKE) signoff
+	$(PY) -m naspole.cli report --pending signoff/pending
 
 clean:
 	rm -rf build

@@ -40,7 +40,17 @@ def main(argv=None):
     size_parser.add_argument("--out", default="sizing/miller_ota.toml", help="sizing record (default: %(default)s)")
     size_parser.add_argument("--jobs", type=int, default=None,
                              help="candidates at once (default: the CPUs this process may use)")
+    report_parser = commands.add_parser("report", help="print the predictions beside the figures of the last signoff run")
+    report_parser.add_argument("--sizes", default="sizing/miller_ota.toml", help="sizing record (default: %(default)s)")
+    report_parser.add_argument("--config", default="signoff/miller_ota.toml",
+                               help="signoff configuration (default: %(default)s)")
+    report_parser.add_argument("--run", default=None, help="signoff's run folder (default: build/signoff/NAME)")
+    report_parser.add_argument("--pending", default=None,
+                               help="fail where a miss at tt has no row naspole:report:FIGURE in this file")
     arguments = parser.parse_args(argv)
+
+    if arguments.command == "report":
+        return report(arguments)
 
     if arguments.command == "predict":
         return predict(arguments)
@@ -83,6 +93,28 @@ def predict(arguments) -> int:
     print(text)
     print(f"\n{len(results)} grid points in {time.monotonic() - started:.1f} s")
     return 0
+
+
+def report(arguments) -> int:
+    from naspole.report import ReportError, pending_problems, read_configuration
+    from naspole.report import report as compare
+
+    try:
+        config = Path(arguments.config)
+        if arguments.run is None:
+            name = read_configuration(config, Path(".")).name
+            folder = Path("build/signoff") / name
+        else:
+            folder = Path(arguments.run)
+        text, misses = compare(Path(arguments.sizes), config, folder)
+        problems = pending_problems(misses, Path(arguments.pending)) if arguments.pending else []
+    except ReportError as error:
+        print(f"naspole report: error: {error}", file=sys.stderr)
+        return 1
+    print(text)
+    for problem in problems:
+        print(f"naspole report: error: {problem}", file=sys.stderr)
+    return 1 if problems else 0
 
 
 def size(arguments) -> int:

@@ -16,6 +16,7 @@ import numpy as np
 from naspole.devices import lookup, passives
 from naspole.devices.lookup import RangeError, TableError
 from naspole.equations import miller
+from naspole.poles import PoleError, lowest_zero, open_loop, second_pole, without_doublets
 from naspole.stamp import StampError, read_sizes
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
@@ -488,20 +489,8 @@ class Network:
 
     def open_loop(self) -> tuple[np.ndarray, np.ndarray]:
         """Poles and zeros in rad/s of out over inn, with inn driven and out loaded by the gate of M1."""
-        inn, out = self.nodes.index("inn"), self.nodes.index("out")
-        kept = [k for k in range(len(self.nodes)) if k != inn]
-        G, C = self.G[np.ix_(kept, kept)], self.C[np.ix_(kept, kept)].copy()
-        place = kept.index(out)
-        C[place, place] += two_port(self.states["M1"])["Cgg"]
-        poles = roots_of_pencil(G, C)
-        # The zeros are those of the system matrix [[G + s C, -b], [e_out, 0]] with b the drive of inn.
-        n = len(kept)
-        system_g, system_c = np.zeros((n + 1, n + 1)), np.zeros((n + 1, n + 1))
-        system_g[:n, :n], system_c[:n, :n] = G, C
-        system_g[:n, n], system_c[:n, n] = self.G[kept, inn], self.C[kept, inn]
-        system_g[n, place] = 1
-        zeros = roots_of_pencil(system_g, system_c)
-        return poles, zeros
+        return open_loop(self.G, self.C, self.nodes.index("inn"), self.nodes.index("out"),
+                         two_port(self.states["M1"])["Cgg"])
 
     def input_noise(self, frequency: float) -> float:
         """The input-referred noise density in V/rtHz from every device's channel noise.
@@ -584,17 +573,6 @@ def bypass(devices: dict[str, Device], tables: Tables) -> float | None:
         raise PredictError(f"Cb at {point.name}: {error}") from None
 
 
-def roots_of_pencil(G: np.ndarray, C: np.ndarray) -> np.ndarray:
-    """The finite s at which G + s C is singular, from the eigenvalues 1/s of -G^-1 C."""
-    try:
-        eigenvalues = np.linalg.eigvals(-np.linalg.solve(G, C))
-    except np.linalg.LinAlgError:
-        raise PredictError("the small-signal network has no DC solution") from None
-    scale = np.max(np.abs(eigenvalues)) if eigenvalues.size else 0
-    finite = eigenvalues[np.abs(eigenvalues) > 1e-9 * scale]
-    return 1 / finite
-
-
 @dataclass
 class Figures:
     supply_current_ua: float
@@ -634,50 +612,6 @@ def crossing(network: Network) -> tuple[float, float]:
     path = np.append(frequencies[: k + 1], unity)
     phase = np.unwrap(np.angle(network.loop_gain(path)))
     return unity, 180 + math.degrees(phase[-1])
-
-
-DOUBLET = 0.05
-
-
-def without_doublets(poles: np.ndarray, zeros: np.ndarray) -> tuple[list[complex], list[complex]]:
-    """The poles and zeros left after each real pole with a real zero within 5 percent drops out with it.
-
-    The tail node and the bias line each give such a pair, which barely moves the loop gain.
-    """
-    poles, zeros = list(poles), list(zeros)
-    for pole in sorted(poles, key=abs):
-        if abs(pole.imag) > 1e-6 * abs(pole):
-            continue
-        near = [zero for zero in zeros if abs(zero.imag) <= 1e-6 * abs(zero)
-                and abs(zero.real - pole.real) <= DOUBLET * abs(pole.real)]
-        if near:
-            poles.remove(pole)
-            zeros.remove(min(near, key=lambda zero: abs(zero.real - pole.real)))
-    return poles, zeros
-
-
-def second_pole(poles) -> tuple[float, float | None]:
-    """The second pole's frequency in Hz and, where it and the third form a complex pair, their damping."""
-    poles = sorted(poles, key=abs)
-    if len(poles) < 2:
-        raise PredictError("the loop model has fewer than two poles")
-    pole = poles[1]
-    if abs(pole.imag) > 1e-6 * abs(pole):
-        return abs(pole) / (2 * math.pi), -pole.real / abs(pole)
-    return abs(pole) / (2 * math.pi), None
-
-
-def lowest_zero(zeros) -> float:
-    """The zero of least magnitude as a root in Hz, negative in the left half plane.
-
-    Where Rz puts its zero near the mirror's own zero the two can join into a complex pair, and
-    the pair's natural frequency stands for it, with the sign of its real part.
-    """
-    zeros = sorted(zeros, key=abs)
-    if not zeros:
-        raise PredictError("the loop model has no zero")
-    zero = zeros[0]
-    return math.copysign(abs(zero), zero.real) / (2 * math.pi)
 
 
 def slew(op: OperatingPoint) -> tuple[float, float]:
@@ -832,7 +766,7 @@ def predict_point(devices: dict[str, Device], folder: Path, point: Point,
         zero = lowest_zero(zeros)
         rise, fall = slew(op)
         settle_rise, settle_fall = (settling(network, rise), settling(network, fall)) if settle else (math.nan,) * 2
-    except PredictError as error:
+    except (PredictError, PoleError) as error:
         raise PredictError(f"{point.name}: {error}") from None
     lead = math.degrees(math.atan(unity / -zero))
     dc = abs(network.loop_gain(np.array([10.0]))[0])

@@ -3,12 +3,14 @@ from pathlib import Path
 
 import pytest
 
+from naspole import loop_fit, pole_zero
 from naspole.ngspice import BenchError, figure, run
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "build/benches/loop.spice"
 NETLIST = ROOT / "build/netlist/miller_ota.spice"
 BREAK = ROOT / "tests/cases/loop_break.spice"
+OP = ROOT / "build/benches/op.spice"
 NAMES = ("dc_gain_db", "gbw_mhz", "pm_deg")
 
 
@@ -34,3 +36,17 @@ def test_no_crossing_prints_no_figure(tmp_path):
     heavy.write_text(text.replace(" 2p", " 1", 1))
     with pytest.raises(BenchError):
         loop_figures(heavy, tmp_path / "run")
+
+
+def test_p2_and_the_zero_agree_with_a_pole_zero_analysis(tmp_path):
+    """The fit of the loop response against the poles and zeros of ngspice's own matrices, at tt on the schematic."""
+    run(BENCH, NETLIST, tmp_path / "loop")
+    fitted = loop_fit.figures(*loop_fit.read_response(tmp_path / "loop" / loop_fit.RESPONSE))
+    level = figure(run(OP, NETLIST, tmp_path / "op"), "out_v")
+    analysed = pole_zero.analyse(NETLIST, level, tmp_path / "pole_zero")
+    # The analysis loads out with the capacitance at inn, and the probe with the whole input, so they
+    # part by about 3 percent. 10 percent still catches a factor of 2.
+    assert fitted["p2_pair"] == 1
+    assert fitted["p2_mhz"] == pytest.approx(analysed["p2_mhz"], rel=0.10)
+    assert fitted["p2_damping"] == pytest.approx(analysed["p2_damping"], rel=0.10)
+    assert fitted["zero_mhz"] == pytest.approx(analysed["zero_mhz"], rel=0.10)

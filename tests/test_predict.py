@@ -153,6 +153,15 @@ def test_doublets_within_five_percent_drop_out(spread, poles_left, zeros_left):
     assert (len(left[0]), len(left[1])) == (poles_left, zeros_left)
 
 
+@pytest.mark.parametrize("spread, zeros_left", [(0.049, 2), (0.051, 3)])
+def test_a_real_pole_takes_one_member_of_a_nearly_real_zero_pair(spread, zeros_left):
+    pair = [complex(-1e7 * (1 + spread), 1e4), complex(-1e7 * (1 + spread), -1e4)]
+    poles, zeros = predict.without_doublets(np.array([-1e5, -1e7]), np.array(pair + [-2e8]))
+    assert len(zeros) == zeros_left and len(poles) == zeros_left - 1
+    if zeros_left == 2:
+        assert predict.lowest_zero(zeros) == pytest.approx(-abs(pair[0]) / (2 * math.pi))
+
+
 def test_second_pole_of_a_pair_and_of_a_real_pole():
     pair = predict.second_pole([-1e5, complex(-3, 4) * 1e8, complex(-3, -4) * 1e8])
     assert pair[0] == pytest.approx(5e8 / (2 * math.pi)) and pair[1] == pytest.approx(0.6)

@@ -76,5 +76,9 @@ let pm_deg = 180 + unity_deg
 print dc_gain_db
 print gbw_mhz
 print pm_deg
+* the loop gain for the fit of p2 and the zero, python -m naspole.loop_fit
+set wr_singlescale
+set wr_vecnames
+wrdata loop_gain.txt re(t) im(t)
 .endc
 "}

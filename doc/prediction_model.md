@@ -20,7 +20,7 @@ The OTA sits in unity feedback at 0.3 V, as in every bench. M5 and M7 copy the b
 
 The engine's nodal equations, `naspole.equations.miller.ota_nodes`, hold the whole small-signal network of the loop bench. Each MOS device is a two-port with gate current s (Cgg vgs - Cgd vds) and drain current (gm - s Cdg) vgs + (gds + s Cdd) vds. The nodes are the tail, the mirror, `n1`, the node between Cc and Rz, out, the bias cell's three nodes and inn, and last vdd and inp, which the loop, the poles and zeros and the noise hold at AC ground by dropping their rows and columns, so their numbers are those of the network without them (the same to the last bit at all 45 points). A bypass capacitor Cb from `pbias` to vdd joins the network where the sizing record has a cap_cmim named Cb. The committed record has none. We get the loop gain as the loop bench does, from a voltage and a current injection at inn, T = u / (1 - u). DC gain is read at 10 Hz, GBW at the first falling unity crossing, and the phase margin there.
 
-For p2 and the zero we drive inn from an ideal source, load out with M1's gate, and take the poles and zeros of out over inn as generalized eigenvalues of the network. The tail node and the bias line each give a real pole with a zero within 5 percent of it. Such a doublet barely moves the loop, so it is dropped before we name p2 and the zero. At tt the second and third poles form a complex pair with damping 0.73, and p2 is their natural frequency.
+For p2 and the zero we drive inn from an ideal source, load out with M1's gate, and take the poles and zeros of out over inn as generalized eigenvalues of the network. The bias line `pbias` and the bias cell's node `nbias` each give a real pole with a zero within 5 percent of it (1.39 and 54.8 MHz at tt). Such a doublet barely moves the loop, so it is dropped before we name p2 and the zero. At tt the second and third poles form a complex pair at 75.4 MHz with damping 0.58, and p2 is their natural frequency. The loop bench names its own p2 by the same rules (`naspole.poles`), and `doc/loop_poles.md` gives both methods.
 
 The notes' two-node model is not enough here, because the zero of Rz lies below the crossing and the higher poles set it (DR9). The attempts below record how we got to the present network.
 
