@@ -19,7 +19,7 @@ Findings of the first review
      - GBW under 40 MHz at tt and ss_hot with a 10/1 input pair
      - serious
      - M1 and M2 are 35/1 um and give gm1 = 222 uS at the tt operating point. Cc (24 by 24 um) and Rz (6 kOhm) put the left-half-plane zero below the crossing, which lifts the crossing above gm1/(2 pi Cc) in place of the budget's smaller Cc. The worst corner is ss_cold, not ss_hot.
-     - the gbw row at all eight corners, 48.5 MHz at ss_cold in the CI run, and the test of DR1 in ``tests/test_size.py``, which holds the least GBW that the sizing predicts over every grid point to 40 MHz.
+     - the gbw row at all eight corners, 48.5 MHz at ss_cold in the CI run, and the test of DR1 in ``tests/test_size.py``, which holds the least GBW that the sizing predicts over every grid point to 40 MHz. For the resized OTA, ``naspole report`` after the CI run of the README sets the least GBW predicted over the grid, 40.65 MHz at ss 125 degC typ, beside signoff's least, 42.95 MHz at ss_hot_rlow.
    * - DR2
      - DC gain under 50 dB at ff_hot when gds is read at 0.6 V
      - serious
@@ -94,7 +94,7 @@ The rows of the first round and DR9 to DR12 were written for the hand-sized OTA,
      - the DR1 test, p2 and the current test name the wrong corner or device
      - minor
      - The DR1 test takes the least GBW over every grid point. p2 is the natural frequency of the pair where the second and third poles are complex. The drain-current test covers the signal and bias devices only.
-     - ``tests/test_size.py`` (least predicted GBW 40.65 MHz at ss 125 degC typ), ``tests/test_predict.py`` for p2 and the currents
+     - ``tests/test_size.py`` (least predicted GBW 40.65 MHz at ss 125 degC typ), ``tests/test_predict.py`` for p2 and the currents. The loop bench prints p2 from a fit of its response at every corner, with its damping where it is a pair, ``naspole report`` sets it beside the prediction, and ``tests/test_loop.py`` holds it to a pole-zero analysis at tt (``doc/loop_poles.md``).
 
 Cases of the second review
 --------------------------

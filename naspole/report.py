@@ -131,8 +131,10 @@ def read_configuration(path: Path, root: Path) -> Configuration:
     top = read_toml(path)
     parts = [top]
     included = top.get("include", [])
-    for name in [included] if isinstance(included, str) else included:
-        parts.append(read_toml(root / name))
+    included = [included] if isinstance(included, str) else included
+    if not isinstance(included, list) or not all(isinstance(name, str) for name in included):
+        raise ReportError(f"{path} includes {included!r}, not a list of files")
+    parts += [read_toml(root / name) for name in included]
     name = top.get("name", path.stem)
     if not isinstance(name, str) or "$" in name:
         raise ReportError(f"{path} names its runs {name!r}, which the report can't follow")
@@ -146,6 +148,8 @@ def read_configuration(path: Path, root: Path) -> Configuration:
             except (KeyError, TypeError, ValueError):
                 raise ReportError(f"{path} has a corner without a name, process, temp or vdd: {entry}") from None
         for entry in part.get("spec", []):
+            if not isinstance(entry, dict) or not isinstance(entry.get("name"), str):
+                raise ReportError(f"{path} has a row without a name: {entry}")
             rows[entry["name"]] = entry
     if "tt" not in corners:
         raise ReportError(f"{path} has no corner tt")

@@ -281,3 +281,22 @@ def test_the_command_prints_the_report_and_fails_on_an_unlisted_miss(tmp_path, c
     (folder / "report.json").unlink()
     assert main(arguments) == 1
     assert "naspole report: error:" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "is missing"),
+    ("include = [", "is not TOML"),
+    ("include = 3\n", "not a list of files"),
+    ('include = "signoff/miller_ota.limits.toml"\n[[spec]]\nfigure = "op.idd_ua"\n', "a row without a name"),
+    ('include = "signoff/miller_ota.limits.toml"\n[[corner]]\nname = "hot"\ntemp = 125\n', "a corner without"),
+    ('name = "miller_ota-$variant"\ninclude = "signoff/miller_ota.limits.toml"\n', "can't follow"),
+    ("", "has no corner tt"),
+])
+def test_a_missing_or_garbled_configuration_fails(tmp_path, text, message):
+    record, config, folder = project(tmp_path)
+    if text is None:
+        config.unlink()
+    else:
+        config.write_text(text)
+    with pytest.raises(ReportError, match=message):
+        report.report(record, config, folder, tmp_path)

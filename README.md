@@ -50,7 +50,7 @@ Each bench is an xschem testbench in `xschem/`, netlisted into `build/benches/` 
 | bench | run | figures |
 |---|---|---|
 | op | operating point | `idd_ua`, `out_v` |
-| loop | AC loop gain with 2 pF through Tian's probe | `dc_gain_db`, `gbw_mhz`, `pm_deg` |
+| loop | AC loop gain with 2 pF through Tian's probe, then a rational fit of it (`doc/loop_poles.md`) | `dc_gain_db`, `gbw_mhz`, `pm_deg`, then from the fit `p2_mhz`, `p2_pair`, `p2_damping` where p2 is a pair, `zero_mhz`, `zero_lead_deg` |
 | offset | operating point, with mismatch where the row asks for samples | `vos_mv` |
 | startup | supply ramp of 1 us, 20 us in all | `settle_us`, `idd_end_ua` |
 | startup_hold | vdd at full supply, the bias cell let go from its zero-current state, 20 us | `idd_end_ua` |
@@ -214,22 +214,32 @@ The committed record keeps the wanted margins of gain (3 dB), phase margin (5 de
 
 `naspole predict` (or `make predict`) reads the sizing record and the tables and prints the predicted supply current, dc gain, GBW, phase margin, second pole, zero, slew on each edge, offset sigma, input noise at 1 MHz, supply rejection at 1 MHz, common-mode rejection at 1 kHz and settling on each edge at 45 grid points, the five processes at -40, 27 and 125 degC with both passives at bcs, typ and wcs. It also names the worst grid point of each figure. `doc/prediction_model.md` explains the model. On the tables of the timed 8-core CI run below it took 8.6 s for the whole grid on one core.
 
-The table puts the predictions at tt, with the passives at typ, beside the figures of the `signoff run` of the CI run above, which are taken on the netlist extracted with wire resistance. The tests compare the predictions with the schematic netlist instead (see the model's note). signoff does not yet measure the second pole or the zero.
+`naspole report` (or `make report`, which `make` runs after the sign-off) sets each prediction beside the figure that the last `signoff run` measured for it, at tt and at every other corner of the run, on the netlist extracted with wire resistance. The gains in dB are compared in V/V, and the systematic offset against its row's bound. A figure more than 25 percent off at tt is a miss, and `make test` fails where a miss has no row `naspole:report:FIGURE` in `signoff/pending`. `doc/report.md` explains the errors and the largest ones at the corners. These are its rows at tt and its last lines after the CI run below, at commit 7fce130.
 
-| figure | predicted | CI run |
-|---|---|---|
-| supply current | 222.5 uA | 221.8 uA |
-| dc gain | 56.87 dB | 56.84 dB |
-| GBW | 57.2 MHz | 61.2 MHz |
-| phase margin | 67.1 deg | 60.9 deg |
-| second pole | 75.4 MHz, a complex pair with damping 0.58 | not measured |
-| zero | -32.1 MHz, in the left half plane | not measured |
-| slew, rising and falling | 23.0 and 23.4 V/us | 20.74 and 24.11 V/us |
-| offset sigma at 27 degC | 1.319 mV, the expectation | 1.474 mV, 40 fixed seeds |
-| input noise at 1 MHz | 17.8 nV/rtHz | 17.76 nV/rtHz |
-| psrr at 1 MHz | 58.8 dB | 58.7 dB |
-| cmrr at 1 kHz | 76.6 dB | 76.7 dB |
-| settling, rising and falling | 60.3 and 60.1 ns | 59.2 and 54.7 ns |
+```
+figure                corner        grid point  predicted  measured  unit      error
+supply_current_ua     tt            tt 27 typ       222.5     221.8  uA        +0.3%
+dc_gain_db            tt            tt 27 typ       56.87     56.84  dB        +0.4%
+gbw_mhz               tt            tt 27 typ       57.22     61.23  MHz       -6.5%
+phase_margin_deg      tt            tt 27 typ       67.06     60.91  deg      +10.1%
+p2_mhz                tt            tt 27 typ       75.39     75.56  MHz       -0.2%
+p2_damping            tt            tt 27 typ      0.5777    0.5623            +2.7%
+zero_mhz              tt            tt 27 typ      -32.08    -30.97  MHz       +3.6%
+zero_lead_deg         tt            tt 27 typ       60.73     63.16  deg       -3.9%
+slew_rise_vus         tt            tt 27 typ       22.96     20.74  V/us     +10.7%
+slew_fall_vus         tt            tt 27 typ       23.43     24.11  V/us      -2.8%
+offset_sigma_mv       tt temp=27    tt 27 typ       1.319     1.474  mV       -10.5%
+offset_systematic_mv  tt            tt 27 typ     0.05855   0.08284  mV        -4.9%
+noise_nv              tt            tt 27 typ       17.77     17.76  nV/rtHz   +0.1%
+psrr_db               tt            tt 27 typ       58.81     58.72  dB        +1.0%
+cmrr_db               tt            tt 27 typ       76.56     76.67  dB        -1.3%
+settle_rise_ns        tt            tt 27 typ       60.35     59.19  ns        +2.0%
+settle_fall_ns        tt            tt 27 typ       60.13     54.67  ns       +10.0%
+
+Misses at tt, more than 25% off
+  none
+10 of 17 figures lie within 10% at every place, our own goal, which gates nothing
+```
 
 Over the grid the model puts the least dc gain and the most current at ff, 125 degC and bcs (53.41 dB, 339.2 uA), the least GBW at ss, 125 degC and typ (40.65 MHz) and the least phase margin at ff, 27 degC and bcs (60.9 deg). The whole grid took 6.0 s on one core.
 
@@ -239,16 +249,16 @@ The project needs `signoff`, the project's sign-off command, together with ngspi
 
 On a fresh machine these two commands are all that is needed:
 
-    make        # stamp the sizes, netlist, draw and sign off the OTA on the default specification
-    make test   # sweep the device tables, run the tests, then sign off the OTA without stamping
+    make        # size, stamp, netlist, draw and sign off the OTA on the default specification, then print the report
+    make test   # sweep the device tables, run the tests, sign off the OTA without stamping and check the report
 
-Both make a virtual environment in `build/venv`. `make test` leaves the committed schematics alone, because a test compares them with a fresh stamp. `.ci/run` installs the Debian packages it needs, makes a `~/.xschem` folder for xschem, calls `make test` and prints `signoff/pending`.
+Both make a virtual environment in `build/venv`. `make test` leaves the committed schematics alone, because a test compares them with a fresh stamp, and fails where the report finds a miss at tt without its row in `signoff/pending`. `.ci/run` installs the Debian packages it needs, makes a `~/.xschem` folder for xschem, calls `make test` and prints `signoff/pending`.
 
 ## Repository
 
 | folder | contents |
 |---|---|
-| naspole/ | the Python package (equation engine, device tables and lookups, predictions, stamp, our own ngspice runs, sense check, command line) |
+| naspole/ | the Python package (equation engine, device tables and lookups, predictions, sizing, stamp, the loop bench's fit, the pole-zero analysis, the report, our own ngspice runs, sense check, command line) |
 | sizing/ | the sizes of every device |
 | xschem/ | schematics, symbols and testbenches with their netlist rules |
 | layout/ | the KLayout layout script and its make rule |
@@ -258,4 +268,11 @@ Both make a virtual environment in `build/venv`. `make test` leaves the committe
 
 ## CI time
 
-We timed `bash .ci/run` with an empty HOME on a clean clone of the resized OTA on this 8-core machine, with the tables built from source. It took 324 s of wall time and ended with `SIGNOFF PASS`. Its `naspole size` in the tests sizes 512 candidates. We did not measure its CPU time, nor a run held to two cores, for this release. The previous release took 238 s and 15.5 CPU-minutes on 8 cores and 562 s and 16.4 CPU-minutes on two, and this one adds three corners, a fault that sizes again and the sizing test. The budget is 45 minutes on two cores.
+We timed `bash .ci/run` with an empty HOME on a clean clone at commit 7fce130 on this 8-core machine, with the tables built from source, once with all eight cores and once held to two with `taskset -c 0,1`. Both ended with `SIGNOFF PASS` and the report without a miss.
+
+| cores | wall time | CPU time |
+|---|---|---|
+| 8 | 223 s | 20.3 minutes |
+| 2 | 562 s | 17.6 minutes |
+
+This release adds the loop bench's fit at every corner and in every fault's copy, the pole-zero analysis in the tests and the report. The budget is 45 minutes on two cores.
