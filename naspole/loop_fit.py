@@ -1,10 +1,12 @@
 """The loop bench's second pole and zero, from a rational fit of the loop gain that it computes.
 
-The loop bench writes its loop gain T over frequency into loop_gain.txt. We fit T with the vector
-fitting of Gustavsen and Semlyen ("Rational approximation of frequency domain responses by vector
-fitting", IEEE Transactions on Power Delivery, 1999), at the least order that holds the whole sweep
-within 0.1 percent, and name p2 and the zero from the fit's poles and zeros by the rules of
-naspole.poles. doc/loop_poles.md gives the reasons. Run after the bench, it prints the figures:
+The loop bench writes its loop gain T over frequency into loop_gain.txt. We fit T with the relaxed
+vector fitting of Gustavsen ("Improving the pole relocating properties of vector fitting", IEEE
+Transactions on Power Delivery, 2006), at the least order that holds the whole sweep within 0.1
+percent, and name p2 and the zero from the fit's poles and zeros by the rules of naspole.poles. A
+figure that the fit of one order more does not name alike is left out with a note, so that
+naspole report refuses the run. doc/loop_poles.md gives the reasons. Run after the bench, it
+prints the figures:
 
     python -m naspole.loop_fit [FOLDER]
 
@@ -26,6 +28,8 @@ TOLERANCE = 1e-3
 LEAST_ORDER = 2
 MOST_ORDER = 20
 ITERATIONS = 30
+CANCELLED = 1e-3
+AGREEMENT = 0.01
 
 
 class FitError(Exception):
@@ -142,32 +146,58 @@ class Fit:
             raise FitError("the fit has no gain at DC, so its zeros can't be found") from None
 
 
+def relocate(s: np.ndarray, response: np.ndarray, weight: np.ndarray, poles: list[complex]) -> np.ndarray:
+    """One pole relocation: the zeros of the scaling function sigma = d + sum of c over (s - p).
+
+    sigma T and sigma share one set of poles, so fitting both gives sigma, whose zeros are the next
+    poles. The relaxation leaves d free and asks only that the real part of sigma sum to the count of
+    frequencies, which keeps the solution away from sigma = 0.
+    """
+    terms = basis(s, poles)
+    size = terms.shape[1]
+    matrix = np.hstack([terms, np.ones((s.size, 1)), -response[:, None] * terms, -response[:, None]]) * weight[:, None]
+    real = np.vstack([matrix.real, matrix.imag])
+    right = np.zeros(2 * s.size)
+    relaxation = np.zeros(real.shape[1])
+    relaxation[size + 1:2 * size + 1] = np.sum(terms.real, axis=0)
+    relaxation[-1] = s.size
+    row_scale = np.linalg.norm(weight * response) / s.size
+    real = np.vstack([real, relaxation * row_scale])
+    right = np.append(right, s.size * row_scale)
+    scale = np.linalg.norm(real, axis=0)
+    scale[scale == 0] = 1
+    solution, *_ = np.linalg.lstsq(real / scale, right, rcond=None)
+    solution /= scale
+    c, d = solution[size + 1:2 * size + 1], solution[-1]
+    if abs(d) < 1e-8:
+        d = math.copysign(1e-8, d)
+    a, b = state_space(poles)
+    relocated = np.linalg.eigvals(a - np.outer(b, c) / d)
+    # Unstable poles are mirrored into the left half plane, as vector fitting does.
+    return np.where(relocated.real > 0, -relocated.conjugate(), relocated)
+
+
 def vector_fit(frequencies: np.ndarray, response: np.ndarray, order: int, iterations: int = ITERATIONS) -> Fit:
     """The fit of the given order after a fixed count of pole relocations, each error weighted by 1/|T|."""
     s = 2j * np.pi * frequencies
     weight = 1 / np.abs(response)
     poles = blocks(starting_poles(frequencies, order))
     for _ in range(iterations):
-        terms = basis(s, poles)
-        size = terms.shape[1]
-        matrix = np.hstack([terms, np.ones((s.size, 1)), -response[:, None] * terms]) * weight[:, None]
-        solution = solve(matrix, response * weight)
-        a, b = state_space(poles)
-        relocated = np.linalg.eigvals(a - np.outer(b, solution[size + 1:]))
-        # Unstable poles are mirrored into the left half plane, as vector fitting does.
-        relocated = np.where(relocated.real > 0, -relocated.conjugate(), relocated)
-        poles = blocks(relocated)
+        poles = blocks(relocate(s, response, weight, poles))
     terms = np.hstack([basis(s, poles), np.ones((s.size, 1))])
     return Fit(poles, solve(terms * weight[:, None], response * weight))
 
 
+def relative_error(fit: Fit, frequencies: np.ndarray, response: np.ndarray) -> float:
+    return float(np.max(np.abs(fit(2j * np.pi * frequencies) - response) / np.abs(response)))
+
+
 def least_fit(frequencies: np.ndarray, response: np.ndarray) -> tuple[Fit, int, float]:
     """The fit of least order whose relative error stays within TOLERANCE at every frequency."""
-    s = 2j * np.pi * frequencies
     best = math.inf
     for order in range(LEAST_ORDER, MOST_ORDER + 1):
         fit = vector_fit(frequencies, response, order)
-        error = float(np.max(np.abs(fit(s) - response) / np.abs(response)))
+        error = relative_error(fit, frequencies, response)
         if error <= TOLERANCE:
             return fit, order, error
         best = min(best, error)
@@ -186,45 +216,86 @@ def unity_crossing(frequencies: np.ndarray, response: np.ndarray) -> float:
     return float(frequencies[k] + share * (frequencies[k + 1] - frequencies[k]))
 
 
-def figures(frequencies: np.ndarray, response: np.ndarray) -> dict[str, float]:
-    """p2 and the zero of the loop gain, with the fit's order and error."""
-    fit, order, error = least_fit(frequencies, response)
-    band = 2 * math.pi * frequencies[-1]
+def uncancelled(poles: list[complex], zeros: list[complex]) -> tuple[list[complex], list[complex]]:
+    """The poles and zeros left after each pole with a zero within CANCELLED of it drops out with it.
+
+    Such a pair carries no weight in the fit, so it can stand anywhere, and we drop it before the
+    doublets are named.
+    """
+    poles, zeros = list(poles), list(zeros)
+    for pole in sorted(poles, key=abs):
+        near = [zero for zero in zeros if abs(zero - pole) <= CANCELLED * abs(pole)]
+        if near:
+            poles.remove(pole)
+            zeros.remove(min(near, key=lambda zero: abs(zero - pole)))
+    return poles, zeros
+
+
+def named(fit: Fit, band: float, order: int) -> tuple[float, float | None, float]:
+    """p2 in Hz with its damping, and the zero in Hz, of one fit."""
     poles = [pole for pole in fit.all_poles() if abs(pole) <= band]
     zeros = [zero for zero in fit.zeros() if np.isfinite(zero) and abs(zero) <= band]
     try:
-        poles, zeros = without_doublets(np.array(poles), np.array(zeros))
+        poles, zeros = without_doublets(*map(np.array, uncancelled(poles, zeros)))
         p2, damping = second_pole(poles)
-        zero = lowest_zero(zeros)
+        return p2, damping, lowest_zero(zeros)
     except PoleError as problem:
         raise FitError(f"the fit of order {order}: {problem}") from None
-    unity = unity_crossing(frequencies, response)
-    found = {"fit_order": order, "fit_error": error, "p2_mhz": p2 / 1e6, "p2_pair": 0 if damping is None else 1}
-    if damping is not None:
-        found["p2_damping"] = damping
-    found["zero_mhz"] = zero / 1e6
-    found["zero_lead_deg"] = math.degrees(math.atan(unity / -zero))
-    return found
 
 
-def lines(found: dict[str, float]) -> list[str]:
-    """The figures as the bench prints them, with a word on what p2 is."""
-    if found["p2_pair"]:
-        note = "* p2 is the natural frequency of the complex pair of the second and third poles"
+def figures(frequencies: np.ndarray, response: np.ndarray) -> tuple[dict[str, float], list[str]]:
+    """p2 and the zero of the loop gain where the fit settles on them, and a note on each figure left out.
+
+    The fit of one order more must name the same p2 and zero within 1 percent, else the figure is
+    left out, because a fit that has not settled on it can name a doublet or a spurious pair.
+    """
+    band = 2 * math.pi * frequencies[-1]
+    try:
+        fit, order, error = least_fit(frequencies, response)
+        least = named(fit, band, order)
+        more = vector_fit(frequencies, response, order + 1)
+        if relative_error(more, frequencies, response) > TOLERANCE:
+            raise FitError(f"the fit of order {order + 1} leaves the loop gain, which order {order} held")
+        check = named(more, band, order + 1)
+    except FitError as problem:
+        return {}, [f"no p2 and no zero: {problem}"]
+    (p2, damping, zero), (p2_more, damping_more, zero_more) = least, check
+    found, notes = {"fit_order": order, "fit_error": error}, []
+    if (damping is None) == (damping_more is None) and abs(p2_more - p2) <= AGREEMENT * p2:
+        found["p2_mhz"], found["p2_pair"] = p2 / 1e6, 0 if damping is None else 1
+        if damping is not None:
+            found["p2_damping"] = damping
     else:
-        note = "* p2 is the real second pole"
-    return [note] + [f"{name} = {value:.6g}" for name, value in found.items()]
+        notes.append(f"no p2: the fits of order {order} and {order + 1} name {p2 / 1e6:.4g} and "
+                     f"{p2_more / 1e6:.4g} MHz")
+    if abs(zero_more - zero) <= AGREEMENT * abs(zero):
+        found["zero_mhz"] = zero / 1e6
+        found["zero_lead_deg"] = math.degrees(math.atan(unity_crossing(frequencies, response) / -zero))
+    else:
+        notes.append(f"no zero: the fits of order {order} and {order + 1} name {zero / 1e6:.4g} and "
+                     f"{zero_more / 1e6:.4g} MHz")
+    return found, notes
+
+
+def lines(found: dict[str, float], notes: list[str]) -> list[str]:
+    """The figures as the bench prints them, each note and a word on what p2 is."""
+    printed = [f"* {note}" for note in notes]
+    if found.get("p2_pair") == 1:
+        printed.append("* p2 is the natural frequency of the complex pair of the second and third poles")
+    elif found.get("p2_pair") == 0:
+        printed.append("* p2 is the real second pole")
+    return printed + [f"{name} = {value:.6g}" for name, value in found.items()]
 
 
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
     folder = Path(argv[0]) if argv else Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        found = figures(*read_response(folder / RESPONSE))
+        response = read_response(folder / RESPONSE)
     except FitError as error:
         print(f"naspole.loop_fit: error: {error}", file=sys.stderr)
         return 1
-    print("\n".join(lines(found)))
+    print("\n".join(lines(*figures(*response))))
     return 0
 
 

@@ -41,7 +41,8 @@ def test_no_crossing_prints_no_figure(tmp_path):
 def test_p2_and_the_zero_agree_with_a_pole_zero_analysis(tmp_path):
     """The fit of the loop response against the poles and zeros of ngspice's own matrices, at tt on the schematic."""
     run(BENCH, NETLIST, tmp_path / "loop")
-    fitted = loop_fit.figures(*loop_fit.read_response(tmp_path / "loop" / loop_fit.RESPONSE))
+    fitted, notes = loop_fit.figures(*loop_fit.read_response(tmp_path / "loop" / loop_fit.RESPONSE))
+    assert notes == []
     level = figure(run(OP, NETLIST, tmp_path / "op"), "out_v")
     analysed = pole_zero.analyse(NETLIST, level, tmp_path / "pole_zero")
     # The analysis loads out with the capacitance at inn, and the probe with the whole input, so they

@@ -34,7 +34,8 @@ def write(path, frequencies, gain, header="frequency       re(t)           im(t)
 
 
 def test_a_pair_is_named_by_its_natural_frequency_and_damping():
-    found = loop_fit.figures(FREQUENCIES, loop_gain(pair=(75, 0.58)))
+    found, notes = loop_fit.figures(FREQUENCIES, loop_gain(pair=(75, 0.58)))
+    assert notes == []
     assert found["p2_pair"] == 1
     assert found["p2_mhz"] == pytest.approx(75, rel=1e-3)
     assert found["p2_damping"] == pytest.approx(0.58, rel=1e-3)
@@ -44,19 +45,19 @@ def test_a_pair_is_named_by_its_natural_frequency_and_damping():
 
 @pytest.mark.parametrize("real", [(60, 300), (300, 60)])
 def test_the_lower_of_two_real_poles_is_p2_in_either_order(real):
-    found = loop_fit.figures(FREQUENCIES, loop_gain(real=real))
+    found, _ = loop_fit.figures(FREQUENCIES, loop_gain(real=real))
     assert found["p2_pair"] == 0 and "p2_damping" not in found
     assert found["p2_mhz"] == pytest.approx(60, rel=1e-3)
 
 
 @pytest.mark.parametrize("spread, p2_mhz", [(0.049, 75), (0.051, 3)])
 def test_a_doublet_within_five_percent_drops_out(spread, p2_mhz):
-    found = loop_fit.figures(FREQUENCIES, loop_gain(pair=(75, 0.58), doublet=(3, 3 * (1 + spread))))
+    found, _ = loop_fit.figures(FREQUENCIES, loop_gain(pair=(75, 0.58), doublet=(3, 3 * (1 + spread))))
     assert found["p2_mhz"] == pytest.approx(p2_mhz, rel=1e-2)
 
 
 def test_the_zero_keeps_its_sign_and_leads_by_its_angle_at_the_crossing():
-    found = loop_fit.figures(FREQUENCIES, loop_gain(pair=(75, 0.58), zero=40))
+    found, _ = loop_fit.figures(FREQUENCIES, loop_gain(pair=(75, 0.58), zero=40))
     assert found["zero_mhz"] == pytest.approx(40, rel=1e-3)
     unity = loop_fit.unity_crossing(FREQUENCIES, loop_gain(pair=(75, 0.58), zero=40))
     assert found["zero_lead_deg"] == pytest.approx(-math.degrees(math.atan(unity / 40e6)), rel=1e-6)
@@ -72,10 +73,44 @@ def test_the_crossing_agrees_with_a_finer_sweep():
     assert loop_fit.unity_crossing(FREQUENCIES, loop_gain(pair=(75, 0.58))) == pytest.approx(exact, rel=1e-3)
 
 
-def test_a_response_that_no_order_fits_fails():
+def test_a_response_that_no_order_fits_gives_neither_figure():
     noisy = loop_gain(pair=(75, 0.58)) * (1 + 0.01 * np.random.default_rng(1).standard_normal(FREQUENCIES.size))
     with pytest.raises(FitError, match="no fit up to order"):
         loop_fit.least_fit(FREQUENCIES, noisy)
+    found, notes = loop_fit.figures(FREQUENCIES, noisy)
+    assert found == {} and notes[0].startswith("no p2 and no zero: no fit up to order")
+
+
+@pytest.mark.parametrize("more, p2_kept, zero_kept", [
+    ((75.0 * 1.009, 0.58, -32.0 * 1.009), True, True),
+    ((75.0 * 1.011, 0.58, -32.0), False, True),
+    ((75.0 / 1.011, 0.58, -32.0), False, True),
+    ((75.0, None, -32.0), False, True),
+    ((75.0, 0.58, -32.0 * 1.011), True, False),
+    ((75.0, 0.58, -32.0 / 1.011), True, False),
+])
+def test_a_figure_that_one_order_more_names_otherwise_is_left_out(monkeypatch, more, p2_kept, zero_kept):
+    least = (75.0, 0.58, -32.0)
+    named = {}
+
+    def fake(fit, band, order):
+        named[order] = True
+        values = least if len(named) == 1 else more
+        return values[0] * 1e6, values[1], values[2] * 1e6
+
+    monkeypatch.setattr(loop_fit, "named", fake)
+    found, notes = loop_fit.figures(FREQUENCIES, loop_gain(pair=(75, 0.58)))
+    assert ("p2_mhz" in found) == p2_kept and ("p2_pair" in found) == p2_kept
+    assert ("zero_mhz" in found) == zero_kept and ("zero_lead_deg" in found) == zero_kept
+    assert len(notes) == (not p2_kept) + (not zero_kept)
+
+
+@pytest.mark.parametrize("distance, left", [(0.9e-3, 1), (1.1e-3, 2)])
+def test_a_pole_and_zero_that_cancel_drop_out(distance, left):
+    for pole in (complex(-2, 0), complex(-2, 5)):
+        zero = pole * (1 + distance)
+        poles, zeros = loop_fit.uncancelled([complex(-1e-3, 0), pole], [zero, complex(-40, 0)])
+        assert len(poles) == left and len(zeros) == left
 
 
 def test_a_gain_that_never_crosses_unity_fails():
@@ -89,6 +124,12 @@ def test_the_bench_file_is_read_and_the_figures_printed(tmp_path, capsys):
     printed = capsys.readouterr().out
     assert "natural frequency of the complex pair" in printed
     assert "p2_mhz = 75" in printed and "p2_pair = 1" in printed
+
+
+def test_the_notes_are_printed_as_comments():
+    printed = loop_fit.lines({"fit_order": 8, "p2_mhz": 60.0, "p2_pair": 0}, ["no zero: the fits differ"])
+    assert printed[:2] == ["* no zero: the fits differ", "* p2 is the real second pole"]
+    assert printed[2:] == ["fit_order = 8", "p2_mhz = 60", "p2_pair = 0"]
 
 
 @pytest.mark.parametrize("change, message", [

@@ -17,18 +17,26 @@ The bench also prints a line that says whether p2 is a pair or a real pole.
 
 ## Method
 
-The deck writes the loop gain T that it already computes from Tian's probe, 1 Hz to 10 GHz at 100 points a decade, into `loop_gain.txt`. The bench's post in `signoff/miller_ota.toml` runs `python -m naspole.loop_fit` on that file. It fits T with vector fitting (Gustavsen and Semlyen, "Rational approximation of frequency domain responses by vector fitting", IEEE Transactions on Power Delivery, 1999). The fit starts from lightly damped pairs spread evenly over the sweep, relocates its poles 30 times, weights each frequency by 1/|T|, and takes the least order that holds T within 0.1 percent at every frequency, up to order 20. Where no order does, the post exits 1, and signoff voids the loop bench's run at that corner.
+The deck writes the loop gain T that it already computes from Tian's probe, 1 Hz to 10 GHz at 100 points a decade, into `loop_gain.txt`. The bench's post in `signoff/miller_ota.toml` runs `python -m naspole.loop_fit` on that file. It fits T with the relaxed vector fitting of Gustavsen ("Improving the pole relocating properties of vector fitting", IEEE Transactions on Power Delivery, 2006), which refines the vector fitting of Gustavsen and Semlyen (same journal, 1999). The fit starts from lightly damped pairs spread evenly over the sweep, relocates its poles 30 times, weights each frequency by 1/|T|, and takes the least order that holds T within 0.1 percent at every frequency, up to order 20.
 
-We name p2 and the zero from the fit's poles and zeros by the rules of `naspole.poles`, which the prediction model uses too. Poles and zeros above the sweep's 10 GHz are left out. A real pole with a zero within 5 percent of it is a doublet and drops out with that zero. In this OTA the bias line `pbias` (1.4 MHz at tt) and the bias cell's node `nbias` (55 MHz at tt in the model) give such doublets. p2 is then the second pole by magnitude.
+We name p2 and the zero from the fit's poles and zeros by the rules of `naspole.poles`, which the prediction model uses too. Poles and zeros above the sweep's 10 GHz are left out, and so is any pole with a zero within 0.1 percent of it, because such a pair carries no weight in the fit. A real pole with a zero within 5 percent of it is a doublet and drops out with that zero. In this OTA the bias line `pbias` (1.4 MHz at tt) and the bias cell's node `nbias` (55 MHz at tt in the model) give such doublets. p2 is then the second pole by magnitude.
+
+The fit of one order more must name the same p2, as a pair or as a real pole, and the same zero, each within 1 percent. Where it does not, the post leaves that figure out and prints a note saying so, and where no order holds 0.1 percent it leaves out both. `naspole report` then refuses the run, because a predicted figure was not measured. The post exits 1 only where `loop_gain.txt` is missing or garbled, which voids the loop bench's run at that corner.
 
 We chose the fit for these reasons.
 
 - The bench already computes T, so the fit needs no second circuit and runs at every corner on the RC-extracted netlist, whose hundreds of nodes rule out an analysis that runs once for each node.
 - Tian's probe loads `out` with the whole input of the OTA, as the closed loop does, so the poles of T are those of the loop that the phase margin describes. This is the second pole of *Electronics II, Unit 5: Multistage Amplifiers*, section "Two-stage operational amplifier: frequency response".
 - A fit of the whole sweep keeps the dominant pole, the doublets and the higher poles apart, where the textbook reading of p2 from the phase at the crossing folds the zero and every higher pole into one number.
-- The least order that holds 0.1 percent adds no pole that the response lacks. On the extracted netlist every corner of the CI run needed order 8, with errors of 4e-5 to 2e-4.
+- The least order that holds 0.1 percent adds no pole that the response lacks. On the extracted netlist every corner of the CI run needed order 8, with errors of 3.5e-5 to 1.2e-4.
 
-The fit is linear least squares with fixed starting poles and a fixed count of iterations, so the same response gives the same figures. `tests/test_loop_fit.py` recovers known pairs, real poles in either order and zeros of both signs from rational loop gains, and refuses a missing, garbled or unfittable response.
+The fit is linear least squares with fixed starting poles and a fixed count of iterations, so the same response gives the same figures. `tests/test_loop_fit.py` recovers known pairs, real poles in either order and zeros of both signs from rational loop gains, leaves out a figure that one order more names otherwise, and refuses a missing or garbled response.
+
+### Why the relaxed form and the check of one order more
+
+The first version used the original relocation without the check. Two CI runs of the same design (at commits 7fce130 and e7b4781) extracted the layout with its wire pieces named in another order, so their loop gains differ in the tenth digit. On one of them the original relocation left order 8 at 1 percent, reached 0.1 percent only at order 10 with a spurious pair near 2 Hz, and named that pair p2. The report caught it as a miss at tt, so `make test` failed. The relaxed form gave order 8 and the same figures to five digits on the loop responses of three CI runs at every corner.
+
+The check of one order more matters in the cc_halved fault's copy. With Cc halved the zero of Rz moves up to 51 to 86 MHz, beside the pair of p2 at 67 to 89 MHz, and fits of two orders put it 1.6 to 24 percent apart at 9 of the 11 corners. The post leaves the zero out there and keeps p2, which both orders name within 0.5 percent. These figures come from the loop responses that the faults of the CI run at commit 7fce130 left, fitted again with the present code.
 
 ## Check against a pole-zero analysis
 
