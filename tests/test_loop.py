@@ -45,8 +45,8 @@ def test_p2_and_the_zero_agree_with_a_pole_zero_analysis(tmp_path):
     assert notes == []
     level = figure(run(OP, NETLIST, tmp_path / "op"), "out_v")
     analysed = pole_zero.analyse(NETLIST, level, tmp_path / "pole_zero")
-    # The analysis loads out with the capacitance at inn, and the probe with the whole input, so they
-    # part by about 3 percent. 10 percent still catches a factor of 2.
+    # The analysis loads out with the whole capacitance at inn, the probe with the input as the loop
+    # drives it, and p2 parts by about 3 percent. 10 percent still catches a factor of 2.
     assert fitted["p2_pair"] == 1
     assert fitted["p2_mhz"] == pytest.approx(analysed["p2_mhz"], rel=0.10)
     assert fitted["p2_damping"] == pytest.approx(analysed["p2_damping"], rel=0.10)

@@ -214,7 +214,7 @@ The committed record keeps the wanted margins of gain (3 dB), phase margin (5 de
 
 `naspole predict` (or `make predict`) reads the sizing record and the tables and prints the predicted supply current, dc gain, GBW, phase margin, second pole, zero, slew on each edge, offset sigma, input noise at 1 MHz, supply rejection at 1 MHz, common-mode rejection at 1 kHz and settling on each edge at 45 grid points, the five processes at -40, 27 and 125 degC with both passives at bcs, typ and wcs. It also names the worst grid point of each figure. `doc/prediction_model.md` explains the model. On the tables of the timed 8-core CI run below it took 8.6 s for the whole grid on one core.
 
-`naspole report` (or `make report`, which `make` runs after the sign-off) sets each prediction beside the figure that the last `signoff run` measured for it, at tt and at every other corner of the run, on the netlist extracted with wire resistance. The gains in dB are compared in V/V, and the systematic offset against its row's bound. A figure more than 25 percent off at tt is a miss, and `make test` fails where a miss has no row `naspole:report:FIGURE` in `signoff/pending`. `doc/report.md` explains the errors and the largest ones at the corners. These are its rows at tt and its last lines after the CI run below, at commit 7fce130.
+`naspole report` (or `make report`, which `make` runs after the sign-off) sets each prediction beside the figure that the last `signoff run` measured for it, at tt and at every other corner of the run, on the netlist extracted with wire resistance. The gains in dB are compared in V/V, and the systematic offset against its row's bound. A figure more than 25 percent off at tt is a miss, and `make test` fails where a miss has no row `naspole:report:FIGURE` in `signoff/pending`. `doc/report.md` explains the errors and the largest ones at the corners. These are its rows at tt and its last lines after the CI run below, at commit bb454d6.
 
 ```
 figure                corner        grid point  predicted  measured  unit      error
@@ -268,11 +268,11 @@ Both make a virtual environment in `build/venv`. `make test` leaves the committe
 
 ## CI time
 
-We timed `bash .ci/run` with an empty HOME on a clean clone at commit 7fce130 on this 8-core machine, with the tables built from source, once with all eight cores and once held to two with `taskset -c 0,1`. Both ended with `SIGNOFF PASS` and the report without a miss.
+We timed `bash .ci/run` with an empty HOME on a clean clone at commit bb454d6 on this 8-core machine, with the tables built from source, once with all eight cores and once held to two with `taskset -c 0,1`. Both ended with `SIGNOFF PASS` and the report without a miss.
 
 | cores | wall time | CPU time |
 |---|---|---|
-| 8 | 223 s | 20.3 minutes |
-| 2 | 562 s | 17.6 minutes |
+| 8 | 216 s | 20.4 minutes |
+| 2 | 532 s | 16.7 minutes |
 
 This release adds the loop bench's fit at every corner and in every fault's copy, the pole-zero analysis in the tests and the report. The budget is 45 minutes on two cores.

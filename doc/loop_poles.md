@@ -36,7 +36,7 @@ The fit is linear least squares with fixed starting poles and a fixed count of i
 
 The first version used the original relocation without the check. Two CI runs of the same design (at commits 7fce130 and e7b4781) extracted the layout with its wire pieces named in another order, so their loop gains differ in the tenth digit. On one of them the original relocation left order 8 at 1 percent, reached 0.1 percent only at order 10 with a spurious pair near 2 Hz, and named that pair p2. The report caught it as a miss at tt, so `make test` failed. The relaxed form gave order 8 and the same figures to five digits on the loop responses of three CI runs at every corner.
 
-The check of one order more matters in the cc_halved fault's copy. With Cc halved the zero of Rz moves up to 51 to 86 MHz, beside the pair of p2 at 67 to 89 MHz, and fits of two orders put it 1.6 to 24 percent apart at 9 of the 11 corners. The post leaves the zero out there and keeps p2, which both orders name within 0.5 percent. These figures come from the loop responses that the faults of the CI run at commit 7fce130 left, fitted again with the present code.
+The check of one order more matters in the cc_halved fault's copy. With Cc halved the zero of Rz moves up to 51 to 86 MHz, beside the pair of p2 at 67 to 89 MHz, and fits of two orders put it 1.6 to 24 percent apart at 9 of the 11 corners. The post leaves the zero out there and keeps p2, which both orders name within 0.5 percent. These figures come from the post's notes in the cc_halved copy of the CI run at commit bb454d6.
 
 ## Check against a pole-zero analysis
 
@@ -53,7 +53,7 @@ So `naspole.pole_zero` takes the poles from ngspice's own small-signal matrices.
 | zero | -32.08 MHz | -32.08 MHz | -32.08 MHz |
 | fit | order 6, error 1.5e-4 | | |
 
-The analysis loads `out` with the capacitance at `inn` alone, while the probe loads it with the whole input of the OTA, and that accounts for the 3 percent between the two values of p2. A factor of 2 in p2, or a zero of the wrong sign, fails the test.
+The analysis loads `out` with the whole capacitance at `inn` (303 fF), as the model does, and gives 76.42 MHz. Without that load the same matrices give 81.78 MHz. The probe's 78.58 MHz lies between, which we take to mean that the tail follows `inn` and M1's gate loads `out` with less than its whole capacitance. A factor of 2 in p2, or a zero of the wrong sign, fails the test.
 
 ## The doublet rule at ss 125 degC
 

@@ -32,7 +32,7 @@ The report also prints each figure's largest error and its corner, and for each 
 
 ## The CI run
 
-These figures come from the `signoff run` of the timed CI run in the README, at commit 7fce130, on the RC-extracted netlist.
+These figures come from the `signoff run` of the timed CI run in the README, at commit bb454d6, on the RC-extracted netlist.
 
 No figure misses at tt, so no attempt to close a miss is recorded. Ten of the 17 figures lie within 10 percent at every corner: the supply current, dc gain, GBW, p2, its damping, the zero and its lead, the falling slew, the noise and the psrr. The largest errors are these.
 
