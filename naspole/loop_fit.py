@@ -20,7 +20,7 @@ from pathlib import Path
 
 import numpy as np
 
-from naspole.poles import PoleError, lowest_zero, roots_of_pencil, second_pole, without_doublets
+from naspole.poles import PoleError, drop_pairs, lowest_zero, roots_of_pencil, second_pole, without_doublets
 
 RESPONSE = "loop_gain.txt"
 COLUMNS = ("frequency", "re(t)", "im(t)")
@@ -110,13 +110,17 @@ def state_space(poles: list[complex]) -> tuple[np.ndarray, np.ndarray]:
     return a, b
 
 
-def solve(matrix: np.ndarray, right: np.ndarray) -> np.ndarray:
-    """Least squares on the real and imaginary parts, each column scaled to unit length first."""
-    real = np.vstack([matrix.real, matrix.imag])
-    scale = np.linalg.norm(real, axis=0)
+def least_squares(matrix: np.ndarray, right: np.ndarray) -> np.ndarray:
+    """Real least squares with each column scaled to unit length first."""
+    scale = np.linalg.norm(matrix, axis=0)
     scale[scale == 0] = 1
-    solution, *_ = np.linalg.lstsq(real / scale, np.concatenate([right.real, right.imag]), rcond=None)
+    solution, *_ = np.linalg.lstsq(matrix / scale, right, rcond=None)
     return solution / scale
+
+
+def solve(matrix: np.ndarray, right: np.ndarray) -> np.ndarray:
+    """Complex least squares, on the real and imaginary parts."""
+    return least_squares(np.vstack([matrix.real, matrix.imag]), np.concatenate([right.real, right.imag]))
 
 
 class Fit:
@@ -162,12 +166,7 @@ def relocate(s: np.ndarray, response: np.ndarray, weight: np.ndarray, poles: lis
     relaxation[size + 1:2 * size + 1] = np.sum(terms.real, axis=0)
     relaxation[-1] = s.size
     row_scale = np.linalg.norm(weight * response) / s.size
-    real = np.vstack([real, relaxation * row_scale])
-    right = np.append(right, s.size * row_scale)
-    scale = np.linalg.norm(real, axis=0)
-    scale[scale == 0] = 1
-    solution, *_ = np.linalg.lstsq(real / scale, right, rcond=None)
-    solution /= scale
+    solution = least_squares(np.vstack([real, relaxation * row_scale]), np.append(right, s.size * row_scale))
     c, d = solution[size + 1:2 * size + 1], solution[-1]
     if abs(d) < 1e-8:
         d = math.copysign(1e-8, d)
@@ -216,27 +215,13 @@ def unity_crossing(frequencies: np.ndarray, response: np.ndarray) -> float:
     return float(frequencies[k] + share * (frequencies[k + 1] - frequencies[k]))
 
 
-def uncancelled(poles: list[complex], zeros: list[complex]) -> tuple[list[complex], list[complex]]:
-    """The poles and zeros left after each pole with a zero within CANCELLED of it drops out with it.
-
-    Such a pair carries no weight in the fit, so it can stand anywhere, and we drop it before the
-    doublets are named.
-    """
-    poles, zeros = list(poles), list(zeros)
-    for pole in sorted(poles, key=abs):
-        near = [zero for zero in zeros if abs(zero - pole) <= CANCELLED * abs(pole)]
-        if near:
-            poles.remove(pole)
-            zeros.remove(min(near, key=lambda zero: abs(zero - pole)))
-    return poles, zeros
-
-
 def named(fit: Fit, band: float, order: int) -> tuple[float, float | None, float]:
     """p2 in Hz with its damping, and the zero in Hz, of one fit."""
     poles = [pole for pole in fit.all_poles() if abs(pole) <= band]
     zeros = [zero for zero in fit.zeros() if np.isfinite(zero) and abs(zero) <= band]
     try:
-        poles, zeros = without_doublets(*map(np.array, uncancelled(poles, zeros)))
+        # A pair within CANCELLED carries no weight in the fit, so it can stand anywhere.
+        poles, zeros = without_doublets(*map(np.array, drop_pairs(poles, zeros, CANCELLED)))
         p2, damping = second_pole(poles)
         return p2, damping, lowest_zero(zeros)
     except PoleError as problem:

@@ -47,6 +47,22 @@ def open_loop(G: np.ndarray, C: np.ndarray, drive: int, out: int, load: float) -
 DOUBLET = 0.05
 
 
+def drop_pairs(poles, zeros, within: float, real_only: bool = False) -> tuple[list[complex], list[complex]]:
+    """The poles and zeros left after each pole with a zero within the given share of it drops out with the nearest.
+
+    With real_only, only real poles drop out.
+    """
+    poles, zeros = list(poles), list(zeros)
+    for pole in sorted(poles, key=abs):
+        if real_only and abs(pole.imag) > 1e-6 * abs(pole):
+            continue
+        near = [zero for zero in zeros if abs(zero - pole) <= within * abs(pole)]
+        if near:
+            poles.remove(pole)
+            zeros.remove(min(near, key=lambda zero: (abs(zero - pole), zero.imag)))
+    return poles, zeros
+
+
 def without_doublets(poles: np.ndarray, zeros: np.ndarray) -> tuple[list[complex], list[complex]]:
     """The poles and zeros left after each real pole with a zero within 5 percent of it drops out with that zero.
 
@@ -55,15 +71,7 @@ def without_doublets(poles: np.ndarray, zeros: np.ndarray) -> tuple[list[complex
     small imaginary part. The real pole then takes the nearer member, and the other stands for the
     zero of Rz.
     """
-    poles, zeros = list(poles), list(zeros)
-    for pole in sorted(poles, key=abs):
-        if abs(pole.imag) > 1e-6 * abs(pole):
-            continue
-        near = [zero for zero in zeros if abs(zero - pole.real) <= DOUBLET * abs(pole.real)]
-        if near:
-            poles.remove(pole)
-            zeros.remove(min(near, key=lambda zero: (abs(zero - pole.real), zero.imag)))
-    return poles, zeros
+    return drop_pairs(poles, zeros, DOUBLET, real_only=True)
 
 
 def second_pole(poles) -> tuple[float, float | None]:

@@ -6,6 +6,7 @@ import pytest
 
 from naspole import loop_fit
 from naspole.loop_fit import FitError
+from naspole.poles import drop_pairs
 
 FREQUENCIES = np.logspace(0, 10, 1001)
 MHZ = 2 * math.pi * 1e6
@@ -109,7 +110,7 @@ def test_a_figure_that_one_order_more_names_otherwise_is_left_out(monkeypatch, m
 def test_a_pole_and_zero_that_cancel_drop_out(distance, left):
     for pole in (complex(-2, 0), complex(-2, 5)):
         zero = pole * (1 + distance)
-        poles, zeros = loop_fit.uncancelled([complex(-1e-3, 0), pole], [zero, complex(-40, 0)])
+        poles, zeros = drop_pairs([complex(-1e-3, 0), pole], [zero, complex(-40, 0)], loop_fit.CANCELLED)
         assert len(poles) == left and len(zeros) == left
 
 
