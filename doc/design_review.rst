@@ -74,7 +74,7 @@ The rows of the first round and DR9 to DR12 were written for the hand-sized OTA,
      - the engine's two-node transfer function gives 27 percent too much GBW and 14 deg too much phase margin, because the zero of Rz lies below the crossing
      - serious
      - ``naspole predict`` uses the engine's whole small-signal network of the loop bench (``ota_nodes``), every device a two-port with the transcapacitance cdg of its drain's charge, probed as the loop bench probes. Adding only the mirror pair and Cgd6 still gave 8.8 deg too much phase margin, because cdg (69 fF in M1, 99 fF in M6, 156 fF in M7) delays the drain currents above 20 MHz. ``doc/prediction_model.md`` records both attempts.
-     - ``tests/test_predict.py``, which holds the prediction at tt within 1 dB, 10 percent and 3 deg of the loop bench on the schematic netlist (56.82 against 56.87 dB, 56.4 against 58.83 MHz, 71.2 against 70.8 deg), and ``tests/test_ota_network.py``, which holds the engine's loop gain within 0.01 percent of ngspice running the same network
+     - ``tests/test_predict.py``, which holds the prediction within 1 dB, 10 percent and 2 deg of the loop bench on the schematic netlist at tt, ff_room_rlow, ss_hot_rlow, ss_hot and ss_cold (67.6 against 67.4 deg at tt, 61.3 against 60.8 deg at ff_room_rlow, 77.6 against 77.3 deg at ss_hot_rlow), the loop gain within 0.5 deg and 0.2 dB from 1 to 500 MHz at tt, and each device's Cgg, Cgd, Cdg and Cdd within 5 percent of the op, and ``tests/test_ota_network.py``, which holds the engine's loop gain within 0.01 percent of ngspice running the same network. On the resized OTA the model had read the phase margin 4.7 deg high, because its tables gave every finger of a device the outer fringe that the kit gives the whole device. ``doc/prediction_model.md`` records the attempts.
    * - DR11
      - the tran bench's low level of 0.15 V leaves the follower's linear range, where M6 enters triode at ff_hot
      - serious
@@ -83,18 +83,18 @@ The rows of the first round and DR9 to DR12 were written for the hand-sized OTA,
    * - DR10
      - a sizing run again in the offset_mirror fault's copy finds no candidate
      - serious
-     - ``naspole size`` writes M6 from the offset condition applied to the written M4, M5 and M7, after the search. The fault's patch drops the factor 2 there, so the search and its choice are unchanged and only the written M6 has half its fingers.
+     - ``naspole size`` writes M6 from the offset condition applied to the written M4, M5 and M7, after the search. The fault's patch drops the factor 2 there and rounds the half to whole fingers, so the search and its choice are unchanged and only the written M6 has 4 of its 9 fingers.
      - the offset_mirror fault, whose copy runs ``make size stamp views`` and must fail offset_systematic
    * - DR12
      - signoff's offset sigma on the extracted netlist reads 1.24 to 1.33 times the Pelgrom method and the schematic
      - serious
      - The extraction does not raise the sigma. With 2000 samples in scratch runs the extracted netlist reads 1.161 mV and the schematic 1.221 mV at 27 degC. signoff's 40 fixed seeds draw the mirror's thresholds 17 percent wide for the extracted device list, and the same seeds serve every temperature. ``naspole predict`` aims at the expectation on the extracted netlist, finger by finger, with the kit's threshold, mobility, width and length terms. ``doc/offset_extraction.md`` gives the runs and the terms.
-     - ``tests/test_predict.py``, which holds the prediction at tt (1.195 mV) within 15 percent of signoff's 1.398 mV at 27 degC in the CI run
+     - ``tests/test_predict.py``, which holds the prediction at tt (1.315 mV) within 15 percent of a draw of 300 samples on the extracted netlist at 27 degC (1.296 mV). signoff's 40 seeds read 1.111 mV for the present sizes.
    * - DR13
      - the DR1 test, p2 and the current test name the wrong corner or device
      - minor
      - The DR1 test takes the least GBW over every grid point. p2 is the natural frequency of the pair where the second and third poles are complex. The drain-current test covers the signal and bias devices only.
-     - ``tests/test_size.py`` (least predicted GBW 40.65 MHz at ss 125 degC typ), ``tests/test_predict.py`` for p2 and the currents. The loop bench prints p2 from a fit of its response at every corner, with its damping where it is a pair, ``naspole report`` sets it beside the prediction, and ``tests/test_loop.py`` holds it to a pole-zero analysis at tt (``doc/loop_poles.md``).
+     - ``tests/test_size.py`` (least predicted GBW 43.11 MHz at ss 125 degC bcs), ``tests/test_predict.py`` for p2 and the currents. The loop bench prints p2 from a fit of its response at every corner, with its damping where it is a pair, ``naspole report`` sets it beside the prediction, and ``tests/test_loop.py`` holds it to a pole-zero analysis at tt (``doc/loop_poles.md``).
 
 Cases of the second review
 --------------------------

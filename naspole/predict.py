@@ -200,6 +200,12 @@ class Tables:
         scaled = {name: value if name == "vth" else value * device.w for name, value in found.items()}
         # The table's junction is that of a lone finger, and a device of several fingers shares its drains.
         scaled["cjd"] *= drain_area(device.w, device.ng) / (device.ng * drain_area(device.finger, 1))
+        # The kit gives a device one finger's outer fringe on each overlap however many fingers it
+        # has, and the table's finger holds it whole, so we take it out of every finger but one.
+        shared = (device.ng - 1) * found["cfr"] * device.finger
+        scaled["cgdol"] -= shared
+        scaled["cgsol"] -= shared
+        scaled["cgg"] -= 2 * shared
         return State(device, vgs, vds, vsb, scaled)
 
     def current(self, device: Device, vgs: float, vds: float, vsb: float = 0.0) -> float:
@@ -384,26 +390,28 @@ class OperatingPoint:
     rz: float
 
 
-def operating_point(devices: dict[str, Device], tables: Tables) -> OperatingPoint:
+def operating_point(devices: dict[str, Device], tables: Tables, common_mode: float = COMMON_MODE,
+                    bias: Bias | None = None) -> OperatingPoint:
+    """Every device at its bias in unity feedback at the common mode, with the bias cell solved unless given."""
     point = tables.point
-    bias = beta_multiplier(devices, tables)
+    bias = bias or beta_multiplier(devices, tables)
     d = devices
     vsg = bias.vsg14
-    second = tables.current(d["M7"], vsg, VDD - COMMON_MODE)
-    n1 = tables.vgs(d["M6"], second, COMMON_MODE)
+    second = tables.current(d["M7"], vsg, VDD - common_mode)
+    n1 = tables.vgs(d["M6"], second, common_mode)
 
     # The tail's drain voltage depends on the pair's VSG, which depends on the tail current.
-    tail_node = COMMON_MODE + 0.5
+    tail_node = common_mode + 0.5
     for _ in range(100):
         tail = tables.current(d["M5"], vsg, VDD - tail_node)
         vgs3 = tables.diode(d["M3"], tail / 2)
         vsg1 = tables.vgs(d["M1"], tail / 2, tail_node - vgs3)
-        following = COMMON_MODE + vsg1
+        following = common_mode + vsg1
         if abs(following - tail_node) < 1e-7:
             break
         tail_node = following
     else:
-        raise PredictError(f"the tail node did not converge at {point.name}")
+        raise PredictError(f"the tail node did not converge at {point.name} with the inputs at {common_mode:g} V")
 
     states = {
         "M1": tables.state(d["M1"], vsg1, tail_node - vgs3),
@@ -411,8 +419,8 @@ def operating_point(devices: dict[str, Device], tables: Tables) -> OperatingPoin
         "M3": tables.state(d["M3"], vgs3, vgs3),
         "M4": tables.state(d["M4"], vgs3, n1),
         "M5": tables.state(d["M5"], vsg, VDD - tail_node),
-        "M6": tables.state(d["M6"], n1, COMMON_MODE),
-        "M7": tables.state(d["M7"], vsg, VDD - COMMON_MODE),
+        "M6": tables.state(d["M6"], n1, common_mode),
+        "M7": tables.state(d["M7"], vsg, VDD - common_mode),
     }
     currents = {
         "M1": tail / 2, "M2": tail / 2, "M3": tail / 2, "M4": tail / 2, "M5": tail,
@@ -425,7 +433,7 @@ def operating_point(devices: dict[str, Device], tables: Tables) -> OperatingPoin
     except RangeError as error:
         raise PredictError(f"Cc or Rz at {point.name}: {error}") from None
     nodes = {"pbias": VDD - vsg, "nbias": bias.vgs13, "tail": tail_node, "mirror": vgs3, "n1": n1,
-             "out": COMMON_MODE}
+             "out": common_mode}
     return OperatingPoint(bias, states, currents, nodes, tail, second, cc, rz)
 
 
@@ -614,21 +622,46 @@ def crossing(network: Network) -> tuple[float, float]:
     return unity, 180 + math.degrees(phase[-1])
 
 
-def slew(op: OperatingPoint) -> tuple[float, float]:
-    """Slew of the rising and the falling output in V/us.
+def slewing_tail(devices: dict[str, Device], tables: Tables, bias: Bias, level: float) -> tuple[float, float]:
+    """The tail current and the current of M7 while the rising output slews through a level.
+
+    M2 is off, so M1 carries the whole tail current and the tail node sits a VSG of M1 at that
+    current above the output. Near the top of the step M5 has little drain voltage left.
+    """
+    d, vsg = devices, bias.vsg14
+    tail_node = level + 0.5
+    for _ in range(100):
+        tail = tables.current(d["M5"], vsg, VDD - tail_node)
+        vgs3 = tables.diode(d["M3"], tail)
+        following = level + tables.vgs(d["M1"], tail, tail_node - vgs3)
+        if abs(following - tail_node) < 1e-7:
+            return tail, tables.current(d["M7"], vsg, VDD - level)
+        tail_node = following
+    raise PredictError(f"the slewing tail node did not converge at {tables.point.name} with the output at {level:g} V")
+
+
+def slew(op: OperatingPoint, rising: list[tuple[float, float]]) -> tuple[float, float]:
+    """Slew of the rising and the falling output in V/us, as the tran bench reads it from 20 to 80 percent.
 
     The tail current charges Cc and the gate-drain capacitance of M6 on both edges. On a rising
     input M2 turns off and the tail node rises with the output, so part of the tail current charges
-    the tail node's own capacitance. On a falling input the tail node follows the input's fast edge
-    and then stands still. On the rising edge M7 must also carry the tail current and the load.
+    the tail node's own capacitance, and M5 loses drain voltage and current as the output climbs.
+    M7 must also carry the tail current and the load. So the rising edge takes its rate at each of
+    SLEW_LEVELS from the currents there (rising, from slewing_tail), and the time between the first
+    and the last level is the integral of the inverse rate. On a falling input the tail node follows
+    the input's fast edge to its low level and then stands still.
     """
     m = op.states
     compensation = op.cc + m["M6"].cgd_total
     tail_node = m["M5"].cgd_total + m["M5"].cdrain + m["M1"].cdrain + m["M2"].cdrain
     load = LOAD_F + m["M6"].cdrain + m["M7"].cgd_total + m["M7"].cdrain + m["M1"].cgg
-    rise = min(op.tail / (compensation + tail_node), (op.second - op.tail) / load)
-    fall = op.tail / compensation
-    return rise * 1e-6, fall * 1e-6
+    inverse = np.array([1 / min(tail / (compensation + tail_node), (second - tail) / load) for tail, second in rising])
+    rise = (SLEW_LEVELS[-1] - SLEW_LEVELS[0]) / float(np.sum((inverse[1:] + inverse[:-1]) / 2 * np.diff(SLEW_LEVELS)))
+    return rise * 1e-6, op.tail / compensation * 1e-6
+
+
+# The output levels of the rising edge, from 20 to 80 percent of the step, at which the slew is read.
+SLEW_LEVELS = COMMON_MODE + STEP_V * np.linspace(0.2, 0.8, 7)
 
 
 def step_response(network: Network, slew_vus: float, times: np.ndarray) -> np.ndarray:
@@ -764,7 +797,7 @@ def predict_point(devices: dict[str, Device], folder: Path, point: Point,
         poles, zeros = without_doublets(*network.open_loop())
         p2, damping = second_pole(poles)
         zero = lowest_zero(zeros)
-        rise, fall = slew(op)
+        rise, fall = slew(op, [slewing_tail(devices, tables, op.bias, level) for level in SLEW_LEVELS])
         settle_rise, settle_fall = (settling(network, rise), settling(network, fall)) if settle else (math.nan,) * 2
     except (PredictError, PoleError) as error:
         raise PredictError(f"{point.name}: {error}") from None

@@ -10,8 +10,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from naspole import predict
+from naspole import predict, report
 from naspole.cli import main
+from naspole.loop_fit import read_response
 from naspole.ngspice import figure, figures, run
 from naspole.predict import Figures, Point, PredictError
 
@@ -22,6 +23,8 @@ NETLIST = ROOT / "build/netlist/miller_ota.spice"
 BENCHES = ROOT / "build/benches"
 SIGNOFF = Path(__file__).parent / "fixtures/signoff_offset_sigma.toml"
 BENCH_FIGURES = Path(__file__).parent / "fixtures/signoff_figures.toml"
+CORNER_FIGURES = Path(__file__).parent / "fixtures/signoff_corners.toml"
+CONFIG = ROOT / "signoff/miller_ota.toml"
 TT = Point("tt", 27, "typ")
 # The start-up devices are off in operation, and M17 lies outside the tables.
 COMPARED = ("M1", "M2", "M3", "M4", "M5", "M6", "M7", "M12", "M13", "M14", "M15")
@@ -38,55 +41,137 @@ def tt():
     return op, figures
 
 
+# The two-port values that the model takes from each device, as the op reports them. The op's cgg
+# leaves out the overlaps, and its cdd the overlap and the junction.
+TWO_PORT = {
+    "Cgg": ("cgg", "cgdol", "cgsol"), "Cgd": ("cgd", "cgdol"), "Cdg": ("cdg", "cgdol"), "Cdd": ("cdd", "cgdol", "cjd"),
+}
+CAPACITANCES = sorted({name for names in TWO_PORT.values() for name in names})
+
+
 @pytest.fixture(scope="module")
 def simulated(tmp_path_factory):
-    """Drain currents from an op of the op bench, and the loop bench's figures, on the schematic netlist at tt."""
+    """Drain currents and capacitances from an op of the op bench on the schematic netlist at tt."""
     folder = tmp_path_factory.mktemp("predict_tt")
     probes = []
     for name, instance in INSTANCES.items():
         kind = "pmos" if predict.MODELS[name] == predict.PMOS else "nmos"
-        probes += [f"let {name.lower()}_id = abs(@n.xdut.{instance}.nsg13_lv_{kind}[ids])", f"print {name.lower()}_id"]
+        for quantity in ("ids", *CAPACITANCES):
+            probes += [f"let {name.lower()}_{quantity} = abs(@n.xdut.{instance}.nsg13_lv_{kind}[{quantity}])",
+                       f"print {name.lower()}_{quantity}"]
     control = "\n".join([".control", "op", *probes, ".endc"])
     text, count = re.subn(r"^\.control$.*?^\.endc$", lambda match: control, (BENCHES / "op.spice").read_text(),
                           flags=re.M | re.S)
     assert count == 1
     bench = folder / "currents.spice"
     bench.write_text(text)
-    currents = figures(run(bench, NETLIST, folder / "op"))
-    loop = figures(run(BENCHES / "loop.spice", NETLIST, folder / "loop"))
-    return {name: currents[f"{name.lower()}_id"] for name in COMPARED}, loop
+    return figures(run(bench, NETLIST, folder / "op"))
 
 
 @pytest.mark.parametrize("name", COMPARED)
 def test_drain_current_within_ten_percent(tt, simulated, name):
     op, _ = tt
-    assert op.currents[name] == pytest.approx(simulated[0][name], rel=0.10)
+    assert op.currents[name] == pytest.approx(simulated[f"{name.lower()}_ids"], rel=0.10)
 
 
 def test_bias_current_within_five_percent(tt, simulated):
     op, _ = tt
-    assert op.bias.current == pytest.approx(simulated[0]["M12"], rel=0.05)
-    assert op.bias.mirrored == pytest.approx(simulated[0]["M13"], rel=0.05)
+    assert op.bias.current == pytest.approx(simulated["m12_ids"], rel=0.05)
+    assert op.bias.mirrored == pytest.approx(simulated["m13_ids"], rel=0.05)
 
 
-def test_dc_gain_within_one_db(tt, simulated):
-    assert abs(tt[1].dc_gain_db - simulated[1]["dc_gain_db"]) <= 1
+@pytest.mark.parametrize("name", ["M1", "M2", "M3", "M4", "M5", "M6", "M7"])
+@pytest.mark.parametrize("value", TWO_PORT)
+def test_capacitance_within_five_percent(tt, simulated, name, value):
+    """The many-finger devices once read up to 43 percent high here, with the fringe of every finger."""
+    op, _ = tt
+    model = predict.two_port(op.states[name])[value]
+    assert model == pytest.approx(sum(simulated[f"{name.lower()}_{part}"] for part in TWO_PORT[value]), rel=0.05)
 
 
-def test_gbw_within_ten_percent(tt, simulated):
-    assert tt[1].gbw_mhz == pytest.approx(simulated[1]["gbw_mhz"], rel=0.10)
+@pytest.fixture(scope="module")
+def loop_gain(tmp_path_factory):
+    """The loop bench's loop gain on the schematic netlist at tt."""
+    folder = tmp_path_factory.mktemp("loop_tt")
+    run(BENCHES / "loop.spice", NETLIST, folder)
+    return read_response(folder / "loop_gain.txt")
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: on the resized OTA the model reads 67.1 deg at tt against the "
-                   "loop bench's 62.4 deg on the schematic, 4.7 deg high; signoff/pending holds it")
-def test_phase_margin_within_three_degrees(tt, simulated):
-    assert abs(tt[1].phase_margin_deg - simulated[1]["pm_deg"]) <= 3
+def test_loop_gain_follows_the_bench_from_1_to_500_mhz(tt, loop_gain):
+    """Above 10 MHz the phase once parted by 2.4 deg near the crossing, from the fringe of every finger."""
+    op, _ = tt
+    frequencies, measured = loop_gain
+    band = (frequencies >= 1e6) & (frequencies <= 500e6)
+    assert band.sum() > 200
+    tables = predict.Tables(TABLES, TT)
+    model = predict.Network.build(op, tables, predict.read_record(RECORD)).loop_gain(frequencies[band])
+    phase = np.degrees(np.unwrap(np.angle(model)) - np.unwrap(np.angle(measured[band])))
+    assert np.max(np.abs(phase)) <= 0.5
+    assert np.max(np.abs(20 * np.log10(np.abs(model / measured[band])))) <= 0.2
+
+
+@pytest.fixture(scope="module")
+def corners():
+    """The loop and tran benches' figures on the schematic netlist at some corners, and the predictions there."""
+    found = tomllib.loads(CORNER_FIGURES.read_text())
+    # The figures belong to one sizing, so a new record needs a new signoff run.
+    assert hashlib.sha256(RECORD.read_bytes()).hexdigest() == found["sizing_sha256"]
+    assert found["netlist"] == "schematic"
+    configuration = report.read_configuration(CONFIG, ROOT)
+    devices = predict.read_record(RECORD)
+    kit = predict.mismatch_parameters(predict.kit_root())
+    predicted = {}
+    for name in found["corner"]:
+        process, temp, passives = report.grid_point(configuration.corners[name]).split()
+        predicted[name] = predict.predict_point(devices, TABLES, Point(process, int(temp), passives), kit)[0]
+    return found["corner"], predicted
+
+
+# Every corner of the fixture. The phase margin is worst at ff_room_rlow and the GBW at ss_hot_rlow.
+CORNERS = ["tt", "ff_room_rlow", "ss_hot_rlow", "ss_hot", "ss_cold"]
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_dc_gain_within_one_db(corners, corner):
+    measured, predicted = corners
+    assert abs(predicted[corner].dc_gain_db - measured[corner]["dc_gain_db"]) <= 1
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_gbw_within_ten_percent(corners, corner):
+    measured, predicted = corners
+    assert predicted[corner].gbw_mhz == pytest.approx(measured[corner]["gbw_mhz"], rel=0.10)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_phase_margin_within_two_degrees(corners, corner):
+    measured, predicted = corners
+    assert abs(predicted[corner].phase_margin_deg - measured[corner]["pm_deg"]) <= 2
+
+
+# At ss_hot the rising edge's 80 percent level falls where the output stalls after its jump through
+# Rz, so 3 percent less Cc reads 45 percent more slew there (doc/prediction_model.md).
+SLEW_CASES = [
+    pytest.param(corner, edge, marks=pytest.mark.xfail(
+        strict=True, reason="listed miss: the model reads 22.2 V/us against the tran bench's 14.8 V/us on the "
+        "schematic at ss_hot; signoff/pending holds it")) if (corner, edge) == ("ss_hot", "rise") else (corner, edge)
+    for corner in CORNERS for edge in ("rise", "fall")
+]
+
+
+@pytest.mark.parametrize("corner, edge", SLEW_CASES)
+def test_slew_within_fifteen_percent(corners, corner, edge):
+    measured, predicted = corners
+    assert getattr(predicted[corner], f"slew_{edge}_vus") == pytest.approx(measured[corner][f"slew_{edge}_vus"],
+                                                                            rel=0.15)
 
 
 def test_offset_sigma_within_fifteen_percent_of_signoff(tt):
+    """The model aims at the expected sigma, so it is held to a draw of 300 samples, which spreads by 4 percent."""
     signoff = tomllib.loads(SIGNOFF.read_text())
     # The figure belongs to one sizing, so a new record needs a new signoff figure.
     assert hashlib.sha256(RECORD.read_bytes()).hexdigest() == signoff["sizing_sha256"]
+    assert signoff["samples"] == 300
     assert tt[1].offset_sigma_mv == pytest.approx(signoff["sigma_mv"]["27"], rel=0.15)
 
 
@@ -104,8 +189,25 @@ def test_psrr_within_three_db_of_the_bench(tt, benches):
     assert abs(tt[1].psrr_db - benches["psrr"]["psrr_1mhz_db"]) <= 3
 
 
+def test_dc_supply_rejection_within_three_db_of_the_bench(tt, benches):
+    """The psrr bench reads its DC figure at 10 Hz."""
+    op, _ = tt
+    tables = predict.Tables(TABLES, TT)
+    network = predict.Network.build(op, tables, predict.read_record(RECORD))
+    assert abs(network.psrr(10.0) - benches["psrr"]["psrr_dc_db"]) <= 3
+
+
 def test_cmrr_within_three_db_of_the_bench(tt, benches):
     assert abs(tt[1].cmrr_db - benches["cmrr"]["cmrr_db"]) <= 3
+
+
+def test_cmrr_gains_against_the_bench(tt, benches):
+    """The differential gain within 1 dB like the loop's, and the common-mode gain within 3 dB."""
+    op, _ = tt
+    tables = predict.Tables(TABLES, TT)
+    differential, common = predict.Network.build(op, tables, predict.read_record(RECORD)).cmrr(predict.CMRR_HZ)
+    assert abs(differential - benches["cmrr"]["adm_db"]) <= 1
+    assert abs(common - benches["cmrr"]["acm_db"]) <= 3
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
@@ -186,9 +288,9 @@ def bad_record(tmp_path, change):
     (lambda text: text.replace("[M6]", "[M6", 1), "not valid TOML"),
     (lambda text: text.replace('[M5]\nmodel = "sg13_lv_pmos"', '[M5]\nmodel = "sg13_lv_nmos"', 1),
      "M5 is a sg13_lv_nmos"),
-    (lambda text: text.replace("w = 108.0\nl = 1.5", "w = 108.0\nl = 9.0", 1), "L = 9 um lies outside"),
-    (lambda text: text.replace("w = 108.0\nl = 1.5\nng = 12", "w = 108.0\nl = 1.5\nng = 9", 1),
-     "no table of sg13_lv_nmos with 12 um fingers"),
+    (lambda text: text.replace("w = 81.0\nl = 1.5", "w = 81.0\nl = 9.0", 1), "L = 9 um lies outside"),
+    (lambda text: text.replace("w = 81.0\nl = 1.5\nng = 9", "w = 81.0\nl = 1.5\nng = 27", 1),
+     "no table of sg13_lv_nmos with 3 um fingers"),
     (lambda text: text.replace("w = 0.5\nl = 55.925", "w = 0.7\nl = 55.925", 1), "rppd width 0.7 um"),
 ])
 def test_bad_record(tmp_path, capsys, change, message):
@@ -269,13 +371,14 @@ def test_zero_and_second_pole_against_the_notes_by_hand(tt):
     assert 0.5 * p2 < figures.p2_mhz * 1e6 < 2 * p2
 
 
-def test_tables_without_the_new_figures_are_refused(tmp_path):
+@pytest.mark.parametrize("figure", ["cdg", "cfr"])
+def test_tables_without_the_new_figures_are_refused(tmp_path, figure):
     for path in TABLES.glob("*_mos_tt_27_w*.npz"):
         with np.load(path) as data:
-            arrays = {name: data[name] for name in data.files if name != "cdg"}
+            arrays = {name: data[name] for name in data.files if name != figure}
         np.savez(tmp_path / path.name, **arrays)
     shutil.copy(TABLES / "passives.npz", tmp_path)
-    with pytest.raises(PredictError, match="lacks cdg, run `naspole tables` again"):
+    with pytest.raises(PredictError, match=f"lacks {figure}, run `naspole tables` again"):
         predict.predict(RECORD, tmp_path, [TT])
 
 

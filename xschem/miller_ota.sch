@@ -78,38 +78,38 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -240 0 0 {name=M5
 l=2u
-w=10u
-ng=5
+w=12u
+ng=6
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 0 0 0 {name=M6
 l=1.5u
-w=108u
-ng=12
+w=81u
+ng=9
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 880 -240 0 0 {name=M7
 l=2u
-w=60u
-ng=30
+w=54u
+ng=27
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 500 -170 0 0 {name=Cc
 model=cap_cmim
-w=28.23u
-l=28.23u
+w=29.945u
+l=29.945u
 m=1
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 640 -170 0 0 {name=Rz
 w=0.5u
-l=8.645u
+l=7.895u
 model=rppd
 body=vss
 spiceprefix=X

@@ -13,7 +13,7 @@ SCALARS = ("width_um", "device", "corner", "temp")
 # The model's cgg leaves out the gate overlaps, which the sweep stores beside it.
 OVERLAPS = ("cgsol", "cgdol")
 # Held by the full tables, which the predictions need, and not by the small test tables.
-EXTRAS = ("cdg", "cjd", "sid", "sfl")
+EXTRAS = ("cdg", "cjd", "sid", "sfl", "cfr")
 WIDTH_UM = 2.0
 UNITS = {"L": "um", "VSB": "V", "VDS": "V", "VGS": "V", "gm/ID": "S/A", "ID/W": "A/um"}
 # A value this close to an end of a range, relative to the end, counts as the end itself.

@@ -14,7 +14,9 @@ widths and lengths of a sizing record, so that each of its devices is looked up 
 
 The model reports cgg, cgd, cdg and cdd without the overlap and junction parts, so we store those too
 as cgsol, cgdol (gate overlap and fringe to source and drain) and cjd (drain junction of one finger).
-cdg is the transcapacitance -dQd/dVg of the drain's charge.
+cdg is the transcapacitance -dQd/dVg of the drain's charge. cfr is the outer fringe capacitance that
+each overlap holds. The kit's model card divides it by the number of fingers, so a device of many
+fingers has the fringe of a single finger in all, not in each finger (predict.Tables.state).
 sid is the channel's thermal noise current and sfl its flicker noise current at 1 Hz, both in A^2/Hz.
 """
 
@@ -40,7 +42,7 @@ WIDTH_UM = 2.0
 QUANTITIES = {
     "id": "ids", "gm": "gm", "gds": "gds", "gmb": "gmb",
     "cgg": "cgg", "cgd": "cgd", "cdg": "cdg", "cdd": "cdd", "vth": "vth",
-    "cgsol": "cgsol", "cgdol": "cgdol", "cjd": "cjd", "sid": "sid", "sfl": "sfl",
+    "cgsol": "cgsol", "cgdol": "cgdol", "cjd": "cjd", "sid": "sid", "sfl": "sfl", "cfr": "lp_cfr",
 }
 PER_WIDTH = tuple(name for name in QUANTITIES if name != "vth")
 

@@ -55,3 +55,4 @@ zero = [0.7]
 bias_ua = [6.0]
 mirror_gm_id = [14.0]
 gbw_mhz = [46.0]
+bypass_pf = [0.0]

@@ -71,7 +71,7 @@ The tran bench takes the follower's loop gain from the slope s of its DC sweep a
 
 Each edge is measured in its own window of 1 us from its input edge, by a measure that names its direction, so a rising edge can't stand in for a falling one. Slew is taken between 20 and 80 percent of the output's own swing. Settling is the last exit from a band of 0.3 mV (0.1 percent of the step) around the level at the window's end, counted from the start of the input edge, and the static error at each level is printed beside it. A measure that fails voids the run.
 
-Slew misses at ss_cold, at 15.05 V/us rising and 17.69 V/us falling, because the tail carries only 17.3 uA there in an operating point of the schematic netlist. Settling misses there too, at 54.47 and 51.90 ns. In a scratch copy of the schematic netlist with M5 widened from 14 to 20 um, ss_cold slewed at 21.5 and 29.2 V/us and settled in 45 ns. That copy breaks the offset condition, so the resize must raise M7 with the tail current. The slow tail after each edge follows `pbias`, which the edge kicks by 7 to 10 mV in the CI run. In scratch runs the tail decayed with 36 ns at tt and 47 ns at ss_cold. At tt and ss_cold it peaks near 0.25 mV, just inside the settling band, and at ss_hot_rlow it sets the rising edge's settling. A bypass capacitor on `pbias` removes it, which helps the rising edge at ss_hot_rlow (49.4 to 31.6 ns), but it lengthens the settling at tt and ss_cold, so it does not close the row by itself. `doc/stretch_benches.md` gives every corner's figures, the checks at tt and these scratch runs.
+For the hand-sized OTA of the previous release, slew missed at ss_cold, at 15.05 V/us rising and 17.69 V/us falling, because the tail carries only 17.3 uA there in an operating point of the schematic netlist. Settling missed there too, at 54.47 and 51.90 ns. In a scratch copy of the schematic netlist with M5 widened from 14 to 20 um, ss_cold slewed at 21.5 and 29.2 V/us and settled in 45 ns. That copy breaks the offset condition, so the resize must raise M7 with the tail current. The slow tail after each edge follows `pbias`, which the edge kicks by 7 to 10 mV in the CI run. In scratch runs the tail decayed with 36 ns at tt and 47 ns at ss_cold. At tt and ss_cold it peaks near 0.25 mV, just inside the settling band, and at ss_hot_rlow it sets the rising edge's settling. A bypass capacitor on `pbias` removes it, which helps the rising edge at ss_hot_rlow (49.4 to 31.6 ns), but it lengthens the settling at tt and ss_cold, so it does not close the row by itself. `doc/stretch_benches.md` gives every corner's figures, the checks at tt and these scratch runs.
 
 ## Planted faults
 
@@ -198,15 +198,15 @@ Formulas without a printed example (the cascodes, Darlington, CC-CB, CD-CG and t
 | `gm_id_at_vgs(table, VGS, L, VDS, VSB)` | gm/ID at a VGS |
 | `gm_id_at_id_w(table, id_w, L, VDS, VSB)` | gm/ID at a current per width |
 
-Figures per width are per um of the finger the sweep used. Cgg includes the gate overlaps, because the model's own cgg leaves them out. The tables also hold cdg, the transcapacitance of the drain's charge, and the channel's noise currents sid and sfl. For the pmos every bias and figure is a magnitude. `naspole tables --plot` draws gm/ID against ID/W, gm/gds and fT for both devices at tt 27 degC, ss 125 degC and ff -40 degC. The chart below comes from the small fixed test table and is written by `build/venv/bin/python doc/make_gm_id_example.py`.
+Figures per width are per um of the finger the sweep used. Cgg includes the gate overlaps, because the model's own cgg leaves them out. The tables also hold cdg, the transcapacitance of the drain's charge, the channel's noise currents sid and sfl, and cfr, the outer fringe of each overlap, which the kit gives a device once however many fingers it has. For the pmos every bias and figure is a magnitude. `naspole tables --plot` draws gm/ID against ID/W, gm/gds and fT for both devices at tt 27 degC, ss 125 degC and ff -40 degC. The chart below comes from the small fixed test table and is written by `build/venv/bin/python doc/make_gm_id_example.py`.
 
 ![gm/ID charts of the lv nmos at tt and 27 degC](doc/gm_id_example.png)
 
 ## Sizing
 
-`naspole size` (or `make size`) sizes the OTA for the targets in `sizing/miller_ota.targets.toml`. Each target names a row of the specification and the margin that the sizing's predictions keep inside the row's bound at all 45 grid points of `naspole predict`, or at tt where the file says so. The file also holds the grid of design choices: Cc, the pair's and the mirror's gm/ID, the length of each group, the second pole, the place of the zero, the bias current and the GBW that gm1 aims at. Every combination is one candidate. The command sizes each candidate in the order of the architecture, predicts it, draws the ones that meet every target with the layout script, and writes the one with the least supply current at its worst grid point. It prints how many candidates it tried and why the rest failed, grouped by row, and a target that no candidate meets stops it with the row, the grid point and the best figure reached, leaving the record as it was. `doc/sizing.md` gives the steps, the margins and the attempts.
+`naspole size` (or `make size`) sizes the OTA for the targets in `sizing/miller_ota.targets.toml`. Each target names a row of the specification and the margin that the sizing's predictions keep inside the row's bound at all 45 grid points of `naspole predict`, or at tt where the file says so. The file also holds the grid of design choices: Cc, the pair's and the mirror's gm/ID, the length of each group, the second pole, the place of the zero, the bias current, the GBW that gm1 aims at and a bypass capacitor on `pbias`, which the grid leaves out. Every combination is one candidate. The command sizes each candidate in the order of the architecture, predicts it, draws the ones that meet every target with the layout script, and writes the one with the least supply current at its worst grid point. It prints how many candidates it tried and why the rest failed, grouped by row, and a target that no candidate meets stops it with the row, the grid point and the best figure reached, leaving the record as it was. `doc/sizing.md` gives the steps, the margins and the attempts.
 
-The committed record keeps the wanted margins of gain (3 dB), phase margin (5 deg), supply current (15 percent) and offset sigma (1.8 mV as signoff reads it), and holds the systematic offset to 0.3 mV. It keeps only 1.6 percent of GBW margin, not 15, and it misses the sizing's slew and settling targets. These misses stand in `signoff/pending`. `tests/test_size.py` fails when the committed record differs from a fresh `naspole size` on the tables that CI builds.
+The committed record keeps the wanted margins of gain (3 dB), phase margin (5 deg), supply current (15 percent) and offset sigma (1.8 mV as signoff reads it), and holds the systematic offset to 0.3 mV. It keeps only 7.8 percent of GBW margin, not 15, and it misses the sizing's slew and settling targets. These misses stand in `signoff/pending`. `tests/test_size.py` fails when the committed record differs from a fresh `naspole size` on the tables that CI builds.
 
 `signoff/miller_ota.toml` adds three corners of our own to the eight locked ones: ss at 125 degC with typical passives and ff at 27 degC with both passives at bcs, where the sizing predicts the least GBW and phase margin, and sf at 125 degC with both at bcs, where the hand-sized OTA had its least gain (DR8).
 

@@ -48,13 +48,13 @@ So `naspole.pole_zero` takes the poles from ngspice's own small-signal matrices.
 
 | figure | fit of the loop bench | pole-zero analysis | prediction at tt |
 |---|---|---|---|
-| p2 | 78.58 MHz, a pair | 76.42 MHz, a pair | 75.39 MHz, a pair |
-| damping | 0.557 | 0.563 | 0.578 |
-| zero | -32.08 MHz | -32.08 MHz | -32.08 MHz |
-| fit | order 6, error 1.5e-4 | | |
+| p2 | 84.57 MHz, a pair | 82.14 MHz, a pair | 82.26 MHz, a pair |
+| damping | 0.582 | 0.590 | 0.590 |
+| zero | -32.05 MHz | -32.05 MHz | -32.06 MHz |
+| fit | order 6, error 2.1e-4 | | |
 
-The analysis loads `out` with the whole capacitance at `inn` (303 fF), as the model does, and gives 76.42 MHz. Without that load the same matrices give 81.78 MHz. The probe's 78.58 MHz lies between, which we take to mean that the tail follows `inn` and M1's gate loads `out` with less than its whole capacitance. A factor of 2 in p2, or a zero of the wrong sign, fails the test.
+The analysis loads `out` with the whole capacitance at `inn`, as the model does, and gives p2 2.9 percent under the probe. On the record before the resize of attempt 4 in `doc/sizing.md`, the same matrices gave 76.42 MHz with that load and 81.78 MHz without it, and the probe's 78.58 MHz lay between. We take that to mean that the tail follows `inn` and M1's gate loads `out` with less than its whole capacitance. A factor of 2 in p2, or a zero of the wrong sign, fails the test.
 
 ## The doublet rule at ss 125 degC
 
-In the first report the model's p2 at ss 125 degC with typical passives read 32.45 MHz, a real pole, against the bench's pair at 69.1 MHz. The model's network there has the `nbias` doublet's pole at -32.45 MHz, and its zero has met the zero of Rz, so the two zeros form a pair at -32.27 plus or minus j0.50 MHz. The old rule dropped a pole only with a real zero, so the pole stayed and was named p2. The rule now takes any zero within 5 percent of a real pole, the nearer member of such a pair, and the other member stands for the zero of Rz. The record's p2 at that point is now a pair at 68.92 MHz with damping 0.612, and `tests/test_predict.py` holds the rule to a pair just inside and just past 5 percent. No other grid point changed.
+In the first report the model's p2 at ss 125 degC with typical passives read 32.45 MHz, a real pole, against the bench's pair at 69.1 MHz. The model's network there has the `nbias` doublet's pole at -32.45 MHz, and its zero has met the zero of Rz, so the two zeros form a pair at -32.27 plus or minus j0.50 MHz. The old rule dropped a pole only with a real zero, so the pole stayed and was named p2. The rule now takes any zero within 5 percent of a real pole, the nearer member of such a pair, and the other member stands for the zero of Rz. The record's p2 at that point became a pair at 68.92 MHz with damping 0.612, and `tests/test_predict.py` holds the rule to a pair just inside and just past 5 percent. No other grid point changed.

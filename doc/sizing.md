@@ -18,7 +18,7 @@ The steps follow the section Sizing of the architecture. The bias cell comes fir
 6. Rz = 1/gm6 + 1/(2 pi zero GBW Cc), with gm6 from the tt operating point and the zero's place from the choice `zero`.
 7. One correction of gm1: the candidate is predicted at the three points where a first cut's GBW is least (fs -40 wcs, ss -40 wcs and ss 125 wcs), and gm1 is scaled so that the least of them lands 3 percent above the aim, within 0.7 to 1.5 times.
 
-Lengths are choices of the grid (`pair_length`, `mirror_length`, `source_length` and `second_length` for M6).
+Lengths are choices of the grid (`pair_length`, `mirror_length`, `source_length` and `second_length` for M6). The choice `bypass_pf` adds a bypass capacitor Cb from pbias to vdd as a square cmim where it is above 0. The grid holds only 0, because a Cb lengthens the settling in `doc/prediction_model.md`, and the schematic has no place for one yet.
 
 ## The search
 
@@ -32,36 +32,38 @@ Each target names a row and a margin inside its bound. The offset sigma's bound 
 
 | row | wanted margin | margin in the targets file | chosen candidate's worst prediction |
 |---|---|---|---|
-| dc_gain | 3 dB | 3 dB | 53.41 dB at ff 125 bcs |
-| gbw | 15 percent | 1 percent | 40.65 MHz at ss 125 typ |
-| phase_margin | 5 deg | 5 deg | 60.89 deg at ff 27 bcs |
-| supply_current | 15 percent | 15 percent | 339.2 uA at ff 125 bcs |
-| offset_sigma | at most 1.8 mV as signoff reads it | 0.7 mV | 1.633 mV at ff -40 bcs |
-| offset_systematic | | 0.2 mV | 0.146 mV at ss 125 bcs |
-| slew | at least 20 V/us at every point | none | 13.17 V/us at fs -40 wcs |
-| settling | at most 50 ns at tt | none | 60.35 ns at tt |
-| psrr, cmrr, noise | the row at tt | the row at tt | 58.81 dB, 76.56 dB, 17.77 nV/rtHz |
-| area | | the row | 4391 um2 drawn |
+| dc_gain | 3 dB | 3 dB | 53.20 dB at ff 125 bcs |
+| gbw | 15 percent | 1 percent | 43.11 MHz at ss 125 bcs |
+| phase_margin | 5 deg | 5 deg | 61.33 deg at ff 27 bcs |
+| supply_current | 15 percent | 15 percent | 320.6 uA at ff 125 bcs |
+| offset_sigma | at most 1.8 mV as signoff reads it | 0.7 mV | 1.633 mV at ff -40 typ |
+| offset_systematic | | 0.2 mV | 0.175 mV at ss 125 bcs |
+| slew | at least 20 V/us at every point | none | 13.87 V/us at ss -40 wcs |
+| settling | at most 50 ns at tt | none | 59.16 ns at tt |
+| psrr, cmrr, noise | the row at tt | the row at tt | 59.99 dB, 75.78 dB, 16.96 nV/rtHz |
+| area | | the row | 4370 um2 drawn |
 
-The GBW margin, the slew and the settling are misses, listed in `signoff/pending`.
+The GBW margin (7.8 percent), the slew and the settling are misses, listed in `signoff/pending`.
 
 ## Attempts
 
 1. The first grid gave M6 half the mirror's length and used 3.5 um fingers and two-unit bias branches. Its best candidate met every target of the issue, 3 dB of gain (54.33 dB), 15 percent of GBW (46.93 MHz) and 20 V/us of slew (24.31 V/us), but the layout script drew it at 7462 um2, past the area row. With 9 um fingers and one-unit bias branches it drew at 3899 um2 and passed DRC and LVS. A whole signoff run of that candidate then read offset_systematic at 0.98 to 1.63 mV, past its 0.5 mV bound. M6 was 1 um long and M4 4 um, so equal W/L and equal current density do not give equal gate voltages, and M4 sat at a drain voltage above that of M3. The model then had no systematic offset.
 2. The model now predicts the systematic offset as the difference between the currents of M4 and M3 over gm of M2 (0.91 mV at tt for that candidate, against signoff's 0.98 to 1.63 mV over the corners), and the targets hold it to 0.3 mV. M6 then has to be nearly as long as M4. On a grid of mirror lengths 1.5 to 4 um and M6 lengths 1 to 2 um, no candidate met every target, and none met 3 dB of gain and 15 percent of GBW together. A long M6 puts so much capacitance on n1 that the second pole needs more current than the supply target allows.
 3. We made the aim of gm1 a choice of its own (`gbw_mhz`) and probed the grid with the margins of gain, GBW, phase margin and current eased. Two of 512 candidates met every target, and the one of lesser current also kept the wanted margins of gain (53.41 dB), phase margin and current, with 1.6 percent of GBW margin. The targets file keeps the wanted margins of those rows and 1 percent for GBW, and that candidate is the committed sizing. Its slew at the cold points is low because its tail is small.
+4. The model then read the phase margin 4.7 deg high, because its tables gave every finger of a device the outer fringe capacitance that the kit gives the whole device (`doc/prediction_model.md`). With that mended, the committed candidate predicted 57.2 deg at ff 27 bcs, and no candidate of the grid met every target. We replaced the compensation choice of 1.05 pF, which no candidate could use, by 1.35 pF. One candidate of the 512 meets every target. It is the candidate of attempt 3 with Cc of 1.35 pF, and the first cut gives it a tail of 6 units, 27 units in M7, 9 fingers in M6 and a shorter Rz. Its GBW margin grew to 7.8 percent, which is still short of the wanted 15 percent.
 
 ## Predictions against measurement at tt
 
 | figure | predicted | schematic | extracted |
 |---|---|---|---|
-| supply current | 222.5 uA | 221.9 uA | 221.8 uA |
-| dc gain | 56.87 dB | 56.91 dB | 56.84 dB |
-| GBW | 57.2 MHz | 62.3 MHz | 61.2 MHz |
-| phase margin | 67.1 deg | 62.4 deg | 60.9 deg |
-| psrr | 58.8 dB | 59.2 dB | |
-| cmrr | 76.6 dB | 76.5 dB | |
-| settling | 60.3 and 60.1 ns | 58.1 and 53.6 ns | |
-| offset sigma | 1.319 mV | | 1.474 mV |
+| supply current | 210.3 uA | 209.8 uA | 209.6 uA |
+| dc gain | 56.71 dB | 56.76 dB | 56.68 dB |
+| GBW | 63.8 MHz | 63.9 MHz | 64.3 MHz |
+| phase margin | 67.6 deg | 67.4 deg | 64.0 deg |
+| slew | 23.4 and 25.7 V/us | 22.9 and 25.9 V/us | 23.4 and 26.9 V/us |
+| psrr | 60.0 dB | 60.0 dB | |
+| cmrr | 75.8 dB | 75.9 dB | |
+| settling | 59.2 and 58.7 ns | 57.8 and 52.9 ns | 58.9 and 53.7 ns |
+| offset sigma | 1.315 mV | | 1.296 mV (300 samples) |
 
-The predictions are the tt row of the record. The schematic figures come from `signoff sim signoff/miller_ota.toml psrr cmrr tran loop op --corner tt --schematic`, which `tests/fixtures/signoff_figures.toml` holds. The extracted figures and the offset come from the `signoff run` of the CI run named in the README. The phase margin is 4.7 deg optimistic, past the 3 deg that `tests/test_predict.py` allows, so that test is a listed miss, and the 5 deg margin of the sizing is nearly spent by it: signoff reads 55.3 deg at ff_room_rlow, where the model predicts 60.9 deg.
+The predictions are the tt row of the record. The schematic figures come from `signoff sim signoff/miller_ota.toml op loop tran psrr cmrr --corner tt --schematic`, which `tests/fixtures/signoff_figures.toml` and `tests/fixtures/signoff_corners.toml` hold. The extracted figures come from a whole `signoff run` of this sizing, and the offset sigma from `signoff sim signoff/miller_ota.toml offset --samples 300` on the extracted netlist. The model follows the schematic within 0.5 deg of phase margin at every corner that `tests/test_predict.py` holds. The layout takes about 3 deg more (3.3 deg at tt, 3.0 deg at ff_room_rlow), which the model does not see. signoff reads 57.9 deg at ff_room_rlow, where the model predicts 61.3 deg and the schematic reads 60.8 deg.
