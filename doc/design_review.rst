@@ -19,7 +19,7 @@ Findings of the first review
      - GBW under 40 MHz at tt and ss_hot with a 10/1 input pair
      - serious
      - M1 and M2 are 35/1 um and give gm1 = 222 uS at the tt operating point. Cc (24 by 24 um) and Rz (6 kOhm) put the left-half-plane zero below the crossing, which lifts the crossing above gm1/(2 pi Cc) in place of the budget's smaller Cc. The worst corner is ss_cold, not ss_hot.
-     - the gbw row at all eight corners, 48.5 MHz at ss_cold in the CI run, and the test of DR1 in ``tests/test_size.py``, which holds the least GBW that the sizing predicts over every grid point to 40 MHz. For the resized OTA, ``naspole report`` after the CI run of the README sets the least GBW predicted over the grid, 40.65 MHz at ss 125 degC typ, beside signoff's least, 42.95 MHz at ss_hot_rlow.
+     - the gbw row at all eight corners, 48.5 MHz at ss_cold in the CI run, and the test of DR1 in ``tests/test_size.py``, which holds the least GBW that the sizing predicts over every grid point to 40 MHz. For the resized OTA, ``naspole report`` after the CI run of the README sets the least GBW predicted over the grid, 43.11 MHz at ss 125 degC bcs, beside signoff's least, 43.92 MHz at ss_hot_rlow.
    * - DR2
      - DC gain under 50 dB at ff_hot when gds is read at 0.6 V
      - serious
@@ -68,7 +68,7 @@ The rows of the first round and DR9 to DR12 were written for the hand-sized OTA,
    * - DR8
      - the locked corners miss the worst point for DC gain, sf at 125 degC with both passives at bcs
      - serious
-     - ``naspole size`` keeps its margins at all 45 grid points of ``naspole predict``. ``signoff/miller_ota.toml`` adds our own corners at the grid points where the chosen sizes are predicted worst for gbw (ss 125 degC typ) and phase margin (ff 27 degC bcs), and keeps sf_hot_rlow, the hand-sized OTA's worst point for gain. The resized OTA's gain is worst at ff_hot, a locked corner.
+     - ``naspole size`` keeps its margins at all 45 grid points of ``naspole predict``. ``signoff/miller_ota.toml`` adds our own corners at the grid points where the chosen sizes are predicted worst for gbw (ss 125 degC typ) and phase margin (ff 27 degC bcs), and keeps sf_hot_rlow, the hand-sized OTA's worst point for gain. The resized OTA's gain is worst at ff_hot, a locked corner. Since the resize with Cc of 1.35 pF its GBW is predicted least at ss 125 degC bcs, the locked ss_hot_rlow.
      - ``tests/test_size.py``, which fails when a binding row's worst predicted point has no corner, and the rows at all eleven corners in CI. The phase margin's worst measured corner is our own ff_room_rlow.
    * - DR9
      - the engine's two-node transfer function gives 27 percent too much GBW and 14 deg too much phase margin, because the zero of Rz lies below the crossing

@@ -390,28 +390,26 @@ class OperatingPoint:
     rz: float
 
 
-def operating_point(devices: dict[str, Device], tables: Tables, common_mode: float = COMMON_MODE,
-                    bias: Bias | None = None) -> OperatingPoint:
-    """Every device at its bias in unity feedback at the common mode, with the bias cell solved unless given."""
+def operating_point(devices: dict[str, Device], tables: Tables) -> OperatingPoint:
     point = tables.point
-    bias = bias or beta_multiplier(devices, tables)
+    bias = beta_multiplier(devices, tables)
     d = devices
     vsg = bias.vsg14
-    second = tables.current(d["M7"], vsg, VDD - common_mode)
-    n1 = tables.vgs(d["M6"], second, common_mode)
+    second = tables.current(d["M7"], vsg, VDD - COMMON_MODE)
+    n1 = tables.vgs(d["M6"], second, COMMON_MODE)
 
     # The tail's drain voltage depends on the pair's VSG, which depends on the tail current.
-    tail_node = common_mode + 0.5
+    tail_node = COMMON_MODE + 0.5
     for _ in range(100):
         tail = tables.current(d["M5"], vsg, VDD - tail_node)
         vgs3 = tables.diode(d["M3"], tail / 2)
         vsg1 = tables.vgs(d["M1"], tail / 2, tail_node - vgs3)
-        following = common_mode + vsg1
+        following = COMMON_MODE + vsg1
         if abs(following - tail_node) < 1e-7:
             break
         tail_node = following
     else:
-        raise PredictError(f"the tail node did not converge at {point.name} with the inputs at {common_mode:g} V")
+        raise PredictError(f"the tail node did not converge at {point.name}")
 
     states = {
         "M1": tables.state(d["M1"], vsg1, tail_node - vgs3),
@@ -419,8 +417,8 @@ def operating_point(devices: dict[str, Device], tables: Tables, common_mode: flo
         "M3": tables.state(d["M3"], vgs3, vgs3),
         "M4": tables.state(d["M4"], vgs3, n1),
         "M5": tables.state(d["M5"], vsg, VDD - tail_node),
-        "M6": tables.state(d["M6"], n1, common_mode),
-        "M7": tables.state(d["M7"], vsg, VDD - common_mode),
+        "M6": tables.state(d["M6"], n1, COMMON_MODE),
+        "M7": tables.state(d["M7"], vsg, VDD - COMMON_MODE),
     }
     currents = {
         "M1": tail / 2, "M2": tail / 2, "M3": tail / 2, "M4": tail / 2, "M5": tail,
@@ -433,7 +431,7 @@ def operating_point(devices: dict[str, Device], tables: Tables, common_mode: flo
     except RangeError as error:
         raise PredictError(f"Cc or Rz at {point.name}: {error}") from None
     nodes = {"pbias": VDD - vsg, "nbias": bias.vgs13, "tail": tail_node, "mirror": vgs3, "n1": n1,
-             "out": common_mode}
+             "out": COMMON_MODE}
     return OperatingPoint(bias, states, currents, nodes, tail, second, cc, rz)
 
 

@@ -166,6 +166,40 @@ def test_slew_within_fifteen_percent(corners, corner, edge):
                                                                             rel=0.15)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_rising_slew_takes_the_slower_of_tail_and_second_stage(tt, order):
+    op, _ = tt
+    m = op.states
+    compensation = op.cc + m["M6"].cgd_total
+    tail_node = m["M5"].cgd_total + m["M5"].cdrain + m["M1"].cdrain + m["M2"].cdrain
+    load = predict.LOAD_F + m["M6"].cdrain + m["M7"].cgd_total + m["M7"].cdrain + m["M1"].cgg
+    levels = len(predict.SLEW_LEVELS)
+    # The tail limits with a strong M7, and M7 with a weak one.
+    cases = [((30e-6, 1e-3), 30e-6 / (compensation + tail_node)), ((30e-6, 60e-6), 30e-6 / load)][::order]
+    for currents, rate in cases:
+        rise, fall = predict.slew(op, [currents] * levels)
+        assert rise == pytest.approx(rate * 1e-6) and fall == pytest.approx(op.tail / compensation * 1e-6)
+
+
+def test_the_rising_slew_integrates_the_inverse_rate(tt):
+    op, _ = tt
+    low = predict.slew(op, [(20e-6, 1e-3)] * len(predict.SLEW_LEVELS))[0]
+    high = predict.slew(op, [(40e-6, 1e-3)] * len(predict.SLEW_LEVELS))[0]
+    # Half the levels at each current and one trapezoid between them, in closed form.
+    half = len(predict.SLEW_LEVELS) // 2
+    mixed = predict.slew(op, [(20e-6, 1e-3)] * half + [(40e-6, 1e-3)] * (len(predict.SLEW_LEVELS) - half))[0]
+    steps = len(predict.SLEW_LEVELS) - 1
+    inverse = ((half - 1) / low + 0.5 * (1 / low + 1 / high) + (steps - half) / high) / steps
+    assert high == pytest.approx(2 * low) and mixed == pytest.approx(1 / inverse)
+
+
+def test_a_slewing_tail_without_an_operating_point_fails(tt):
+    op, _ = tt
+    devices = predict.read_record(RECORD)
+    with pytest.raises(PredictError, match="M5 at tt 27 typ: .* lies outside"):
+        predict.slewing_tail(devices, predict.Tables(TABLES, TT), op.bias, 1.19)
+
+
 def test_offset_sigma_within_fifteen_percent_of_signoff(tt):
     """The model aims at the expected sigma, so it is held to a draw of 300 samples, which spreads by 4 percent."""
     signoff = tomllib.loads(SIGNOFF.read_text())

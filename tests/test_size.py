@@ -130,6 +130,22 @@ def test_counts_keep_the_offset_condition_whole():
         size.counts(1.0, 1.0, 1, Fraction(1, 7))
 
 
+@pytest.mark.parametrize("bypass_pf", [0.0, 1.0])
+def test_a_bypass_choice_writes_cb_between_rz_and_the_bias_cell(bypass_pf):
+    data = record()
+    choice = Choice(**{name: data["choices"][name] for name in size.CHOICES} | {"bypass_pf": bypass_pf})
+    devices = size.design(choice, TABLES, choice.gbw_mhz * 1e6)
+    outcome = Outcome(choice, devices, {TT: figures(p2_damping=None)})
+    text = size.record_text(outcome)
+    if not bypass_pf:
+        assert "Cb" not in devices and "[Cb]" not in text
+        return
+    cb = devices["Cb"]
+    tables = predict.Tables(TABLES, TT)
+    assert predict.passives.capacitance(tables.passives, "typ", 27, cb.w, cb.l) == pytest.approx(1e-12, rel=0.01)
+    assert text.index("[Rz]") < text.index("[Cb]") < text.index("[M12]")
+
+
 def test_the_committed_record_keeps_the_offset_condition_exactly():
     data = record()
     ratio = lambda name: Fraction(str(data[name]["w"])) / Fraction(str(data[name]["l"]))

@@ -18,30 +18,30 @@ Every size lives in `sizing/miller_ota.toml`, which `naspole size` writes and wh
 
 ## Results
 
-These figures come from the `signoff run` inside `.ci/run` on a clean clone of the resized OTA with 8 cores (see CI time), which ended `SIGNOFF PASS`. Each row is judged at the eight locked corners and our three own corners on the netlist extracted with wire resistance (`parasitics = "rc"`), and the table gives the worst case and its margin. The offset sigma is taken over 40 fixed-seed mismatch samples at tt, at each of -40, 27 and 125 degC.
+These figures come from the `signoff run` inside `.ci/run` on a clean clone at commit 9482e4e with 8 cores (see CI time), which ended `SIGNOFF PASS`. Each row is judged at the eight locked corners and our three own corners on the netlist extracted with wire resistance (`parasitics = "rc"`), and the table gives the worst case and its margin. The offset sigma is taken over 40 fixed-seed mismatch samples at tt, at each of -40, 27 and 125 degC.
 
 | row | limit | worst | where | margin |
 |---|---|---|---|---|
-| dc_gain | at least 50 dB | 53.45 dB | ff_hot | 3.45 dB |
-| gbw | at least 40 MHz | 42.95 MHz | ss_hot_rlow | 7.4 percent |
-| phase_margin | at least 55 deg | 55.3 deg | ff_room_rlow (ours) | 0.3 deg |
-| supply_current | at most 400 uA | 340.6 uA | ff_hot | 14.8 percent |
-| offset_sigma | at most 2.5 mV | 1.53 mV | -40 degC | 0.97 mV |
-| offset_systematic | within 0.5 mV | 0.20 mV | ss_hot_rlow | 0.30 mV |
-| startup | at most 5 us | 1.07 us | ff_hot | 3.9 us |
-| startup_current | at least 50 uA | 140 uA | ss_cold | 90 uA |
-| area | at most 6000 um2 | 4391 um2 | layout | 1609 um2 |
-| startup_hold_current (ours) | at least 50 uA | 140 uA | ss_cold | 90 uA |
-| startup_slow_current (ours) | at least 50 uA | 140 uA | ss_cold | 90 uA |
-| startup_dip_current (ours) | at least 50 uA | 140 uA | ss_cold | 90 uA |
-| step_gain (ours) | at least 40 dB | 42.6 dB | ss_hot_rlow | 2.6 dB |
-| slew (stretch) | at least 20 V/us | 11.46 V/us, missed | ss_cold | |
-| settling (stretch) | at most 50 ns | 78.3 ns, missed | ss_cold | |
-| psrr (stretch) | at least 30 dB | 40.9 dB | ss_hot_rlow | 10.9 dB |
-| cmrr (stretch) | at least 60 dB | 64.8 dB | ss_hot_rlow | 4.8 dB |
-| noise (stretch) | at most 30 nV/rtHz | 21.6 nV/rtHz | ss_hot | 8.4 nV/rtHz |
+| dc_gain | at least 50 dB | 52.96 dB | ff_hot | 2.96 dB |
+| gbw | at least 40 MHz | 43.92 MHz | ss_hot_rlow | 9.8 percent |
+| phase_margin | at least 55 deg | 57.9 deg | ff_room_rlow (ours) | 2.9 deg |
+| supply_current | at most 400 uA | 321.9 uA | ff_hot | 19.5 percent |
+| offset_sigma | at most 2.5 mV | 1.16 mV | -40 degC | 1.34 mV |
+| offset_systematic | within 0.5 mV | 0.25 mV | ss_hot_rlow | 0.25 mV |
+| startup | at most 5 us | 1.05 us | ff_hot | 3.95 us |
+| startup_current | at least 50 uA | 132 uA | ss_cold | 82 uA |
+| area | at most 6000 um2 | 4370 um2 | layout | 1630 um2 |
+| startup_hold_current (ours) | at least 50 uA | 132 uA | ss_cold | 82 uA |
+| startup_slow_current (ours) | at least 50 uA | 132 uA | ss_cold | 82 uA |
+| startup_dip_current (ours) | at least 50 uA | 132 uA | ss_cold | 82 uA |
+| step_gain (ours) | at least 40 dB | 41.6 dB | ss_hot_rlow | 1.6 dB |
+| slew (stretch) | at least 20 V/us | 12.34 V/us, missed | ss_cold | |
+| settling (stretch) | at most 50 ns | 78.97 ns, missed | ss_hot_rlow | |
+| psrr (stretch) | at least 30 dB | 41.8 dB | ss_hot_typ | 11.8 dB |
+| cmrr (stretch) | at least 60 dB | 63.1 dB | ss_hot_rlow | 3.1 dB |
+| noise (stretch) | at most 30 nV/rtHz | 20.6 nV/rtHz | ss_hot | 9.4 nV/rtHz |
 
-DRC, LVS and extraction pass, and every planted fault below is caught. The phase margin is worst at ff_room_rlow, one of the corners that the sizing added at its own worst points (DR8), and it holds there by only 0.3 deg, because the model reads the phase margin about 5 deg high. Slew and settling miss at the cold corners, as the resized tail is small, and stand in `signoff/pending`. The hand-sized OTA of the previous release slewed at 15.1 V/us and settled in 54.5 ns at ss_cold, and `doc/stretch_benches.md` gives its figures at every corner.
+DRC, LVS and extraction pass, and every planted fault below is caught. The phase margin is worst at ff_room_rlow, one of the corners that the sizing added at its own worst points (DR8), and it holds there by 2.9 deg. The model now follows the schematic's phase margin within 0.5 deg, and the layout takes about 3 deg more, which the model does not see (`doc/sizing.md`). Slew and settling miss at the cold and slow corners, as the tail is small, and stand in `signoff/pending`. The hand-sized OTA of the previous release slewed at 15.1 V/us and settled in 54.5 ns at ss_cold, and `doc/stretch_benches.md` gives its figures at every corner.
 
 ## Benches
 
@@ -185,7 +185,7 @@ Formulas without a printed example (the cascodes, Darlington, CC-CB, CD-CG and t
 
 ## Device tables
 
-`naspole tables` sweeps sg13_lv_nmos and sg13_lv_pmos at the five sections of cornerMOSlv.lib, at -40, 27 and 125 degC and at eleven lengths from 0.13 to 8 um, in single fingers 2 um wide. With `--sizes FILE` it adds every finger width and length of that sizing record, so that each device is looked up at its own finger. For the committed record that makes four nmos and two pmos finger widths and 13 lengths, 1170 ngspice decks. Each deck runs in its own folder with one thread, and sweeps VGS and VDS from 0 to 1.2 V in steps of 25 and 50 mV at VSB of 0, 0.2, 0.4 and 0.6 V. The same command measures the kit's rppd and cmim at bcs, typ and wcs and at each temperature, in nine more decks. The tables go to `build/tables`, one file per device, corner, temperature and finger width, and are never committed. `make tables` took 65 s of wall time and 6.9 CPU-minutes on this 8-core machine, and 193 s and 6.3 CPU-minutes held to two cores with `taskset -c 0,1`. `make test` builds them from source before the tests, which read them.
+`naspole tables` sweeps sg13_lv_nmos and sg13_lv_pmos at the five sections of cornerMOSlv.lib, at -40, 27 and 125 degC and at eleven lengths from 0.13 to 8 um, in single fingers 2 um wide. With `--sizes FILE` it adds every finger width and length of that sizing record, so that each device is looked up at its own finger. For the committed record that makes four nmos and two pmos finger widths and 13 lengths, 1170 ngspice decks. Each deck runs in its own folder with one thread, and sweeps VGS and VDS from 0 to 1.2 V in steps of 25 and 50 mV at VSB of 0, 0.2, 0.4 and 0.6 V. The same command measures the kit's rppd and cmim at bcs, typ and wcs and at each temperature, in nine more decks. The tables go to `build/tables`, one file per device, corner, temperature and finger width, and are never committed. `make tables` took 41 s of wall time and 4.0 CPU-minutes on this 8-core machine at commit 9482e4e, and 107 s and 3.5 CPU-minutes held to two cores with `taskset -c 0,1`. `make test` builds them from source before the tests, which read them.
 
 `naspole.devices.lookup` reads the gm/ID tables and looks a device up in the manner of Jespers and Murmann, *Systematic Design of Analog CMOS Circuits*. It interpolates linearly in L, VDS and VSB between the two neighbouring grid points of each, then along VGS. It refuses a lookup outside the swept range of any coordinate, and a gm/ID above the curve's maximum, below which gm/ID has two VGS values.
 
@@ -206,42 +206,42 @@ Figures per width are per um of the finger the sweep used. Cgg includes the gate
 
 `naspole size` (or `make size`) sizes the OTA for the targets in `sizing/miller_ota.targets.toml`. Each target names a row of the specification and the margin that the sizing's predictions keep inside the row's bound at all 45 grid points of `naspole predict`, or at tt where the file says so. The file also holds the grid of design choices: Cc, the pair's and the mirror's gm/ID, the length of each group, the second pole, the place of the zero, the bias current, the GBW that gm1 aims at and a bypass capacitor on `pbias`, which the grid leaves out. Every combination is one candidate. The command sizes each candidate in the order of the architecture, predicts it, draws the ones that meet every target with the layout script, and writes the one with the least supply current at its worst grid point. It prints how many candidates it tried and why the rest failed, grouped by row, and a target that no candidate meets stops it with the row, the grid point and the best figure reached, leaving the record as it was. `doc/sizing.md` gives the steps, the margins and the attempts.
 
-The committed record keeps the wanted margins of gain (3 dB), phase margin (5 deg), supply current (15 percent) and offset sigma (1.8 mV as signoff reads it), and holds the systematic offset to 0.3 mV. It keeps only 7.8 percent of GBW margin, not 15, and it misses the sizing's slew and settling targets. These misses stand in `signoff/pending`. `tests/test_size.py` fails when the committed record differs from a fresh `naspole size` on the tables that CI builds.
+The committed record keeps the wanted margins of gain (3 dB), phase margin (5 deg), supply current (15 percent) and offset sigma (1.8 mV as signoff reads it) in its predictions, and holds the systematic offset to 0.3 mV. It keeps only 7.8 percent of GBW margin, not 15, and it misses the sizing's slew and settling targets. These misses stand in `signoff/pending`. `tests/test_size.py` fails when the committed record differs from a fresh `naspole size` on the tables that CI builds.
 
-`signoff/miller_ota.toml` adds three corners of our own to the eight locked ones: ss at 125 degC with typical passives and ff at 27 degC with both passives at bcs, where the sizing predicts the least GBW and phase margin, and sf at 125 degC with both at bcs, where the hand-sized OTA had its least gain (DR8).
+`signoff/miller_ota.toml` adds three corners of our own to the eight locked ones: ss at 125 degC with typical passives and ff at 27 degC with both passives at bcs, where the first resize predicted the least GBW and phase margin, and sf at 125 degC with both at bcs, where the hand-sized OTA had its least gain (DR8). The present sizes are predicted worst for GBW at ss_hot_rlow, a locked corner, and for phase margin at ff_room_rlow.
 
 ## Predictions
 
-`naspole predict` (or `make predict`) reads the sizing record and the tables and prints the predicted supply current, dc gain, GBW, phase margin, second pole, zero, slew on each edge, offset sigma, input noise at 1 MHz, supply rejection at 1 MHz, common-mode rejection at 1 kHz and settling on each edge at 45 grid points, the five processes at -40, 27 and 125 degC with both passives at bcs, typ and wcs. It also names the worst grid point of each figure. `doc/prediction_model.md` explains the model. On the tables of the timed 8-core CI run below it took 8.6 s for the whole grid on one core.
+`naspole predict` (or `make predict`) reads the sizing record and the tables and prints the predicted supply current, dc gain, GBW, phase margin, second pole, zero, slew on each edge, offset sigma, input noise at 1 MHz, supply rejection at 1 MHz, common-mode rejection at 1 kHz and settling on each edge at 45 grid points, the five processes at -40, 27 and 125 degC with both passives at bcs, typ and wcs. It also names the worst grid point of each figure. `doc/prediction_model.md` explains the model. On the tables of the timed 8-core CI run below it took 3.9 s for the whole grid on one core.
 
-`naspole report` (or `make report`, which `make` runs after the sign-off) sets each prediction beside the figure that the last `signoff run` measured for it, at tt and at every other corner of the run, on the netlist extracted with wire resistance. The gains in dB are compared in V/V, and the systematic offset against its row's bound. A figure more than 25 percent off at tt is a miss, and `make test` fails where a miss has no row `naspole:report:FIGURE` in `signoff/pending`. `doc/report.md` explains the errors and the largest ones at the corners. These are its rows at tt and its last lines after the CI run below, at commit bb454d6.
+`naspole report` (or `make report`, which `make` runs after the sign-off) sets each prediction beside the figure that the last `signoff run` measured for it, at tt and at every other corner of the run, on the netlist extracted with wire resistance. The gains in dB are compared in V/V, and the systematic offset against its row's bound. A figure more than 25 percent off at tt is a miss, and `make test` fails where a miss has no row `naspole:report:FIGURE` in `signoff/pending`. `doc/report.md` explains the errors and the largest ones at the corners. These are its rows at tt and its last lines after the CI run below, at commit 9482e4e.
 
 ```
 figure                corner        grid point  predicted  measured  unit      error
-supply_current_ua     tt            tt 27 typ       222.5     221.8  uA        +0.3%
-dc_gain_db            tt            tt 27 typ       56.87     56.84  dB        +0.4%
-gbw_mhz               tt            tt 27 typ       57.22     61.23  MHz       -6.5%
-phase_margin_deg      tt            tt 27 typ       67.06     60.91  deg      +10.1%
-p2_mhz                tt            tt 27 typ       75.39     75.56  MHz       -0.2%
-p2_damping            tt            tt 27 typ      0.5777    0.5623            +2.7%
-zero_mhz              tt            tt 27 typ      -32.08    -30.97  MHz       +3.6%
-zero_lead_deg         tt            tt 27 typ       60.73     63.16  deg       -3.9%
-slew_rise_vus         tt            tt 27 typ       22.96     20.74  V/us     +10.7%
-slew_fall_vus         tt            tt 27 typ       23.43     24.11  V/us      -2.8%
-offset_sigma_mv       tt temp=27    tt 27 typ       1.319     1.474  mV       -10.5%
-offset_systematic_mv  tt            tt 27 typ     0.05855   0.08284  mV        -4.9%
-noise_nv              tt            tt 27 typ       17.77     17.76  nV/rtHz   +0.1%
-psrr_db               tt            tt 27 typ       58.81     58.72  dB        +1.0%
-cmrr_db               tt            tt 27 typ       76.56     76.67  dB        -1.3%
-settle_rise_ns        tt            tt 27 typ       60.35     59.19  ns        +2.0%
-settle_fall_ns        tt            tt 27 typ       60.13     54.67  ns       +10.0%
+supply_current_ua     tt            tt 27 typ       210.3     209.6  uA        +0.3%
+dc_gain_db            tt            tt 27 typ       56.71     56.68  dB        +0.3%
+gbw_mhz               tt            tt 27 typ       63.77     64.26  MHz       -0.8%
+phase_margin_deg      tt            tt 27 typ       67.62     64.05  deg       +5.6%
+p2_mhz                tt            tt 27 typ       82.26     81.09  MHz       +1.4%
+p2_damping            tt            tt 27 typ      0.5897    0.5822            +1.3%
+zero_mhz              tt            tt 27 typ      -32.06    -30.88  MHz       +3.8%
+zero_lead_deg         tt            tt 27 typ       63.31     64.33  deg       -1.6%
+slew_rise_vus         tt            tt 27 typ        23.4     23.35  V/us      +0.2%
+slew_fall_vus         tt            tt 27 typ       25.67     26.93  V/us      -4.7%
+offset_sigma_mv       tt temp=27    tt 27 typ       1.315     1.111  mV       +18.4%
+offset_systematic_mv  tt            tt 27 typ     0.07114    0.1051  mV        -6.8%
+noise_nv              tt            tt 27 typ       16.96     16.97  nV/rtHz   -0.1%
+psrr_db               tt            tt 27 typ       59.99     59.56  dB        +5.1%
+cmrr_db               tt            tt 27 typ       75.78     76.07  dB        -3.3%
+settle_rise_ns        tt            tt 27 typ       59.16     58.91  ns        +0.4%
+settle_fall_ns        tt            tt 27 typ       58.69      53.7  ns        +9.3%
 
 Misses at tt, more than 25% off
   none
 10 of 17 figures lie within 10% at every place, our own goal, which gates nothing
 ```
 
-Over the grid the model puts the least dc gain and the most current at ff, 125 degC and bcs (53.41 dB, 339.2 uA), the least GBW at ss, 125 degC and typ (40.65 MHz) and the least phase margin at ff, 27 degC and bcs (60.9 deg). The whole grid took 6.0 s on one core.
+The phase margin here is the extracted netlist's, which the layout lowers by about 3 deg. On the schematic the model is within 0.5 deg at every corner that `tests/test_predict.py` holds. Over the grid the model puts the least dc gain and the most current at ff, 125 degC and bcs (53.20 dB, 320.6 uA), the least GBW at ss, 125 degC and bcs (43.11 MHz) and the least phase margin at ff, 27 degC and bcs (61.3 deg).
 
 ## Set-up
 
@@ -268,11 +268,11 @@ Both make a virtual environment in `build/venv`. `make test` leaves the committe
 
 ## CI time
 
-We timed `bash .ci/run` with an empty HOME on a clean clone at commit bb454d6 on this 8-core machine, with the tables built from source, once with all eight cores and once held to two with `taskset -c 0,1`. Both ended with `SIGNOFF PASS` and the report without a miss.
+We timed `bash .ci/run` with an empty HOME on a clean clone at commit 9482e4e on this 8-core machine, with the tables built from source, once with all eight cores and once held to two with `taskset -c 0,1`. Both ended with `SIGNOFF PASS` and the report without a miss.
 
 | cores | wall time | CPU time |
 |---|---|---|
-| 8 | 216 s | 20.4 minutes |
-| 2 | 532 s | 16.7 minutes |
+| 8 | 257 s | 24.3 minutes |
+| 2 | 630 s | 18.7 minutes |
 
-This release adds the loop bench's fit at every corner and in every fault's copy, the pole-zero analysis in the tests and the report. The budget is 45 minutes on two cores.
+This release adds the model's checks at five corners to the tests, with a run of the loop bench and an op that reads every device's capacitances. The budget is 45 minutes on two cores.

@@ -138,6 +138,6 @@ These tests in `tests/test_predict.py` compare the predictions for the committed
 | its differential and common-mode gain | within 1 and 3 dB | 56.7 and -19.1 dB | 56.8 and -19.2 dB |
 | settling, rising and falling edge | within 25 percent | 59.2 and 58.7 ns | 57.8 and 52.9 ns |
 
-Every figure that a fixture holds is read by some check, so a fixture changed by hand fails a test. The 3 dB and 25 percent bounds catch a factor of 2 in either rejection (6 dB) or in the settling, and a rejection of the wrong sign.
+Every figure that a fixture holds is read by some check, so a fixture figure moved past its check's bound fails a test. The 3 dB and 25 percent bounds catch a factor of 2 in either rejection (6 dB) or in the settling, and a rejection of the wrong sign.
 
 The start-up devices M16 to M18 are left out of the current check. They are off in operation, and M17 (0.15 by 10 um) lies outside the tables.

@@ -32,21 +32,22 @@ The report also prints each figure's largest error and its corner, and for each 
 
 ## The CI run
 
-These figures come from the `signoff run` of the timed CI run in the README, at commit bb454d6, on the RC-extracted netlist.
+These figures come from the `signoff run` of the timed CI run in the README, at commit 9482e4e, on the RC-extracted netlist.
 
-No figure misses at tt, so no attempt to close a miss is recorded. Ten of the 17 figures lie within 10 percent at every corner: the supply current, dc gain, GBW, p2, its damping, the zero and its lead, the falling slew, the noise and the psrr. The largest errors are these.
+No figure misses at tt, so no attempt to close a miss is recorded. Ten of the 17 figures lie within 10 percent at every corner: the supply current, dc gain, GBW, phase margin, p2, its damping, the zero and its lead, the noise and the psrr. The largest errors are these.
 
 | figure | largest error | where | note |
 |---|---|---|---|
-| rising slew | +68.5 percent | ss_hot | predicted 23.5 V/us against 13.9 V/us |
-| rising settling | -33.3 percent | ss_hot_rlow | predicted 48.5 ns against 72.7 ns |
-| cmrr | -22.8 percent | sf_cold | 2.2 dB under the bench |
-| phase margin | +11.4 percent | sf_cold | 7.1 deg high, and 6.2 deg high at tt |
-| systematic offset | -12.2 percent of the bound | sf_hot_rlow | low at every corner |
-| offset sigma | -10.6 percent | tt at 125 degC | the model gives the expectation, the 40 fixed seeds read higher (`doc/offset_extraction.md`) |
+| rising slew | +48.4 percent | ss_hot | predicted 22.2 V/us against 15.0 V/us |
+| rising settling | -39.6 percent | ss_hot_rlow | predicted 47.7 ns against 79.0 ns |
+| cmrr | -27.9 percent | sf_cold | 2.8 dB under the bench |
+| offset sigma | +18.9 percent | tt at 125 degC | the model gives the expectation, the 40 fixed seeds read 14 percent under a draw of 300 |
+| systematic offset | -17.5 percent of the bound | sf_hot_rlow | low at every corner |
+| falling slew | -13.3 percent | ff_room_rlow | |
+| phase margin | +6.2 percent | sf_cold | 4.1 deg high, and 3.6 deg high at tt |
 
-The phase margin and the rising slew are both read on the unsafe side, and the model's work item on them takes them up. The rising settling at ss_hot_rlow follows the kick of `pbias` that `doc/stretch_benches.md` describes, which the model does not hold.
+The phase margin is now within 0.5 deg of the schematic, and what is left is the layout's own loss of about 3 deg (`doc/prediction_model.md`). The rising slew at ss_hot is the listed miss of the model's slew check, where the bench's 80 percent level falls on the stall after the output's jump through Rz. The rising settling at ss_hot_rlow is long where the step nears the top of the follower's linear range (41.6 dB of step_gain there) and the kick of `pbias` that `doc/stretch_benches.md` describes, neither of which the model holds.
 
-The systematic offset is predicted 0.0586 mV at tt, and the run measured 0.0828 mV, 4.9 percent of the bound but 29 percent under its own value. The schematic netlist reads 0.0689 mV at tt (`signoff sim signoff/miller_ota.toml offset --schematic --samples 0`), so the model lies 10 uV under the schematic and the extracted wiring of the side-by-side pair adds 14 uV. The same run on the schematic reads 0.027 to 0.175 mV over the corners, and the extracted netlist 0.038 to 0.197 mV.
+The systematic offset is predicted 0.0711 mV at tt, and the run measured 0.1051 mV, 6.8 percent of the bound but 32 percent under its own value. The schematic netlist reads 0.0927 mV at tt (`signoff sim signoff/miller_ota.toml offset --schematic --samples 0`), so the model lies 22 uV under the schematic and the extracted wiring of the side-by-side pair adds 12 uV. The same run on the schematic reads 0.043 to 0.228 mV over the corners, and the extracted netlist 0.053 to 0.248 mV.
 
 The first run of the report found p2 at ss 125 degC with typical passives 53 percent off, a real pole of the model against the bench's pair. That came from the rule that names p2, and `doc/loop_poles.md` gives the cause and the change.

@@ -24,7 +24,7 @@ Lengths are choices of the grid (`pair_length`, `mirror_length`, `source_length`
 
 Each candidate is predicted first at six screening points (ff 125 bcs, sf 125 bcs, fs -40 wcs, ss -40 wcs, ss 125 wcs and tt), and over all 45 grid points only once it meets every target there. The candidates that meet every target are drawn by the layout script, from the least current up, until one draws within the area target. The settling is predicted only at tt during the search, where its target reads it, and at every point for the written record.
 
-The committed grid has 512 candidates. `naspole size` prints how many it tried and why the rest failed, grouped by the first row each one missed. On the tables of the CI run of the README it took 55.6 s of wall time and 6.9 CPU-minutes on the idle 8-core machine. That is under a minute, but not well under it as we wanted.
+The committed grid has 512 candidates. `naspole size` prints how many it tried and why the rest failed, grouped by the first row each one missed. On the tables of the CI run of the README, at commit 9482e4e, it took 51.3 s of wall time and 6.4 CPU-minutes on the idle 8-core machine. That is under a minute, but not well under it as we wanted.
 
 ## The margins
 
