@@ -8,13 +8,15 @@ naspole.equations.miller.
 
 import math
 import os
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
 
-from naspole.devices import lookup, passives
-from naspole.devices.lookup import RangeError, TableError
+from naspole.devices import passives
+from naspole.devices.bias import Bias, beta_multiplier
+from naspole.devices.lookup import RangeError
+from naspole.devices.tables import NMOS, PMOS, Device, ModelError, Point, State, Tables
 from naspole.equations import miller
 from naspole.poles import PoleError, lowest_zero, open_loop, second_pole, without_doublets
 from naspole.stamp import StampError, read_sizes
@@ -23,7 +25,6 @@ PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 TEMPERATURES = (-40, 27, 125)
 PASSIVE_CORNERS = ("bcs", "typ", "wcs")
 
-VDD = 1.2
 COMMON_MODE = 0.3
 LOAD_F = 2e-12
 NOISE_HZ = 1e6
@@ -37,35 +38,20 @@ BAND = 1e-3
 WINDOW_S = 1e-6
 TIME_STEP_S = 0.1e-9
 
-NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
 # The devices the model uses, with the model each must have.
 MODELS = {
     "M1": PMOS, "M2": PMOS, "M3": NMOS, "M4": NMOS, "M5": PMOS, "M6": NMOS, "M7": PMOS,
     "M12": NMOS, "M13": NMOS, "M14": PMOS, "M15": PMOS,
     "Cc": "cap_cmim", "Rz": "rppd", "RB": "rppd",
 }
+# A model that cannot predict raises the error of the device tables, so a search catches one kind.
+PredictError = ModelError
+
 # M16 to M18 only start the bias cell. They are off in operation, and M17 (0.15 by 10 um) lies
 # outside the tables, so the model leaves them out.
 # Devices a record may hold, which the model uses where they are present: a bypass capacitor
 # from pbias to vdd.
 OPTIONAL = {"Cb": "cap_cmim"}
-
-
-class PredictError(Exception):
-    """A record, table or grid point that the model cannot predict."""
-
-
-@dataclass(frozen=True)
-class Device:
-    name: str
-    model: str
-    w: float
-    l: float
-    ng: int = 1
-
-    @property
-    def finger(self) -> float:
-        return self.w / self.ng
 
 
 @dataclass(frozen=True)
@@ -111,270 +97,9 @@ def sweep_needs(devices: dict[str, Device]) -> Needs:
                  tuple(sorted(lengths)), tuple(sorted(resistors)))
 
 
-@dataclass(frozen=True)
-class Point:
-    """One point of the grid: a process, a temperature and the corner of both passives."""
-    process: str
-    temp: int
-    passives: str
-
-    @property
-    def name(self) -> str:
-        return f"{self.process} {self.temp} {self.passives}"
-
-
 def grid() -> list[Point]:
     return [Point(process, temp, corner)
             for process in PROCESSES for temp in TEMPERATURES for corner in PASSIVE_CORNERS]
-
-
-@dataclass
-class State:
-    """A device at its bias, with its figures scaled to the whole device."""
-    device: Device
-    vgs: float
-    vds: float
-    vsb: float
-    figures: dict[str, float] = field(default_factory=dict)
-
-    def __getattr__(self, name):
-        try:
-            return self.__dict__["figures"][name]
-        except KeyError:
-            raise AttributeError(name) from None
-
-    @property
-    def cgd_total(self) -> float:
-        """Gate to drain, the intrinsic part and the overlap."""
-        return self.figures["cgd"] + self.figures["cgdol"]
-
-    @property
-    def cdrain(self) -> float:
-        """The drain's capacitance to everything but the gate, with the junction."""
-        return self.figures["cdd"] - self.figures["cgd"] + self.figures["cjd"]
-
-
-def drain_area(w: float, ng: int, z1: float = 0.34, z2: float = 0.38) -> float:
-    """The drain area in um2 that the kit's model gives a device without ad, from its own formula."""
-    finger = w / ng
-    if ng % 2:
-        return finger * (z1 + (ng - 1) / 2 * z2)
-    return finger * z2 / 2 * ng
-
-
-class Tables:
-    """The device tables and passives of one grid point, loaded once each."""
-
-    def __init__(self, folder: Path, point: Point):
-        self.folder, self.point = Path(folder), point
-        # A search predicts many records on one grid, so every Tables of a folder and point shares its loads.
-        key = (str(self.folder.resolve()), point.process, point.temp)
-        self.loaded: dict[tuple[str, float], lookup.Table] = LOADED.setdefault(key, {})
-        self.diodes: dict[tuple, tuple[np.ndarray, np.ndarray]] = DIODES.setdefault(key, {})
-        if key[0] not in PASSIVES:
-            try:
-                PASSIVES[key[0]] = passives.read(self.folder)
-            except TableError as error:
-                raise PredictError(str(error)) from None
-        self.passives = PASSIVES[key[0]]
-
-    def table(self, device: Device) -> lookup.Table:
-        key = (device.model, round(device.finger, 9))
-        if key not in self.loaded:
-            try:
-                self.loaded[key] = lookup.load(device.model, f"mos_{self.point.process}", self.point.temp,
-                                               self.folder, device.finger)
-            except TableError as error:
-                if "no such table" in str(error):
-                    raise PredictError(
-                        f"{device.name}: no table of {device.model} with {device.finger:g} um fingers at "
-                        f"{self.point.name}, run `naspole tables --sizes` with this record") from None
-                raise PredictError(str(error)) from None
-        return self.loaded[key]
-
-    def state(self, device: Device, vgs: float, vds: float, vsb: float = 0.0) -> State:
-        found = self.lookup(device, lookup.at_vgs, vgs, vds, vsb)
-        missing = [name for name in lookup.EXTRAS if name not in found]
-        if missing:
-            raise PredictError(f"{self.table(device).path} lacks {', '.join(missing)}, run `naspole tables` again")
-        scaled = {name: value if name == "vth" else value * device.w for name, value in found.items()}
-        # The table's junction is that of a lone finger, and a device of several fingers shares its drains.
-        scaled["cjd"] *= drain_area(device.w, device.ng) / (device.ng * drain_area(device.finger, 1))
-        # The kit gives a device one finger's outer fringe on each overlap however many fingers it
-        # has, and the table's finger holds it whole, so we take it out of every finger but one.
-        shared = (device.ng - 1) * found["cfr"] * device.finger
-        scaled["cgdol"] -= shared
-        scaled["cgsol"] -= shared
-        scaled["cgg"] -= 2 * shared
-        return State(device, vgs, vds, vsb, scaled)
-
-    def current(self, device: Device, vgs: float, vds: float, vsb: float = 0.0) -> float:
-        if vgs <= 0:
-            return 0.0
-        def drain_current(table, vgs, length, vds, vsb):
-            return lookup.figure_at_vgs(table, "id", vgs, length, vds, vsb)
-
-        return self.lookup(device, drain_current, vgs, vds, vsb) * device.w
-
-    def vgs(self, device: Device, current: float, vds: float, vsb: float = 0.0) -> float:
-        return self.lookup(device, lookup.vgs_at_id_w, current / device.w, vds, vsb)
-
-    def diode(self, device: Device, current: float, vsb: float = 0.0) -> float:
-        """The VGS of a device whose drain is its gate, along VGS = VDS."""
-        vgs, log_current = self.diode_curve(device, vsb)
-        per_width = current / device.w
-        if not 0 < per_width <= math.exp(log_current[-1]) * (1 + lookup.EDGE):
-            raise PredictError(f"{device.name} at {self.point.name}: {current * 1e6:.4g} uA is beyond what the "
-                               f"device carries as a diode at {VDD:g} V")
-        # Deep below threshold the curve is cut where the model's current stops rising, so the
-        # root finder takes over there.
-        if per_width < math.exp(log_current[0]):
-            return root(lambda value: self.current(device, value, value, vsb) - current, 0.0, vgs[0], 1e-7)
-        return float(np.interp(math.log(per_width), log_current, vgs))
-
-    def diode_curve(self, device: Device, vsb: float) -> tuple[np.ndarray, np.ndarray]:
-        """VGS and the log of the current per width along VGS = VDS, on a fine grid from the table.
-
-        Each point is the table's own multilinear value, and the diode's VGS is then linear in the
-        log of the current between points 2.5 mV apart, within 0.01 percent of the exact root.
-        """
-        key = (device.model, round(device.finger, 9), device.l, round(vsb, 9))
-        if key not in self.diodes:
-            table = self.table(device)
-            try:
-                around = [lookup.neighbours(table, name, getattr(table, name), value)
-                          for name, value in (("L", device.l), ("VSB", vsb))]
-            except RangeError as error:
-                raise PredictError(f"{device.name} at {self.point.name}: {error}") from None
-            plane = sum(wi * wj * table.figures["id"][i, j] for i, wi in around[0] for j, wj in around[1])
-            vgs = np.linspace(DIODE_STEP, VDD, int(round(VDD / DIODE_STEP)))
-            current = bilinear(plane, table.VDS, table.VGS, vgs, vgs)
-            rising = current.size - 1
-            while rising > 0 and 0 < current[rising - 1] < current[rising]:
-                rising -= 1
-            if rising > current.size - 3:
-                raise PredictError(f"{table.path}: the diode current of {device.name} does not rise towards {VDD:g} V")
-            self.diodes[key] = (vgs[rising:], np.log(current[rising:]))
-        return self.diodes[key]
-
-    def lookup(self, device: Device, function, value: float, vds: float, vsb: float):
-        try:
-            return function(self.table(device), value, device.l, vds, vsb)
-        except (RangeError, TableError) as error:
-            raise PredictError(f"{device.name} at {self.point.name}: {error}") from None
-
-
-LOADED: dict[tuple, dict] = {}
-DIODES: dict[tuple, dict] = {}
-PASSIVES: dict[str, passives.Passives] = {}
-DIODE_STEP = 0.0025
-
-
-def bilinear(plane: np.ndarray, rows: np.ndarray, columns: np.ndarray, x: np.ndarray, y: np.ndarray) -> np.ndarray:
-    """plane[rows, columns] at the points (x, y), linear in each between the grid points."""
-    def weights(grid, values):
-        values = np.clip(values, grid[0], grid[-1])
-        k = np.clip(np.searchsorted(grid, values, side="right") - 1, 0, grid.size - 2)
-        return k, (values - grid[k]) / (grid[k + 1] - grid[k])
-
-    i, t = weights(rows, x)
-    j, u = weights(columns, y)
-    return ((1 - t) * (1 - u) * plane[i, j] + t * (1 - u) * plane[i + 1, j]
-            + (1 - t) * u * plane[i, j + 1] + t * u * plane[i + 1, j + 1])
-
-
-def root(function, low: float, high: float, tolerance: float) -> float:
-    """The root of a function that changes sign between low and high, by the Illinois method.
-
-    It keeps the root bracketed like a bisection and converges nearly as fast as the secant.
-    """
-    f_low, f_high = function(low), function(high)
-    if f_low == 0:
-        return low
-    if f_high == 0:
-        return high
-    if (f_low > 0) == (f_high > 0):
-        raise PredictError(f"no sign change between {low:g} and {high:g}")
-    side = 0
-    for _ in range(200):
-        middle = (low * f_high - high * f_low) / (f_high - f_low)
-        f_middle = function(middle)
-        if f_middle == 0 or high - low < tolerance:
-            return middle
-        if (f_middle > 0) == (f_high > 0):
-            high, f_high = middle, f_middle
-            if side == -1:
-                f_low /= 2
-            side = -1
-        else:
-            low, f_low = middle, f_middle
-            if side == 1:
-                f_high /= 2
-            side = 1
-    raise PredictError(f"the root between {low:g} and {high:g} did not converge")
-
-
-@dataclass
-class Bias:
-    current: float
-    mirrored: float
-    vsg14: float
-    vgs13: float
-    rb: float
-
-
-def beta_multiplier(devices: dict[str, Device], tables: Tables) -> Bias:
-    """The current of the beta multiplier, where VGS13 - VGS12 = I RB on this point's tables.
-
-    M14 is the diode of the PMOS mirror and carries I with M12. M15 copies it into the diode M13,
-    at its own drain voltage, and M12 sits on RB with its bulk at vss.
-    """
-    point = tables.point
-    m12, m13, m14, m15, rb = (devices[name] for name in ("M12", "M13", "M14", "M15", "RB"))
-    try:
-        resistance = passives.resistance(tables.passives, point.passives, point.temp, rb.w, rb.l)
-    except RangeError as error:
-        raise PredictError(f"RB at {point.name}: {error}") from None
-
-    def branches(current):
-        vsg14 = tables.diode(m14, current)
-
-        # M15 copies into the diode M13, whose voltage sets M15's own drain voltage. Where M15
-        # nears triode a plain iteration rings, so we bisect the copy between its bounds.
-        def surplus(mirrored):
-            # Past what M13 carries with its gate at vdd, M15 would need a negative drain voltage.
-            if mirrored >= ceiling:
-                return -mirrored
-            return tables.current(m15, vsg14, VDD - tables.diode(m13, mirrored)) - mirrored
-
-        ceiling = tables.current(m13, VDD, VDD)
-        low, high = current * 1e-3, min(current * 10, ceiling)
-        if not surplus(low) > 0 or not surplus(high) < 0:
-            raise PredictError(f"the mirror M15 to M13 has no solution at {current * 1e6:.3g} uA at {point.name}")
-        mirrored = root(surplus, low, high, 1e-7 * current)
-        return vsg14, mirrored, tables.diode(m13, mirrored)
-
-    def excess(current):
-        # Past what M14 carries as a diode at full supply the loop can't hold the current either.
-        if current > tables.current(m14, VDD, VDD):
-            return -current
-        vsg14, _, vgs13 = branches(current)
-        source = current * resistance
-        drain = VDD - vsg14 - source
-        # Past the current at which M12 runs out of drain voltage it can carry nothing.
-        if drain <= 0:
-            return -current
-        return tables.current(m12, vgs13 - source, drain, source) - current
-
-    # The zero-current state also solves the loop, so we search above it, up to the source
-    # voltage that the tables' VSB reaches.
-    low, high = 0.1e-6, 0.59 / resistance
-    if not excess(low) > 0 or not excess(high) < 0:
-        raise PredictError(f"the beta multiplier has no operating point between {low * 1e6:g} and "
-                           f"{high * 1e6:.3g} uA at {point.name}")
-    current = root(excess, low, high, 1e-6 * low)
-    vsg14, mirrored, vgs13 = branches(current)
-    return Bias(current, mirrored, vsg14, vgs13, resistance)
 
 
 @dataclass
@@ -395,13 +120,14 @@ def operating_point(devices: dict[str, Device], tables: Tables) -> OperatingPoin
     bias = beta_multiplier(devices, tables)
     d = devices
     vsg = bias.vsg14
-    second = tables.current(d["M7"], vsg, VDD - COMMON_MODE)
+    vdd = point.vdd
+    second = tables.current(d["M7"], vsg, vdd - COMMON_MODE)
     n1 = tables.vgs(d["M6"], second, COMMON_MODE)
 
     # The tail's drain voltage depends on the pair's VSG, which depends on the tail current.
     tail_node = COMMON_MODE + 0.5
     for _ in range(100):
-        tail = tables.current(d["M5"], vsg, VDD - tail_node)
+        tail = tables.current(d["M5"], vsg, vdd - tail_node)
         vgs3 = tables.diode(d["M3"], tail / 2)
         vsg1 = tables.vgs(d["M1"], tail / 2, tail_node - vgs3)
         following = COMMON_MODE + vsg1
@@ -416,9 +142,9 @@ def operating_point(devices: dict[str, Device], tables: Tables) -> OperatingPoin
         "M2": tables.state(d["M2"], vsg1, tail_node - n1),
         "M3": tables.state(d["M3"], vgs3, vgs3),
         "M4": tables.state(d["M4"], vgs3, n1),
-        "M5": tables.state(d["M5"], vsg, VDD - tail_node),
+        "M5": tables.state(d["M5"], vsg, vdd - tail_node),
         "M6": tables.state(d["M6"], n1, COMMON_MODE),
-        "M7": tables.state(d["M7"], vsg, VDD - COMMON_MODE),
+        "M7": tables.state(d["M7"], vsg, vdd - COMMON_MODE),
     }
     currents = {
         "M1": tail / 2, "M2": tail / 2, "M3": tail / 2, "M4": tail / 2, "M5": tail,
@@ -430,7 +156,7 @@ def operating_point(devices: dict[str, Device], tables: Tables) -> OperatingPoin
         rz = passives.resistance(tables.passives, point.passives, point.temp, d["Rz"].w, d["Rz"].l)
     except RangeError as error:
         raise PredictError(f"Cc or Rz at {point.name}: {error}") from None
-    nodes = {"pbias": VDD - vsg, "nbias": bias.vgs13, "tail": tail_node, "mirror": vgs3, "n1": n1,
+    nodes = {"pbias": vdd - vsg, "nbias": bias.vgs13, "tail": tail_node, "mirror": vgs3, "n1": n1,
              "out": COMMON_MODE}
     return OperatingPoint(bias, states, currents, nodes, tail, second, cc, rz)
 
@@ -462,9 +188,10 @@ class Network:
         bias = op.bias
         vsg, source = bias.vsg14, bias.current * bias.rb
         states["M14"] = tables.state(devices["M14"], vsg, vsg)
-        states["M15"] = tables.state(devices["M15"], vsg, VDD - bias.vgs13)
+        vdd = tables.point.vdd
+        states["M15"] = tables.state(devices["M15"], vsg, vdd - bias.vgs13)
         states["M13"] = tables.state(devices["M13"], bias.vgs13, bias.vgs13)
-        states["M12"] = tables.state(devices["M12"], bias.vgs13 - source, VDD - vsg - source, source)
+        states["M12"] = tables.state(devices["M12"], bias.vgs13 - source, vdd - vsg - source, source)
         G, C = miller.ota_nodes({name: two_port(state) for name, state in states.items()},
                                 op.cc, op.rz, bias.rb, LOAD_F, bypass(devices, tables))
         return cls(np.array(G.tolist(), dtype=float), np.array(C.tolist(), dtype=float), states)
@@ -626,14 +353,14 @@ def slewing_tail(devices: dict[str, Device], tables: Tables, bias: Bias, level: 
     M2 is off, so M1 carries the whole tail current and the tail node sits a VSG of M1 at that
     current above the output. Near the top of the step M5 has little drain voltage left.
     """
-    d, vsg = devices, bias.vsg14
+    d, vsg, vdd = devices, bias.vsg14, tables.point.vdd
     tail_node = level + 0.5
     for _ in range(100):
-        tail = tables.current(d["M5"], vsg, VDD - tail_node)
+        tail = tables.current(d["M5"], vsg, vdd - tail_node)
         vgs3 = tables.diode(d["M3"], tail)
         following = level + tables.vgs(d["M1"], tail, tail_node - vgs3)
         if abs(following - tail_node) < 1e-7:
-            return tail, tables.current(d["M7"], vsg, VDD - level)
+            return tail, tables.current(d["M7"], vsg, vdd - level)
         tail_node = following
     raise PredictError(f"the slewing tail node did not converge at {tables.point.name} with the output at {level:g} V")
 

@@ -19,7 +19,9 @@ from pathlib import Path
 from naspole import predict
 from naspole.devices import lookup, passives
 from naspole.devices.lookup import RangeError, TableError
-from naspole.predict import NMOS, PMOS, Device, Point, PredictError, Tables
+from naspole.devices.bias import beta_multiplier
+from naspole.devices.tables import NMOS, PMOS, Device, Point, Tables, root
+from naspole.predict import PredictError
 
 TT = Point("tt", 27, "typ")
 GRID = 0.005
@@ -238,7 +240,7 @@ def side_for(table: passives.Passives, capacitance: float) -> float:
 
     sides = table.cmim_side
     try:
-        return snap(predict.root(excess, float(sides[0]), float(sides[-1]), 1e-4))
+        return snap(root(excess, float(sides[0]), float(sides[-1]), 1e-4))
     except PredictError:
         raise SizeError(f"a cmim of {capacitance * 1e12:g} pF lies outside the swept sides") from None
 
@@ -256,11 +258,11 @@ def bias_cell(choice: Choice, tables: Tables) -> dict[str, Device]:
         devices["RB"] = Device("RB", "rppd", RESISTOR_WIDTH, length)
         # A resistor too short for the cell's devices to carry its current counts as too much current.
         try:
-            return predict.beta_multiplier(devices, tables).current - target
+            return beta_multiplier(devices, tables).current - target
         except PredictError:
             return target
 
-    length = snap(predict.root(excess, float(lengths[0]), float(lengths[-1]), 1e-3))
+    length = snap(root(excess, float(lengths[0]), float(lengths[-1]), 1e-3))
     devices["RB"] = Device("RB", "rppd", RESISTOR_WIDTH, length)
     return devices
 
@@ -299,7 +301,7 @@ def design(choice: Choice, folder: Path, gbw_hz: float, aim: float = 1.0) -> dic
     side = side_for(tables.passives, cc)
     # Step 5 comes first in the code, because the bias current sets the unit current of every source.
     devices = bias_cell(choice, tables)
-    unit_current = predict.beta_multiplier(devices, tables).current / BIAS_UNITS
+    unit_current = beta_multiplier(devices, tables).current / BIAS_UNITS
 
     # Step 2: gm1 from the GBW target, and the tail from gm1 and the pair's gm/ID.
     gm1 = 2 * math.pi * gbw_hz * cc * aim
@@ -359,7 +361,7 @@ def resistor_length(tables: Tables, resistance: float) -> float:
         return passives.resistance(tables.passives, TT.passives, TT.temp, RESISTOR_WIDTH, length) - resistance
 
     try:
-        return snap(predict.root(excess, float(lengths[0]), float(lengths[-1]), 1e-4))
+        return snap(root(excess, float(lengths[0]), float(lengths[-1]), 1e-4))
     except PredictError:
         raise SizeError(f"an rppd of {resistance:.4g} Ohm lies outside the swept lengths") from None
 

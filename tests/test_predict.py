@@ -11,6 +11,7 @@ import numpy as np
 import pytest
 
 from naspole import predict, report
+from naspole.devices.tables import root
 from naspole.cli import main
 from naspole.loop_fit import read_response
 from naspole.ngspice import figure, figures, run
@@ -305,9 +306,9 @@ def test_second_pole_of_a_pair_and_of_a_real_pole():
 
 
 def test_root_finds_a_root_and_refuses_no_sign_change():
-    assert predict.root(lambda x: x**3 - 2, 0, 2, 1e-12) == pytest.approx(2 ** (1 / 3))
+    assert root(lambda x: x**3 - 2, 0, 2, 1e-12) == pytest.approx(2 ** (1 / 3))
     with pytest.raises(PredictError, match="no sign change"):
-        predict.root(lambda x: x * x + 1, -1, 1, 1e-9)
+        root(lambda x: x * x + 1, -1, 1, 1e-9)
 
 
 def bad_record(tmp_path, change):
