@@ -11,7 +11,7 @@ BENCHES := $(patsubst xschem/tb_%.sch,build/benches/%.spice,$(wildcard xschem/tb
 GDS := build/gds/miller_ota.gds
 TABLES := build/tables/.built
 
-.PHONY: all test size stamp views pytest tables predict signoff report clean
+.PHONY: all test size search stamp views pytest tables predict signoff report clean
 .DELETE_ON_ERROR:
 
 all: size
@@ -52,9 +52,13 @@ $(TABLES): $(INSTALLED) naspole/devices/sweep.py naspole/devices/passives.py nas
 
 tables: $(TABLES)
 
-# The sizing record is committed, and `make size` writes it again from the targets and the tables.
+# The sizing record is committed, and `make size` writes it again from its own choices and the tables.
 size: $(TABLES)
 	$(PY) -m naspole.cli size
+
+# The search of the design choices, outside CI. It writes sizing/miller_ota.candidates.toml.
+search: $(TABLES)
+	$(PY) -m naspole.cli search
 
 predict: $(TABLES)
 	$(PY) -m naspole.cli predict

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This is the project's table of the findings in *Design review of the plan* (DR1 to DR7, and DR8 to DR13 of its second round) and of the cases in *Cases from a second review of the plan* that held for our design. Figures named "CI run" come from the ``signoff run`` inside the timed ``.ci/run`` of the README. Figures named "scratch run" come from ngspice runs made while picking the sizes or probing a case, on a plain netlist or a copy of the schematic netlist, and are not in the repository.
+This is the project's table of the findings in *Design review of the plan* (DR1 to DR7, DR8 to DR13 of its second round, and DR14, DR15, DR17 and DR18 of its third) and of the cases in *Cases from a second review of the plan* that held for our design. Figures named "CI run" come from the ``signoff run`` inside the timed ``.ci/run`` of the README. Figures named "scratch run" come from ngspice runs made while picking the sizes or probing a case, on a plain netlist or a copy of the schematic netlist, and are not in the repository.
 
 Findings of the first review
 ----------------------------
@@ -68,7 +68,7 @@ The rows of the first round and DR9 to DR12 were written for the hand-sized OTA,
    * - DR8
      - the locked corners miss the worst point for DC gain, sf at 125 degC with both passives at bcs
      - serious
-     - ``naspole size`` keeps its margins at all 45 grid points of ``naspole predict``. ``signoff/miller_ota.toml`` adds our own corners at the grid points where the chosen sizes are predicted worst for gbw (ss 125 degC typ) and phase margin (ff 27 degC bcs), and keeps sf_hot_rlow, the hand-sized OTA's worst point for gain. The resized OTA's gain is worst at ff_hot, a locked corner. Since the resize with Cc of 1.35 pF its GBW is predicted least at ss 125 degC bcs, the locked ss_hot_rlow.
+     - ``naspole size`` keeps its margins at all grid points of ``naspole predict``, 45 at 1.2 V and, since DR14, two at 1.08 V. ``signoff/miller_ota.toml`` adds our own corners at the grid points where the chosen sizes are predicted worst for gbw (ss 125 degC typ) and phase margin (ff 27 degC bcs), and keeps sf_hot_rlow, the hand-sized OTA's worst point for gain. The resized OTA's gain is worst at ff_hot, a locked corner. Since the resize with Cc of 1.35 pF its GBW is predicted least at ss 125 degC bcs, the locked ss_hot_rlow.
      - ``tests/test_size.py``, which fails when a binding row's worst predicted point has no corner, and the rows at all eleven corners in CI. The phase margin's worst measured corner is our own ff_room_rlow.
    * - DR9
      - the engine's two-node transfer function gives 27 percent too much GBW and 14 deg too much phase margin, because the zero of Rz lies below the crossing
@@ -95,6 +95,39 @@ The rows of the first round and DR9 to DR12 were written for the hand-sized OTA,
      - minor
      - The DR1 test takes the least GBW over every grid point. p2 is the natural frequency of the pair where the second and third poles are complex. The drain-current test covers the signal and bias devices only.
      - ``tests/test_size.py`` (least predicted GBW 43.11 MHz at ss 125 degC bcs), ``tests/test_predict.py`` for p2 and the currents. The loop bench prints p2 from a fit of its response at every corner, with its damping where it is a pair, ``naspole report`` sets it beside the prediction, and ``tests/test_loop.py`` holds it to a pole-zero analysis at tt (``doc/loop_poles.md``).
+
+Findings of the third round
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 34 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR14
+     - the low supply lies outside the search, and at ss_cold and 1.08 V the tail leaves saturation
+     - serious
+     - ``naspole predict`` adds ss at -40 degC with wcs passives and ff at 125 degC with bcs passives, both at 1.08 V, to its grid. Every target holds there at the 0.3 V common mode, and they are screening points of every candidate. Where the pair's VSG puts the tail node above the supply, at 0.3 V or while the rising output slews, the model raises a headroom error and the search counts the candidate as failed by headroom, which bounds the pair's gm/ID from below. signoff runs no corner at 1.08 V yet, which the crossing study adds.
+     - the record's predictions at both points (58.5 dB, 48.0 MHz and 85.2 deg at ss_cold and 1.08 V), ``tests/test_predict.py`` for the headroom error, and the count of failures by headroom that ``naspole search`` prints
+   * - DR15
+     - short lengths raise the systematic offset, which the offset condition on W/L alone does not see
+     - serious
+     - The model predicts the offset as (I4 - I3)/gm2 from the tables' currents at the real drain voltages, and the targets hold it to 0.3 mV at every grid point, the low supply included. M4 and M6 share one length and M5 and M7 another, so the notes' condition holds as written.
+     - ``tests/test_size.py``, with a case just inside and just past 0.3 mV on each side, and the offset_systematic row at every corner in CI
+   * - DR17
+     - a search inside CI could pass the CI budget on two cores
+     - serious
+     - ``naspole search`` runs outside CI and writes its best candidates to ``sizing/miller_ota.candidates.toml``. The record keeps its candidate's continuous choices, and ``naspole size`` writes the same sizes from them in about 6 s on 8 cores, in CI and in the offset_mirror fault's copy.
+     - ``tests/test_size.py``, which holds the committed record to a fresh write from its own choices, and the offset_mirror fault in CI
+   * - DR18
+     - a small Cb on pbias lengthens the settling, and a Cb must be charged at start-up
+     - minor
+     - The model takes Cb, and ``doc/bypass_study.py`` drew 0.5 to 4 pF into the schematic at tt and ss_cold. Every value lengthened the settling, so the grid of the record holds none. The start-up with a Cb is not checked, because no Cb is drawn.
+     - the table of ``doc/prediction_model.md``
 
 Cases of the second review
 --------------------------

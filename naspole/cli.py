@@ -32,14 +32,19 @@ def main(argv=None):
     predict_parser.add_argument("--sizes", default="sizing/miller_ota.toml", help="sizing record (default: %(default)s)")
     predict_parser.add_argument("--tables", default="build/tables", help="table folder (default: %(default)s)")
     size_parser = commands.add_parser("size", help="size the OTA for its targets and write the sizing record")
-    size_parser.add_argument("--targets", default="sizing/miller_ota.targets.toml",
-                             help="targets file (default: %(default)s)")
-    size_parser.add_argument("--limits", default="signoff/miller_ota.limits.toml",
-                             help="limits file of the specification (default: %(default)s)")
-    size_parser.add_argument("--tables", default="build/tables", help="table folder (default: %(default)s)")
+    sizing_arguments(size_parser)
     size_parser.add_argument("--out", default="sizing/miller_ota.toml", help="sizing record (default: %(default)s)")
+    size_parser.add_argument("--choices", default=None,
+                             help="record or candidates file whose choices to size (default: the --out record)")
     size_parser.add_argument("--jobs", type=int, default=None,
-                             help="candidates at once (default: the CPUs this process may use)")
+                             help="worker processes (default: the CPUs this process may use)")
+    search_parser = commands.add_parser("search", help="search the design choices and write the best candidates")
+    sizing_arguments(search_parser)
+    search_parser.add_argument("--out", default="sizing/miller_ota.candidates.toml",
+                               help="candidates file (default: %(default)s)")
+    search_parser.add_argument("--budget", type=int, default=None,
+                               help="point predictions at most, in place of the targets file's")
+    search_parser.add_argument("--jobs", type=int, default=None, help="worker processes (default: every CPU we may use)")
     report_parser = commands.add_parser("report", help="print the predictions beside the figures of the last signoff run")
     report_parser.add_argument("--sizes", default="sizing/miller_ota.toml", help="sizing record (default: %(default)s)")
     report_parser.add_argument("--config", default="signoff/miller_ota.toml",
@@ -57,6 +62,8 @@ def main(argv=None):
 
     if arguments.command == "size":
         return size(arguments)
+    if arguments.command == "search":
+        return search(arguments)
 
     if arguments.command == "equations":
         examples = [two_stage(), two_stage_zero(), cc_ce(), ce()]
@@ -117,27 +124,52 @@ def report(arguments) -> int:
     return 1 if problems else 0
 
 
+def sizing_arguments(parser) -> None:
+    """The targets, limits and tables that `naspole size` and `naspole search` read."""
+    parser.add_argument("--targets", default="sizing/miller_ota.targets.toml",
+                        help="targets and search settings (default: %(default)s)")
+    parser.add_argument("--limits", default="signoff/miller_ota.limits.toml",
+                        help="limits file of the specification (default: %(default)s)")
+    parser.add_argument("--tables", default="build/tables", help="table folder (default: %(default)s)")
+
+
 def size(arguments) -> int:
     from naspole.predict import PredictError
-    from naspole.size import SizeError, chosen, search, write
+    from naspole.size import SizeError, chosen, size_record, write
 
     if arguments.jobs is not None and arguments.jobs < 1:
         print("naspole size: error: --jobs needs at least 1", file=sys.stderr)
         return 1
     started = time.monotonic()
+    choices = Path(arguments.choices or arguments.out)
     try:
-        best, targets, factor, lines = search(Path(arguments.targets), Path(arguments.limits), Path(arguments.tables),
-                                              arguments.jobs)
-        write(best, Path(arguments.out))
+        outcome, targets, factor = size_record(Path(arguments.targets), Path(arguments.limits), Path(arguments.tables),
+                                               choices, arguments.jobs)
+        write(outcome, Path(arguments.out))
     except (SizeError, PredictError) as error:
         print(f"naspole size: error: {error}", file=sys.stderr)
         return 1
-    print("\n".join(lines))
-    print(f"chose {best.choice.describe()}")
-    print(f"least worst supply current {best.worst_current:.1f} uA, written to {arguments.out}")
-    print("\n".join(chosen(best, targets, factor)))
+    print(f"sized {outcome.choice.describe()}")
+    print(f"from {choices}, written to {arguments.out}")
+    print("\n".join(chosen(outcome, targets, factor)))
     print(f"in {time.monotonic() - started:.1f} s")
     return 0
+
+
+def search(arguments) -> int:
+    from naspole.predict import PredictError
+    from naspole.search import run
+    from naspole.size import SizeError
+
+    if arguments.jobs is not None and arguments.jobs < 1:
+        print("naspole search: error: --jobs needs at least 1", file=sys.stderr)
+        return 1
+    try:
+        return run(Path(arguments.targets), Path(arguments.limits), Path(arguments.tables), Path(arguments.out),
+                   arguments.jobs, arguments.budget)
+    except (SizeError, PredictError) as error:
+        print(f"naspole search: error: {error}", file=sys.stderr)
+        return 1
 
 
 def tables(arguments) -> int:

@@ -16,7 +16,7 @@ import numpy as np
 from naspole.devices import passives
 from naspole.devices.bias import Bias, beta_multiplier
 from naspole.devices.lookup import RangeError
-from naspole.devices.tables import NMOS, PMOS, Device, ModelError, Point, State, Tables
+from naspole.devices.tables import NMOS, PMOS, Device, ModelError, Point, State, Tables, root
 from naspole.equations import miller
 from naspole.poles import PoleError, lowest_zero, open_loop, second_pole, without_doublets
 from naspole.stamp import StampError, read_sizes
@@ -25,6 +25,9 @@ PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 TEMPERATURES = (-40, 27, 125)
 PASSIVE_CORNERS = ("bcs", "typ", "wcs")
 
+# Slow and cold, and fast and hot, at 10 percent under the core's supply, where the binding rows
+# must hold at the 0.3 V common mode (DR14 of the design review).
+LOW_SUPPLY = (Point("ss", -40, "wcs", 1.08), Point("ff", 125, "bcs", 1.08))
 COMMON_MODE = 0.3
 LOAD_F = 2e-12
 NOISE_HZ = 1e6
@@ -46,6 +49,15 @@ MODELS = {
 }
 # A model that cannot predict raises the error of the device tables, so a search catches one kind.
 PredictError = ModelError
+
+
+class HeadroomError(ModelError):
+    """The pair's VSG puts the tail node above the supply, at 0.3 V or on the step's rising edge."""
+
+
+class UnstableError(ModelError):
+    """The follower's closed loop has a pole in the right half plane."""
+
 
 # M16 to M18 only start the bias cell. They are off in operation, and M17 (0.15 by 10 um) lies
 # outside the tables, so the model leaves them out.
@@ -98,8 +110,9 @@ def sweep_needs(devices: dict[str, Device]) -> Needs:
 
 
 def grid() -> list[Point]:
+    """The 45 points at the core's 1.2 V, and the two points of DR14 at the low supply."""
     return [Point(process, temp, corner)
-            for process in PROCESSES for temp in TEMPERATURES for corner in PASSIVE_CORNERS]
+            for process in PROCESSES for temp in TEMPERATURES for corner in PASSIVE_CORNERS] + list(LOW_SUPPLY)
 
 
 @dataclass
@@ -127,6 +140,9 @@ def operating_point(devices: dict[str, Device], tables: Tables) -> OperatingPoin
     # The tail's drain voltage depends on the pair's VSG, which depends on the tail current.
     tail_node = COMMON_MODE + 0.5
     for _ in range(100):
+        if tail_node >= vdd:
+            raise HeadroomError(f"{point.name}: the tail node would sit at {tail_node:.3g} V, with no headroom "
+                                f"for M5 under the {vdd:g} V supply")
         tail = tables.current(d["M5"], vsg, vdd - tail_node)
         vgs3 = tables.diode(d["M3"], tail / 2)
         vsg1 = tables.vgs(d["M1"], tail / 2, tail_node - vgs3)
@@ -347,22 +363,41 @@ def crossing(network: Network) -> tuple[float, float]:
     return unity, 180 + math.degrees(phase[-1])
 
 
-def slewing_tail(devices: dict[str, Device], tables: Tables, bias: Bias, level: float) -> tuple[float, float]:
+def slewing_tail(devices: dict[str, Device], tables: Tables, op: OperatingPoint, level: float) -> tuple[float, float]:
     """The tail current and the current of M7 while the rising output slews through a level.
 
     M2 is off, so M1 carries the whole tail current and the tail node sits a VSG of M1 at that
-    current above the output. Near the top of the step M5 has little drain voltage left.
+    current above the output. Near the top of the step M5 has little drain voltage left, so we
+    bracket the tail node, where a plain iteration rings, between the supply and the output plus the
+    VSG that M1 has at half the tail current in the follower at 0.3 V, which is less than it needs here.
     """
-    d, vsg, vdd = devices, bias.vsg14, tables.point.vdd
-    tail_node = level + 0.5
-    for _ in range(100):
+    d, vsg, vdd = devices, op.bias.vsg14, tables.point.vdd
+
+    def excess(tail_node):
         tail = tables.current(d["M5"], vsg, vdd - tail_node)
-        vgs3 = tables.diode(d["M3"], tail)
-        following = level + tables.vgs(d["M1"], tail, tail_node - vgs3)
-        if abs(following - tail_node) < 1e-7:
-            return tail, tables.current(d["M7"], vsg, vdd - level)
-        tail_node = following
-    raise PredictError(f"the slewing tail node did not converge at {tables.point.name} with the output at {level:g} V")
+        return level + tables.vgs(d["M1"], tail, tail_node - tables.diode(d["M3"], tail)) - tail_node
+
+    low, top = level + op.states["M1"].vgs, vdd - HEADROOM_V
+    try:
+        short = top <= low or excess(top) > 0
+    except ModelError:
+        short = True
+    if short:
+        raise HeadroomError(f"{tables.point.name}: with the output at {level:g} V the slewing tail node would "
+                            f"sit above {top:.3g} V, with no headroom for M5 under the {vdd:g} V supply")
+    # At a low supply M5 may carry less here than half its current at 0.3 V, so we step down to the root.
+    while excess(low) <= 0:
+        if low - SCAN_V <= level:
+            raise PredictError(f"{tables.point.name}: no slewing tail node lies above the output at {level:g} V")
+        low -= SCAN_V
+    tail_node = root(excess, low, top, 1e-7)
+    return tables.current(d["M5"], vsg, vdd - tail_node), tables.current(d["M7"], vsg, vdd - level)
+
+
+# The least drain voltage of M5 at which we still look a slewing tail up, and the step of the scan
+# for the low end of the tail node's bracket.
+HEADROOM_V = 0.01
+SCAN_V = 0.02
 
 
 def slew(op: OperatingPoint, rising: list[tuple[float, float]]) -> tuple[float, float]:
@@ -406,6 +441,10 @@ def step_response(network: Network, slew_vus: float, times: np.ndarray) -> np.nd
         to_modes = np.linalg.inv(modes)
     except np.linalg.LinAlgError:
         raise PredictError("the follower's network has no modal form") from None
+    if np.any(eigenvalues.real >= 0):
+        growing = eigenvalues[eigenvalues.real >= 0][0]
+        raise UnstableError(f"the follower's closed loop has a pole at {growing.real / (2 * np.pi) / 1e6:+.3g} MHz "
+                            f"of real part, so it never settles")
     rate = min(slew_vus * 1e6, STEP_V / EDGE_S)
     ramp = STEP_V / rate
     # With x = modes z, each mode obeys z' = l z + a u + b u', u being the input.
@@ -522,8 +561,12 @@ def predict_point(devices: dict[str, Device], folder: Path, point: Point,
         poles, zeros = without_doublets(*network.open_loop())
         p2, damping = second_pole(poles)
         zero = lowest_zero(zeros)
-        rise, fall = slew(op, [slewing_tail(devices, tables, op.bias, level) for level in SLEW_LEVELS])
+        rise, fall = slew(op, [slewing_tail(devices, tables, op, level) for level in SLEW_LEVELS])
         settle_rise, settle_fall = (settling(network, rise), settling(network, fall)) if settle else (math.nan,) * 2
+    except HeadroomError:
+        raise
+    except UnstableError as error:
+        raise UnstableError(f"{point.name}: {error}") from None
     except (PredictError, PoleError) as error:
         raise PredictError(f"{point.name}: {error}") from None
     lead = math.degrees(math.atan(unity / -zero))

@@ -1,11 +1,11 @@
-"""Sizes the Miller OTA for its specification rows with margin at every grid point of `naspole predict`.
+"""Sizes the Miller OTA from its design choices and predicts it at every grid point of `naspole predict`.
 
-doc/sizing.md explains the steps. Each candidate of a small fixed grid of design choices is sized
-in the order of the architecture's section Sizing, predicted at a few screening points and then
-over the whole grid, and the one with the least supply current at its worst point is written.
+doc/sizing.md explains the steps. A set of design choices is sized in the order of the
+architecture's section Sizing, predicted at a few screening points and then over the whole grid,
+and held to the targets. `naspole size` writes the record from the choices that the record
+itself keeps, and naspole.search looks for better choices.
 """
 
-import itertools
 import math
 import multiprocessing
 import os
@@ -27,8 +27,6 @@ TT = Point("tt", 27, "typ")
 GRID = 0.005
 ROOT = Path(__file__).resolve().parent.parent
 LAYOUT = ROOT / "layout" / "miller_ota.py"
-# Drawing a candidate takes a few seconds, so a run stops its drawings at this count.
-MOST_DRAWN = 8
 DRAW_TIMEOUT = 300
 
 # Each row the sizing can size for and the predicted figures that stand for it.
@@ -48,10 +46,11 @@ PREDICTED = {
 }
 # Rows with a bound on each side of zero, which the sizing holds by the figure's magnitude.
 SIGNED = ("offset_systematic",)
-# The few points where the hand-sized OTA was worst for some row. A candidate is predicted there
-# first, and over the whole grid only once it meets every target there.
+# The few points where the hand-sized OTA was worst for some row, and the two points at the low
+# supply. A candidate is predicted there first, and over the whole grid only once it meets every
+# target there.
 SCREEN = (Point("ff", 125, "bcs"), Point("sf", 125, "bcs"), Point("fs", -40, "wcs"), Point("ss", -40, "wcs"),
-          Point("ss", 125, "wcs"), TT)
+          Point("ss", 125, "wcs"), TT, *predict.LOW_SUPPLY)
 # The points where a first cut's GBW is least, cold and slow or hot and slow, which set gm1.
 LEAST_GBW = (Point("fs", -40, "wcs"), Point("ss", -40, "wcs"), Point("ss", 125, "wcs"))
 
@@ -77,6 +76,8 @@ GBW_AIM = 1.03
 # A candidate whose first cut misses by more than this is far from working, and a larger step
 # would only make its currents absurd.
 AIM_RANGE = (0.7, 1.5)
+# The share of gm6 that M6's own gate may ask of the second pole before we call the pole unreached.
+UNREACHED = 0.9
 
 
 class SizeError(Exception):
@@ -103,12 +104,12 @@ class Target:
 
 @dataclass(frozen=True)
 class Choice:
+    """The continuous design choices of one candidate. M4 and M6 share mirror_length, and M5 and M7 source_length."""
     compensation_pf: float
     pair_gm_id: float
     pair_length: float
     mirror_length: float
     source_length: float
-    second_length: float
     second_pole: float
     zero: float
     bias_ua: float
@@ -121,7 +122,20 @@ class Choice:
 
 
 CHOICES = tuple(field.name for field in fields(Choice))
+LENGTH_CHOICES = ("pair_length", "mirror_length", "source_length")
 TARGET_KEYS = {"margin", "margin_percent", "at"}
+SEARCH_KEYS = {"seed", "budget", "population", "keep", "lengths", "bounds"}
+
+
+@dataclass(frozen=True)
+class Settings:
+    """The search's bounds of each choice, the lengths it may round to, and its seed and budget."""
+    bounds: dict[str, tuple[float, float]]
+    lengths: tuple[float, ...]
+    seed: int
+    budget: int
+    population: int
+    keep: int
 
 
 def read_toml(path: Path, what: str) -> dict:
@@ -153,16 +167,16 @@ def sample_factor(samples: int, z: float = 1.645) -> float:
     return math.sqrt(quantile / k)
 
 
-def read_targets(path: Path, limits_path: Path) -> tuple[list[Target], dict[str, list[float]], float]:
-    """The targets with their bounds from the limits file, the grid of choices, and the offset's sample factor."""
+def read_targets(path: Path, limits_path: Path) -> tuple[list[Target], Settings, float]:
+    """The targets with their bounds from the limits file, the search's settings, and the offset's sample factor."""
     data = read_toml(Path(path), "targets file")
-    unknown = sorted(set(data) - {"targets", "choices"})
+    unknown = sorted(set(data) - {"targets", "search"})
     if unknown:
-        raise SizeError(f"{path}: unknown key {', '.join(unknown)}, expected targets and choices")
+        raise SizeError(f"{path}: unknown key {', '.join(unknown)}, expected targets and search")
     if not isinstance(data.get("targets"), dict) or not data["targets"]:
         raise SizeError(f"{path}: no [targets] table")
-    if not isinstance(data.get("choices"), dict):
-        raise SizeError(f"{path}: no [choices] table")
+    if not isinstance(data.get("search"), dict):
+        raise SizeError(f"{path}: no [search] table")
     rows = {spec.get("name"): spec for spec in read_toml(Path(limits_path), "limits file").get("spec", [])}
     targets, samples = [], None
     for row, entry in data["targets"].items():
@@ -200,20 +214,64 @@ def read_targets(path: Path, limits_path: Path) -> tuple[list[Target], dict[str,
         if "samples" in spec:
             samples = int(spec["samples"])
         targets.append(Target(row, PREDICTED[row], bound, sense, str(spec.get("unit", "")), at == "every point"))
-    choices = {}
-    for name in CHOICES:
-        values = data["choices"].get(name)
-        if not isinstance(values, list) or not values:
-            raise SizeError(f"{path}: choices.{name} should be a list of numbers")
-        choices[name] = [number(Path(path), f"choices.{name}", value) for value in values]
-    extra = sorted(set(data["choices"]) - set(CHOICES))
+    return targets, read_settings(Path(path), data["search"]), sample_factor(samples) if samples else 1.0
+
+
+def whole(path: Path, where: str, value) -> int:
+    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        raise SizeError(f"{path}: {where} should be a whole number of at least 1, not {value!r}")
+    return value
+
+
+def read_settings(path: Path, data: dict) -> Settings:
+    extra = sorted(set(data) - SEARCH_KEYS)
+    if extra:
+        raise SizeError(f"{path}: search has unknown key {', '.join(extra)}")
+    missing = sorted(SEARCH_KEYS - set(data))
+    if missing:
+        raise SizeError(f"{path}: search lacks {', '.join(missing)}")
+    lengths = data["lengths"]
+    if not isinstance(lengths, list) or not lengths:
+        raise SizeError(f"{path}: search.lengths should be a list of numbers")
+    lengths = tuple(sorted(number(path, "search.lengths", value) for value in lengths))
+    if not isinstance(data["bounds"], dict):
+        raise SizeError(f"{path}: search.bounds is not a table")
+    extra = sorted(set(data["bounds"]) - set(CHOICES))
     if extra:
         raise SizeError(f"{path}: unknown choice {', '.join(extra)}")
-    return targets, choices, sample_factor(samples) if samples else 1.0
+    bounds = {}
+    for name in CHOICES:
+        pair = data["bounds"].get(name)
+        if not isinstance(pair, list) or len(pair) != 2:
+            raise SizeError(f"{path}: search.bounds.{name} should be a list of a low and a high bound")
+        low, high = (number(path, f"search.bounds.{name}", value) for value in pair)
+        if not low <= high:
+            raise SizeError(f"{path}: search.bounds.{name} runs from {low:g} down to {high:g}")
+        if name in LENGTH_CHOICES and not any(low <= length <= high for length in lengths):
+            raise SizeError(f"{path}: search.bounds.{name} holds none of search.lengths")
+        bounds[name] = (low, high)
+    return Settings(bounds, lengths, whole(path, "search.seed", data["seed"]),
+                    whole(path, "search.budget", data["budget"]), whole(path, "search.population", data["population"]),
+                    whole(path, "search.keep", data["keep"]))
 
 
-def candidates(choices: dict[str, list[float]]) -> list[Choice]:
-    return [Choice(*values) for values in itertools.product(*(choices[name] for name in CHOICES))]
+def read_choice(path: Path) -> Choice:
+    """The design choices that a sizing record keeps, or the first candidate's of a candidates file."""
+    data = read_toml(Path(path), "file of choices")
+    if "choices" in data:
+        found = data["choices"]
+    elif isinstance(data.get("candidate"), list) and data["candidate"]:
+        found = data["candidate"][0].get("choices")
+    else:
+        raise SizeError(f"{path}: no [choices] table and no candidate")
+    if not isinstance(found, dict):
+        raise SizeError(f"{path}: the choices are not a table")
+    missing = [name for name in CHOICES if name not in found]
+    extra = sorted(set(found) - set(CHOICES))
+    if missing or extra:
+        raise SizeError(f"{path}: the choices lack {', '.join(missing) or 'nothing'} and have unknown "
+                        f"{', '.join(extra) or 'nothing'}")
+    return Choice(**{name: number(Path(path), f"choices.{name}", found[name]) for name in CHOICES})
 
 
 def needs(targets_path: Path, limits_path: Path = Path("signoff/miller_ota.limits.toml")) -> predict.Needs:
@@ -221,10 +279,8 @@ def needs(targets_path: Path, limits_path: Path = Path("signoff/miller_ota.limit
 
     M17 is left out, as the model leaves it out.
     """
-    _, choices, _ = read_targets(targets_path, limits_path)
-    lengths = {device.l for device in FIXED.values() if device.name != "M17"}
-    for name in ("pair_length", "source_length", "mirror_length", "second_length"):
-        lengths |= set(choices[name])
+    _, settings, _ = read_targets(targets_path, limits_path)
+    lengths = {device.l for device in FIXED.values() if device.name != "M17"} | set(settings.lengths)
     return predict.Needs({NMOS: (1.0, MIRROR_FINGER), PMOS: (UNIT_FINGER, PAIR_FINGER)}, tuple(sorted(lengths)),
                          (RESISTOR_WIDTH,))
 
@@ -279,18 +335,21 @@ def counts(tail_units: float, second_units: float, mirror_fingers: int, ratio: F
     The offset condition of the notes gives (W/L)6 / (W/L)4 = 2 (W/L)7 / (W/L)5. M6 has the finger
     of M4 and ratio times its length, so M6 has 2 ratio mirror_fingers n7 / n5 fingers.
     """
-    best = None
-    for n5 in range(max(1, math.floor(tail_units)), math.ceil(tail_units) + 2):
-        for n7 in range(max(1, math.ceil(second_units * 0.95)), math.ceil(second_units * 1.3) + 2):
-            fingers = 2 * ratio * Fraction(mirror_fingers * n7, n5)
-            if fingers.denominator != 1:
-                continue
-            cost = abs(n5 - tail_units) / tail_units + abs(n7 - second_units) / second_units
-            if best is None or cost < best[0]:
-                best = (cost, n5, n7, int(fingers))
-    if best is None:
-        raise SizeError(f"no whole counts near {tail_units:.3g} and {second_units:.3g} units keep the offset condition")
-    return best[1], best[2], best[3]
+    # The counts near the wanted ones come first. One unit of M5 always gives whole fingers with
+    # ratio 1, so the widest window always finds counts.
+    for lowest in (max(1, math.floor(tail_units)), 1):
+        best = None
+        for n5 in range(lowest, math.ceil(tail_units) + 2):
+            for n7 in range(max(1, math.ceil(second_units * 0.95)), math.ceil(second_units * 1.3) + 2):
+                fingers = 2 * ratio * Fraction(mirror_fingers * n7, n5)
+                if fingers.denominator != 1:
+                    continue
+                cost = abs(n5 - tail_units) / tail_units + abs(n7 - second_units) / second_units
+                if best is None or cost < best[0]:
+                    best = (cost, n5, n7, int(fingers))
+        if best is not None:
+            return best[1], best[2], best[3]
+    raise SizeError(f"no whole counts near {tail_units:.3g} and {second_units:.3g} units keep the offset condition")
 
 
 def design(choice: Choice, folder: Path, gbw_hz: float, aim: float = 1.0) -> dict[str, Device]:
@@ -310,24 +369,18 @@ def design(choice: Choice, folder: Path, gbw_hz: float, aim: float = 1.0) -> dic
     pair_fingers = max(2, round(half_tail / pair.id_w / PAIR_FINGER))
 
     # Step 3: gm6 from the second pole, with the gate of M6 on n1 and of M1 on out, and I6 at the
-    # mirror's gm/ID, which the offset condition gives M6 as well.
+    # mirror's gm/ID, which the offset condition gives M6 as well. M6 shares the mirror's length, so
+    # its gate on n1 grows as gm6 and the wanted gm6 = a + b gm6 solves in closed form. Where b
+    # reaches 1 no gm6 gives the pole, and we take b = 0.9, so that the phase margin shows the miss.
     mirror = point_at(tables, NMOS, MIRROR_FINGER, choice.mirror_length, choice.mirror_gm_id, MIRROR_VDS)
-    second = point_at(tables, NMOS, MIRROR_FINGER, choice.second_length, choice.mirror_gm_id, predict.COMMON_MODE)
+    second = point_at(tables, NMOS, MIRROR_FINGER, choice.mirror_length, choice.mirror_gm_id, predict.COMMON_MODE)
     out = predict.LOAD_F + pair.cgg_w * pair_fingers * PAIR_FINGER
-    gm6 = 2 * math.pi * choice.second_pole * gbw_hz * out
-    for _ in range(20):
-        n1 = second.cgg_w * gm6 / choice.mirror_gm_id / second.id_w
-        wanted = 2 * math.pi * choice.second_pole * gbw_hz * (out + n1 + n1 * out / cc)
-        if abs(wanted - gm6) < 1e-3 * gm6:
-            break
-        gm6 = wanted
-    else:
-        raise SizeError(f"no gm6 gives a second pole at {choice.second_pole:g} times the GBW target of "
-                        f"{gbw_hz / 1e6:.4g} MHz")
+    gate_per_gm = second.cgg_w / choice.mirror_gm_id / second.id_w
+    pole = 2 * math.pi * choice.second_pole * gbw_hz
+    gm6 = pole * out / (1 - min(pole * gate_per_gm * (1 + out / cc), UNREACHED))
     mirror_fingers = max(1, round(half_tail / mirror.id_w / MIRROR_FINGER))
-    ratio = Fraction(str(choice.second_length)) / Fraction(str(choice.mirror_length))
     n5, n7, m6_fingers = counts(2 * half_tail / unit_current, gm6 / choice.mirror_gm_id / unit_current,
-                                mirror_fingers, ratio)
+                                mirror_fingers, Fraction(1))
 
     def unit(name, count):
         return Device(name, PMOS, count * UNIT_FINGER, choice.source_length, count)
@@ -338,7 +391,7 @@ def design(choice: Choice, folder: Path, gbw_hz: float, aim: float = 1.0) -> dic
         "M3": Device("M3", NMOS, mirror_fingers * MIRROR_FINGER, choice.mirror_length, mirror_fingers),
         "M4": Device("M4", NMOS, mirror_fingers * MIRROR_FINGER, choice.mirror_length, mirror_fingers),
         "M5": unit("M5", n5),
-        "M6": Device("M6", NMOS, m6_fingers * MIRROR_FINGER, choice.second_length, m6_fingers),
+        "M6": Device("M6", NMOS, m6_fingers * MIRROR_FINGER, choice.mirror_length, m6_fingers),
         "M7": unit("M7", n7),
         "Cc": Device("Cc", "cap_cmim", side, side),
         "Rz": Device("Rz", "rppd", RESISTOR_WIDTH, 10.0),
@@ -374,10 +427,6 @@ class Outcome:
     failure: tuple[str, str, float | None] | None = None  # row, point, figure
     area: float | None = None
 
-    @property
-    def worst_current(self) -> float:
-        return max(figures.supply_current_ua for figures in self.results.values())
-
 
 def value_of(target: Target, figures: predict.Figures, factor: float) -> float:
     """The target's figure at one point, the worse of its edges, as signoff would read it."""
@@ -405,11 +454,15 @@ class Search:
     factor: float = 1.0
     folder: Path = Path("build/tables")
     kit: dict = {}
+    # The point predictions this process has made, which the search counts against its budget.
+    predictions: int = 0
 
 
 def evaluate(devices: dict[str, Device], points, everything: bool = False) -> dict[Point, predict.Figures]:
     """The predictions at these points, with the settling only where a target reads it unless everything."""
     settled = everything or any(target.row == "settling" and target.everywhere for target in Search.targets)
+    points = list(points)
+    Search.predictions += len(points)
     return {point: predict.predict_point(devices, Search.folder, point, Search.kit, settled or point == TT)[0]
             for point in points}
 
@@ -418,6 +471,19 @@ def whole_point(job: tuple[dict[str, Device], Point]) -> predict.Figures:
     """Every prediction at one point, settling included, for the record."""
     devices, point = job
     return evaluate(devices, [point], everything=True)[point]
+
+
+def failure_of(error: Exception) -> tuple[str, str, None]:
+    """The cause that a failed prediction gives a candidate.
+
+    That is the headroom that bounds the pair's gm/ID (DR14), the phase margin of a follower that
+    never settles, or else the sizing itself.
+    """
+    if isinstance(error, predict.HeadroomError):
+        return "headroom", str(error), None
+    if isinstance(error, predict.UnstableError):
+        return "phase_margin", str(error), None
+    return "sizing", str(error), None
 
 
 def screen(choice: Choice) -> Outcome:
@@ -433,7 +499,7 @@ def screen(choice: Choice) -> Outcome:
         outcome.devices = devices
         outcome.results = evaluate(devices, SCREEN)
     except (PredictError, SizeError, RangeError, TableError) as error:
-        outcome.failure = ("sizing", str(error), None)
+        outcome.failure = failure_of(error)
         return outcome
     outcome.failure = first_miss(Search.targets, outcome.results, Search.factor)
     return outcome
@@ -444,18 +510,12 @@ def complete(outcome: Outcome) -> Outcome:
     try:
         rest = evaluate(outcome.devices, [point for point in predict.grid() if point not in outcome.results])
     except (PredictError, RangeError, TableError) as error:
-        outcome.failure = ("sizing", str(error), None)
+        outcome.failure = failure_of(error)
         return outcome
     merged = {**outcome.results, **rest}
     outcome.results = {point: merged[point] for point in predict.grid()}
     outcome.failure = first_miss(Search.targets, outcome.results, Search.factor)
     return outcome
-
-
-def by_current(outcomes: list[Outcome]) -> list[Outcome]:
-    """The passing candidates from the least supply current at their worst point, the earlier one first on a tie."""
-    passing = [outcome for outcome in outcomes if outcome.failure is None and outcome.results is not None]
-    return sorted(passing, key=lambda outcome: outcome.worst_current)
 
 
 def drawn_area(outcome: Outcome) -> float:
@@ -486,35 +546,14 @@ class DrawingFailed(SizeError):
     """The layout script could not draw a candidate."""
 
 
-def best_reached(outcomes: list[Outcome], target: Target) -> tuple[float, str] | None:
-    """The best figure over the candidates, each at its worst evaluated point for the target."""
-    best = None
-    for outcome in outcomes:
-        if target.figures:
-            if outcome.results is None:
-                continue
-            found = [(value_of(target, figures, Search.factor), point.name)
-                     for point, figures in outcome.results.items() if target.everywhere or point == TT]
-            if not found:
-                continue
-            worst = min(found, key=lambda item: target.sense * item[0])
-        elif outcome.failure is not None and outcome.failure[0] == target.row and outcome.failure[2] is not None:
-            worst = (outcome.failure[2], outcome.failure[1])
-        else:
-            continue
-        if best is None or target.sense * (worst[0] - best[0]) > 0:
-            best = worst
-    return best
-
-
 def summary(outcomes: list[Outcome], targets: list[Target]) -> list[str]:
-    """How many candidates were tried and why the rest failed, by row."""
+    """How many candidates were tried and why the rest failed, by the first row each missed or by the model."""
     failed: dict[str, list[Outcome]] = {}
     for outcome in outcomes:
         if outcome.failure is not None:
             failed.setdefault(outcome.failure[0], []).append(outcome)
     lines = [f"tried {len(outcomes)} candidates, {len(outcomes) - sum(map(len, failed.values()))} met every target"]
-    for row, group in failed.items():
+    for row, group in sorted(failed.items(), key=lambda item: -len(item[1])):
         measured = [outcome for outcome in group if outcome.failure[2] is not None]
         target = next((target for target in targets if target.row == row), None)
         if target is None or not measured:
@@ -526,30 +565,8 @@ def summary(outcomes: list[Outcome], targets: list[Target]) -> list[str]:
     return lines
 
 
-def drawn(outcomes: list[Outcome], area: Target | None) -> Outcome | None:
-    """The first candidate by current that the layout script draws within the area target, or None.
-
-    A candidate it can't draw, or draws too large, fails by the row area.
-    """
-    for count, outcome in enumerate(by_current(outcomes)):
-        if count == MOST_DRAWN:
-            outcome.failure = ("area", f"not drawn, past the first {MOST_DRAWN} drawings", None)
-            continue
-        try:
-            figure = drawn_area(outcome)
-        except DrawingFailed as error:
-            outcome.failure = ("drawing", str(error), None)
-            continue
-        if area is not None and not area.met(figure):
-            outcome.failure = ("area", "layout", figure)
-            continue
-        outcome.area = figure
-        return outcome
-    return None
-
-
 def chosen(outcome: Outcome, targets: list[Target], factor: float) -> list[str]:
-    """Each target beside the chosen candidate's worst figure for it, as signoff would read it."""
+    """Each target beside the candidate's worst figure for it, as signoff would read it."""
     lines = []
     for target in targets:
         if target.figures:
@@ -566,35 +583,41 @@ def workers(jobs: int | None) -> int:
     return jobs if jobs else len(os.sched_getaffinity(0))
 
 
-def search(targets_path: Path, limits_path: Path, folder: Path, jobs: int | None = None):
-    targets, choices, factor = read_targets(targets_path, limits_path)
+def prepare(targets_path: Path, limits_path: Path, folder: Path) -> Settings:
+    """Sets the state that every worker needs, before a pool forks."""
+    targets, settings, factor = read_targets(targets_path, limits_path)
     Search.targets, Search.factor, Search.folder = targets, factor, Path(folder)
     Search.kit = predict.mismatch_parameters(predict.kit_root())
-    tried = candidates(choices)
-    # Every worker loads the tables once, so the pool forks after the search state is set.
+    return settings
+
+
+def size(choice: Choice, pool) -> Outcome:
+    """One candidate over the whole grid, settling included, held to every target and drawn for its area."""
+    outcome = screen(choice)
+    if outcome.failure is not None and outcome.failure[2] is None:
+        raise SizeError(f"the choices give no sizing: {outcome.failure[1]}")
+    points = predict.grid()
+    outcome.results = dict(zip(points, pool.map(whole_point, [(outcome.devices, point) for point in points])))
+    outcome.failure = first_miss(Search.targets, outcome.results, Search.factor)
+    if outcome.failure is None:
+        outcome.area = drawn_area(outcome)
+        area = next((target for target in Search.targets if target.row == "area"), None)
+        if area is not None and not area.met(outcome.area):
+            outcome.failure = ("area", "layout", outcome.area)
+    if outcome.failure is not None:
+        row, where, value = outcome.failure
+        target = next(target for target in Search.targets if target.row == row)
+        raise SizeError(f"the choices miss {target.describe()}: {value:.4g} {target.unit} at {where}")
+    return outcome
+
+
+def size_record(targets_path: Path, limits_path: Path, folder: Path, choices_path: Path, jobs: int | None = None):
+    """The record of the choices in choices_path, after every target holds."""
+    prepare(targets_path, limits_path, folder)
+    choice = read_choice(choices_path)
     with multiprocessing.get_context("fork").Pool(workers(jobs)) as pool:
-        screened = pool.map(screen, tried, chunksize=1)
-        passed = [outcome for outcome in screened if outcome.failure is None]
-        completed = dict(zip(map(id, passed), pool.map(complete, passed, chunksize=1)))
-        outcomes = [completed.get(id(outcome), outcome) for outcome in screened]
-        best = drawn(outcomes, next((target for target in targets if target.row == "area"), None))
-        if best is not None:
-            points = predict.grid()
-            best.results = dict(zip(points, pool.map(whole_point, [(best.devices, point) for point in points])))
-    lines = summary(outcomes, targets)
-    if best is None:
-        misses = []
-        for target in targets:
-            reached = best_reached(outcomes, target)
-            if reached is None or not target.met(reached[0]):
-                where = ("no candidate got that far" if reached is None
-                         else f"the best reached {reached[0]:.4g} {target.unit} at {reached[1]}")
-                misses.append(f"{target.describe()}: no candidate meets it, {where}")
-        if all(outcome.results is None for outcome in outcomes):
-            misses = [f"no candidate could be sized, the first because {outcomes[0].failure[1]}"]
-        detail = "; ".join(misses) if misses else "each target is met by some candidate, but none meets all"
-        raise SizeError(f"no candidate meets every target ({detail})\n" + "\n".join(lines)) from None
-    return best, targets, factor, lines
+        outcome = size(choice, pool)
+    return outcome, Search.targets, Search.factor
 
 
 ORDER = ("M1", "M2", "M3", "M4", "M5", "M6", "M7", "Cc", "Rz", "Cb", "M12", "M13", "M14", "M15", "M16", "M17", "M18",
@@ -641,7 +664,7 @@ def record_text(outcome: Outcome) -> str:
         elif device.model != "cap_cmim":
             lines.append(f"ng = {device.ng}")
         lines.append("")
-    lines.append("# The chosen point of the grid of choices in sizing/miller_ota.targets.toml.")
+    lines.append("# The design choices that `naspole size` writes these sizes from.")
     lines.append("[choices]")
     lines += [f"{field.name} = {getattr(outcome.choice, field.name)!r}" for field in fields(Choice)]
     lines.append("")

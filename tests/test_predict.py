@@ -194,11 +194,21 @@ def test_the_rising_slew_integrates_the_inverse_rate(tt):
     assert high == pytest.approx(2 * low) and mixed == pytest.approx(1 / inverse)
 
 
-def test_a_slewing_tail_without_an_operating_point_fails(tt):
+def test_a_slewing_tail_without_headroom_fails(tt):
     op, _ = tt
     devices = predict.read_record(RECORD)
-    with pytest.raises(PredictError, match="M5 at tt 27 typ: .* lies outside"):
-        predict.slewing_tail(devices, predict.Tables(TABLES, TT), op.bias, 1.19)
+    with pytest.raises(predict.HeadroomError, match="output at 1.19 V the slewing tail node would sit above"):
+        predict.slewing_tail(devices, predict.Tables(TABLES, TT), op, 1.19)
+
+
+def test_a_follower_that_never_settles_fails(tt):
+    op, _ = tt
+    tables = predict.Tables(TABLES, TT)
+    network = predict.Network.build(op, tables, predict.read_record(RECORD))
+    # Every conductance turned round puts every pole in the right half plane.
+    growing = predict.Network(-network.full_G, network.full_C, network.states)
+    with pytest.raises(predict.UnstableError, match="closed loop has a pole at \\+"):
+        predict.settling(growing, 20.0)
 
 
 def test_offset_sigma_within_fifteen_percent_of_signoff(tt):
@@ -256,7 +266,7 @@ def test_every_grid_point_predicts(capsys):
     text = capsys.readouterr().out
     assert text.count("\n") > len(predict.grid())
     for name in predict.WORST:
-        assert re.search(rf"^  {name} .* at \w+ -?\d+ \w+$", text, re.M)
+        assert re.search(rf"^  {name} .* at \w+ -?\d+ \w+( [0-9.]+V)?$", text, re.M)
 
 
 def make(value: float) -> Figures:

@@ -19,8 +19,6 @@ TARGETS = ROOT / "sizing/miller_ota.targets.toml"
 LIMITS = ROOT / "signoff/miller_ota.limits.toml"
 CONFIG = ROOT / "signoff/miller_ota.toml"
 TABLES = ROOT / "build/tables"
-# One candidate, the committed choice, so a run that must fail takes seconds.
-ONE = Path(__file__).parent / "cases/size_one_candidate.toml"
 TT = Point("tt", 27, "typ")
 
 
@@ -104,25 +102,6 @@ def test_a_tt_target_ignores_other_points():
     assert size.first_miss([found["noise"]], results, factor) is None
 
 
-def outcome(currents) -> Outcome:
-    choice = Choice(*[1.0] * len(size.CHOICES))
-    return Outcome(choice, {}, {Point("tt", 27, kind): figures(supply_current_ua=value)
-                                for kind, value in zip(("typ", "bcs"), currents)})
-
-
-@pytest.mark.parametrize("flip", [False, True])
-def test_least_current_in_both_orders(flip):
-    low, high = outcome([150.0, 290.0]), outcome([200.0, 280.0])
-    ordered = [high, low] if flip else [low, high]
-    assert size.by_current(ordered) == [high, low]
-
-
-def test_a_failed_candidate_is_never_chosen():
-    low, high = outcome([100.0, 120.0]), outcome([200.0, 280.0])
-    low.failure = ("gbw", "tt 27 typ", 30.0)
-    assert size.by_current([low, high]) == [high]
-
-
 def test_counts_keep_the_offset_condition_whole():
     n5, n7, fingers = size.counts(8.2, 24.3, 4, Fraction(1, 4))
     assert Fraction(2 * 4 * n7, n5) / 4 == fingers
@@ -171,57 +150,62 @@ def test_our_corners_hold_each_worst_point_of_the_binding_rows():
         locked = tomllib.load(handle)["corner"]
     corners = {(c["process"], c["temp"], c.get("res", "typ")) for c in ours + locked}
     assert all(c.get("res", "typ") == c.get("cap", "typ") for c in ours + locked)
-    predictions = record()["predictions"]
+    # The points at the low supply have no corner of signoff until the crossing study gives them one.
+    predictions = {name: figures for name, figures in record()["predictions"].items() if len(name.split()) == 3}
     for name, sense in (("dc_gain_db", -1), ("gbw_mhz", -1), ("phase_margin_deg", -1), ("supply_current_ua", 1)):
         worst = max(predictions, key=lambda point: sense * predictions[point][name])
         process, temp, passives = worst.split()
         assert (process, int(temp), passives) in corners, f"{name} is worst at {worst}, which no corner runs"
 
 
-def run_size(tmp_path, targets_path, capsys):
+def run_size(tmp_path, targets_path, capsys, choices=RECORD):
     out = tmp_path / "miller_ota.toml"
     out.write_text("kept\n")
-    code = main(["size", "--targets", str(targets_path), "--tables", str(TABLES), "--out", str(out), "--jobs", "2"])
+    code = main(["size", "--targets", str(targets_path), "--tables", str(TABLES), "--out", str(out),
+                 "--choices", str(choices), "--jobs", "2"])
     assert out.read_text() == "kept\n"
     return code, capsys.readouterr().err
 
 
-def edited(tmp_path, old, new):
-    text = ONE.read_text()
+def edited(tmp_path, old, new, source=TARGETS, name="targets.toml"):
+    text = source.read_text()
     assert old in text
-    path = tmp_path / "targets.toml"
+    path = tmp_path / name
     path.write_text(text.replace(old, new))
     return path
 
 
-def test_a_target_no_candidate_meets_names_row_point_and_best(tmp_path, capsys):
+def test_choices_that_miss_a_target_name_row_point_and_figure(tmp_path, capsys):
     path = edited(tmp_path, "[targets.phase_margin]\nmargin = 5", "[targets.phase_margin]\nmargin = 40")
     code, said = run_size(tmp_path, path, capsys)
     assert code == 1
-    assert re.search(r"phase_margin at least 95 deg: no candidate meets it, the best reached [0-9.]+ deg at "
+    assert re.search(r"the choices miss phase_margin at least 95 deg: [0-9.]+ deg at "
                      r"(tt|ss|ff|sf|fs) -?[0-9]+ (bcs|typ|wcs)", said)
 
 
-def test_a_gbw_no_candidate_reaches_names_it(tmp_path, capsys):
-    path = edited(tmp_path, "[targets.gbw]\nmargin_percent = 1", "[targets.gbw]\nmargin_percent = 900")
-    code, said = run_size(tmp_path, path, capsys)
-    assert code == 1
-    assert re.search(r"gbw at least 400 MHz: no candidate meets it, the best reached [0-9.]+ MHz at ", said)
-
-
-def test_a_first_cut_that_cannot_be_sized_says_why(tmp_path, capsys):
-    path = edited(tmp_path, "gbw_mhz = [46.0]", "gbw_mhz = [400.0]")
-    code, said = run_size(tmp_path, path, capsys)
-    assert code == 1
-    assert "no candidate could be sized" in said and "GBW target of 400 MHz" in said
+@pytest.mark.parametrize("old, new, message", [
+    ("gbw_mhz = 46.0", "gbw_mhz = \"fast\"", "choices.gbw_mhz is not a number"),
+    ("gbw_mhz = 46.0\n", "", "the choices lack gbw_mhz"),
+    ("gbw_mhz = 46.0", "gbw_mhz = 46.0\nsecond_length = 1.5", "unknown second_length"),
+    ("[choices]", "[chosen]", "no [choices] table"),
+])
+def test_bad_choices_fail_and_leave_the_record(tmp_path, capsys, old, new, message):
+    choices = edited(tmp_path, old, new, RECORD, "choices.toml")
+    code, said = run_size(tmp_path, TARGETS, capsys, choices)
+    assert code == 1 and message in said
 
 
 @pytest.mark.parametrize("old, new, message", [
     ("[targets.gbw]", "[targets.gbw\n", "not valid TOML"),
-    ("[choices]", "[options]", "unknown key options"),
+    ("[search]", "[options]", "unknown key options"),
     ("margin_percent = 15", "margin_percent = 15\nmargin_pct = 15", "unknown key margin_pct"),
-    ("zero = [0.7]", "zero = [0.7]\nzeros = [1.0]", "unknown choice zeros"),
-    ("zero = [0.7]", "zero = 0.7", "choices.zero should be a list"),
+    ("zero = [0.5, 1.5]", "zero = [0.5, 1.5]\nzeros = [1, 2]", "unknown choice zeros"),
+    ("zero = [0.5, 1.5]", "zero = 0.5", "search.bounds.zero should be a list"),
+    ("zero = [0.5, 1.5]", "zero = [1.5, 0.5]", "search.bounds.zero runs from 1.5 down to 0.5"),
+    ("pair_length = [0.5, 2.0]", "pair_length = [0.6, 0.7]", "search.bounds.pair_length holds none"),
+    ("seed = 1", "seed = 0", "search.seed should be a whole number"),
+    ("budget = 20000", "budget = 2e4", "search.budget should be a whole number"),
+    ("keep = 5\n", "", "search lacks keep"),
     ("margin = 3", "margin = \"3\"", "is not a number"),
     ("margin = 3", "margin = -3", "negative margin"),
     ("[targets.dc_gain]", "[targets.dc_gain_at_hot]", "names no row"),
@@ -237,7 +221,8 @@ def test_missing_targets_file_fails(tmp_path, capsys):
     assert code == 1 and "no such targets file" in said
 
 
-def test_the_committed_record_is_what_naspole_size_writes(tmp_path, capsys):
+def test_the_committed_record_is_what_naspole_size_writes_from_its_choices(tmp_path, capsys):
+    """DR17: the record keeps its choices, and CI writes the same sizes and predictions from them in seconds."""
     out = tmp_path / "miller_ota.toml"
-    assert main(["size", "--tables", str(TABLES), "--out", str(out)]) == 0
+    assert main(["size", "--tables", str(TABLES), "--out", str(out), "--choices", str(RECORD)]) == 0
     assert out.read_text() == RECORD.read_text(), "run `make size` and commit sizing/miller_ota.toml"

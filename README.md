@@ -204,15 +204,17 @@ Figures per width are per um of the finger the sweep used. Cgg includes the gate
 
 ## Sizing
 
-`naspole size` (or `make size`) sizes the OTA for the targets in `sizing/miller_ota.targets.toml`. Each target names a row of the specification and the margin that the sizing's predictions keep inside the row's bound at all 45 grid points of `naspole predict`, or at tt where the file says so. The file also holds the grid of design choices: Cc, the pair's and the mirror's gm/ID, the length of each group, the second pole, the place of the zero, the bias current, the GBW that gm1 aims at and a bypass capacitor on `pbias`, which the grid leaves out. Every combination is one candidate. The command sizes each candidate in the order of the architecture, predicts it, draws the ones that meet every target with the layout script, and writes the one with the least supply current at its worst grid point. It prints how many candidates it tried and why the rest failed, grouped by row, and a target that no candidate meets stops it with the row, the grid point and the best figure reached, leaving the record as it was. `doc/sizing.md` gives the steps, the margins and the attempts.
+`naspole size` (or `make size`) writes the sizing record from the design choices that the record keeps: Cc, the pair's and the mirror's gm/ID, the length of each matched group, the second pole, the place of the zero, the bias current, the GBW that gm1 aims at and a bypass capacitor on `pbias`. It sizes the devices in the order of the architecture, predicts them at all 47 grid points of `naspole predict`, holds them to the targets in `sizing/miller_ota.targets.toml`, draws them with the layout script and writes the record in about 6 s. Each target names a row of the specification and the margin that the predictions keep inside the row's bound at every grid point, or at tt where the file says so. A target that the choices miss stops it with the row, the grid point and the figure, leaving the record as it was. `naspole size --choices FILE` sizes the choices of another record or the first candidate of a candidates file.
 
-The committed record keeps the wanted margins of gain (3 dB), phase margin (5 deg), supply current (15 percent) and offset sigma (1.8 mV as signoff reads it) in its predictions, and holds the systematic offset to 0.3 mV. It keeps only 7.8 percent of GBW margin, not 15, and it misses the sizing's slew and settling targets. These misses stand in `signoff/pending`. `tests/test_size.py` fails when the committed record differs from a fresh `naspole size` on the tables that CI builds.
+`naspole search` searches the choices outside CI with scipy's differential evolution, a fixed seed and a budget of point predictions, both in the targets file. It prints how many candidates it tried and why the rest failed, by the first row each one missed or by headroom at the low supply, and writes its best candidates to `sizing/miller_ota.candidates.toml`. `doc/sizing.md` gives the steps, the search, its aim, the margins and the attempts.
+
+The committed record keeps the wanted margins of gain (3 dB), phase margin (5 deg), supply current (15 percent) and offset sigma (1.8 mV as signoff reads it) in its predictions, and holds the systematic offset to 0.3 mV. It keeps only 7.8 percent of GBW margin, not 15, and it misses the sizing's slew and settling targets. These misses stand in `signoff/pending`. `tests/test_size.py` fails when the committed record differs from a fresh `naspole size` of its own choices on the tables that CI builds.
 
 `signoff/miller_ota.toml` adds three corners of our own to the eight locked ones: ss at 125 degC with typical passives and ff at 27 degC with both passives at bcs, where the first resize predicted the least GBW and phase margin, and sf at 125 degC with both at bcs, where the hand-sized OTA had its least gain (DR8). The present sizes are predicted worst for GBW at ss_hot_rlow, a locked corner, and for phase margin at ff_room_rlow.
 
 ## Predictions
 
-`naspole predict` (or `make predict`) reads the sizing record and the tables and prints the predicted supply current, dc gain, GBW, phase margin, second pole, zero, slew on each edge, offset sigma, input noise at 1 MHz, supply rejection at 1 MHz, common-mode rejection at 1 kHz and settling on each edge at 45 grid points, the five processes at -40, 27 and 125 degC with both passives at bcs, typ and wcs. It also names the worst grid point of each figure. `doc/prediction_model.md` explains the model. On the tables of the timed 8-core CI run below it took 3.9 s for the whole grid on one core.
+`naspole predict` (or `make predict`) reads the sizing record and the tables and prints the predicted supply current, dc gain, GBW, phase margin, second pole, zero, slew on each edge, offset sigma, input noise at 1 MHz, supply rejection at 1 MHz, common-mode rejection at 1 kHz and settling on each edge at 47 grid points, the five processes at -40, 27 and 125 degC with both passives at bcs, typ and wcs at 1.2 V, and ss -40 wcs and ff 125 bcs at 1.08 V. It also names the worst grid point of each figure. `doc/prediction_model.md` explains the model. On the tables of the timed 8-core CI run below it took 3.9 s for the 45 points at 1.2 V on one core.
 
 `naspole report` (or `make report`, which `make` runs after the sign-off) sets each prediction beside the figure that the last `signoff run` measured for it, at tt and at every other corner of the run, on the netlist extracted with wire resistance. The gains in dB are compared in V/V, and the systematic offset against its row's bound. A figure more than 25 percent off at tt is a miss, and `make test` fails where a miss has no row `naspole:report:FIGURE` in `signoff/pending`. `doc/report.md` explains the errors and the largest ones at the corners. These are its rows at tt and its last lines after the CI run below, at commit 9482e4e.
 
@@ -252,13 +254,13 @@ On a fresh machine these two commands are all that is needed:
     make        # size, stamp, netlist, draw and sign off the OTA on the default specification, then print the report
     make test   # sweep the device tables, run the tests, sign off the OTA without stamping and check the report
 
-Both make a virtual environment in `build/venv`. `make test` leaves the committed schematics alone, because a test compares them with a fresh stamp, and fails where the report finds a miss at tt without its row in `signoff/pending`. `.ci/run` installs the Debian packages it needs, makes a `~/.xschem` folder for xschem, calls `make test` and prints `signoff/pending`.
+Both make a virtual environment in `build/venv` and install the Python packages of `pyproject.toml` there from the registry: sympy, numpy, matplotlib, scipy (for `naspole search`) and pytest. `make test` leaves the committed schematics alone, because a test compares them with a fresh stamp, and fails where the report finds a miss at tt without its row in `signoff/pending`. `.ci/run` installs the Debian packages it needs, makes a `~/.xschem` folder for xschem, calls `make test` and prints `signoff/pending`.
 
 ## Repository
 
 | folder | contents |
 |---|---|
-| naspole/ | the Python package (equation engine, device tables and lookups, predictions, sizing, stamp, the loop bench's fit, the pole-zero analysis, the report, our own ngspice runs, sense check, command line) |
+| naspole/ | the Python package (equation engine, device tables and lookups, predictions, sizing, the search of the choices, stamp, the loop bench's fit, the pole-zero analysis, the report, our own ngspice runs, sense check, command line) |
 | sizing/ | the sizes of every device |
 | xschem/ | schematics, symbols and testbenches with their netlist rules |
 | layout/ | the KLayout layout script and its make rule |

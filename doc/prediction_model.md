@@ -1,6 +1,6 @@
 # The prediction model
 
-`naspole predict` reads a sizing record and predicts the OTA's figures at 45 grid points, the five processes at -40, 27 and 125 degC, each with both passives at bcs, typ and wcs. It reads only the tables that `naspole tables --sizes` builds, and names the worst grid point of each figure. The sizing engine of the next release will search with this model, so the model first has to match ngspice on the OTA we have. This note explains it as a colleague would walk through it.
+`naspole predict` reads a sizing record and predicts the OTA's figures at 47 grid points: the five processes at -40, 27 and 125 degC, each with both passives at bcs, typ and wcs, at the core's 1.2 V, and ss at -40 degC with wcs passives and ff at 125 degC with bcs passives at 1.08 V (DR14). Each point sets its own supply for the bias cell, the operating point and the slew. It reads only the tables that `naspole tables --sizes` builds, and names the worst grid point of each figure. The sizing engine of the next release will search with this model, so the model first has to match ngspice on the OTA we have. This note explains it as a colleague would walk through it.
 
 ## Tables
 

@@ -1,10 +1,10 @@
 # Sizing the OTA
 
-`naspole size` writes `sizing/miller_ota.toml`. It reads its targets and its grid of design choices from `sizing/miller_ota.targets.toml` and the row limits from `signoff/miller_ota.limits.toml`, sizes one candidate for each point of the grid, predicts each with the model of `doc/prediction_model.md`, and writes the candidate with the least supply current at its worst grid point among those that meet every target. `make size` runs it on the tables of `make tables`.
+`naspole size` writes `sizing/miller_ota.toml` from the design choices that the record itself keeps (or from `--choices FILE`). It sizes the devices from those choices in the order of the architecture, predicts them at every grid point with the model of `doc/prediction_model.md`, holds them to the targets of `sizing/miller_ota.targets.toml`, whose bounds come from `signoff/miller_ota.limits.toml`, draws them for their area and writes the record. It takes about 6 s on 8 cores, so CI and the offset_mirror fault's copy run it (DR17). `naspole search` looks for better choices outside CI and writes its best candidates to `sizing/miller_ota.candidates.toml`, which the next step measures in signoff.
 
 ## The structure every candidate shares
 
-The PMOS sources M5 and M7 and the bias mirror M14 and M15 are units of one device, a 2 um finger of the candidate's source length, and M14 and M15 are one unit each. So the tail carries n5 times the bias current and the second stage n7 times, both exact counts. M3, M4 and M6 use 9 um fingers and the pair 8.75 um fingers, which the tables hold. M12, M13 and the start-up devices keep their hand-picked sizes, and RB is as long as the bias current asks.
+The PMOS sources M5 and M7 and the bias mirror M14 and M15 are units of one device, a 2 um finger of the candidate's source length, and M14 and M15 are one unit each. So the tail carries n5 times the bias current and the second stage n7 times, both exact counts. M3, M4 and M6 use 9 um fingers and share one length, and the pair uses 8.75 um fingers, which the tables hold. M12, M13 and the start-up devices keep their hand-picked sizes, and RB is as long as the bias current asks.
 
 ## The steps
 
@@ -13,24 +13,61 @@ The steps follow the section Sizing of the architecture. The bias cell comes fir
 1. Cc from the choice `compensation_pf`, as a square cmim of that capacitance at tt.
 2. RB from the choice `bias_ua`, by solving the beta multiplier on the tt tables for the length that gives that current.
 3. gm1 = 2 pi GBW Cc for the choice `gbw_mhz`, and the tail from gm1 and the pair's gm/ID (`pair_gm_id`). The pair's width comes from the current density at that gm/ID in the tables, in whole fingers.
-4. gm6 from the second pole (`second_pole` times GBW), counting the gate of M6 on n1 and the gate of M1 on out, found by iteration. I6 is gm6 over the mirror's gm/ID (`mirror_gm_id`), and M3 and M4 get their width at that gm/ID.
-5. n5 and n7 as whole units near the tail and I6, chosen so that M6 has a whole number of fingers under the offset condition of the notes, (W/L)6 / (W/L)4 = 2 (W/L)7 / (W/L)5. The record writes M6 from that condition applied to the written M4, M5 and M7, so the condition holds exactly in the committed sizes.
+4. gm6 from the second pole (`second_pole` times GBW), counting the gate of M6 on n1 and the gate of M1 on out. M6 shares the mirror's length, so its gate grows with gm6 and the wanted gm6 = a + b gm6 solves in closed form. Where b reaches 1, no gm6 gives that pole, and we take b = 0.9, so that the candidate misses by its phase margin and not by an error of the procedure. I6 is gm6 over the mirror's gm/ID (`mirror_gm_id`), and M3 and M4 get their width at that gm/ID.
+5. n5 and n7 as whole units near the tail and I6, chosen so that M6 has a whole number of fingers under the offset condition of the notes, (W/L)6 / (W/L)4 = 2 (W/L)7 / (W/L)5. If no counts near the wanted ones give whole fingers, the window opens down to one unit of M5, which always does. The record writes M6 from that condition applied to the written M4, M5 and M7, so the condition holds exactly in the committed sizes.
 6. Rz = 1/gm6 + 1/(2 pi zero GBW Cc), with gm6 from the tt operating point and the zero's place from the choice `zero`.
 7. One correction of gm1: the candidate is predicted at the three points where a first cut's GBW is least (fs -40 wcs, ss -40 wcs and ss 125 wcs), and gm1 is scaled so that the least of them lands 3 percent above the aim, within 0.7 to 1.5 times.
 
-Lengths are choices of the grid (`pair_length`, `mirror_length`, `source_length` and `second_length` for M6). The choice `bypass_pf` adds a bypass capacitor Cb from pbias to vdd as a square cmim where it is above 0. The grid holds only 0, because a Cb lengthens the settling in `doc/prediction_model.md`, and the schematic has no place for one yet.
+Lengths are the choices `pair_length`, `mirror_length` (M3, M4 and M6) and `source_length` (M5, M7, M14 and M15). The choice `bypass_pf` adds a bypass capacitor Cb from pbias to vdd as a square cmim where it is 0.1 pF or more. The committed choices hold none, because a Cb lengthens the settling in `doc/prediction_model.md`, and the schematic has no place for one yet.
+
+## The grid and the headroom
+
+A candidate is predicted first at eight screening points (ff 125 bcs, sf 125 bcs, fs -40 wcs, ss -40 wcs, ss 125 wcs, tt, and ss -40 wcs and ff 125 bcs at 1.08 V), and over all 47 grid points only once it meets every target there. The two points at 1.08 V are 10 percent under the core's supply (DR14 of the design review). Every target holds there at the 0.3 V common mode. Where the pair's VSG puts the tail node above the supply, in the follower at 0.3 V or while the rising output slews through the step, the model raises a headroom error and the candidate fails by headroom. That bounds the pair's gm/ID from below, at the point where the headroom runs out, rather than by a fixed range. The settling is predicted only at tt while searching, where its target reads it, and at every point for the record.
+
+The systematic offset is predicted from the tables' currents at the real drain voltages of M3, M4, M5 and M7, and held to 0.3 mV at every point (DR15). Short lengths raise it, because those drain voltages differ, and the offset condition on W/L alone would predict zero.
 
 ## The search
 
-Each candidate is predicted first at six screening points (ff 125 bcs, sf 125 bcs, fs -40 wcs, ss -40 wcs, ss 125 wcs and tt), and over all 45 grid points only once it meets every target there. The candidates that meet every target are drawn by the layout script, from the least current up, until one draws within the area target. The settling is predicted only at tt during the search, where its target reads it, and at every point for the written record.
+`naspole search` runs scipy's differential evolution over the eleven choices, each between the bounds of the `[search]` table in the targets file, with a fixed seed. Every candidate's choices are rounded before it is sized: each length to the nearest of the lengths that `naspole tables --targets` sweeps, Cc and the zero to 0.01, the gm/IDs, the bias current, the GBW aim and Cb to 0.1 of their units. So what is predicted is what is drawn, and a rounded candidate is predicted once however often the evolution proposes it. The budget is a count of point predictions, 20000 in the targets file. A candidate may take the three points of the gm1 correction and the whole grid, 50 predictions, so the search starts a candidate only while 50 more fit in the budget. Before the first prediction the search checks that the tables hold every gm/ID bound at every length it may choose, and fails with the bound and the length where they don't.
 
-The committed grid has 512 candidates. `naspole size` prints how many it tried and why the rest failed, grouped by the first row each one missed. On the tables of the CI run of the README, at commit 9482e4e, it took 51.3 s of wall time and 6.4 CPU-minutes on the idle 8-core machine. That is under a minute, but not well under it as we wanted.
+The search maximises the figure of merit GBW times 2 pF over the supply current, at the grid point where it is least, and subtracts a penalty of 10000 MHz pF/mA for each unit of relative miss of any target at any predicted point. The merit is what the specification trades: the supply monitor's current against the GBW it buys. Taken at its worst point it rewards a design that keeps its speed where its current is least useful, which the least current at the worst point alone did not, and it is the figure by which the work item compares the hand-sized OTA (698 MHz pF/mA at tt, 408 at its worst corner). A candidate that meets every target is then predicted over the grid with its settling, drawn, and kept if it meets the area target. The search prints its count of failures by cause, the first row each candidate missed or headroom, and writes the best `keep` candidates with their choices and their worst predicted figure of each target.
+
+## Slew at the cold corners
+
+Slew at the cold corners follows the tail's share of the beta multiplier's current. In the present record's predictions the bias current is 3.82 uA at ss -40 wcs and 9.16 uA at ff 125 bcs, 2.40 times more, and the tail carries 22.6 and 54.3 uA. The rising edge needs I5 of at least 20 V/us times Cc plus Cgd6 at ss_cold, where Cc is 1.10 times its typical value. The second stage needs I7 of at least 20 V/us times CL plus Cc plus the gate of M1, about 20 V/us times (2.35 pF + 1.10 Cc).
+
+| Cc (typ) | I5 at ss_cold for 20 V/us | I7 at ss_cold for 20 V/us | least supply at ff_hot |
+|---|---|---|---|
+| 1.0 pF | 23 uA | 69 uA | 239 uA |
+| 1.35 pF | 31 uA | 77 uA | 276 uA |
+| 1.7 pF | 38 uA | 84 uA | 313 uA |
+
+The last column is 2.40 times the sum of both currents and two bias branches of 3.82 uA. So slew alone fits 340 uA at ff_hot with any of these. The present record needs 104 uA in M7 at ss_cold for its second pole at 1.5 times its GBW aim, more than slew asks, and the tail must grow from 22.6 to 31 uA at Cc of 1.35 pF: the total at ff_hot would be 2.40 times (31 + 104 + 7.6) uA, 342 uA. A tail that large at the same gm1 needs the pair at a lower gm/ID, about 12 against 16, which raises its VSG and spends the headroom of the low supply. Within 340 uA at ff_hot the tail and M7 may carry 134 uA together at ss_cold. With Cc of 1.0 pF that leaves M7 up to 111 uA beside a tail of 23 uA, and with 1.35 pF only 103 uA beside 31 uA. So the choices that can meet 20 V/us at ss_cold within 340 uA at ff_hot have a small Cc and a second pole that M7 reaches with about 100 uA at ss_cold, that is a lower GBW aim or second_pole than the present record's, and a pair gm/ID low enough to carry the tail at that gm1. The targets file holds no slew target, so the search finds this trade only through the merit.
+
+## The candidates
+
+We ran `naspole search --jobs 8` (`make search`) on the tables of `make tables` with the targets file's seed of 1 and budget of 20000. It tried 1495 candidates in 18551 point predictions and took 266 s of wall time and 30.2 CPU-minutes on the idle 8-core machine. 31 met every target at the screening points and over the grid. The rest failed first by dc_gain (1035), phase_margin (280), gbw (84), headroom at the low supply (32), supply_current (32) and offset_sigma (1). No candidate failed inside the design procedure. The five best by merit are in `sizing/miller_ota.candidates.toml`, beside the present record and the hand-sized OTA. The lengths are those of the pair, of M3, M4 and M6, and of the PMOS sources.
+
+| design | Cc | pair gm/ID | lengths | GBW aim | Cb | least gain | least GBW | least phase margin | most current | merit at tt / worst, MHz pF/mA | area |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| candidate 1 | 1.37 pF | 19.4 | 0.75, 1, 3 um | 43.2 MHz | none | 53.06 dB | 49.4 MHz | 63.0 deg | 224 uA | 953 / 551 | 5058 um2 |
+| candidate 2 | 1.46 pF | 19.4 | 0.75, 1, 3 um | 41.1 MHz | 0.1 pF | 53.06 dB | 50.3 MHz | 63.6 deg | 222 uA | 986 / 550 | 5160 um2 |
+| candidate 3 | 1.31 pF | 18.4 | 0.75, 1.25, 3 um | 42.3 MHz | 0.1 pF | 53.38 dB | 46.8 MHz | 61.8 deg | 224 uA | 886 / 504 | 5151 um2 |
+| candidate 4 | 1.38 pF | 18.9 | 0.75, 1, 3 um | 42 MHz | 1.9 pF | 53.03 dB | 43.6 MHz | 60.9 deg | 232 uA | 871 / 502 | 4575 um2 |
+| candidate 5 | 1.69 pF | 19.9 | 0.75, 1, 3 um | 41.7 MHz | 0.1 pF | 53.20 dB | 43.6 MHz | 70.2 deg | 222 uA | 880 / 493 | 5406 um2 |
+| present record, predicted | 1.35 pF | 16 | 1, 1.5, 2 um | 46 MHz | none | 53.20 dB | 43.1 MHz | 61.3 deg | 321 uA | 607 / 315 | 4370 um2 |
+| present record, signoff | | | | | | 52.96 dB | 43.9 MHz | 57.9 deg | 322 uA | 613 / 321 | 4370 um2 |
+| hand-sized OTA of 40170aa, signoff | | | | | | | 48.5 MHz | 61.4 deg | 299 uA | 698 / 408 | |
+
+The candidates' figures are predictions over all 47 grid points, the present record's signoff figures come from the CI run of the README at commit 9482e4e, and the hand-sized OTA's are those that the work item for this search gives from `signoff sim` on its extracted netlists at the eight locked corners. The candidates draw no Cb yet, so the area of a candidate with one leaves it out.
+
+Every candidate predicts more GBW at about 30 percent less current than the present record, and a merit above the hand-sized OTA's, and all but candidate 4 predict more phase margin. The search leans to a short pair at a high gm/ID and long PMOS sources. None beats the present record on every target: the best keeps less gain margin (53.06 against 53.20 dB) and draws larger (5058 against 4370 um2). So the committed sizes stay, and the next step measures the candidates in signoff, where the layout takes about 3 deg of phase margin that the model does not see.
 
 ## The margins
 
 Each target names a row and a margin inside its bound. The offset sigma's bound is taken as signoff reads it: the sigma of 40 samples lies below 1.183 times the expectation with 95 percent probability (the chi-square quantile of 39 degrees of freedom), so the model's expectation is multiplied by 1.183 before it is held to 1.8 mV.
 
-| row | wanted margin | margin in the targets file | chosen candidate's worst prediction |
+| row | wanted margin | margin in the targets file | present record's worst prediction |
 |---|---|---|---|
 | dc_gain | 3 dB | 3 dB | 53.20 dB at ff 125 bcs |
 | gbw | 15 percent | 1 percent | 43.11 MHz at ss 125 bcs |
@@ -38,7 +75,7 @@ Each target names a row and a margin inside its bound. The offset sigma's bound 
 | supply_current | 15 percent | 15 percent | 320.6 uA at ff 125 bcs |
 | offset_sigma | at most 1.8 mV as signoff reads it | 0.7 mV | 1.633 mV at ff -40 typ |
 | offset_systematic | | 0.2 mV | 0.175 mV at ss 125 bcs |
-| slew | at least 20 V/us at every point | none | 13.87 V/us at ss -40 wcs |
+| slew | at least 20 V/us at every point | none | 10.29 V/us at ss -40 wcs 1.08V, 13.87 at ss -40 wcs |
 | settling | at most 50 ns at tt | none | 59.16 ns at tt |
 | psrr, cmrr, noise | the row at tt | the row at tt | 59.99 dB, 75.78 dB, 16.96 nV/rtHz |
 | area | | the row | 4370 um2 drawn |
