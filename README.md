@@ -270,11 +270,11 @@ Both make a virtual environment in `build/venv` and install the Python packages 
 
 ## CI time
 
-We timed `bash .ci/run` with an empty HOME on a clean clone at commit 9482e4e on this 8-core machine, with the tables built from source, once with all eight cores and once held to two with `taskset -c 0,1`. Both ended with `SIGNOFF PASS` and the report without a miss.
+We timed `bash .ci/run` with an empty HOME on a clean clone at commit 9d4ead9 on this 8-core machine, with the tables built from source, once with all eight cores and once held to two with `taskset -c 0,1`. Both ended with `SIGNOFF PASS` and the report without a miss.
 
 | cores | wall time | CPU time |
 |---|---|---|
-| 8 | 257 s | 24.3 minutes |
-| 2 | 630 s | 18.7 minutes |
+| 8 | 204 s | 16.1 minutes |
+| 2 | 437 s | 13.2 minutes |
 
-This release adds the model's checks at five corners to the tests, with a run of the loop bench and an op that reads every device's capacitances. The budget is 45 minutes on two cores.
+CI is faster than at 9482e4e (257 s on 8 cores, 630 s on two), because `naspole size` in the tests and in the offset_mirror fault's copy now writes the record from its choices in seconds instead of searching a grid. The search itself runs outside CI. The budget is 45 minutes on two cores.
