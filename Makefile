@@ -11,7 +11,7 @@ BENCHES := $(patsubst xschem/tb_%.sch,build/benches/%.spice,$(wildcard xschem/tb
 GDS := build/gds/miller_ota.gds
 TABLES := build/tables/.built
 
-.PHONY: all test size search stamp views pytest tables predict signoff report clean
+.PHONY: all test size search measure stamp views pytest tables predict signoff report clean
 .DELETE_ON_ERROR:
 
 all: size
@@ -59,6 +59,10 @@ size: $(TABLES)
 # The search of the design choices, outside CI. It writes sizing/miller_ota.candidates.toml.
 search: $(TABLES)
 	$(PY) -m naspole.cli search
+
+# The search's best candidates through every bench of signoff, each in its own copy, outside CI.
+measure: $(TABLES)
+	$(PY) -m naspole.measure
 
 predict: $(TABLES)
 	$(PY) -m naspole.cli predict

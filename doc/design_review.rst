@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This is the project's table of the findings in *Design review of the plan* (DR1 to DR7, DR8 to DR13 of its second round, and DR14, DR15, DR17 and DR18 of its third) and of the cases in *Cases from a second review of the plan* that held for our design. Figures named "CI run" come from the ``signoff run`` inside the timed ``.ci/run`` of the README. Figures named "scratch run" come from ngspice runs made while picking the sizes or probing a case, on a plain netlist or a copy of the schematic netlist, and are not in the repository.
+This is the project's table of the findings in *Design review of the plan* (DR1 to DR7, DR8 to DR13 of its second round, and DR14 to DR18 of its third) and of the cases in *Cases from a second review of the plan* that held for our design. Figures named "CI run" come from the ``signoff run`` inside the timed ``.ci/run`` of the README. Figures named "scratch run" come from ngspice runs made while picking the sizes or probing a case, on a plain netlist or a copy of the schematic netlist, and are not in the repository.
 
 Findings of the first review
 ----------------------------
@@ -118,6 +118,11 @@ Findings of the third round
      - serious
      - The model predicts the offset as (I4 - I3)/gm2 from the tables' currents at the real drain voltages, and the targets hold it to 0.3 mV at every grid point, the low supply included. M4 and M6 share one length and M5 and M7 another, so the notes' condition holds as written.
      - ``tests/test_size.py``, with a case just inside and just past 0.3 mV on each side, and the offset_systematic row at every corner in CI
+   * - DR16
+     - a candidate measured only at its predicted worst points can miss at the true worst corner
+     - serious
+     - ``naspole.measure`` (``make measure``, outside CI) sizes each of the search's best candidates into its own copy of the project, stamps, netlists and draws it there, and runs signoff's DRC, LVS, extraction and every bench at every corner of the configuration. It holds the figures to the measured targets of the targets file, and the candidate to commit is the one that meets every target with the largest least margin. The first loop stopped before any figure: the layout script drew each of the four best candidates with n1 open or shorted to vss, and LVS failed, which the script now mends (``doc/sizing.md``). The committed candidate meets every measured target but the gain's 53 dB (52.75 dB at ff_hot), which ``signoff/pending`` lists as naspole:size:gain_margin.
+     - ``tests/test_measure.py``, which holds the judge to each bound just inside and just past it, picks the worst corner in both orders and refuses to judge a layout that fails DRC, LVS or extraction
    * - DR17
      - a search inside CI could pass the CI budget on two cores
      - serious
@@ -126,7 +131,7 @@ Findings of the third round
    * - DR18
      - a small Cb on pbias lengthens the settling, and a Cb must be charged at start-up
      - minor
-     - The model takes Cb, and ``doc/bypass_study.py`` drew 0.5 to 4 pF into the schematic at tt and ss_cold. Every value lengthened the settling, so the grid of the record holds none. The start-up with a Cb is not checked, because no Cb is drawn.
+     - The model takes Cb, and ``doc/bypass_study.py`` drew 0.5 to 4 pF into the schematic at tt and ss_cold. Every value lengthened the settling, so the search's bounds hold Cb at zero and no candidate has one. The start-up with a Cb is not checked, because no Cb is drawn.
      - the table of ``doc/prediction_model.md``
 
 Cases of the second review

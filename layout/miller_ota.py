@@ -491,8 +491,15 @@ def draw():
     spine = sinks.y(spine_level)
     m4_drain = sinks.stripe_x("n1")[0]
     tab = snap(plate.left - 1.5)
+    # The drop from the pair keeps clear of the vss joint on Metal3 up the sinks ring's right side,
+    # and a wide pair puts it right of the drain of M4, so the spine runs on to meet it.
+    clear = [x for x in pair.stripe_x("n1") if x <= sinks_ring.side("right") - 0.8]
+    if not clear:
+        raise DrawingError("the floorplan no longer fits these sizes: every n1 row of the pair lies over the vss joint")
+    x = clear[-1]
     canvas.wire(M2, [(m4_drain, n1_landing[2]), (m4_drain, spine), (tab, spine)])
-    x = pair.stripe_x("n1")[-1]
+    if x > m4_drain:
+        canvas.wire(M2, [(m4_drain, spine), (x, spine)])
     canvas.via(x, n1_track[2], 1, 2)
     canvas.wire(M3, [(x, n1_track[2]), (x, spine)])
     canvas.via(x, spine, 1, 2)

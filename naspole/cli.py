@@ -2,9 +2,15 @@
 
 import argparse
 import importlib.util
+import os
 import sys
 import time
 from pathlib import Path
+
+# The sizing and the search fill the cores with their own workers, so each runs one BLAS thread.
+# This must come before numpy is first imported.
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+os.environ.setdefault("OMP_NUM_THREADS", "1")
 
 from naspole.equations.examples_pairs import cc_ce, ce
 from naspole.equations.examples_two_stage import two_stage, two_stage_zero
@@ -36,6 +42,7 @@ def main(argv=None):
     size_parser.add_argument("--out", default="sizing/miller_ota.toml", help="sizing record (default: %(default)s)")
     size_parser.add_argument("--choices", default=None,
                              help="record or candidates file whose choices to size (default: the --out record)")
+    size_parser.add_argument("--rank", type=int, default=1, help="the candidate of a candidates file (default: 1)")
     size_parser.add_argument("--jobs", type=int, default=None,
                              help="worker processes (default: the CPUs this process may use)")
     search_parser = commands.add_parser("search", help="search the design choices and write the best candidates")
@@ -144,7 +151,7 @@ def size(arguments) -> int:
     choices = Path(arguments.choices or arguments.out)
     try:
         outcome, targets, factor = size_record(Path(arguments.targets), Path(arguments.limits), Path(arguments.tables),
-                                               choices, arguments.jobs)
+                                               choices, arguments.jobs, arguments.rank)
         write(outcome, Path(arguments.out))
     except (SizeError, PredictError) as error:
         print(f"naspole size: error: {error}", file=sys.stderr)

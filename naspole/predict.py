@@ -16,7 +16,7 @@ import numpy as np
 from naspole.devices import passives
 from naspole.devices.bias import Bias, beta_multiplier
 from naspole.devices.lookup import RangeError
-from naspole.devices.tables import NMOS, PMOS, Device, ModelError, Point, State, Tables, root
+from naspole.devices.tables import NMOS, PMOS, VDD, Device, ModelError, Point, State, Tables, root
 from naspole.equations import miller
 from naspole.poles import PoleError, lowest_zero, open_loop, second_pole, without_doublets
 from naspole.stamp import StampError, read_sizes
@@ -128,25 +128,27 @@ class OperatingPoint:
     rz: float
 
 
-def operating_point(devices: dict[str, Device], tables: Tables) -> OperatingPoint:
+def operating_point(devices: dict[str, Device], tables: Tables, level: float = COMMON_MODE,
+                    bias: Bias | None = None) -> OperatingPoint:
+    """Every device at its bias in unity feedback with the inputs at level, the bias cell solved unless given."""
     point = tables.point
-    bias = beta_multiplier(devices, tables)
+    bias = bias or beta_multiplier(devices, tables)
     d = devices
     vsg = bias.vsg14
     vdd = point.vdd
-    second = tables.current(d["M7"], vsg, vdd - COMMON_MODE)
-    n1 = tables.vgs(d["M6"], second, COMMON_MODE)
+    second = tables.current(d["M7"], vsg, vdd - level)
+    n1 = tables.vgs(d["M6"], second, level)
 
     # The tail's drain voltage depends on the pair's VSG, which depends on the tail current.
-    tail_node = COMMON_MODE + 0.5
+    tail_node = level + 0.5
     for _ in range(100):
         if tail_node >= vdd:
-            raise HeadroomError(f"{point.name}: the tail node would sit at {tail_node:.3g} V, with no headroom "
-                                f"for M5 under the {vdd:g} V supply")
+            raise HeadroomError(f"{point.name}: with the inputs at {level:g} V the tail node would sit at "
+                                f"{tail_node:.3g} V, with no headroom for M5 under the {vdd:g} V supply")
         tail = tables.current(d["M5"], vsg, vdd - tail_node)
         vgs3 = tables.diode(d["M3"], tail / 2)
         vsg1 = tables.vgs(d["M1"], tail / 2, tail_node - vgs3)
-        following = COMMON_MODE + vsg1
+        following = level + vsg1
         if abs(following - tail_node) < 1e-7:
             break
         tail_node = following
@@ -159,8 +161,8 @@ def operating_point(devices: dict[str, Device], tables: Tables) -> OperatingPoin
         "M3": tables.state(d["M3"], vgs3, vgs3),
         "M4": tables.state(d["M4"], vgs3, n1),
         "M5": tables.state(d["M5"], vsg, vdd - tail_node),
-        "M6": tables.state(d["M6"], n1, COMMON_MODE),
-        "M7": tables.state(d["M7"], vsg, vdd - COMMON_MODE),
+        "M6": tables.state(d["M6"], n1, level),
+        "M7": tables.state(d["M7"], vsg, vdd - level),
     }
     currents = {
         "M1": tail / 2, "M2": tail / 2, "M3": tail / 2, "M4": tail / 2, "M5": tail,
@@ -173,7 +175,7 @@ def operating_point(devices: dict[str, Device], tables: Tables) -> OperatingPoin
     except RangeError as error:
         raise PredictError(f"Cc or Rz at {point.name}: {error}") from None
     nodes = {"pbias": vdd - vsg, "nbias": bias.vgs13, "tail": tail_node, "mirror": vgs3, "n1": n1,
-             "out": COMMON_MODE}
+             "out": level}
     return OperatingPoint(bias, states, currents, nodes, tail, second, cc, rz)
 
 
@@ -341,6 +343,12 @@ class Figures:
     cmrr_db: float
     settle_rise_ns: float
     settle_fall_ns: float
+    step_gain_db: float
+
+    @property
+    def merit(self) -> float:
+        """GBW times the 2 pF load over the supply current, in MHz pF/mA."""
+        return self.gbw_mhz * LOAD_F * 1e12 / (self.supply_current_ua * 1e-3)
 
 
 def crossing(network: Network) -> tuple[float, float]:
@@ -451,12 +459,17 @@ def step_response(network: Network, slew_vus: float, times: np.ndarray) -> np.nd
     a, b = to_modes @ (inverse_c @ system.g), to_modes @ (inverse_c @ system.c)
     lam = eigenvalues[:, None]
     during = np.minimum(times, ramp)[None, :]
-    grown = np.expm1(lam * during)
-    # On the ramp u = rate t and u' = rate.
-    z = rate * (a[:, None] * (grown - lam * during) / lam**2 + b[:, None] * grown / lam)
-    after = np.maximum(times - ramp, 0)[None, :]
-    z = np.exp(lam * after) * z + a[:, None] * STEP_V * np.expm1(lam * after) / lam
-    return (modes[system.names.index("out")] @ z).real
+    with np.errstate(over="ignore", invalid="ignore"):
+        grown = np.expm1(lam * during)
+        # On the ramp u = rate t and u' = rate.
+        z = rate * (a[:, None] * (grown - lam * during) / lam**2 + b[:, None] * grown / lam)
+        after = np.maximum(times - ramp, 0)[None, :]
+        z = np.exp(lam * after) * z + a[:, None] * STEP_V * np.expm1(lam * after) / lam
+        output = (modes[system.names.index("out")] @ z).real
+    # A network whose modes span too many decades overflows here, and its settling is not predicted.
+    if not np.all(np.isfinite(output)):
+        raise PredictError("the follower's step response overflows in its modal form")
+    return output
 
 
 def settling(network: Network, slew_vus: float) -> float:
@@ -550,6 +563,27 @@ def systematic_offset(op: OperatingPoint) -> float:
     return (m["M4"].id - m["M3"].id) / m["M2"].gm
 
 
+# The levels of the tran bench's step, at which the follower's DC loop gain is read.
+STEP_LEVELS = (COMMON_MODE, COMMON_MODE + STEP_V / 2, COMMON_MODE + STEP_V)
+
+
+def step_gain(devices: dict[str, Device], tables: Tables, op: OperatingPoint) -> float:
+    """The least DC loop gain in dB of the follower held at the step's levels, as the tran bench reads it.
+
+    Near the top level the tail node leaves M5 little drain voltage, which is where the step's gain
+    falls. At the low supply the step's top lies above the input range (DR14), and the rows hold at
+    0.3 V alone, so there the figure is the loop gain at 0.3 V.
+    """
+    gains = []
+    for level in STEP_LEVELS if tables.point.vdd == VDD else (COMMON_MODE,):
+        held = op if level == COMMON_MODE else operating_point(devices, tables, level, op.bias)
+        # The bench takes s/(1 - s) from the follower's slope s, which also holds the common-mode
+        # gain, so a tail source near triode lowers it where the open loop's own gain does not fall.
+        slope = Network.build(held, tables, devices).driven({"inp": 1.0}, follower=True).out(10.0)
+        gains.append(abs(slope / (1 - slope)))
+    return 20 * math.log10(min(gains))
+
+
 def predict_point(devices: dict[str, Device], folder: Path, point: Point,
                   kit: dict[str, dict[str, float]], settle: bool = True) -> tuple[Figures, OperatingPoint]:
     """Every figure at one grid point. The settling takes most of the time, so a search may leave it out as nan."""
@@ -563,6 +597,7 @@ def predict_point(devices: dict[str, Device], folder: Path, point: Point,
         zero = lowest_zero(zeros)
         rise, fall = slew(op, [slewing_tail(devices, tables, op, level) for level in SLEW_LEVELS])
         settle_rise, settle_fall = (settling(network, rise), settling(network, fall)) if settle else (math.nan,) * 2
+        least_step_gain = step_gain(devices, tables, op)
     except HeadroomError:
         raise
     except UnstableError as error:
@@ -591,6 +626,7 @@ def predict_point(devices: dict[str, Device], folder: Path, point: Point,
         cmrr_db=differential - common,
         settle_rise_ns=settle_rise * 1e9,
         settle_fall_ns=settle_fall * 1e9,
+        step_gain_db=least_step_gain,
     )
     return figures, op
 
@@ -614,6 +650,7 @@ WORST = {
     "cmrr_db": ("dB", -1),
     "settle_rise_ns": ("ns", 1),
     "settle_fall_ns": ("ns", 1),
+    "step_gain_db": ("dB", -1),
 }
 
 
@@ -668,6 +705,7 @@ COLUMNS = (
     ("cmrr dB", "cmrr_db", "{:.1f}"),
     ("settle r ns", "settle_rise_ns", "{:.1f}"),
     ("settle f ns", "settle_fall_ns", "{:.1f}"),
+    ("step dB", "step_gain_db", "{:.1f}"),
 )
 
 

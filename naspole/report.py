@@ -61,6 +61,7 @@ FIGURES = (
     Figure("cmrr_db", "dB", "row:cmrr", "gain"),
     Figure("settle_rise_ns", "ns", "tran.settle_rise_ns", "ratio"),
     Figure("settle_fall_ns", "ns", "tran.settle_fall_ns", "ratio"),
+    Figure("step_gain_db", "dB", "row:step_gain", "gain"),
 )
 
 # The rows whose worst over the run stands beside the worst prediction over the grid: the predicted
@@ -77,6 +78,7 @@ WORST_ROWS = {
     "psrr": (("psrr_db",), -1),
     "cmrr": (("cmrr_db",), -1),
     "noise": (("noise_nv",), 1),
+    "step_gain": (("step_gain_db",), -1),
 }
 
 
@@ -291,9 +293,22 @@ def measured(figure: Figure, place: Place, run: Run, cache: dict) -> float | Non
         if pair == 0:
             return None
     value = found.get(name)
+    # Away from tt, a zero that the loop post's fits of two orders do not agree on stands as none,
+    # an infinite error that the report shows. At tt, where a miss counts, it fails.
+    if value is None and name in ZERO_FIGURES and place.key != "tt" and no_zero(run.folder, place.key):
+        return None
     if value is None or not math.isfinite(value):
         raise ReportError(f"signoff did not measure {bench}.{name} at {place.label}, which the sizing predicts")
     return value
+
+
+ZERO_FIGURES = ("zero_mhz", "zero_lead_deg")
+
+
+def no_zero(folder: Path, corner: str) -> bool:
+    """Whether the loop post at one corner printed that its fits name no zero."""
+    path = folder / "spec" / "loop" / corner / "post.log"
+    return path.is_file() and any(line.startswith("* no zero:") for line in path.read_text().splitlines())
 
 
 def error(kind: str, predicted: float | None, actual: float | None, bound: float | None = None) -> float:
@@ -372,8 +387,10 @@ def pending_problems(found: list[Comparison], pending: Path) -> list[str]:
     return problems
 
 
-def number(value: float | None) -> str:
-    return "real" if value is None else f"{value:.4g}"
+def number(value: float | None, name: str = "p2_damping") -> str:
+    if value is None:
+        return "real" if name == "p2_damping" else "none"
+    return f"{value:.4g}"
 
 
 def percent(value: float) -> str:
@@ -396,7 +413,7 @@ def worst_place(run: Run, row: str, value: float) -> str:
 
 def table(comparisons: list[Comparison]) -> list[str]:
     rows = [("figure", "corner", "grid point", "predicted", "measured", "unit", "error")]
-    rows += [(c.figure.name, c.place.label, c.place.point, number(c.predicted), number(c.measured),
+    rows += [(c.figure.name, c.place.label, c.place.point, number(c.predicted), number(c.measured, c.figure.name),
               c.figure.unit, percent(c.error)) for c in comparisons]
     widths = [max(len(row[i]) for row in rows) for i in range(len(rows[0]))]
     lines = []
@@ -424,7 +441,7 @@ def text(comparisons: list[Comparison], predictions: dict, run: Run) -> str:
                      f"at {worst_place(run, row, signoff)}")
     found = misses(comparisons)
     lines += ["", f"Misses at tt, more than {MISS:.0%} off"]
-    lines += [f"  {c.figure.name}: predicted {number(c.predicted)}, measured {number(c.measured)} "
+    lines += [f"  {c.figure.name}: predicted {number(c.predicted)}, measured {number(c.measured, c.figure.name)} "
               f"{c.figure.unit}, {percent(c.error)}" for c in found] or ["  none"]
     lines.append(f"{len(within_goal(comparisons))} of {len(FIGURES)} figures lie within {GOAL:.0%} at every "
                  f"place, our own goal, which gates nothing")

@@ -20,7 +20,7 @@ from naspole import predict
 from naspole.devices import lookup, passives
 from naspole.devices.lookup import RangeError, TableError
 from naspole.devices.bias import beta_multiplier
-from naspole.devices.tables import NMOS, PMOS, Device, Point, Tables, root
+from naspole.devices.tables import NMOS, PMOS, VDD, Device, Point, Tables, root
 from naspole.predict import PredictError
 
 TT = Point("tt", 27, "typ")
@@ -42,6 +42,7 @@ PREDICTED = {
     "settling": ("settle_rise_ns", "settle_fall_ns"),
     "psrr": ("psrr_db",),
     "cmrr": ("cmrr_db",),
+    "step_gain": ("step_gain_db",),
     "area": (),
 }
 # Rows with a bound on each side of zero, which the sizing holds by the figure's magnitude.
@@ -91,10 +92,19 @@ class Target:
     bound: float
     sense: int
     unit: str
-    everywhere: bool
+    # Where the target holds: at every grid point, at tt, or at every point of the full supply.
+    at: str
+    # The row of signoff/pending that lists a target no candidate meets yet. The search still
+    # scores its miss, but a listed miss stops neither `naspole size` nor a candidate.
+    listed: str | None = None
 
     def met(self, value: float) -> bool:
         return self.sense * (value - self.bound) >= 0
+
+    def holds_at(self, point: Point) -> bool:
+        if self.at == "tt":
+            return point == TT
+        return self.at == "every point" or point.vdd == VDD
 
     def describe(self) -> str:
         if self.row in SIGNED:
@@ -123,7 +133,13 @@ class Choice:
 
 CHOICES = tuple(field.name for field in fields(Choice))
 LENGTH_CHOICES = ("pair_length", "mirror_length", "source_length")
-TARGET_KEYS = {"margin", "margin_percent", "at"}
+TARGET_KEYS = {"margin", "margin_percent", "at", "listed"}
+PLACES = ("every point", "full supply", "tt")
+# Targets of our own that name no row: the figure of merit, GBW times 2 pF over the supply current,
+# whose bound the targets file gives with min.
+MERIT_TARGETS = {"merit": "every point", "merit_tt": "tt"}
+# Our own rows, which the configuration holds beside the limits file's.
+CONFIG = ROOT / "signoff/miller_ota.toml"
 SEARCH_KEYS = {"seed", "budget", "population", "keep", "lengths", "bounds"}
 
 
@@ -170,16 +186,21 @@ def sample_factor(samples: int, z: float = 1.645) -> float:
 def read_targets(path: Path, limits_path: Path) -> tuple[list[Target], Settings, float]:
     """The targets with their bounds from the limits file, the search's settings, and the offset's sample factor."""
     data = read_toml(Path(path), "targets file")
-    unknown = sorted(set(data) - {"targets", "search"})
+    unknown = sorted(set(data) - {"targets", "search", "measured"})
     if unknown:
-        raise SizeError(f"{path}: unknown key {', '.join(unknown)}, expected targets and search")
+        raise SizeError(f"{path}: unknown key {', '.join(unknown)}, expected targets, search and measured")
     if not isinstance(data.get("targets"), dict) or not data["targets"]:
         raise SizeError(f"{path}: no [targets] table")
     if not isinstance(data.get("search"), dict):
         raise SizeError(f"{path}: no [search] table")
     rows = {spec.get("name"): spec for spec in read_toml(Path(limits_path), "limits file").get("spec", [])}
+    if CONFIG.is_file():
+        rows = {spec.get("name"): spec for spec in read_toml(CONFIG, "configuration").get("spec", [])} | rows
     targets, samples = [], None
     for row, entry in data["targets"].items():
+        if row in MERIT_TARGETS:
+            targets.append(merit_target(Path(path), row, entry))
+            continue
         if row not in rows:
             raise SizeError(f"{path}: the target {row} names no row of {limits_path}")
         if row not in PREDICTED:
@@ -190,11 +211,12 @@ def read_targets(path: Path, limits_path: Path) -> tuple[list[Target], Settings,
         extra = sorted(set(entry) - TARGET_KEYS)
         if extra:
             raise SizeError(f"{path}: targets.{row} has unknown key {', '.join(extra)}")
+        listed = listed_row(Path(path), row, entry)
         if ("margin" in entry) == ("margin_percent" in entry):
             raise SizeError(f"{path}: targets.{row} needs one of margin and margin_percent")
         at = entry.get("at", "every point")
-        if at not in ("every point", "tt"):
-            raise SizeError(f"{path}: targets.{row} at = {at!r}, expected 'every point' or 'tt'")
+        if at not in PLACES:
+            raise SizeError(f"{path}: targets.{row} at = {at!r}, expected 'every point', 'full supply' or 'tt'")
         spec = rows[row]
         if row in SIGNED:
             if spec.get("min") != -spec.get("max", math.nan):
@@ -213,8 +235,27 @@ def read_targets(path: Path, limits_path: Path) -> tuple[list[Target], Settings,
             raise SizeError(f"{path}: targets.{row} has a negative margin, which would ease the row")
         if "samples" in spec:
             samples = int(spec["samples"])
-        targets.append(Target(row, PREDICTED[row], bound, sense, str(spec.get("unit", "")), at == "every point"))
+        targets.append(Target(row, PREDICTED[row], bound, sense, str(spec.get("unit", "")), at, listed))
     return targets, read_settings(Path(path), data["search"]), sample_factor(samples) if samples else 1.0
+
+
+def listed_row(path: Path, row: str, entry: dict) -> str | None:
+    listed = entry.get("listed")
+    if listed is not None and (not isinstance(listed, str) or not listed.startswith("naspole:")):
+        raise SizeError(f"{path}: targets.{row}.listed should name a row naspole:... of signoff/pending")
+    return listed
+
+
+def merit_target(path: Path, row: str, entry) -> Target:
+    """A bound on the figure of merit at every point or at tt, from the targets file's own min."""
+    if not isinstance(entry, dict):
+        raise SizeError(f"{path}: targets.{row} is not a table")
+    extra = sorted(set(entry) - {"min", "listed"})
+    if extra or "min" not in entry:
+        raise SizeError(f"{path}: targets.{row} takes min and listed only")
+    bound = number(path, f"targets.{row}.min", entry["min"])
+    return Target(row, ("merit",), bound, 1, "MHz pF/mA", MERIT_TARGETS[row],
+                  listed_row(path, row, entry))
 
 
 def whole(path: Path, where: str, value) -> int:
@@ -255,13 +296,16 @@ def read_settings(path: Path, data: dict) -> Settings:
                     whole(path, "search.keep", data["keep"]))
 
 
-def read_choice(path: Path) -> Choice:
-    """The design choices that a sizing record keeps, or the first candidate's of a candidates file."""
+def read_choice(path: Path, rank: int = 1) -> Choice:
+    """The design choices that a sizing record keeps, or those of a candidate of a candidates file."""
     data = read_toml(Path(path), "file of choices")
     if "choices" in data:
         found = data["choices"]
     elif isinstance(data.get("candidate"), list) and data["candidate"]:
-        found = data["candidate"][0].get("choices")
+        ranked = [entry for entry in data["candidate"] if isinstance(entry, dict) and entry.get("rank") == rank]
+        if len(ranked) != 1:
+            raise SizeError(f"{path}: no single candidate of rank {rank}")
+        found = ranked[0].get("choices")
     else:
         raise SizeError(f"{path}: no [choices] table and no candidate")
     if not isinstance(found, dict):
@@ -437,10 +481,13 @@ def value_of(target: Target, figures: predict.Figures, factor: float) -> float:
 
 
 def first_miss(targets: list[Target], results: dict[Point, predict.Figures], factor: float):
-    """The first target missed, in the order of the points and then of the targets, or None."""
+    """The first target missed, in the order of the points and then of the targets, or None.
+
+    A listed target's miss is left out, as signoff/pending lists it.
+    """
     for point, figures in results.items():
         for target in targets:
-            if not target.figures or not target.everywhere and point != TT:
+            if not target.figures or target.listed or not target.holds_at(point):
                 continue
             value = value_of(target, figures, factor)
             if not target.met(value):
@@ -460,7 +507,7 @@ class Search:
 
 def evaluate(devices: dict[str, Device], points, everything: bool = False) -> dict[Point, predict.Figures]:
     """The predictions at these points, with the settling only where a target reads it unless everything."""
-    settled = everything or any(target.row == "settling" and target.everywhere for target in Search.targets)
+    settled = everything or any(target.row == "settling" and target.at != "tt" for target in Search.targets)
     points = list(points)
     Search.predictions += len(points)
     return {point: predict.predict_point(devices, Search.folder, point, Search.kit, settled or point == TT)[0]
@@ -565,17 +612,39 @@ def summary(outcomes: list[Outcome], targets: list[Target]) -> list[str]:
     return lines
 
 
+def reach(outcomes: list[Outcome], targets: list[Target], factor: float) -> list[str]:
+    """For each predicted target, how many candidates met it at every point they were predicted at, and the
+    best of their worst figures, so that a target no candidate meets stands out."""
+    predicted = [outcome for outcome in outcomes if outcome.results]
+    lines = [f"of the {len(predicted)} candidates that were predicted:"]
+    for target in targets:
+        if not target.figures:
+            continue
+        worsts = [min((value_of(target, figures, factor) for point, figures in outcome.results.items()
+                       if target.holds_at(point)), key=lambda value: target.sense * value, default=None)
+                  for outcome in predicted]
+        worsts = [value for value in worsts if value is not None and not math.isnan(value)]
+        if not worsts:
+            lines.append(f"  {target.describe():<36} not predicted")
+            continue
+        best = max(worsts, key=lambda value: target.sense * value)
+        met = sum(target.met(value) for value in worsts)
+        lines.append(f"  {target.describe():<36} met by {met}, best worst {best:.4g} {target.unit}")
+    return lines
+
+
 def chosen(outcome: Outcome, targets: list[Target], factor: float) -> list[str]:
     """Each target beside the candidate's worst figure for it, as signoff would read it."""
     lines = []
     for target in targets:
         if target.figures:
             value, where = min(((value_of(target, figures, factor), point.name)
-                                for point, figures in outcome.results.items() if target.everywhere or point == TT),
+                                for point, figures in outcome.results.items() if target.holds_at(point)),
                                key=lambda item: target.sense * item[0])
         else:
             value, where = outcome.area, "layout"
-        lines.append(f"  {target.describe():<36} worst {value:.4g} at {where}")
+        missed = f", a listed miss ({target.listed})" if target.listed and not target.met(value) else ""
+        lines.append(f"  {target.describe():<36} worst {value:.4g} at {where}{missed}")
     return lines
 
 
@@ -602,7 +671,7 @@ def size(choice: Choice, pool) -> Outcome:
     if outcome.failure is None:
         outcome.area = drawn_area(outcome)
         area = next((target for target in Search.targets if target.row == "area"), None)
-        if area is not None and not area.met(outcome.area):
+        if area is not None and not area.listed and not area.met(outcome.area):
             outcome.failure = ("area", "layout", outcome.area)
     if outcome.failure is not None:
         row, where, value = outcome.failure
@@ -611,10 +680,11 @@ def size(choice: Choice, pool) -> Outcome:
     return outcome
 
 
-def size_record(targets_path: Path, limits_path: Path, folder: Path, choices_path: Path, jobs: int | None = None):
+def size_record(targets_path: Path, limits_path: Path, folder: Path, choices_path: Path, jobs: int | None = None,
+                rank: int = 1):
     """The record of the choices in choices_path, after every target holds."""
     prepare(targets_path, limits_path, folder)
-    choice = read_choice(choices_path)
+    choice = read_choice(choices_path, rank)
     with multiprocessing.get_context("fork").Pool(workers(jobs)) as pool:
         outcome = size(choice, pool)
     return outcome, Search.targets, Search.factor

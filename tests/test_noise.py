@@ -103,8 +103,8 @@ def tt(tmp_path_factory):
 
 
 @pytest.mark.xfail(strict=True, reason="the model's channel noise of the pmos pair is about 2 times gamma = 2/3, "
-                   "and flicker makes 15 percent of the power, so the bench lies 41 percent above this figure; "
-                   "signoff/pending holds it")
+                   "and flicker adds power at 1 MHz, so the bench lies more than 30 percent above this figure; "
+                   "signoff/pending holds naspole:noise:hand_check")
 def test_hand_check_with_gamma_two_thirds(tt):
     point, bench_nv = tt
     gm_pair = (point["xm1_gm"] + point["xm2_gm"]) / 2

@@ -15,7 +15,7 @@ BASE = {figure.name: 10.0 for figure in FIGURES}
 BASE.update(p2_damping=0.6, zero_mhz=-30.0, offset_systematic_mv=0.1)
 ROWS = {"supply_current_ua": "supply_current", "dc_gain_db": "dc_gain", "gbw_mhz": "gbw",
         "phase_margin_deg": "phase_margin", "offset_systematic_mv": "offset_systematic", "noise_nv": "noise",
-        "psrr_db": "psrr", "cmrr_db": "cmrr"}
+        "psrr_db": "psrr", "cmrr_db": "cmrr", "step_gain_db": "step_gain"}
 LOOP = ("p2_mhz", "p2_damping", "zero_mhz", "zero_lead_deg")
 TRAN = ("slew_rise_vus", "slew_fall_vus", "settle_rise_ns", "settle_fall_ns")
 
@@ -196,7 +196,7 @@ def change_run(folder, change):
     ("no spec", "is garbled"),
     ("other configuration", "is a run of brownout_comp, not of miller_ota"),
     ("other corners", "are not the configuration's"),
-    ("garbled values", "line 29 is garbled: gbw,tt,fast"),
+    ("garbled values", "line 31 is garbled: gbw,tt,fast"),
     ("no p2", "did not measure loop.p2_mhz at ss_hot"),
     ("no pair word", "whether p2 is a pair"),
     ("no sigma", "did not measure offset_sigma"),
@@ -300,3 +300,21 @@ def test_a_missing_or_garbled_configuration_fails(tmp_path, text, message):
         config.write_text(text)
     with pytest.raises(ReportError, match=message):
         report.report(record, config, folder, tmp_path)
+
+
+@pytest.mark.parametrize("corner", ["ss_hot", "tt"])
+def test_a_zero_the_fits_do_not_name_stands_as_none_away_from_tt(tmp_path, corner):
+    record, config, folder = project(tmp_path)
+    path = folder / "spec/loop" / corner / "post.log"
+    kept = [line for line in path.read_text().splitlines() if not line.startswith("zero_")]
+    path.write_text("* no zero: the fits of order 8 and 9 name -78.51 and -77.34 MHz\n" + "\n".join(kept) + "\n")
+    if corner == "tt":
+        with pytest.raises(ReportError, match="did not measure loop.zero_mhz at tt"):
+            report.report(record, config, folder, tmp_path)
+        return
+    _, _ = report.report(record, config, folder, tmp_path)
+    configuration = report.read_configuration(config, tmp_path)
+    run = report.read_run(folder, configuration, record)
+    comparisons = report.compare(report.read_predictions(record), configuration, run)
+    zero = [c for c in comparisons if c.figure.name == "zero_mhz" and c.place.key == "ss_hot"][0]
+    assert zero.measured is None and math.isinf(zero.error) and report.number(zero.measured, "zero_mhz") == "none"

@@ -95,3 +95,32 @@ def test_choices_round_to_what_is_drawn(settings):
     assert choice.compensation_pf == 1.23 and choice.pair_gm_id == 15.6 and choice.bias_ua == 6.0
     assert (choice.pair_length, choice.mirror_length, choice.source_length) == (0.75, 1.25, 2.5)
     assert choice.bypass_pf == 0.0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_candidate_just_past_a_target_scores_below_every_one_that_meets_all(order, monkeypatch):
+    gbw = size.Target("gbw", size.PREDICTED["gbw"], 46.0, 1, "MHz", "every point")
+    monkeypatch.setattr(size.Search, "targets", [gbw])
+    monkeypatch.setattr(size.Search, "factor", 1.0)
+    # 46.01 MHz at 200 uA meets the target with a merit of 460, 45.99 MHz at 50 uA misses it with 1840.
+    meets, misses = outcome(46.01, 200.0), outcome(45.99, 50.0)
+    scores = [search.score(item) for item in [meets, misses][::order]][::order]
+    assert scores[0] == pytest.approx(-460.1) and scores[1] > search.MISSED - 2000 > scores[0]
+
+
+def test_a_figure_that_is_not_a_number_leaves_the_candidate_unpredicted(monkeypatch):
+    gbw = size.Target("gbw", size.PREDICTED["gbw"], 46.0, 1, "MHz", "every point")
+    monkeypatch.setattr(size.Search, "targets", [gbw])
+    monkeypatch.setattr(size.Search, "factor", 1.0)
+    assert search.score(outcome(float("nan"), 200.0)) == search.UNPREDICTED
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_listed_miss_ranks_after_every_candidate_that_meets_all_in_both_orders(order, monkeypatch):
+    gbw = size.Target("gbw", size.PREDICTED["gbw"], 46.0, 1, "MHz", "every point", "naspole:size:gbw_margin")
+    monkeypatch.setattr(size.Search, "targets", [gbw])
+    monkeypatch.setattr(size.Search, "factor", 1.0)
+    # 45.54 MHz misses 46 MHz by 1 percent at both points, and its merit of 1821.6 outweighs 460.2.
+    listed, meets = outcome(45.54, 50.0), outcome(46.02, 200.0)
+    assert search.score(listed) == pytest.approx(search.MISSED + search.PENALTY * 0.02 - 1821.6)
+    assert search.ranked([listed, meets][::order]) == [meets, listed]

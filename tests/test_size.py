@@ -1,6 +1,7 @@
 """naspole size: its targets, its choice of candidate, its bad input and the committed record it wrote."""
 
 import math
+from dataclasses import replace
 import re
 import tomllib
 from fractions import Fraction
@@ -40,19 +41,23 @@ def search_state():
 
 
 def targets():
+    """The targets of the targets file as held, with no row listed, so that each test sees its miss."""
     found, _, factor = size.read_targets(TARGETS, LIMITS)
-    return {target.row: target for target in found}, factor
+    return {target.row: replace(target, listed=None) for target in found}, factor
 
 
 def test_targets_take_their_bounds_from_the_limits():
     found, factor = targets()
-    assert found["dc_gain"].bound == 53 and found["dc_gain"].sense == 1
-    assert found["gbw"].bound == pytest.approx(40.4)
-    assert found["phase_margin"].bound == 60
+    assert found["dc_gain"].bound == pytest.approx(53.25) and found["dc_gain"].sense == 1
+    assert found["gbw"].bound == pytest.approx(46)
+    assert found["phase_margin"].bound == pytest.approx(63.5)
     assert found["supply_current"].bound == pytest.approx(340) and found["supply_current"].sense == -1
     assert found["offset_sigma"].bound == pytest.approx(1.8)
-    assert found["offset_systematic"].bound == pytest.approx(0.3)
-    assert found["dc_gain"].everywhere and not found["noise"].everywhere
+    assert found["offset_systematic"].bound == pytest.approx(0.21)
+    assert found["slew"].bound == pytest.approx(23) and found["settling"].bound == pytest.approx(44)
+    assert found["step_gain"].bound == pytest.approx(46)
+    assert found["merit"].bound == 408 and found["merit"].at == "every point" and found["merit_tt"].at == "tt"
+    assert found["dc_gain"].at == "every point" and found["noise"].at == "tt"
 
 
 def test_sample_factor_against_the_chi_square_quantile():
@@ -63,12 +68,15 @@ def test_sample_factor_against_the_chi_square_quantile():
 
 
 @pytest.mark.parametrize("row, inside, past", [
-    ("dc_gain", 53.001, 52.999),
-    ("gbw", 40.401, 40.399),
-    ("phase_margin", 60.001, 59.999),
+    ("dc_gain", 53.251, 53.249),
+    ("gbw", 46.001, 45.999),
+    ("phase_margin", 63.501, 63.499),
     ("supply_current", 339.99, 340.01),
-    ("offset_systematic", -0.299, -0.301),
-    ("offset_systematic", 0.299, 0.301),
+    ("offset_systematic", -0.209, -0.211),
+    ("offset_systematic", 0.209, 0.211),
+    ("slew", 23.001, 22.999),
+    ("settling", 43.999, 44.001),
+    ("step_gain", 46.001, 45.999),
     ("psrr", 30.001, 29.999),
     ("cmrr", 60.001, 59.999),
     ("noise", 29.99, 30.01),
@@ -82,7 +90,7 @@ def test_a_candidate_just_inside_and_just_past_each_margin(row, inside, past):
 
 
 def test_either_edge_misses_the_slew():
-    slew = Target("slew", size.PREDICTED["slew"], 20.0, 1, "V/us", True)
+    slew = Target("slew", size.PREDICTED["slew"], 20.0, 1, "V/us", "every point")
     for rise, fall in ((19.9, 25.0), (25.0, 19.9)):
         missed = size.first_miss([slew], {TT: figures(slew_rise_vus=rise, slew_fall_vus=fall)}, 1.0)
         assert missed == ("slew", "tt 27 typ", pytest.approx(19.9))
@@ -176,17 +184,17 @@ def edited(tmp_path, old, new, source=TARGETS, name="targets.toml"):
 
 
 def test_choices_that_miss_a_target_name_row_point_and_figure(tmp_path, capsys):
-    path = edited(tmp_path, "[targets.phase_margin]\nmargin = 5", "[targets.phase_margin]\nmargin = 40")
+    path = edited(tmp_path, "[targets.supply_current]\nmargin_percent = 15", "[targets.supply_current]\nmargin_percent = 90")
     code, said = run_size(tmp_path, path, capsys)
     assert code == 1
-    assert re.search(r"the choices miss phase_margin at least 95 deg: [0-9.]+ deg at "
+    assert re.search(r"the choices miss supply_current at most 40 uA: [0-9.]+ uA at "
                      r"(tt|ss|ff|sf|fs) -?[0-9]+ (bcs|typ|wcs)", said)
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("gbw_mhz = 46.0", "gbw_mhz = \"fast\"", "choices.gbw_mhz is not a number"),
-    ("gbw_mhz = 46.0\n", "", "the choices lack gbw_mhz"),
-    ("gbw_mhz = 46.0", "gbw_mhz = 46.0\nsecond_length = 1.5", "unknown second_length"),
+    ("gbw_mhz = 49.3", "gbw_mhz = \"fast\"", "choices.gbw_mhz is not a number"),
+    ("gbw_mhz = 49.3\n", "", "the choices lack gbw_mhz"),
+    ("gbw_mhz = 49.3", "gbw_mhz = 49.3\nsecond_length = 1.5", "unknown second_length"),
     ("[choices]", "[chosen]", "no [choices] table"),
 ])
 def test_bad_choices_fail_and_leave_the_record(tmp_path, capsys, old, new, message):
@@ -204,10 +212,13 @@ def test_bad_choices_fail_and_leave_the_record(tmp_path, capsys, old, new, messa
     ("zero = [0.5, 1.5]", "zero = [1.5, 0.5]", "search.bounds.zero runs from 1.5 down to 0.5"),
     ("pair_length = [0.5, 2.0]", "pair_length = [0.6, 0.7]", "search.bounds.pair_length holds none"),
     ("seed = 1", "seed = 0", "search.seed should be a whole number"),
-    ("budget = 20000", "budget = 2e4", "search.budget should be a whole number"),
+    ("budget = 60000", "budget = 6e4", "search.budget should be a whole number"),
     ("keep = 5\n", "", "search lacks keep"),
-    ("margin = 3", "margin = \"3\"", "is not a number"),
-    ("margin = 3", "margin = -3", "negative margin"),
+    ("margin = 3.25", "margin = \"3.25\"", "is not a number"),
+    ("margin = 3.25", "margin = -3.25", "negative margin"),
+    ("at = \"full supply\"", "at = \"low supply\"", "expected 'every point', 'full supply' or 'tt'"),
+    ("min = 408", "min = \"408\"", "targets.merit.min is not a number"),
+    ("min = 408", "max = 408", "targets.merit takes min and listed only"),
     ("[targets.dc_gain]", "[targets.dc_gain_at_hot]", "names no row"),
     ("[targets.dc_gain]", "[targets.startup]", "has no prediction"),
 ])
@@ -226,3 +237,80 @@ def test_the_committed_record_is_what_naspole_size_writes_from_its_choices(tmp_p
     out = tmp_path / "miller_ota.toml"
     assert main(["size", "--tables", str(TABLES), "--out", str(out), "--choices", str(RECORD)]) == 0
     assert out.read_text() == RECORD.read_text(), "run `make size` and commit sizing/miller_ota.toml"
+
+
+def test_each_listed_target_names_a_pending_row():
+    found, _, _ = size.read_targets(TARGETS, LIMITS)
+    rows = {line.split()[0] for line in (ROOT / "signoff/pending").read_text().splitlines()
+            if line.strip() and not line.startswith("#")}
+    listed = [target.listed for target in found if target.listed]
+    assert listed and all(row in rows for row in listed)
+
+
+def test_a_listed_target_stops_no_sizing_but_an_unlisted_one_does():
+    found, factor = targets()
+    gbw = found["gbw"]
+    results = {TT: figures(gbw_mhz=gbw.bound - 1)}
+    assert size.first_miss([gbw], results, factor)[0] == "gbw"
+    listed = Target(gbw.row, gbw.figures, gbw.bound, gbw.sense, gbw.unit, gbw.at, "naspole:size:gbw_margin")
+    assert size.first_miss([listed], results, factor) is None
+
+
+def test_a_listed_target_must_name_a_pending_row(tmp_path, capsys):
+    path = edited(tmp_path, 'listed = "naspole:size:gain_margin"', 'listed = "gain"')
+    code, said = run_size(tmp_path, path, capsys)
+    assert code == 1 and "targets.dc_gain.listed should name a row naspole:" in said
+
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_reach_counts_each_target_and_takes_the_best_worst_in_both_orders(order):
+    gain = Target("dc_gain", size.PREDICTED["dc_gain"], 53.0, 1, "dB", "every point")
+    hot = Point("ff", 125, "bcs")
+    near = Outcome(None, None, {TT: figures(dc_gain_db=56.0), hot: figures(dc_gain_db=52.9)})
+    past = Outcome(None, None, {TT: figures(dc_gain_db=57.0), hot: figures(dc_gain_db=53.1)})
+    unpredicted = Outcome(None, None, None, ("headroom", "ss -40 wcs 1.08V", None))
+    lines = size.reach([near, past, unpredicted][::order], [gain], 1.0)
+    assert lines[0] == "of the 2 candidates that were predicted:"
+    assert lines[1].endswith("met by 1, best worst 53.1 dB")
+
+
+def test_reach_of_no_predicted_candidate_says_so():
+    gain = Target("dc_gain", size.PREDICTED["dc_gain"], 53.0, 1, "dB", "every point")
+    lines = size.reach([Outcome(None, None, None, ("sizing", "no sizing", None))], [gain], 1.0)
+    assert lines[1].endswith("not predicted")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_reach_of_an_upper_bound_takes_the_least_worst_in_both_orders(order):
+    current = Target("supply_current", size.PREDICTED["supply_current"], 340.0, -1, "uA", "every point")
+    hot = Point("ff", 125, "bcs")
+    near = Outcome(None, None, {TT: figures(supply_current_ua=200.0), hot: figures(supply_current_ua=339.0)})
+    past = Outcome(None, None, {TT: figures(supply_current_ua=150.0), hot: figures(supply_current_ua=341.0)})
+    lines = size.reach([near, past][::order], [current], 1.0)
+    assert lines[1].endswith("met by 1, best worst 339 uA")
+
+
+def test_the_merit_just_inside_and_just_past_its_bound_at_every_point_and_at_tt():
+    found, factor = targets()
+    hot = Point("ff", 125, "bcs")
+    # 40.8 MHz times 2 pF over 200 uA is 408 MHz pF/mA.
+    inside, past = figures(gbw_mhz=40.81, supply_current_ua=200.0), figures(gbw_mhz=40.79, supply_current_ua=200.0)
+    assert size.first_miss([found["merit"]], {TT: inside}, factor) is None
+    assert size.first_miss([found["merit"]], {TT: inside, hot: past}, factor) == ("merit", "ff 125 bcs",
+                                                                                 pytest.approx(407.9))
+    tt_inside = figures(gbw_mhz=69.81, supply_current_ua=200.0)
+    assert size.first_miss([found["merit_tt"]], {TT: tt_inside, hot: past}, factor) is None
+    assert size.first_miss([found["merit_tt"]], {TT: figures(gbw_mhz=69.79, supply_current_ua=200.0)}, factor)
+
+
+def test_a_full_supply_target_ignores_the_low_supply_points():
+    found, factor = targets()
+    slew = found["slew"]
+    assert slew.at == "full supply"
+    low = Point("ss", -40, "wcs", 1.08)
+    cold = Point("ss", -40, "wcs")
+    assert size.first_miss([slew], {TT: figures(slew_rise_vus=30.0, slew_fall_vus=30.0),
+                                    low: figures(slew_rise_vus=10.0, slew_fall_vus=10.0)}, factor) is None
+    missed = size.first_miss([slew], {cold: figures(slew_rise_vus=22.9, slew_fall_vus=30.0)}, factor)
+    assert missed == ("slew", "ss -40 wcs", pytest.approx(22.9))

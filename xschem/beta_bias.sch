@@ -44,7 +44,7 @@ N 440 -90 520 -90 {}
 N 540 -30 560 -30 {}
 N 600 -30 600 200 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 20 -240 0 1 {name=M15
-l=2u
+l=2.5u
 w=2u
 ng=1
 m=1
@@ -52,7 +52,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 180 -240 0 0 {name=M14
-l=2u
+l=2.5u
 w=2u
 ng=1
 m=1
@@ -77,7 +77,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 200 10 0 0 {name=RB
 w=0.5u
-l=55.925u
+l=44.745u
 model=rppd
 body=vss
 spiceprefix=X

@@ -45,23 +45,23 @@ N 900 -120 900 -30 {}
 N 900 -120 980 -120 {}
 N 900 0 900 100 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 -120 0 0 {name=M1
-l=1u
-w=43.75u
-ng=5
+l=0.5u
+w=70u
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 140 -120 0 1 {name=M2
-l=1u
-w=43.75u
-ng=5
+l=0.5u
+w=70u
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} -60 0 0 1 {name=M3
-l=1.5u
+l=1u
 w=9u
 ng=1
 m=1
@@ -69,7 +69,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=M4
-l=1.5u
+l=1u
 w=9u
 ng=1
 m=1
@@ -77,7 +77,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -240 0 0 {name=M5
-l=2u
+l=2.5u
 w=12u
 ng=6
 m=1
@@ -85,31 +85,31 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 0 0 0 {name=M6
-l=1.5u
-w=81u
-ng=9
+l=1u
+w=54u
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 880 -240 0 0 {name=M7
-l=2u
-w=54u
-ng=27
+l=2.5u
+w=36u
+ng=18
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 500 -170 0 0 {name=Cc
 model=cap_cmim
-w=29.945u
-l=29.945u
+w=26.78u
+l=26.78u
 m=1
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 640 -170 0 0 {name=Rz
 w=0.5u
-l=7.895u
+l=5.29u
 model=rppd
 body=vss
 spiceprefix=X

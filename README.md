@@ -18,30 +18,31 @@ Every size lives in `sizing/miller_ota.toml`, which `naspole size` writes and wh
 
 ## Results
 
-These figures come from the `signoff run` inside `.ci/run` on a clean clone at commit 9482e4e with 8 cores (see CI time), which ended `SIGNOFF PASS`. Each row is judged at the eight locked corners and our three own corners on the netlist extracted with wire resistance (`parasitics = "rc"`), and the table gives the worst case and its margin. The offset sigma is taken over 40 fixed-seed mismatch samples at tt, at each of -40, 27 and 125 degC.
+These figures come from a whole `signoff run signoff/miller_ota.toml` of the resized OTA on the working tree of the commit that brought it in, which ended `SIGNOFF PASS`, and `.ci/run` on a clean clone of that commit passed again. Each row is judged at the eight locked corners and our three own corners on the netlist extracted with wire resistance (`parasitics = "rc"`), and the table gives the worst case and its margin. The offset sigma is taken over 40 fixed-seed mismatch samples at tt, at each of -40, 27 and 125 degC. The last column gives the hand-sized OTA's worst figure where the work item of the resize gives it.
 
-| row | limit | worst | where | margin |
-|---|---|---|---|---|
-| dc_gain | at least 50 dB | 52.96 dB | ff_hot | 2.96 dB |
-| gbw | at least 40 MHz | 43.92 MHz | ss_hot_rlow | 9.8 percent |
-| phase_margin | at least 55 deg | 57.9 deg | ff_room_rlow (ours) | 2.9 deg |
-| supply_current | at most 400 uA | 321.9 uA | ff_hot | 19.5 percent |
-| offset_sigma | at most 2.5 mV | 1.16 mV | -40 degC | 1.34 mV |
-| offset_systematic | within 0.5 mV | 0.25 mV | ss_hot_rlow | 0.25 mV |
-| startup | at most 5 us | 1.05 us | ff_hot | 3.95 us |
-| startup_current | at least 50 uA | 132 uA | ss_cold | 82 uA |
-| area | at most 6000 um2 | 4370 um2 | layout | 1630 um2 |
-| startup_hold_current (ours) | at least 50 uA | 132 uA | ss_cold | 82 uA |
-| startup_slow_current (ours) | at least 50 uA | 132 uA | ss_cold | 82 uA |
-| startup_dip_current (ours) | at least 50 uA | 132 uA | ss_cold | 82 uA |
-| step_gain (ours) | at least 40 dB | 41.6 dB | ss_hot_rlow | 1.6 dB |
-| slew (stretch) | at least 20 V/us | 12.34 V/us, missed | ss_cold | |
-| settling (stretch) | at most 50 ns | 78.97 ns, missed | ss_hot_rlow | |
-| psrr (stretch) | at least 30 dB | 41.8 dB | ss_hot_typ | 11.8 dB |
-| cmrr (stretch) | at least 60 dB | 63.1 dB | ss_hot_rlow | 3.1 dB |
-| noise (stretch) | at most 30 nV/rtHz | 20.6 nV/rtHz | ss_hot | 9.4 nV/rtHz |
+| row | limit | worst | where | margin | hand-sized OTA |
+|---|---|---|---|---|---|
+| dc_gain | at least 50 dB | 52.75 dB | ff_hot | 2.75 dB | |
+| gbw | at least 40 MHz | 49.84 MHz | ss_hot | 24.6 percent | 48.5 MHz |
+| phase_margin | at least 55 deg | 60.6 deg | ff_cold | 5.6 deg | 61.4 deg |
+| supply_current | at most 400 uA | 249.9 uA | ff_hot | 37.5 percent | 299 uA |
+| offset_sigma | at most 2.5 mV | 1.16 mV | -40 degC | 1.34 mV | |
+| offset_systematic | within 0.5 mV | 0.16 mV | ss_hot_rlow | 0.34 mV | |
+| startup | at most 5 us | 0.99 us | fs_hot | 4.01 us | |
+| startup_current | at least 50 uA | 139 uA | ss_cold | 89 uA | |
+| area | at most 6000 um2 | 3658 um2 | layout | 2342 um2 | 2613 um2 |
+| startup_hold_current (ours) | at least 50 uA | 139 uA | ss_cold | 89 uA | |
+| startup_slow_current (ours) | at least 50 uA | 139 uA | ss_cold | 89 uA | |
+| startup_dip_current (ours) | at least 50 uA | 139 uA | ss_cold | 89 uA | |
+| step_gain (ours) | at least 40 dB | 45.4 dB | ss_hot_rlow | 5.4 dB | |
+| slew (stretch) | at least 20 V/us | 21.64 V/us | ss_cold | 1.64 V/us | 15.1 V/us |
+| settling (stretch) | at most 50 ns | 37.5 ns | ss_cold | 12.5 ns | 54.5 ns |
+| psrr (stretch) | at least 30 dB | 47.5 dB | ss_hot | 17.5 dB | |
+| cmrr (stretch) | at least 60 dB | 67.1 dB | fs_hot | 7.1 dB | |
+| noise (stretch) | at most 30 nV/rtHz | 17.2 nV/rtHz | ss_hot | 12.8 nV/rtHz | |
+| merit, GBW times 2 pF over the current | 698 MHz pF/mA at tt, 408 at the worst corner (our targets) | 894 and 526 MHz pF/mA | tt and ss_hot_typ | | 698 and 408 MHz pF/mA |
 
-DRC, LVS and extraction pass, and every planted fault below is caught. The phase margin is worst at ff_room_rlow, one of the corners that the sizing added at its own worst points (DR8), and it holds there by 2.9 deg. The model now follows the schematic's phase margin within 0.5 deg, and the layout takes about 3 deg more, which the model does not see (`doc/sizing.md`). Slew and settling miss at the cold and slow corners, as the tail is small, and stand in `signoff/pending`. The hand-sized OTA of the previous release slewed at 15.1 V/us and settled in 54.5 ns at ss_cold, and `doc/stretch_benches.md` gives its figures at every corner.
+DRC, LVS and extraction pass, and every planted fault below is caught. Every row and every stretch row is met, the slew and the settling for the first time. The resize meets every measured target of `doc/sizing.md` but the gain's 53 dB, which it misses by 0.25 dB and which `signoff/pending` lists with its attempts (naspole:size:gain_margin). The hand-sized OTA's figures are those that the work item of the resize gives from `signoff sim` on its extracted netlists at the eight locked corners, and `doc/stretch_benches.md` gives its figures at every corner.
 
 ## Benches
 
@@ -204,13 +205,13 @@ Figures per width are per um of the finger the sweep used. Cgg includes the gate
 
 ## Sizing
 
-`naspole size` (or `make size`) writes the sizing record from the design choices that the record keeps: Cc, the pair's and the mirror's gm/ID, the length of each matched group, the second pole, the place of the zero, the bias current, the GBW that gm1 aims at and a bypass capacitor on `pbias`. It sizes the devices in the order of the architecture, predicts them at all 47 grid points of `naspole predict`, holds them to the targets in `sizing/miller_ota.targets.toml`, draws them with the layout script and writes the record in about 6 s. Each target names a row of the specification and the margin that the predictions keep inside the row's bound at every grid point, or at tt where the file says so. A target that the choices miss stops it with the row, the grid point and the figure, leaving the record as it was. `naspole size --choices FILE` sizes the choices of another record or the first candidate of a candidates file.
+`naspole size` (or `make size`) writes the sizing record from the design choices that the record keeps: Cc, the pair's and the mirror's gm/ID, the length of each matched group, the second pole, the place of the zero, the bias current, the GBW that gm1 aims at and a bypass capacitor on `pbias`. It sizes the devices in the order of the architecture, predicts them at all 47 grid points of `naspole predict`, holds them to the targets in `sizing/miller_ota.targets.toml`, draws them with the layout script and writes the record in about 6 s. Each target names a row of the specification or of our own and the margin that the predictions keep inside the row's bound, at every grid point, at tt, or at the points of 1.2 V where the file says so. Two more targets hold the figure of merit, GBW times 2 pF over the supply current. A target that the choices miss stops it with the row, the grid point and the figure, leaving the record as it was. A target that the file marks `listed` names its row of `signoff/pending`, and its miss is printed and stops nothing. `naspole size --choices FILE --rank K` sizes the choices of another record or of candidate K of a candidates file.
 
-`naspole search` searches the choices outside CI with scipy's differential evolution, a fixed seed and a budget of point predictions, both in the targets file. It prints how many candidates it tried and why the rest failed, by the first row each one missed or by headroom at the low supply, and writes its best candidates to `sizing/miller_ota.candidates.toml`. `doc/sizing.md` gives the steps, the search, its aim, the margins and the attempts.
+`naspole search` searches the choices outside CI with scipy's differential evolution, a fixed seed and a budget of point predictions, both in the targets file. It prints how many candidates it tried and why the rest failed, by the first row each one missed or by headroom at the low supply, how many met each target, and writes its best candidates to `sizing/miller_ota.candidates.toml`. `python -m naspole.measure` (or `make measure`), also outside CI, sizes each of the best candidates into its own copy of the project under `build/measure`, draws it and runs signoff's DRC, LVS, extraction and every bench at every corner there, and holds the figures to the measured targets of the targets file. `doc/sizing.md` gives the steps, the search, its aim, the margins, the measured loop and the attempts.
 
-The committed record keeps the wanted margins of gain (3 dB), phase margin (5 deg), supply current (15 percent) and offset sigma (1.8 mV as signoff reads it) in its predictions, and holds the systematic offset to 0.3 mV. It keeps only 7.8 percent of GBW margin, not 15, and it misses the sizing's slew and settling targets. These misses stand in `signoff/pending`. `tests/test_size.py` fails when the committed record differs from a fresh `naspole size` of its own choices on the tables that CI builds.
+The targets are those of the resize that signoff measures: 53 dB of gain, 46 MHz of GBW, 60 deg of phase margin, 340 uA, 1.8 mV of offset sigma, 0.3 mV of systematic offset, 4500 um2, 20 V/us, 50 ns, 43 dB of step_gain and the hand-sized OTA's merit, each on the extracted netlist at every corner. The committed record is the search's first candidate. Its predictions meet every target but the gain's 53.25 dB (52.74 dB at ff 125 bcs), which the targets file lists. `tests/test_size.py` fails when the committed record differs from a fresh `naspole size` of its own choices on the tables that CI builds.
 
-`signoff/miller_ota.toml` adds three corners of our own to the eight locked ones: ss at 125 degC with typical passives and ff at 27 degC with both passives at bcs, where the first resize predicted the least GBW and phase margin, and sf at 125 degC with both at bcs, where the hand-sized OTA had its least gain (DR8). The present sizes are predicted worst for GBW at ss_hot_rlow, a locked corner, and for phase margin at ff_room_rlow.
+`signoff/miller_ota.toml` adds three corners of our own to the eight locked ones: ss at 125 degC with typical passives and ff at 27 degC with both passives at bcs, where the first resize predicted the least GBW and phase margin, and sf at 125 degC with both at bcs, where the hand-sized OTA had its least gain (DR8). The resized OTA is predicted worst for GBW at ss 125 degC wcs and for phase margin at ff -40 degC bcs, the locked ss_hot and ff_cold.
 
 ## Predictions
 
