@@ -271,11 +271,11 @@ Both make a virtual environment in `build/venv` and install the Python packages 
 
 ## CI time
 
-We timed `bash .ci/run` with an empty HOME on a clean clone at commit 9d4ead9 on this 8-core machine, with the tables built from source, once with all eight cores and once held to two with `taskset -c 0,1`. Both ended with `SIGNOFF PASS` and the report without a miss.
+We timed `bash .ci/run` with an empty HOME on a clean clone at commit d1bb4bb on this 8-core machine, with the tables built from source and every corner of the configuration, once with all eight cores and once held to two with `taskset -c 0,1`. Both ended with `SIGNOFF PASS` and the report without a miss at tt.
 
 | cores | wall time | CPU time |
 |---|---|---|
-| 8 | 204 s | 16.1 minutes |
-| 2 | 437 s | 13.2 minutes |
+| 8 | 255 s | 21.1 minutes |
+| 2 | 526 s | 16.1 minutes |
 
-CI is faster than at 9482e4e (257 s on 8 cores, 630 s on two), because `naspole size` in the tests and in the offset_mirror fault's copy now writes the record from its choices in seconds instead of searching a grid. The search itself runs outside CI. The budget is 45 minutes on two cores.
+CI is slower than at 9d4ead9 (204 s on 8 cores, 437 s on two). We did not break the difference down. The search and the measuring loop run outside CI (DR17). The budget is 45 minutes on two cores.
