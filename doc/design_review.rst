@@ -19,17 +19,17 @@ Findings of the first review
      - GBW under 40 MHz at tt and ss_hot with a 10/1 input pair
      - serious
      - M1 and M2 are 35/1 um and give gm1 = 222 uS at the tt operating point. Cc (24 by 24 um) and Rz (6 kOhm) put the left-half-plane zero below the crossing, which lifts the crossing above gm1/(2 pi Cc) in place of the budget's smaller Cc. The worst corner is ss_cold, not ss_hot.
-     - the gbw row at all eight corners, 48.5 MHz at ss_cold in the CI run, and the test of DR1 in ``tests/test_size.py``, which holds the least GBW that the sizing predicts over every grid point to 40 MHz. For the resized OTA, ``naspole report`` after the CI run of the README sets the least GBW predicted over the grid, 43.11 MHz at ss 125 degC bcs, beside signoff's least, 43.92 MHz at ss_hot_rlow.
+     - the gbw row at every corner, and the test of DR1 in ``tests/test_size.py``, which holds the least GBW that the sizing predicts over every grid point to 40 MHz. The hand-sized OTA read 48.5 MHz at ss_cold. For the resized OTA, ``naspole report`` after the CI run of the README sets the least GBW predicted over the grid, 48.43 MHz at ss 125 degC wcs, beside signoff's least, 49.84 MHz at ss_hot.
    * - DR2
      - DC gain under 50 dB at ff_hot when gds is read at 0.6 V
      - serious
      - M3 and M4 are 2 um long as budgeted and M6 is 1.2 um long, so the gain at ff_hot holds at the real drain voltages. The phase margin includes the mirror pair.
-     - the dc_gain row at all eight corners, 50.1 dB at ff_hot in the CI run, and the lookup test that compares ID, gm and gds of each device at VDS = 0.3 V from the tables with a direct operating point
+     - the dc_gain row at every corner, 52.75 dB at ff_hot in the CI run of the resized OTA (50.1 dB for the hand-sized one), and the lookup test that compares ID, gm and gds of each device at VDS = 0.3 V from the tables with a direct operating point
    * - DR3
      - offset sigma near 3.2 mV against 2.5 mV
      - serious
      - M1 and M2 have W L = 35 um2 and M3 and M4 have 14 um2, sized for at most 1.8 mV. gm3/gm1 is 0.72 at tt, above the budget's 0.5, and the threshold terms give 1.18 mV. ``doc/offset_sizing.md`` records both attempts.
-     - the offset_sigma row, 40 fixed-seed samples at tt at -40, 27 and 125 degC, 1.46 mV at -40 degC in the CI run. The offset_systematic row at all eight corners, -0.03 to 0.24 mV.
+     - the offset_sigma row, 40 fixed-seed samples at tt at -40, 27 and 125 degC, 1.16 mV at -40 degC in the CI run of the resized OTA (1.46 mV for the hand-sized one). The offset_systematic row at every corner, at most 0.16 mV.
    * - DR4
      - the start-up row passes a bias cell that never starts
      - serious
@@ -39,17 +39,17 @@ Findings of the first review
      - the cc_halved fault halves gm1 too and goes unseen
      - serious
      - the sizes file holds Cc apart from gm1, the tail and Rz, and the patch halves Cc there, so only the stamped schematic and the drawn cmim change
-     - the cc_halved fault, caught by phase_margin at all eight corners (35.7 deg at ff_hot) in the CI run
+     - the cc_halved fault, caught by phase_margin at every corner (35.95 deg at ff_room_rlow) in the CI run of the resized OTA
    * - DR6
      - CI over 60 minutes on two cores
      - minor
      - CI is timed on 8 cores and held to two cores
-     - the README's CI time, 238 s on 8 cores and 562 s on two
+     - the README's CI time, 255 s on 8 cores and 526 s on two for the resized OTA
    * - DR7
      - current growth to ss_hot_rlow taken as 1.6 times tt
      - minor
      - the budget uses 1.8 times
-     - the supply_current row, 169 uA at tt, 266 uA at ss_hot_rlow and 299 uA at ff_hot (1.77 times tt) in the CI run
+     - the supply_current row, 211 uA at tt and 250 uA at ff_hot (1.18 times tt) in the CI run of the resized OTA, against 169 uA and 299 uA (1.77 times) for the hand-sized one
 
 Findings of the second round
 ----------------------------
