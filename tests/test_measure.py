@@ -103,3 +103,11 @@ def test_a_missing_or_garbled_report_fails(tmp_path, text):
         report.write_text(text)
     with pytest.raises(SizeError, match="no readable checks"):
         measure.drawn_failures(report)
+
+
+def test_the_margin_is_relative_to_the_bound_on_the_right_side():
+    lower = measure.Measured("gbw", 50.0, "tt", 46.0)
+    upper = measure.Measured("settling", 55.0, "ss_cold", 50.0)
+    either = measure.Measured("offset_systematic", -0.27, "ss_hot", 0.3)
+    assert measure.margin(lower) == pytest.approx(4 / 46) and measure.margin(upper) == pytest.approx(-0.1)
+    assert measure.margin(either) == pytest.approx(0.1)
