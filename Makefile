@@ -38,9 +38,10 @@ views: $(NETLIST) $(BENCHES) $(GDS)
 signoff: views
 	signoff run signoff/miller_ota.toml
 
-# The predictions beside the figures of the last sign-off.
+# The predictions beside the figures of the last sign-off, and the layout's own offset beside the schematic's.
 report: $(INSTALLED)
 	$(PY) -m naspole.cli report
+	$(PY) -m naspole.cli layout-offset
 
 # gm/ID tables of the lv devices and the passives at every corner, with every finger width and
 # length that a candidate of the sizing can have, swept on all the CPUs we may use.
@@ -72,10 +73,11 @@ pytest: $(INSTALLED) $(NETLIST) $(BENCHES) $(TABLES)
 	$(PY) -m pytest -q
 
 # The tests read the committed schematics, so `make test` never stamps first. The report then
-# fails where a miss at tt has no row in signoff/pending.
+# fails where a miss at tt has no row in signoff/pending, and layout-offset where the layout moves the offset at tt.
 test: pytest
 	$(MAKE) signoff
 	$(PY) -m naspole.cli report --pending signoff/pending
+	$(PY) -m naspole.cli layout-offset
 
 clean:
 	rm -rf build

@@ -4,6 +4,6 @@ SG13_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 # The kit's PCell library writes modules under TMPDIR by fixed names, so each build gets its own
 # folder. Builds that share /tmp, such as two fault copies at once, otherwise delete each other's.
-build/gds/miller_ota.gds: layout/miller_ota.py sizing/miller_ota.toml
+build/gds/miller_ota.gds: layout/miller_ota.py layout/placement.py sizing/miller_ota.toml
 	mkdir -p build/klayout_tmp
 	TMPDIR=$(abspath build/klayout_tmp) KLAYOUT_PATH=$(SG13_KLAYOUT) $(KLAYOUT) -zz -r layout/miller_ota.py

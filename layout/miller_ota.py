@@ -1,395 +1,106 @@
-"""Draws the two-stage Miller OTA and its bias cell from SG13_dev PCells into build/gds/miller_ota.gds."""
-import tomllib
+"""Floorplan of the two-stage Miller OTA and its bias cell, drawn into build/gds/miller_ota.gds."""
+import sys
 from pathlib import Path
 
 import pya
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from placement import (CLEAR, M1, M2, M3, M4, M5, RING, TM1, Canvas, Device, DrawingError, Ring, Row, Sizes,  # noqa: E402
+                       picture, reach, snap, spread, um, within)
 
 ROOT = Path(__file__).resolve().parent.parent
 # `naspole size` draws each candidate it would write with -rd sizes=FILE -rd gds=FILE, to see that it fits.
 SIZES = Path(globals().get("sizes") or ROOT / "sizing" / "miller_ota.toml")
 GDS = Path(globals().get("gds") or ROOT / "build" / "gds" / "miller_ota.gds")
 PNG = ROOT / "build" / "miller_ota.png"
-TOP = "miller_ota"
-
-ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
-M1, M2, M3, M4, M5, TM1 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)
-VIA1, VIA2, VIA3, VIA4, TOPVIA1 = (19, 0), (29, 0), (49, 0), (66, 0), (125, 0)
-METALS = [M1, M2, M3, M4, M5, TM1]
-VIAS = [VIA1, VIA2, VIA3, VIA4, TOPVIA1]
-LABEL, PIN = 25, 2
-
-RING = 0.8      # width of the tap rings
-CLEAR = 0.9     # from a row to the inner edge of its ring
-TRACK = 0.3     # width of a Metal2 drain track
-SPLIT = 1.0     # between contact rows of two devices that can't share one
-GRID = 0.005
 
 
-class DrawingError(Exception):
-    """Stops the drawing. KLayout turns a SystemExit with a message into a silent exit 0, but this into 1."""
+def dummy_of(params):
+    """One finger of a unit, for a dummy whose every terminal is tied to one net."""
+    return dict(params, w=round(params["w"] / params["ng"], 6), ng=1)
 
 
-def snap(value):
-    return round(round(value / GRID) * GRID, 3)
+def source_row(canvas, sizes):
+    """M5, M7, M14 and M15 as units of one PMOS, M14 and M15 at the ends, the pairs of M5 and M7 spread
+    between them so that each pair shares its drain, with a dummy at each end."""
+    nets = {"M5": "tail", "M7": "out", "M14": "pbias", "M15": "nbias"}
+    units = {name: sizes.units(name) for name in nets}
+    shapes = {(unit["w"], unit["l"]) for _, unit in units.values()}
+    if len(shapes) != 1 or any(unit["ng"] != 1 for _, unit in units.values()):
+        raise DrawingError("M5, M7, M14 and M15 are not units of one single-finger PMOS")
+    unit = units["M5"][1]
+
+    def device(name, mirror=False):
+        return Device(name, unit, "pbias", "vdd", nets[name], mirror=mirror)
+
+    groups = []
+    for name in ("M7", "M5"):
+        count = units[name][0]
+        groups.append([[device(name), device(name, mirror=True)] for _ in range(count // 2)]
+                      + [[device(name)]] * (count % 2))
+    parts = [Device("dummy", unit, "vdd", "vdd", "vdd", gate_side="ring")]
+    parts += [device("M14", mirror=True) for _ in range(units["M14"][0])]
+    parts += [part for group in spread(groups) for part in group]
+    parts += [device("M15") for _ in range(units["M15"][0])]
+    parts.append(Device("dummy", unit, "vdd", "vdd", "vdd", gate_side="ring"))
+    return Row(canvas, parts)
 
 
-def um(value):
-    return f"{value:g}u"
+def pair_rows(canvas, sizes):
+    """M1 (A) and M2 (B) in four units each, ABBA over BAAB, with a dummy at each row end."""
+    count, unit = sizes.units("M1")
+    if (count, unit) != sizes.units("M2") or count != 4 or unit["ng"] % 2:
+        raise DrawingError("M1 and M2 are not four equal units each with a source at both ends")
+    dummy = dummy_of(unit)
+    a = Device("M1", unit, "inn", "tail", "mirror")
+    b = Device("M2", unit, "inp", "tail", "n1")
+    end = Device("dummy", dummy, "tail", "tail", "tail", gate_side="ring")
+    return Row(canvas, [end, a, b, b, a, end]), Row(canvas, [end, b, a, a, b, end], flip=True)
 
 
-class Sizes:
-    """The sizes file, read strictly: a missing device or key stops the drawing."""
-
-    def __init__(self, path):
-        with open(path, "rb") as handle:
-            self.table = tomllib.load(handle)
-
-    def mos(self, name):
-        entry = self.table[name]
-        model, width, length, fingers = entry["model"], float(entry["w"]), float(entry["l"]), int(entry["ng"])
-        if model not in ("sg13_lv_nmos", "sg13_lv_pmos"):
-            raise DrawingError(f"{name}: the model {model} has no PCell here")
-        finger = width / fingers
-        # The PCell snaps a finger to 5 nm, and under 0.3 um it draws no contacts unless on 10 nm.
-        step = 0.01 if finger < 0.3 else GRID
-        if abs(finger / step - round(finger / step)) > 1e-6 or finger < 0.15 or length < 0.13:
-            raise DrawingError(f"{name}: a finger of {finger:g} um by {length:g} um can't be drawn exactly")
-        return {"model": model, "w": width, "l": length, "ng": fingers}
-
-    def resistor(self, name):
-        entry = self.table[name]
-        if entry["model"] != "rppd" or int(entry["b"]) != 0:
-            raise DrawingError(f"{name}: only a straight rppd bar is drawn")
-        return {"w": float(entry["w"]), "l": float(entry["l"])}
-
-    def capacitor(self, name):
-        entry = self.table[name]
-        if entry["model"] != "cap_cmim":
-            raise DrawingError(f"{name}: only a cap_cmim is drawn")
-        return {"w": float(entry["w"]), "l": float(entry["l"])}
-
-
-class Canvas:
-    def __init__(self):
-        self.layout = pya.Layout()
-        self.layout.dbu = 0.001
-        self.layout.technology_name = "sg13g2"
-        self.top = self.layout.create_cell(TOP)
-        self.cells = {}
-
-    def layer(self, spec):
-        return self.layout.layer(*spec)
-
-    def box(self, spec, x0, y0, x1, y1, trans=None):
-        shape = pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
-        if trans is not None:
-            shape = shape.transformed(trans)
-        self.top.shapes(self.layer(spec)).insert(shape)
-        return shape
-
-    def pcell(self, name, params):
-        key = (name, tuple(sorted(params.items())))
-        if key not in self.cells:
-            cell = self.layout.create_cell(name, "SG13_dev", params)
-            if cell is None:
-                raise DrawingError(f"the SG13_dev library has no {name}; set KLAYOUT_PATH to the kit's klayout folder")
-            self.cells[key] = cell
-        return self.cells[key]
-
-    def place(self, cell, trans):
-        self.top.insert(pya.DCellInstArray(cell.cell_index(), trans))
-
-    def shapes_of(self, cell, spec):
-        return [shape.dbox for shape in cell.shapes(self.layer(spec)).each() if shape.is_box()]
-
-    def via(self, x, y, lower, upper, pads=None):
-        """Vias stacked at one point from metal index lower to upper, with a landing pad on each metal."""
-        for level in range(lower, upper):
-            half = 0.21 if VIAS[level] == TOPVIA1 else 0.095
-            self.box(VIAS[level], x - half, y - half, x + half, y + half)
-        for level in range(lower, upper + 1):
-            half = {TM1: 0.82, M5: 0.31 if upper == 5 else 0.2}.get(METALS[level], 0.2)
-            if pads and METALS[level] in pads:
-                continue
-            self.box(METALS[level], x - half, y - half, x + half, y + half)
-
-    def wire(self, spec, points, width=0.3):
-        """A Manhattan wire through points on one metal."""
-        half = width / 2
-        for (xa, ya), (xb, yb) in zip(points, points[1:]):
-            self.box(spec, min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half)
-
-    def label(self, spec, text, x, y):
-        self.top.shapes(self.layout.layer(spec[0], LABEL)).insert(pya.DText(text, x, y))
-        self.box((spec[0], PIN), x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-
-
-class Device:
-    def __init__(self, name, params, gate, source, drain, mirror=False, gate_side="strap"):
-        self.name, self.params = name, params
-        self.gate, self.source, self.drain = gate, source, drain
-        self.mirror, self.gate_side = mirror, gate_side
-
-
-class Row:
-    """MOS PCells in a row, sharing end contacts where they abut, their gates strapped in poly on the strap
-    side (local y < 0). Local y = 0 is the bottom of the active area and x = 0 the first contact row.
-    A flipped row is mirrored about y, so its strap lies above it. Nothing is drawn before at()."""
-
-    def __init__(self, canvas, parts, flip=False):
-        self.canvas, self.flip = canvas, flip
-        self.stripes, self.gates, self.ops = [], [], []
-        self.extent = pya.DBox()
-        last, finger = None, None
-        for part in parts:
-            if not isinstance(part, Device):
-                last = last + part
-                continue
-            first = part.drain if part.mirror and part.params["ng"] % 2 else part.source
-            shape = (part.params["model"], part.params["w"] / part.params["ng"])
-            if last is not None and self.stripes[-1]["x"] == last and (self.stripes[-1]["net"] != first or shape != finger):
-                last = last + SPLIT
-            self._device(part, last)
-            last, finger = self.stripes[-1]["x"], shape
-        self.strap_top = snap(min(gate["y0"] for gate in self.gates) - 0.07)
-        self.strap_bottom = snap(self.strap_top - 0.3)
-        self.strap_middle = snap(self.strap_top - 0.15)
-        self._straps()
-
-    def _device(self, device, start):
-        canvas, params = self.canvas, device.params
-        kind = "pmos" if params["model"].endswith("pmos") else "nmos"
-        cell = canvas.pcell(kind, {"model": params["model"], "w": um(params["w"]), "l": um(params["l"]),
-                                   "ng": str(params["ng"])})
-        metal = canvas.shapes_of(cell, M1)
-        xs = sorted({round((b.left + b.right) / 2, 3) for b in metal})
-        polys = sorted({(round(b.left, 3), round(b.right, 3), round(b.bottom, 3), round(b.top, 3))
-                        for b in canvas.shapes_of(cell, GATPOLY)})
-        active = max(canvas.shapes_of(cell, ACTIV), key=lambda b: b.width())
-        if len(xs) != params["ng"] + 1 or len(polys) != params["ng"]:
-            raise DrawingError(f"{device.name}: the PCell drew {len(xs)} contact rows and {len(polys)} gates")
-        nets = [device.source if i % 2 == 0 else device.drain for i in range(len(xs))]
-        start = 0 if start is None else start
-        if device.mirror:
-            offset = start + xs[-1]
-            local = [offset - x for x in reversed(xs)]
-            nets.reverse()
-            polys = [(offset - right, offset - left, bottom, top) for left, right, bottom, top in reversed(polys)]
-            trans = pya.DTrans(pya.DTrans.M90, pya.DVector(offset, 0))
-        else:
-            offset = start - xs[0]
-            local = [offset + x for x in xs]
-            polys = [(offset + left, offset + right, bottom, top) for left, right, bottom, top in polys]
-            trans = pya.DTrans(pya.DVector(offset, 0))
-        self.ops.append(("cell", cell, trans))
-        self.extent += cell.dbbox().transformed(trans)
-        y0, y1 = min(b.bottom for b in metal), max(b.top for b in metal)
-        for n, (x, net) in enumerate(zip(local, nets)):
-            if n == 0 and self.stripes and abs(self.stripes[-1]["x"] - x) < 1e-6:
-                continue
-            self.stripes.append({"x": x, "net": net, "y0": y0, "y1": y1})
-        for left, right, bottom, top in polys:
-            self.gates.append({"x0": left, "x1": right, "y0": bottom, "y1": top, "net": device.gate,
-                               "side": device.gate_side, "top": active.top})
-
-    def box(self, spec, x0, y0, x1, y1):
-        local = pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
-        self.extent += local
-        if self.ops is None:
-            self.canvas.top.shapes(self.canvas.layer(spec)).insert(local.transformed(self.trans))
-        else:
-            self.ops.append(("box", spec, local))
-
-    def at(self, x, y):
-        """Place the row so that local (0, 0) lands on (x, y)."""
-        self.trans = pya.DTrans(pya.DTrans.M0 if self.flip else pya.DTrans.R0, pya.DVector(x, y))
-        for op in self.ops:
-            if op[0] == "cell":
-                self.canvas.place(op[1], self.trans * op[2])
-            else:
-                self.canvas.top.shapes(self.canvas.layer(op[1])).insert(op[2].transformed(self.trans))
-        self.ops = None
-        return self
-
-    def _straps(self):
-        runs = []
-        for gate in self.gates:
-            if gate["side"] != "strap":
-                self._ring_side_gate(gate)
-            elif runs and runs[-1]["net"] == gate["net"]:
-                runs[-1]["gates"].append(gate)
-            else:
-                runs.append({"net": gate["net"], "gates": [gate]})
-        self.straps = {}
-        for run in runs:
-            x0, x1 = run["gates"][0]["x0"], run["gates"][-1]["x1"]
-            self.box(GATPOLY, x0, self.strap_bottom, x1, self.strap_top)
-            for gate in run["gates"]:
-                self.box(GATPOLY, gate["x0"], self.strap_bottom, gate["x1"], gate["y0"] + 0.01)
-                centre = snap((gate["x0"] + gate["x1"]) / 2)
-                self.box(CONT, centre - 0.08, self.strap_middle - 0.08, centre + 0.08, self.strap_middle + 0.08)
-            self.box(M1, x0, self.strap_bottom, x1, self.strap_top)
-            self.straps.setdefault(run["net"], []).append((x0, x1))
-            for stripe in self.stripes:
-                if stripe["net"] == run["net"] and x0 < stripe["x"] < x1:
-                    self.box(M1, stripe["x"] - 0.08, self.strap_bottom, stripe["x"] + 0.08, stripe["y0"] + 0.01)
-
-    def _ring_side_gate(self, gate):
-        """A dummy's gate, contacted beyond the active area and joined to the contact rows on both sides."""
-        top = gate["top"]
-        self.box(GATPOLY, gate["x0"], gate["y1"] - 0.01, gate["x1"], top + 0.55)
-        centre = snap((gate["x0"] + gate["x1"]) / 2)
-        self.box(CONT, centre - 0.08, top + 0.25, centre + 0.08, top + 0.41)
-        left = max(s["x"] for s in self.stripes if s["x"] < gate["x0"])
-        right = min(s["x"] for s in self.stripes if s["x"] > gate["x1"])
-        self.box(M1, left - 0.08, top + 0.2, right + 0.08, top + 0.46)
-
-    def x(self, local_x):
-        return self.trans.disp.x + local_x
-
-    def y(self, local_y):
-        return self.trans.disp.y + (-local_y if self.flip else local_y)
-
-    def local_y(self, y):
-        return (y - self.trans.disp.y) * (-1 if self.flip else 1)
-
-    def strap(self, net, which=0):
-        """A gate strap's Metal1 in global coordinates: (x0, x1, y of its middle)."""
-        x0, x1 = self.straps[net][which]
-        return self.x(x0), self.x(x1), self.y(self.strap_middle)
-
-    def stripe_x(self, net):
-        return [self.x(s["x"]) for s in self.stripes if s["net"] == net]
-
-    def gate_x(self, net):
-        return [self.x((g["x0"] + g["x1"]) / 2) for g in self.gates if g["net"] == net]
-
-    def track(self, net, y, left=0.0, right=0.0):
-        """Via1 on every contact row of net at local y, joined by Metal2. Returns its global (x0, x1, y)."""
-        xs = [s["x"] for s in self.stripes if s["net"] == net]
-        if not xs:
-            raise DrawingError(f"no contact row of {net} in this row")
-        for stripe in self.stripes:
-            if stripe["net"] != net:
-                continue
-            x = stripe["x"]
-            if y + 0.2 > stripe["y1"]:
-                self.box(M1, x - 0.08, stripe["y1"] - 0.01, x + 0.08, y + 0.2)
-            self.box(M1, x - 0.13, y - 0.2, x + 0.13, y + 0.2)
-            self.box(VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-        x0, x1 = min(xs) - 0.2 - left, max(xs) + 0.2 + right
-        self.box(M2, x0, y - TRACK / 2, x1, y + TRACK / 2)
-        return self.x(x0), self.x(x1), self.y(y)
-
-    def to_ring(self, net, y):
-        """Metal1 from every contact row of net, away from the strap, to global y."""
-        for stripe in self.stripes:
-            if stripe["net"] == net:
-                self.box(M1, stripe["x"] - 0.08, stripe["y1"] - 0.01, stripe["x"] + 0.08, self.local_y(y))
-
-    def bbox(self):
-        return self.extent.transformed(self.trans)
-
-    def size(self):
-        return self.extent
-
-
-class Ring:
-    """A closed tap ring of Activ, contacts and Metal1 around the box inner: "p" for a ptap ring, or "n" for
-    an ntap ring with its n-well. tap is the ring's outer edge, extent that of its pSD or n-well."""
-
-    def __init__(self, canvas, inner, kind):
-        ix0, iy0, ix1, iy1 = inner.left, inner.bottom, inner.right, inner.top
-        ox0, oy0, ox1, oy1 = ix0 - RING, iy0 - RING, ix1 + RING, iy1 + RING
-        self.inner, self.tap = inner, pya.DBox(ox0, oy0, ox1, oy1)
-        sides = [(ox0, oy0, ox1, iy0), (ox0, iy1, ox1, oy1), (ox0, iy0, ix0, iy1), (ix1, iy0, ox1, iy1)]
-        pitch, half = 0.36, 0.08
-        for x0, y0, x1, y1 in sides:
-            canvas.box(ACTIV, x0, y0, x1, y1)
-            canvas.box(M1, x0, y0, x1, y1)
-            horizontal = (x1 - x0) > (y1 - y0)
-            start, stop = (x0 + 0.2, x1 - 0.2) if horizontal else (y0 + 0.25, y1 - 0.25)
-            count = int((stop - start - 2 * half) / pitch) + 1
-            first = snap((start + stop) / 2 - (count - 1) * pitch / 2)
-            middle = snap((y0 + y1) / 2 if horizontal else (x0 + x1) / 2)
-            for n in range(count):
-                along = snap(first + n * pitch)
-                cx, cy = (along, middle) if horizontal else (middle, along)
-                canvas.box(CONT, cx - half, cy - half, cx + half, cy + half)
-        if kind == "p":
-            e = 0.18
-            self.extent = self.tap.enlarged(e, e)
-            for x0, y0, x1, y1 in [(ox0, oy0, ox1, iy0), (ox0, iy1, ox1, oy1), (ox0, oy0, ix0, oy1), (ix1, oy0, ox1, oy1)]:
-                canvas.box(PSD, x0 - e, y0 - e, x1 + e, y1 + e)
-        else:
-            self.extent = self.tap.enlarged(0.3, 0.3)
-            canvas.box(NWELL, self.extent.left, self.extent.bottom, self.extent.right, self.extent.top)
-
-    def side(self, which):
-        """The middle line of one side: top or bottom gives a y, left or right an x."""
-        return {"top": self.tap.top - RING / 2, "bottom": self.tap.bottom + RING / 2,
-                "left": self.tap.left + RING / 2, "right": self.tap.right - RING / 2}[which]
-
-
-def within(x, span, what):
-    if not span[0] + 0.2 <= x <= span[1] - 0.2:
-        raise DrawingError(f"the floorplan no longer fits these sizes: {what}")
-    return x
-
-
-def reach(canvas, x, y, lower, span, level, upper_lower):
-    """Joins a point on metal index lower to a line at y = level that spans x0 to x1 on metal index
-    upper_lower. Where the line spans x the join runs straight on Metal3, or else on Metal4, which
-    nothing else in this block uses, along x and then along the line to its nearest end."""
-    x0, x1 = span
-    pads = lambda index: (M1,) if index == 0 else None
-    if x0 + 0.2 <= x <= x1 - 0.2:
-        canvas.via(x, y, lower, 2, pads=pads(lower))
-        canvas.wire(M3, [(x, y), (x, level)])
-        canvas.via(x, level, upper_lower, 2, pads=pads(upper_lower))
-        return
-    landing = snap(min(max(x, x0 + 0.5), x1 - 0.5))
-    canvas.via(x, y, lower, 3, pads=pads(lower))
-    # As wide as the via pads, so a short leg leaves no notch beside a pad.
-    canvas.wire(M4, [(x, y), (x, level), (landing, level)], width=0.4)
-    canvas.via(landing, level, upper_lower, 3, pads=pads(upper_lower))
+def sink_row(canvas, sizes):
+    """M3 (A) and M4 (B) in two single-finger units each, ABBA around the drain of M4, with a dummy at each
+    end, and M6 beside them sharing the right dummy's source row."""
+    count, unit = sizes.units("M3")
+    if (count, unit) != sizes.units("M4") or count != 2 or unit["ng"] != 1:
+        raise DrawingError("M3 and M4 are not two equal single-finger units each")
+    m6 = sizes.mos("M6")
+    end = Device("dummy", unit, "vss", "vss", "vss", gate_side="ring")
+    return Row(canvas, [end,
+                        Device("M3", unit, "mirror", "vss", "mirror", mirror=True),
+                        Device("M4", unit, "mirror", "vss", "n1"),
+                        Device("M4", unit, "mirror", "vss", "n1", mirror=True),
+                        Device("M3", unit, "mirror", "vss", "mirror"),
+                        end,
+                        Device("M6", m6, "n1", "vss", "out")], flip=True)
 
 
 def draw():
     sizes = Sizes(SIZES)
-    canvas = Canvas()
-    mos = {name: sizes.mos(name) for name in
-           ("M1", "M2", "M3", "M4", "M5", "M6", "M7", "M12", "M13", "M14", "M15", "M16", "M17", "M18")}
-    dummy = dict(mos["M1"], w=mos["M1"]["w"] / mos["M1"]["ng"], ng=1)
-    odd = lambda name: mos[name]["ng"] % 2 == 1
+    canvas = Canvas("miller_ota")
+    mos = {name: sizes.mos(name) for name in ("M12", "M13", "M16", "M17", "M18")}
     gap = 1.0
 
     # Rows
-    sources = Row(canvas, [Device("M5", mos["M5"], "pbias", "vdd", "tail", mirror=odd("M5")),
-                           Device("M7", mos["M7"], "pbias", "vdd", "out"),
-                           Device("M14", mos["M14"], "pbias", "vdd", "pbias"),
-                           Device("M15", mos["M15"], "pbias", "vdd", "nbias")])
+    sources = source_row(canvas, sizes)
     pullup = Row(canvas, [Device("M17", mos["M17"], "vss", "vdd", "start", mirror=True)], flip=True)
-    pair = Row(canvas, [Device("dummy_left", dummy, "tail", "tail", "tail", gate_side="ring"),
-                        Device("M1", mos["M1"], "inn", "tail", "mirror"),
-                        Device("M2", mos["M2"], "inp", "tail", "n1"),
-                        Device("dummy_right", dummy, "tail", "tail", "tail", gate_side="ring")])
-    sinks = Row(canvas, [Device("M3", mos["M3"], "mirror", "vss", "mirror"),
-                         Device("M4", mos["M4"], "mirror", "vss", "n1"), gap + 0.2,
-                         Device("M6", mos["M6"], "n1", "vss", "out")], flip=True)
+    upper, lower = pair_rows(canvas, sizes)
+    sinks = sink_row(canvas, sizes)
     bias = Row(canvas, [Device("M16", mos["M16"], "start", "vss", "pbias"), gap,
                         Device("M18", mos["M18"], "nbias", "vss", "start"), gap,
                         Device("M13", mos["M13"], "nbias", "vss", "nbias"), gap,
                         Device("M12", mos["M12"], "nbias", "rb_top", "pbias")], flip=True)
     left_inner = 0.3 + RING
     middle_of = lambda row: snap(min(s["y1"] for s in row.stripes) / 2)
+    part_of = lambda row, share: snap(min(s["y1"] for s in row.stripes) * share)
 
     # vdd well: current sources, and the start-up pull-up under them
     vdd_top = -0.3 - RING
     sources.at(left_inner + CLEAR - sources.size().left, vdd_top - CLEAR - sources.size().top)
-    tail_track = sources.track("tail", middle_of(sources))
-    out_track = sources.track("out", middle_of(sources))
-    nbias_track = sources.track("nbias", middle_of(sources))
+    # The three drain nets of the sources each run the row's length, so each gets its own height.
+    tail_track = sources.track("tail", part_of(sources, 0.175))
+    out_track = sources.track("out", part_of(sources, 0.5))
+    nbias_track = sources.track("nbias", part_of(sources, 0.825))
     right_edge = sources.bbox().right
     bias_x = right_edge - bias.size().right
     m16_gate = bias_x + (bias.gates[0]["x0"] + bias.gates[0]["x1"]) / 2
@@ -412,14 +123,20 @@ def draw():
     bias.to_ring("vss", bias_inner.bottom)
     bias_ring = Ring(canvas, bias_inner, "p")
 
-    # Input pair in the tail well
+    # Input pair in the tail well, the gate straps of both rows facing the input lines between them
     pair_top = vdd_well.extent.bottom - 1.8 - 0.3 - RING
-    pair.at(left_inner + CLEAR - pair.size().left, pair_top - CLEAR - pair.size().top)
-    mirror_track = pair.track("mirror", middle_of(pair))
-    n1_track = pair.track("n1", middle_of(pair))
-    input_drop = snap(pair.strap_middle - 0.7)
-    pair_inner = pya.DBox(left_inner, pair.y(input_drop) - 0.15 - CLEAR, pair.bbox().right + CLEAR, pair_top)
-    pair.to_ring("tail", pair_inner.top)
+    upper.at(left_inner + CLEAR - upper.size().left, pair_top - CLEAR - upper.size().top)
+    inn_line = snap(upper.y(upper.strap_bottom) - 0.8)
+    inp_line = snap(inn_line - 1.0)
+    lower.at(upper.trans.disp.x, snap(inp_line - 0.8 + lower.strap_bottom))
+    tracks = {}
+    for row in (upper, lower):
+        tracks[row, "mirror"] = row.track("mirror", part_of(row, 0.3))
+        tracks[row, "n1"] = row.track("n1", part_of(row, 0.7))
+    pair_inner = pya.DBox(left_inner, lower.bbox().bottom - CLEAR,
+                          max(upper.bbox().right, lower.bbox().right) + CLEAR, pair_top)
+    upper.to_ring("tail", pair_inner.top)
+    lower.to_ring("tail", pair_inner.bottom)
     pair_well = Ring(canvas, pair_inner, "n")
 
     # Mirror load and second stage
@@ -440,7 +157,7 @@ def draw():
     rz_span = rz_pads[-1].center().y - rz_pads[0].center().y
     mim = canvas.shapes_of(cap, (36, 0))[0]
     plate = canvas.shapes_of(cap, M5)[0]
-    cap_left = snap(sinks_ring.extent.right + 2.5)
+    cap_left = snap(max(sinks_ring.extent.right, pair_well.extent.right) + 2.5)
     cap_top = bias_ring.extent.bottom - 0.5 - (plate.top - mim.top)
     # A short capacitor still leaves Rz the height it needs beside it.
     cap_bottom = snap(min(cap_top - mim.height(), bias_ring.extent.bottom - 1.6 - rz_span - 1.2))
@@ -471,38 +188,53 @@ def draw():
     joint = min(rb_left.x, sinks_ring.side("right"))
     canvas.wire(M1, [(rb_left.x, rb_left.y), (joint, rb_left.y), (joint, sinks_ring.side("bottom"))])
 
-    # tail
-    x = sources.stripe_x("tail")[len(sources.stripe_x("tail")) // 2]
-    canvas.via(x, tail_track[2], 1, 2)
-    canvas.wire(M3, [(x, tail_track[2]), (x, pair_well.side("top"))])
-    canvas.via(x, pair_well.side("top"), 0, 2)
+    # tail, from the drain of M5 nearest the middle of the pair
+    middle = pair_well.tap.center().x
+    x = min(sources.stripe_x("tail"), key=lambda x: abs(x - middle))
+    # The tail lands in the middle of the ring's top side, so that both rows see the same ring.
+    level, centre = pair_well.side("top"), snap(middle)
+    canvas.via(x, tail_track[2], 1, 3)
+    canvas.wire(M4, [(x, tail_track[2]), (x, level), (centre, level)], width=0.4)
+    canvas.via(centre, level, 0, 3, pads=(M1,))
+
+    # Drains of the pair: one Metal3 drop for each net through the tracks of both rows
+    def drop(net, choices):
+        spans = [tracks[row, net] for row in (upper, lower)]
+        inside = [x for x in choices if all(span[0] + 0.2 <= x <= span[1] - 0.2 for span in spans)]
+        if not inside:
+            raise DrawingError(f"the floorplan no longer fits these sizes: no drop of {net} through both rows")
+        return inside
 
     # mirror
     # Land between contact rows, since a pad beside the diode's own row would leave a Metal1 notch.
     strap = sinks.strap("mirror")
-    x = next((x for x in sinks.gate_x("mirror") if mirror_track[0] + 0.2 <= x <= mirror_track[1] - 0.2), None)
-    if x is None:
-        raise DrawingError("the floorplan no longer fits these sizes: no M3-M4 gate under the drains of M1")
-    canvas.via(x, mirror_track[2], 1, 2)
-    canvas.wire(M3, [(x, mirror_track[2]), (x, strap[2])])
+    x = drop("mirror", [x for x in sinks.gate_x("mirror") if strap[0] <= x <= strap[1]])[0]
+    for row in (upper, lower):
+        canvas.via(x, tracks[row, "mirror"][2], 1, 2)
+    canvas.wire(M3, [(x, tracks[upper, "mirror"][2]), (x, strap[2])])
     canvas.via(x, strap[2], 0, 2)
+    mirror_drop = x
 
     # n1 on a Metal2 spine over the mirror strap
     spine = sinks.y(spine_level)
     m4_drain = sinks.stripe_x("n1")[0]
     tab = snap(plate.left - 1.5)
-    # The drop from the pair keeps clear of the vss joint on Metal3 up the sinks ring's right side,
-    # and a wide pair puts it right of the drain of M4, so the spine runs on to meet it.
-    clear = [x for x in pair.stripe_x("n1") if x <= sinks_ring.side("right") - 0.8]
+    # The drop from the pair keeps clear of the vss joint on Metal3 up the sinks ring's right side
+    # and of the mirror's drop, and the spine runs on to meet it.
+    span = tracks[upper, "n1"]
+    candidates = [snap(span[0] + 0.1 * k) for k in range(int((span[1] - span[0]) / 0.1) + 1)]
+    clear = [x for x in drop("n1", candidates) if x <= sinks_ring.side("right") - 0.8 and abs(x - mirror_drop) >= 0.8]
     if not clear:
-        raise DrawingError("the floorplan no longer fits these sizes: every n1 row of the pair lies over the vss joint")
+        raise DrawingError("the floorplan no longer fits these sizes: no drop of n1 clear of the vss joint")
     x = clear[-1]
     canvas.wire(M2, [(m4_drain, n1_landing[2]), (m4_drain, spine), (tab, spine)])
     if x > m4_drain:
         canvas.wire(M2, [(m4_drain, spine), (x, spine)])
-    canvas.via(x, n1_track[2], 1, 2)
-    canvas.wire(M3, [(x, n1_track[2]), (x, spine)])
-    canvas.via(x, spine, 1, 2)
+    for row in (upper, lower):
+        canvas.via(x, tracks[row, "n1"][2], 1, 2)
+    canvas.wire(M3, [(x, tracks[upper, "n1"][2]), (x, spine)])
+    # The spine itself encloses the via, and a pad would leave a notch beside the drain of M4.
+    canvas.via(x, spine, 1, 2, pads=(M2,))
     x = sinks.gate_x("n1")[0]
     canvas.wire(M1, [(x, sinks.strap("n1")[2]), (x, spine)])
     canvas.via(x, spine, 0, 1)
@@ -522,10 +254,10 @@ def draw():
     canvas.via(x, sources.strap("pbias")[2], 0, 2)
     canvas.wire(M3, [(x, sources.strap("pbias")[2]), (x, pbias_track[2])])
     canvas.via(x, pbias_track[2], 1, 2)
-    for x, y, lower in [(m16_gate, bias.strap("start")[2], 0), (m18_drain, start_landing[2], 1)]:
+    for x, y, lower_metal in [(m16_gate, bias.strap("start")[2], 0), (m18_drain, start_landing[2], 1)]:
         canvas.via(x, start_track[2], 1, 2)
         canvas.wire(M3, [(x, start_track[2]), (x, y)])
-        canvas.via(x, y, lower, 2)
+        canvas.via(x, y, lower_metal, 2)
     x0, x1, y = pullup.strap("vss")
     x = snap(x1 - 1.0)
     canvas.via(x, y, 0, 2)
@@ -541,13 +273,25 @@ def draw():
     canvas.wire(M2, [(corner.x, joint.y), (joint.x, joint.y)])
     canvas.via(joint.x, joint.y, 0, 1)
 
-    # Inputs leave to the left on Metal2
+    # Inputs: a Metal1 stub from each gate strap to its Metal2 line, which leaves to the left
     edge = 0.2
-    for net, level in (("inn", pair.strap_middle), ("inp", input_drop)):
-        x0, x1, y = pair.strap(net)
-        canvas.via(x0 + 0.2, y, 0, 1, pads=(M1, M2))
-        canvas.wire(M2, [(x0 + 0.2, y), (x0 + 0.2, pair.y(level)), (edge, pair.y(level))])
-        canvas.label(M2, net, edge + 0.2, pair.y(level))
+    lines = {"inn": inn_line, "inp": inp_line}
+    taken = []
+    for net, line in lines.items():
+        right = edge
+        for row in (upper, lower):
+            for which, (x0, x1) in enumerate(row.straps[net]):
+                # Stubs of the two rows that cross each other's line sit at different gates.
+                gates = [x for x in row.gate_x(net) if row.x(x0) <= x <= row.x(x1)]
+                x = next((x for x in gates if all(abs(x - other) >= 0.8 for other in taken)), None)
+                if x is None:
+                    raise DrawingError(f"the floorplan no longer fits these sizes: no room for a stub of {net}")
+                taken.append(x)
+                canvas.wire(M1, [(x, row.strap(net, which)[2]), (x, line)], width=0.2)
+                canvas.via(x, line, 0, 1)
+                right = max(right, x)
+        canvas.wire(M2, [(edge, line), (right, line)])
+        canvas.label(M2, net, edge + 0.2, line)
 
     canvas.label(M1, "vdd", vdd_well.tap.center().x, vdd_well.side("top"))
     canvas.label(M1, "vss", sinks_ring.tap.center().x, sinks_ring.side("bottom"))
@@ -559,16 +303,6 @@ def draw():
     return canvas
 
 
-def picture(path):
-    """A PNG of the written GDS with the kit's layer colours, for a look at the placement."""
-    view = pya.LayoutView()
-    view.load_layout(str(GDS), "sg13g2")
-    view.max_hier()
-    view.load_layer_props(pya.Technology.technology_by_name("sg13g2").eff_layer_properties_file())
-    view.zoom_fit()
-    view.save_image(str(path), 1600, 1600)
-
-
 def main():
     canvas = draw()
     GDS.parent.mkdir(parents=True, exist_ok=True)
@@ -576,7 +310,7 @@ def main():
     extent = canvas.top.dbbox()
     print(f"area_um2 = {extent.width() * extent.height():.1f}")
     if "gds" not in globals():
-        picture(PNG)
+        picture(GDS, PNG)
 
 
 main()

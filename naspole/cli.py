@@ -59,10 +59,20 @@ def main(argv=None):
     report_parser.add_argument("--run", default=None, help="signoff's run folder (default: build/signoff/NAME)")
     report_parser.add_argument("--pending", default=None,
                                help="fail where a miss at tt has no row naspole:report:FIGURE in this file")
+    offset_parser = commands.add_parser("layout-offset",
+                                        help="compare the last signoff run's offset with the schematic's, corner by corner")
+    offset_parser.add_argument("--sizes", default="sizing/miller_ota.toml", help="sizing record (default: %(default)s)")
+    offset_parser.add_argument("--schematic", default="tests/fixtures/schematic_offset.toml",
+                               help="the schematic's offsets (default: %(default)s)")
+    offset_parser.add_argument("--run", default="build/signoff/miller_ota",
+                               help="signoff's run folder (default: %(default)s)")
     arguments = parser.parse_args(argv)
 
     if arguments.command == "report":
         return report(arguments)
+
+    if arguments.command == "layout-offset":
+        return layout_offset(arguments)
 
     if arguments.command == "predict":
         return predict(arguments)
@@ -129,6 +139,18 @@ def report(arguments) -> int:
     for problem in problems:
         print(f"naspole report: error: {problem}", file=sys.stderr)
     return 1 if problems else 0
+
+
+def layout_offset(arguments) -> int:
+    from naspole.layout_offset import LayoutOffsetError, check
+
+    try:
+        text, held = check(Path(arguments.schematic), Path(arguments.sizes), Path(arguments.run) / "spec" / "values.csv")
+    except LayoutOffsetError as error:
+        print(f"naspole layout-offset: error: {error}", file=sys.stderr)
+        return 1
+    print(text)
+    return 0 if held else 1
 
 
 def sizing_arguments(parser) -> None:

@@ -86,6 +86,24 @@ def test_garbled_entry_fails(work, device, key, line, pattern):
     assert_fails(work, pattern)
 
 
+@pytest.mark.parametrize(
+    ("line", "accepted"),
+    [("units = 4", True), ("units = 8", True), ("units = 3", False), ("units = 16", False), ("units = 0", False),
+     ("units = 2.0", False), ('units = "4"', False)],
+)
+def test_units_must_divide_the_fingers(work, line, accepted):
+    edit_sizes(work, "M1", "units", line)
+    if accepted:
+        assert stamp(sizes_path(work), work / "xschem") == []
+    else:
+        assert_fails(work, r"device M1 key 'units' must be a whole divisor of ng")
+
+
+def test_units_on_a_passive_fails(work):
+    edit_sizes(work, "Rz", "b", "b = 0\nunits = 1")
+    assert_fails(work, r"device Rz has unknown keys units")
+
+
 def test_unknown_device_fails(work):
     path = sizes_path(work)
     path.write_text(path.read_text() + '\n[M99]\nmodel = "sg13_lv_nmos"\nw = 1.0\nl = 1.0\nng = 1\n')
