@@ -19,6 +19,8 @@ KINDS = {
     "cap_cmim": ("w", "l"),
 }
 LENGTHS = ("w", "l")
+# Keys that only the layout reads: a MOS device drawn as this many equal units.
+LAYOUT_KEYS = ("units",)
 RECORD_TABLES = ("choices", "predictions")
 
 
@@ -89,9 +91,14 @@ def read_sizes(path):
             if key not in entry:
                 raise StampError(f"{path}: device {name} lacks key {key!r}")
             check_size(path, name, key, entry[key])
-        extra = sorted(set(entry) - set(keys) - {"model"})
+        layout_keys = LAYOUT_KEYS if "ng" in keys else ()
+        extra = sorted(set(entry) - set(keys) - set(layout_keys) - {"model"})
         if extra:
             raise StampError(f"{path}: device {name} has unknown keys {', '.join(extra)}")
+        if "units" in entry:
+            units = entry["units"]
+            if isinstance(units, bool) or not isinstance(units, int) or units < 1 or entry["ng"] % units:
+                raise StampError(f"{path}: device {name} key 'units' must be a whole divisor of ng, not {units!r}")
     return data
 
 

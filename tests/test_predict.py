@@ -98,8 +98,6 @@ def loop_gain(tmp_path_factory):
     return read_response(folder / "loop_gain.txt")
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the resized OTA's loop gain parts by 0.2007 dB at 500 MHz; "
-                   "signoff/pending holds naspole:predict:loop_gain_500mhz")
 def test_loop_gain_follows_the_bench_from_1_to_500_mhz(tt, loop_gain):
     """Above 10 MHz the phase once parted by 2.4 deg near the crossing, from the fringe of every finger."""
     op, _ = tt
@@ -255,7 +253,7 @@ def test_psrr_within_three_db_of_the_bench(tt, benches):
     assert abs(tt[1].psrr_db - benches["psrr"]["psrr_1mhz_db"]) <= 3
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the model reads 85.99 dB against the bench's 89.54 dB at tt; "
+@pytest.mark.xfail(strict=True, reason="listed miss: the model reads 83.02 dB against the bench's 89.74 dB at tt; "
                    "signoff/pending holds naspole:predict:psrr_dc")
 def test_dc_supply_rejection_within_three_db_of_the_bench(tt, benches):
     """The psrr bench reads its DC figure at 10 Hz."""
@@ -347,8 +345,10 @@ def test_root_finds_a_root_and_refuses_no_sign_change():
 
 def bad_record(tmp_path, change):
     text = RECORD.read_text()
+    changed = change(text)
+    assert changed != text, "the change no longer finds its text in the record"
     path = tmp_path / "record.toml"
-    path.write_text(change(text))
+    path.write_text(changed)
     return path
 
 
@@ -358,7 +358,7 @@ def bad_record(tmp_path, change):
     (lambda text: text.replace('[M5]\nmodel = "sg13_lv_pmos"', '[M5]\nmodel = "sg13_lv_nmos"', 1),
      "M5 is a sg13_lv_nmos"),
     (lambda text: text.replace("w = 54.0\nl = 1.0", "w = 54.0\nl = 9.0", 1), "L = 9 um lies outside"),
-    (lambda text: text.replace("w = 54.0\nl = 1.0\nng = 6", "w = 54.0\nl = 1.0\nng = 18", 1),
+    (lambda text: text.replace("w = 54.0\nl = 1.0\nng = 12", "w = 54.0\nl = 1.0\nng = 18", 1),
      "no table of sg13_lv_nmos with 3 um fingers"),
     (lambda text: text.replace("w = 0.5\nl = 44.745", "w = 0.7\nl = 44.745", 1), "rppd width 0.7 um"),
 ])
@@ -421,7 +421,7 @@ def test_missing_tables_say_how_to_build_them(tmp_path, capsys):
 
 def test_tables_hold_what_the_record_needs():
     needs = predict.sweep_needs(predict.read_record(RECORD))
-    assert needs.widths == {predict.NMOS: (1.0, 9.0), predict.PMOS: (2.0, 8.75)}
+    assert needs.widths == {predict.NMOS: (1.0, 4.5), predict.PMOS: (2.0, 8.75)}
     assert needs.lengths == (0.5, 1.0, 2.5, 4.2) and needs.resistor_widths == (0.5,)
 
 

@@ -117,6 +117,24 @@ def test_counts_keep_the_offset_condition_whole():
         size.counts(1.0, 1.0, 1, Fraction(1, 7))
 
 
+@pytest.mark.parametrize("wanted, fingers", [(0.4, 2), (2.99, 2), (3.01, 4), (4.99, 4), (5.01, 6)])
+def test_the_mirror_rounds_to_whole_units_of_two(wanted, fingers):
+    assert size.whole_units(wanted, size.MIRROR_UNITS) == fingers
+
+
+@pytest.mark.parametrize("wanted, fingers", [(2.0, 8), (11.99, 8), (12.01, 16), (19.99, 16), (20.01, 24)])
+def test_the_pair_rounds_to_four_units_of_even_fingers(wanted, fingers):
+    assert size.whole_units(wanted, size.PAIR_UNITS * size.PAIR_UNIT_FINGERS) == fingers
+
+
+def test_a_count_that_does_not_part_into_units_fails():
+    assert size.units_of(size.Device("M3", predict.NMOS, 9.0, 1.0, 2)) == 2
+    assert size.units_of(size.Device("M7", predict.PMOS, 36.0, 2.5, 18)) == 18
+    assert size.units_of(size.Device("M6", predict.NMOS, 54.0, 1.0, 12)) is None
+    with pytest.raises(SizeError, match="M1 has 6 fingers, which do not part into 4 units"):
+        size.units_of(size.Device("M1", predict.PMOS, 52.5, 0.5, 6))
+
+
 @pytest.mark.parametrize("bypass_pf", [0.0, 1.0])
 def test_a_bypass_choice_writes_cb_between_rz_and_the_bias_cell(bypass_pf):
     data = record()
@@ -138,6 +156,18 @@ def test_the_committed_record_keeps_the_offset_condition_exactly():
     ratio = lambda name: Fraction(str(data[name]["w"])) / Fraction(str(data[name]["l"]))
     assert ratio("M6") / ratio("M4") == 2 * ratio("M7") / ratio("M5")
     assert data["M6"]["w"] / data["M6"]["ng"] == data["M4"]["w"] / data["M4"]["ng"]
+
+
+def test_the_committed_record_gives_the_units_of_the_layout():
+    data = record()
+    units = {"M1": 4, "M2": 4, "M3": 2, "M4": 2} | {name: data[name]["ng"] for name in size.SOURCES}
+    assert {name for name, entry in data.items() if "units" in entry} == set(units)
+    for name, count in units.items():
+        assert data[name]["units"] == count and data[name]["ng"] % count == 0
+    # One unit of M1 has an even finger count, so that both of its ends are sources.
+    assert data["M1"]["ng"] // data["M1"]["units"] % 2 == 0
+    assert len({data[name]["w"] / data[name]["units"] for name in size.SOURCES}) == 1
+    assert len({data[name]["l"] for name in size.SOURCES}) == 1
 
 
 def test_the_record_names_its_generator():

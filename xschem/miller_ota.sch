@@ -63,7 +63,7 @@ spiceprefix=X
 C {sg13g2_pr/sg13_lv_nmos.sym} -60 0 0 1 {name=M3
 l=1u
 w=9u
-ng=1
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -71,7 +71,7 @@ spiceprefix=X
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=M4
 l=1u
 w=9u
-ng=1
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -87,7 +87,7 @@ spiceprefix=X
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 0 0 0 {name=M6
 l=1u
 w=54u
-ng=6
+ng=12
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -109,7 +109,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 640 -170 0 0 {name=Rz
 w=0.5u
-l=5.29u
+l=5.3u
 model=rppd
 body=vss
 spiceprefix=X
