@@ -286,6 +286,10 @@ def measured(figure: Figure, place: Place, run: Run, cache: dict) -> float | Non
     if key not in cache:
         cache[key] = logged(run.folder, bench, place.key)
     found = cache[key]
+    # Away from tt, a second pole or a zero that the loop post's fits of two orders do not agree on
+    # stands as none, an infinite error that the report shows. At tt, where a miss counts, it fails.
+    if name in P2_FIGURES and place.key != "tt" and unsettled(run.folder, place.key, "p2"):
+        return None
     if name == "p2_damping":
         pair = found.get("p2_pair")
         if pair not in (0, 1):
@@ -293,9 +297,7 @@ def measured(figure: Figure, place: Place, run: Run, cache: dict) -> float | Non
         if pair == 0:
             return None
     value = found.get(name)
-    # Away from tt, a zero that the loop post's fits of two orders do not agree on stands as none,
-    # an infinite error that the report shows. At tt, where a miss counts, it fails.
-    if value is None and name in ZERO_FIGURES and place.key != "tt" and no_zero(run.folder, place.key):
+    if value is None and name in ZERO_FIGURES and place.key != "tt" and unsettled(run.folder, place.key, "zero"):
         return None
     if value is None or not math.isfinite(value):
         raise ReportError(f"signoff did not measure {bench}.{name} at {place.label}, which the sizing predicts")
@@ -303,12 +305,13 @@ def measured(figure: Figure, place: Place, run: Run, cache: dict) -> float | Non
 
 
 ZERO_FIGURES = ("zero_mhz", "zero_lead_deg")
+P2_FIGURES = ("p2_mhz", "p2_damping")
 
 
-def no_zero(folder: Path, corner: str) -> bool:
-    """Whether the loop post at one corner printed that its fits name no zero."""
+def unsettled(folder: Path, corner: str, what: str) -> bool:
+    """Whether the loop post at one corner printed that its fits name no p2 or no zero."""
     path = folder / "spec" / "loop" / corner / "post.log"
-    return path.is_file() and any(line.startswith("* no zero:") for line in path.read_text().splitlines())
+    return path.is_file() and any(line.startswith(f"* no {what}:") for line in path.read_text().splitlines())
 
 
 def error(kind: str, predicted: float | None, actual: float | None, bound: float | None = None) -> float:
@@ -413,7 +416,10 @@ def worst_place(run: Run, row: str, value: float) -> str:
 
 def table(comparisons: list[Comparison]) -> list[str]:
     rows = [("figure", "corner", "grid point", "predicted", "measured", "unit", "error")]
-    rows += [(c.figure.name, c.place.label, c.place.point, number(c.predicted), number(c.measured, c.figure.name),
+    # A damping is None both for a real pole and for a pole the fits did not settle.
+    unsettled_p2 = {c.place.label for c in comparisons if c.figure.name == "p2_mhz" and c.measured is None}
+    rows += [(c.figure.name, c.place.label, c.place.point, number(c.predicted),
+              number(c.measured, "p2_mhz" if c.place.label in unsettled_p2 else c.figure.name),
               c.figure.unit, percent(c.error)) for c in comparisons]
     widths = [max(len(row[i]) for row in rows) for i in range(len(rows[0]))]
     lines = []

@@ -18,31 +18,35 @@ Every size lives in `sizing/miller_ota.toml`, which `naspole size` writes and wh
 
 ## Results
 
-These figures come from a whole `signoff run signoff/miller_ota.toml` of the resized OTA on the working tree of the commit that brought it in, which ended `SIGNOFF PASS`, and `.ci/run` on a clean clone of that commit passed again. Each row is judged at the eight locked corners and our three own corners on the netlist extracted with wire resistance (`parasitics = "rc"`), and the table gives the worst case and its margin. The offset sigma is taken over 40 fixed-seed mismatch samples at tt, at each of -40, 27 and 125 degC. The last column gives the hand-sized OTA's worst figure where the work item of the resize gives it.
+These figures come from the CI run of `.ci/run` on a clean clone of the commit that brought in the finished layout, which ended `SIGNOFF PASS`. The commit and its run are named in the section CI time. Each row is judged at the eight locked corners and our three own corners on the netlist extracted with wire resistance (`parasitics = "rc"`), and the table gives the worst case and its margin. The offset sigma is taken over 40 fixed-seed mismatch samples at tt, at each of -40, 27 and 125 degC. The last column gives the side-by-side layout's worst figure from the CI run at f6cc169, on the sizes before the mirror was split into units.
 
-| row | limit | worst | where | margin | hand-sized OTA |
+| row | limit | worst | where | margin | side-by-side layout |
 |---|---|---|---|---|---|
-| dc_gain | at least 50 dB | 52.75 dB | ff_hot | 2.75 dB | |
-| gbw | at least 40 MHz | 49.84 MHz | ss_hot | 24.6 percent | 48.5 MHz |
-| phase_margin | at least 55 deg | 60.6 deg | ff_cold | 5.6 deg | 61.4 deg |
-| supply_current | at most 400 uA | 249.9 uA | ff_hot | 37.5 percent | 299 uA |
-| offset_sigma | at most 2.5 mV | 1.16 mV | -40 degC | 1.34 mV | |
-| offset_systematic | within 0.5 mV | 0.16 mV | ss_hot_rlow | 0.34 mV | |
-| startup | at most 5 us | 0.99 us | fs_hot | 4.01 us | |
-| startup_current | at least 50 uA | 139 uA | ss_cold | 89 uA | |
-| area | at most 6000 um2 | 3658 um2 | layout | 2342 um2 | 2613 um2 |
-| startup_hold_current (ours) | at least 50 uA | 139 uA | ss_cold | 89 uA | |
-| startup_slow_current (ours) | at least 50 uA | 139 uA | ss_cold | 89 uA | |
-| startup_dip_current (ours) | at least 50 uA | 139 uA | ss_cold | 89 uA | |
-| step_gain (ours) | at least 40 dB | 45.4 dB | ss_hot_rlow | 5.4 dB | |
-| slew (stretch) | at least 20 V/us | 21.64 V/us | ss_cold | 1.64 V/us | 15.1 V/us |
-| settling (stretch) | at most 50 ns | 37.5 ns | ss_cold | 12.5 ns | 54.5 ns |
-| psrr (stretch) | at least 30 dB | 47.5 dB | ss_hot | 17.5 dB | |
-| cmrr (stretch) | at least 60 dB | 67.1 dB | fs_hot | 7.1 dB | |
-| noise (stretch) | at most 30 nV/rtHz | 17.2 nV/rtHz | ss_hot | 12.8 nV/rtHz | |
-| merit, GBW times 2 pF over the current | 698 MHz pF/mA at tt, 408 at the worst corner (our targets) | 894 and 526 MHz pF/mA | tt and ss_hot_typ | | 698 and 408 MHz pF/mA |
+| dc_gain | at least 50 dB | 52.63 dB | sf_hot_rlow | 2.63 dB | 52.75 dB |
+| gbw | at least 40 MHz | 49.56 MHz | ss_hot | 23.9 percent | 49.84 MHz |
+| phase_margin | at least 55 deg | 60.1 deg | ff_cold | 5.1 deg | 60.6 deg |
+| supply_current | at most 400 uA | 249.9 uA | ff_hot | 37.5 percent | 249.9 uA |
+| offset_sigma | at most 2.5 mV | 1.53 mV | -40 degC | 0.97 mV | 1.16 mV |
+| offset_systematic | within 0.5 mV | 0.19 mV | ss_hot_rlow | 0.31 mV | 0.16 mV |
+| startup | at most 5 us | 0.99 us | tt | 4.01 us | 0.99 us |
+| startup_current | at least 50 uA | 139 uA | ss_cold | 89 uA | 139 uA |
+| area | at most 6000 um2 | 4302 um2 | layout | 1698 um2 | 3658 um2 |
+| startup_hold_current (ours) | at least 50 uA | 139 uA | ss_cold | 89 uA | 139 uA |
+| startup_slow_current (ours) | at least 50 uA | 139 uA | ss_cold | 89 uA | 139 uA |
+| startup_dip_current (ours) | at least 50 uA | 139 uA | ss_cold | 89 uA | 139 uA |
+| step_gain (ours) | at least 40 dB | 45.4 dB | ss_hot_rlow | 5.4 dB | 45.4 dB |
+| slew (stretch) | at least 20 V/us | 21.55 V/us | ss_cold | 1.55 V/us | 21.64 V/us |
+| settling (stretch) | at most 50 ns | 37.5 ns | ss_cold | 12.5 ns | 37.5 ns |
+| psrr (stretch) | at least 30 dB | 47.5 dB | ss_hot | 17.5 dB | 47.5 dB |
+| cmrr (stretch) | at least 60 dB | 67.4 dB | fs_hot | 7.4 dB | 67.1 dB |
+| noise (stretch) | at most 30 nV/rtHz | 17.3 nV/rtHz | ss_hot | 12.7 nV/rtHz | 17.2 nV/rtHz |
+| merit, GBW times 2 pF over the current | 698 MHz pF/mA at tt, 408 at the worst corner (our targets) | 885 and 523 MHz pF/mA | tt and ss_hot_typ | | 894 and 526 MHz pF/mA |
 
-DRC, LVS and extraction pass, and every planted fault below is caught. Every row and every stretch row is met, the slew and the settling for the first time. The resize meets every measured target of `doc/sizing.md` but the gain's 53 dB, which it misses by 0.25 dB and which `signoff/pending` lists with its attempts (naspole:size:gain_margin). The hand-sized OTA's figures are those that the work item of the resize gives from `signoff sim` on its extracted netlists at the eight locked corners, and `doc/stretch_benches.md` gives its figures at every corner.
+DRC, LVS and extraction pass, and every planted fault below is caught. Every row and every stretch row is met. The sizes meet every measured target of `doc/sizing.md` but the gain's 53 dB, which `signoff/pending` lists with its attempts (naspole:size:gain_margin). The 40-sample offset sigma reads higher than on the side-by-side layout because the fixed seeds draw other numbers for the new list of instances. The wider draws of `doc/floorplan.md` put both layouts within 8 percent of each other and of the schematic. At tt the layout moves the systematic offset by -2.9 uV against the schematic, and `make test` fails past 0.1 mV (`naspole layout-offset`).
+
+## Layout
+
+`layout/miller_ota.py` draws the floorplan from the sizing record with the placement helpers of `layout/placement.py`, and `make` writes a picture to `build/miller_ota.png`. The input pair is drawn in common centroid, four units each in rows ABBA over BAAB with dummies, the mirror M3, M4 interdigitated with dummies, and the PMOS sources as units of one device. `doc/floorplan.md` tells where each device sits and why, and what the dummies and rings are tied to.
 
 ## Benches
 
@@ -264,7 +268,7 @@ Both make a virtual environment in `build/venv` and install the Python packages 
 | naspole/ | the Python package (equation engine, device tables and lookups, predictions, sizing, the search of the choices, stamp, the loop bench's fit, the pole-zero analysis, the report, our own ngspice runs, sense check, command line) |
 | sizing/ | the sizes of every device |
 | xschem/ | schematics, symbols and testbenches with their netlist rules |
-| layout/ | the KLayout layout script and its make rule |
+| layout/ | the floorplan script, its placement helpers and its make rule |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | doc/ | design notes and the table of the design review |
 | tests/ | tests, with our own inputs in cases/ and patches in faults/ |

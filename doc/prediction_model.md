@@ -4,7 +4,7 @@
 
 ## Tables
 
-Every device is looked up at its own finger width, because the lv nmos carries about 20 percent more current per width in a 9 um finger than in a 1 um one. `naspole tables --sizes sizing/miller_ota.toml` sweeps 2 um fingers for both devices and adds every finger width of the record (1, 3.5 and 9 um for the nmos, 8.75 um for the pmos). The lengths run from 0.13 to 8 um and take in every length of the record, so the bias devices at 4.2 um and M6 at 1.2 um sit on swept lengths. Besides ID, gm, gds, gmb and the capacitances, the tables hold cdg, the drain charge's transcapacitance, and the channel's thermal and flicker noise currents sid and sfl. They also hold cfr, the outer fringe capacitance that the model puts into each gate overlap. The kit's model card sets it as `cfrw / ng`, so a device of many fingers carries the fringe of one finger in all. The table's single finger carries it whole, and `Tables.state` takes it out of every finger but one, from cgdol, cgsol and Cgg.
+Every device is looked up at its own finger width, because the lv nmos carries about 20 percent more current per width in a 9 um finger than in a 1 um one. `naspole tables --sizes sizing/miller_ota.toml` sweeps 2 um fingers for both devices and adds every finger width of the record (1 and 4.5 um for the nmos, 8.75 um for the pmos). The lengths run from 0.13 to 8 um and take in every length of the record, so the bias devices at 4.2 um and M6 at 1.2 um sit on swept lengths. Besides ID, gm, gds, gmb and the capacitances, the tables hold cdg, the drain charge's transcapacitance, and the channel's thermal and flicker noise currents sid and sfl. They also hold cfr, the outer fringe capacitance that the model puts into each gate overlap. The kit's model card sets it as `cfrw / ng`, so a device of many fingers carries the fringe of one finger in all. The table's single finger carries it whole, and `Tables.state` takes it out of every finger but one, from cgdol, cgsol and Cgg.
 
 The same command measures the kit's rppd and cmim in ngspice at bcs, typ and wcs and at each temperature, and stores them in `passives.npz`. The rppd is measured at 0.1 V at each swept width and at lengths from 1 to 100 um, and its resistance is linear in length, so the lookup is exact in between. The cmim is measured at 1 MHz on a grid of sides from 5 to 75 um.
 

@@ -4,7 +4,7 @@
 
 ## The structure every candidate shares
 
-The PMOS sources M5 and M7 and the bias mirror M14 and M15 are units of one device, a 2 um finger of the candidate's source length, and M14 and M15 are one unit each. So the tail carries n5 times the bias current and the second stage n7 times, both exact counts. M3, M4 and M6 use 9 um fingers and share one length, and the pair uses 8.75 um fingers, which the tables hold. M12, M13 and the start-up devices keep their hand-picked sizes, and RB is as long as the bias current asks.
+The PMOS sources M5 and M7 and the bias mirror M14 and M15 are units of one device, a 2 um finger of the candidate's source length, and M14 and M15 are one unit each. So the tail carries n5 times the bias current and the second stage n7 times, both exact counts. M3, M4 and M6 use 4.5 um fingers and share one length, and the pair uses 8.75 um fingers, which the tables hold. The layout draws M1 and M2 as four units each of an even finger count, and M3 and M4 as two single-finger units each (`doc/floorplan.md`), so the pair's finger count is a multiple of 8 and the mirror's a multiple of 2. The record writes each such device's count of units as `units`. M12, M13 and the start-up devices keep their hand-picked sizes, and RB is as long as the bias current asks.
 
 ## The steps
 
@@ -87,6 +87,8 @@ We then measured candidate 1 with the mended layout script, `signoff run signoff
 | merit_tt | at least 698 MHz pF/mA | 894 MHz pF/mA | tt | 28.1 percent |
 
 Candidate 1 meets every measured target but the gain, which it misses by 0.25 dB, as the prediction's 52.74 dB said it would. The model read the gain within 0.01 dB at ff_hot here, and the phase margin 3.4 deg high against the extracted netlist, about what the margin allows for. We committed candidate 1, and the whole signoff run of the README gives the same figures. Candidates 2 to 5 were not measured in signoff, for lack of time in this loop, so the committed one is the best measured and not yet the best of five. Each of them predicts less merit and more current than candidate 1 at about the same gain, so none would be likely to meet 53 dB where it does not.
+
+The finished layout then split M3 and M4 into two units each, which made the mirror finger 4.5 um and M6 twelve such fingers, and drew the pair in common centroid (`doc/floorplan.md`). `naspole size` wrote the same choices again with the new finger, so the candidates file still holds the 9 um mirror of the search. In the whole `signoff run` of the README the gain fell to 52.63 dB at sf_hot_rlow and the phase margin to 60.15 deg at ff_cold, 0.25 percent inside its target. The area grew to 4302 um2, the 40-sample offset sigma read 1.532 mV and the systematic offset 0.186 mV at ss_hot_rlow. Each other measured target moved by less than 1.5 points of margin.
 
 ## The margins
 

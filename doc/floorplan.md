@@ -1,0 +1,59 @@
+# Floorplan of the Miller OTA
+
+`layout/miller_ota.py` draws the OTA from the kit's SG13_dev PCells, reading every size from `sizing/miller_ota.toml`. The rows, units, tap rings and the small routing helpers live in `layout/placement.py`, which the comparator will share. `make` writes a picture of the whole layout to `build/miller_ota.png`.
+
+## Where each device sits
+
+| place | devices | ring and its net |
+|---|---|---|
+| top, across the whole block | M5, M7, M14, M15 in one row of PMOS units, M17 under them | ntap ring and n-well on vdd |
+| right, under the sources | the bias NMOS M16, M18, M13, M12 | ptap ring on vss |
+| left, under the sources | the input pair M1, M2 in two rows | ntap ring and its own n-well on tail |
+| left, at the bottom | the mirror M3, M4 and the second stage M6 | ptap ring on vss |
+| middle | Cc, with Rz at its lower right corner | none |
+| bottom | RB, a straight rppd bar | none |
+
+The PMOS sources share one well with the start-up pull-up, since all of them have their bodies on vdd. The input pair has a well of its own tied to the tail, so that its body follows the common mode. Cc sits between the pair and the bias row, where its bottom plate reaches `n1` on a short Metal5 tab and its top plate reaches Rz on TopMetal1.
+
+## The input pair
+
+M1 (A) and M2 (B) are four units each. A unit is two fingers of 8.75 by 0.5 um with the source on both sides, so every unit in a row shares its source contacts with its neighbours. The upper row holds A B B A and the lower row B A A B, and both devices have the same centroid in x and in y. A linear gradient of threshold or oxide across the pair then moves M1 and M2 alike. Each row ends in a dummy finger whose gate, source and drain are on the tail, which gives the outer units the same poly and diffusion neighbourhood as the inner ones. The extraction drops these dummies, as they short to one net.
+
+The wiring treats the two devices alike. The gate straps of both rows face the channel between them, where `inn` and `inp` run on Metal2 and reach each strap by a Metal1 stub. Each drain net has a Metal2 track across the four units of its outer pair in one row and across its two inner units in the other, and one Metal3 drop joins the two tracks and runs on to the mirror. The source rows go straight to the ring, and the tail enters the ring in the middle of its top side, so both rows draw their current through the same ring.
+
+## The mirror and the second stage
+
+M3 (A) and M4 (B) are two single-finger units of 4.5 by 1 um each, in the order A B B A. The drain of M4 is the one contact row in the middle, the sources lie between each A and B, and the drains of M3 lie at the two ends, where the gate strap picks them up as the diode. A dummy NMOS finger with every terminal on vss stands beyond each end. M6 has the finger of M3 and M4 and sits beside them, sharing the right dummy's source row, so that the offset condition of the notes holds for devices of the same finger.
+
+## The PMOS sources
+
+M5, M7, M14 and M15 are units of one PMOS, one finger of 2 by 2.5 um, so each mirror ratio is the count of units that the sizing writes. M14 stands at the left end and M15 at the right end. Between them the units of M5 and M7 come in pairs that share a drain row, and the pairs of M5 are spread evenly among those of M7, so that the ratio of tail to second stage current sees the same gradient. A dummy unit with every terminal on vdd stands beyond each end. The drains of M5, M7 and M15 each have a Metal2 track at their own height along the row.
+
+## Rings
+
+Every MOS group lies inside a closed tap ring of Metal1 on Activ with a contact every 0.36 um. The NMOS groups have ptap rings tied to vss, which the block's vss pin reaches. The two n-wells have ntap rings tied to their own potential, vdd for the sources and the tail for the pair. The two ptap rings are joined on Metal2 and Metal3.
+
+## What the simulations see
+
+The Monte Carlo of the kit draws each instance's mismatch from its area alone and knows nothing of gradients, so it can't show what the common centroid gains. Splitting a device into units gives it more independent draws of smaller devices, which leaves the expected sigma the same but changes which numbers a fixed seed draws. The runs below compare the offset of the finished layout with the side-by-side layout and the schematic.
+
+## Offset runs
+
+All runs are on the committed sizing record, whose mirror is two units of 4.5 um fingers. The side-by-side layout is the layout script as it stood at f6cc169, which drew M1 and M2 side by side in one row between two dummies and M3 and M4 side by side, each as one device. Its runs are from the commit 9d75530, which has that script and this record.
+
+The systematic offset at tt reads 0.1263 mV on the schematic and 0.1235 mV on the extracted common-centroid layout, so the layout moves it by -2.9 uV. At the other ten corners the difference lies between -3.8 and -0.6 uV. The schematic's figures are `signoff sim signoff/miller_ota.toml offset --schematic -j 6`, kept in `tests/fixtures/schematic_offset.toml`, and the extracted ones come from the whole `signoff run`. `naspole layout-offset` prints both after each run and fails where they part by more than 0.1 mV at tt.
+
+| netlist | samples | -40 degC (mV) | 27 degC (mV) | 125 degC (mV) | run |
+|---|---|---|---|---|---|
+| schematic | 40 | 1.256 | 1.220 | 1.168 | `signoff sim signoff/miller_ota.toml offset --schematic -j 6` |
+| schematic | 300 | 1.336 | 1.294 | 1.236 | the same with `--samples 300` |
+| side-by-side layout | 40 | 1.667 | 1.611 | 1.524 | `signoff sim signoff/miller_ota.toml offset -j 3` at 9d75530 |
+| side-by-side layout | 300 | 1.291 | 1.256 | 1.200 | the same with `--samples 300` |
+| common-centroid layout | 40 | 1.532 | 1.500 | 1.444 | the whole `signoff run` |
+| common-centroid layout | 300 | 1.385 | 1.352 | 1.299 | `signoff sim signoff/miller_ota.toml offset --samples 300 -j 6` |
+
+The 95 percent interval of a sigma of 300 samples reaches about 8 percent to either side, and that of 40 samples from 18 percent below to 28 percent above. The three netlists list their devices differently, so a seed draws other numbers for each, and the rows are not paired. Within those intervals the layouts and the schematic agree. The note "Offset sigma after extraction", section Finding, found that splitting devices into fingers lowers the expected sigma by 0.5 percent on the earlier record. We did not repeat that replay for the units of this layout.
+
+## What is left
+
+The loop post's fits of order 8 and 9 disagree on the second pole of the extracted common-centroid layout at ss_hot_typ, ss_hot_rlow and fs_hot, so `naspole report` shows p2 there as none. The phase margin and the gain, which the rows judge, come from the loop gain itself and are not affected. Our own rule script, which checks the rings, is a later work item (signoff/pending, naspole:rules).
