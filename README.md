@@ -275,11 +275,12 @@ Both make a virtual environment in `build/venv` and install the Python packages 
 
 ## CI time
 
-We timed `bash .ci/run` with an empty HOME on a clean clone at commit d1bb4bb on this 8-core machine, with the tables built from source and every corner of the configuration, once with all eight cores and once held to two with `taskset -c 0,1`. Both ended with `SIGNOFF PASS` and the report without a miss at tt.
+We timed `bash .ci/run` with an empty HOME on a clean clone at commit aaba210, which brought in the finished layout, on this 8-core machine with the tables built from source and every corner of the configuration. It ended with `SIGNOFF PASS`, the report without a miss at tt and the layout's offset within its limit, and it is the CI run of the section Results. We did not time it held to two cores again. The figures held to two cores are from commit d1bb4bb, before the finished layout.
 
-| cores | wall time | CPU time |
-|---|---|---|
-| 8 | 255 s | 21.1 minutes |
-| 2 | 526 s | 16.1 minutes |
+| commit | cores | wall time | CPU time |
+|---|---|---|---|
+| aaba210 | 8 | 291 s | 24.4 minutes |
+| d1bb4bb | 8 | 255 s | 21.1 minutes |
+| d1bb4bb | 2 | 526 s | 16.1 minutes |
 
-CI is slower than at 9d4ead9 (204 s on 8 cores, 437 s on two). We did not break the difference down. The search and the measuring loop run outside CI (DR17). The budget is 45 minutes on two cores.
+The search and the measuring loop run outside CI (DR17). The budget is 45 minutes on two cores.
