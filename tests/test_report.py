@@ -302,40 +302,27 @@ def test_a_missing_or_garbled_configuration_fails(tmp_path, text, message):
         report.report(record, config, folder, tmp_path)
 
 
-@pytest.mark.parametrize("corner", ["ss_hot", "tt"])
-def test_a_zero_the_fits_do_not_name_stands_as_none_away_from_tt(tmp_path, corner):
-    record, config, folder = project(tmp_path)
-    path = folder / "spec/loop" / corner / "post.log"
-    kept = [line for line in path.read_text().splitlines() if not line.startswith("zero_")]
-    path.write_text("* no zero: the fits of order 8 and 9 name -78.51 and -77.34 MHz\n" + "\n".join(kept) + "\n")
-    if corner == "tt":
-        with pytest.raises(ReportError, match="did not measure loop.zero_mhz at tt"):
-            report.report(record, config, folder, tmp_path)
-        return
-    _, _ = report.report(record, config, folder, tmp_path)
-    configuration = report.read_configuration(config, tmp_path)
-    run = report.read_run(folder, configuration, record)
-    comparisons = report.compare(report.read_predictions(record), configuration, run)
-    zero = [c for c in comparisons if c.figure.name == "zero_mhz" and c.place.key == "ss_hot"][0]
-    assert zero.measured is None and math.isinf(zero.error) and report.number(zero.measured, "zero_mhz") == "none"
+NOTES = {"zero": "* no zero: the fits of order 8 and 9 name -78.51 and -77.34 MHz",
+         "p2": "* no p2: the fits of order 8 and 9 name 113.7 and 88.89 MHz"}
 
 
+@pytest.mark.parametrize("what", ["zero", "p2"])
 @pytest.mark.parametrize("corner", ["ss_hot", "tt"])
-def test_a_second_pole_the_fits_do_not_name_stands_as_none_away_from_tt(tmp_path, corner):
+def test_a_pole_or_zero_the_fits_do_not_name_stands_as_none_away_from_tt(tmp_path, corner, what):
     record, config, folder = project(tmp_path)
     path = folder / "spec/loop" / corner / "post.log"
-    kept = [line for line in path.read_text().splitlines() if not line.startswith("p2_")]
-    path.write_text("* no p2: the fits of order 8 and 9 name 113.7 and 88.89 MHz\n" + "\n".join(kept) + "\n")
+    kept = [line for line in path.read_text().splitlines() if not line.startswith(f"{what}_")]
+    path.write_text(NOTES[what] + "\n" + "\n".join(kept) + "\n")
     if corner == "tt":
-        with pytest.raises(ReportError, match="at tt"):
+        with pytest.raises(ReportError, match=f"did not (measure loop.{what}_mhz|say) at tt"):
             report.report(record, config, folder, tmp_path)
         return
     text, _ = report.report(record, config, folder, tmp_path)
     configuration = report.read_configuration(config, tmp_path)
     run = report.read_run(folder, configuration, record)
     comparisons = report.compare(report.read_predictions(record), configuration, run)
-    found = {c.figure.name: c for c in comparisons if c.place.key == "ss_hot" and c.figure.name.startswith("p2_")}
-    assert set(found) == {"p2_mhz", "p2_damping"}
+    found = {c.figure.name: c for c in comparisons if c.place.key == "ss_hot" and c.figure.name.startswith(f"{what}_")}
+    assert set(found) == ({"zero_mhz", "zero_lead_deg"} if what == "zero" else {"p2_mhz", "p2_damping"})
     assert all(c.measured is None and math.isinf(c.error) for c in found.values())
-    damping = [line for line in text.splitlines() if line.startswith("p2_damping") and "ss_hot" in line]
-    assert len(damping) == 1 and " none " in damping[0] and "real" not in damping[0]
+    shown = [line for line in text.splitlines() if line.startswith(f"{what}_") and " ss_hot " in line]
+    assert len(shown) == 2 and all(" none " in line and "real" not in line for line in shown)
