@@ -1,0 +1,176 @@
+"""naspole/rules/check.py on small layouts drawn by tests/cases/rules/make_cases.py, each rule just inside
+and just past its limit, and its refusals."""
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+REPOSITORY = Path(__file__).resolve().parents[1]
+SCRIPT = REPOSITORY / "naspole" / "rules" / "check.py"
+GENERATOR = REPOSITORY / "tests" / "cases" / "rules" / "make_cases.py"
+# The limit only keeps a hung KLayout from holding the session.
+TIMEOUT = 300
+
+# Each case with its expected outcome, the one rule that must fail, and the figures least_wide_space_um and
+# farthest_nplus_um where the geometry makes them exact. A figure is left out where the case has nothing
+# that the rule measures, or where the rules leave open whether the script prints it. Every ring case has its
+# ring's inner edge 1.5 um above and below the middle of the device and 2 um beside it, so the farthest
+# N+ point lies 1.5 um from the ring. A tie beside a device lies 4 um from the far edge of its active.
+# The diagonal N+ squares have their far corner at (11.94, 15.92) and (12.06, 16.08) um from the
+# ptap's corner, which is 19.9 and 20.1 um away while under 20 um in x and in y.
+CASES = [
+    ("nmos_in_ptap_ring", "pass", None, None, 1.5),
+    ("nmos_in_ptap_ring_with_gap", "fail", "guard_ring", None, 1.5),
+    ("nmos_in_ptap_ring_on_vdd", "fail", "guard_ring", None, 1.5),
+    ("nmos_in_ntap_ring", "fail", "guard_ring", None, 4.0),
+    ("nmos_without_ring", "fail", "guard_ring", None, 4.0),
+    ("pmos_in_ntap_ring", "pass", None, None, None),
+    ("pmos_in_ntap_ring_strap_cut", "fail", "guard_ring", None, None),
+    ("pmos_in_ptap_ring", "fail", "guard_ring", None, None),
+    ("nplus_19p9_from_tie", "pass", None, None, 19.9),
+    ("nplus_20p1_from_tie", "fail", "lu_b", None, 20.1),
+    ("nplus_19p9_from_tie_diagonal", "pass", None, None, 19.9),
+    ("nplus_20p1_from_tie_diagonal", "fail", "lu_b", None, 20.1),
+    ("metal1_width_0p5_space_0p225_run_1p1", "pass", None, 0.225, None),
+    ("metal1_width_0p5_space_0p215_run_1p1", "fail", "wide_space", 0.215, None),
+    ("metal1_width_0p5_space_0p215_run_0p9", "pass", None, None, None),
+    ("metal1_width_0p3_space_0p215_run_1p1", "pass", None, None, None),
+    ("metal2_width_0p4_space_0p235_run_1p5", "fail", "wide_space", 0.235, None),
+    ("metal2_width_0p4_space_0p245_run_1p5", "pass", None, 0.245, None),
+    ("metal3_width_0p4_space_0p235_run_1p5", "fail", "wide_space", 0.235, None),
+    ("metal3_width_0p4_space_0p245_run_1p5", "pass", None, 0.245, None),
+    ("metal3_width_0p39_space_0p235_run_1p5", "pass", None, None, None),
+    ("metal4_width_0p4_space_0p235_run_1p5", "fail", "wide_space", 0.235, None),
+    ("metal4_width_0p4_space_0p245_run_1p5", "pass", None, 0.245, None),
+    ("metal5_width_0p4_space_0p235_run_1p5", "fail", "wide_space", 0.235, None),
+    ("metal5_width_0p4_space_0p245_run_1p5", "pass", None, 0.245, None),
+    ("metal1_width_10p5_space_0p59_run_10p5", "fail", "wide_space", 0.59, None),
+    ("metal1_width_10p5_space_0p61_run_10p5", "pass", None, 0.61, None),
+    ("metal1_width_10p5_space_0p59_run_9p5", "pass", None, 0.59, None),
+    ("metal1_width_9p5_space_0p59_run_10p5", "pass", None, 0.59, None),
+    ("metal5_width_10p5_space_0p59_run_10p5", "fail", "wide_space", 0.59, None),
+    ("metal5_width_10p5_space_0p61_run_10p5", "pass", None, 0.61, None),
+    ("topmetal2_width_5p5_space_4p9_run_51", "fail", "wide_space", 4.9, None),
+    ("topmetal2_width_5p5_space_5p1_run_51", "pass", None, 5.1, None),
+    ("topmetal2_width_5p5_space_4p9_run_49", "pass", None, None, None),
+    ("topmetal2_width_4p9_space_4p9_run_51", "pass", None, None, None),
+]
+
+# The ring line of each case whose ring encloses a device of its own kind: tap, net and device count.
+RINGS = {
+    "nmos_in_ptap_ring": ("ptap", "vss", 1),
+    "nmos_in_ptap_ring_on_vdd": ("ptap", "vdd", 1),
+    "pmos_in_ntap_ring": ("ntap", "vdd", 1),
+    "pmos_in_ntap_ring_strap_cut": ("ntap", "vdd", 1),
+}
+DEVICE = (-1.0, -0.5, 1.0, 0.5)
+
+RULES = {"guard_ring", "lu_b", "wide_space"}
+NUMBER = r"(-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)"
+VIOLATION = re.compile(rf"violation (\w+) at \({NUMBER}, {NUMBER}\): \S.*")
+FIGURE = re.compile(rf"figure (\w+) = {NUMBER}")
+RING = re.compile(rf"ring (ptap|ntap) net (\S+) box \({NUMBER}, {NUMBER}; {NUMBER}, {NUMBER}\) devices (\d+)")
+
+
+def klayout(*arguments):
+    try:
+        return subprocess.run(["klayout", "-zz", *arguments], capture_output=True, text=True, timeout=TIMEOUT)
+    except subprocess.TimeoutExpired:
+        pytest.fail(f"klayout {' '.join(arguments)} ran past {TIMEOUT} s")
+
+
+def check(gds):
+    # Without the script KLayout also exits non-zero, which would let the refusals pass unseen.
+    assert SCRIPT.is_file(), f"{SCRIPT} is missing"
+    return klayout("-rd", f"gds={gds}", "-r", str(SCRIPT))
+
+
+def structures(path):
+    """The cell names of a GDS file, from its STRNAME records."""
+    data, names, at = path.read_bytes(), [], 0
+    while at + 4 <= len(data):
+        length, record = int.from_bytes(data[at:at + 2], "big"), data[at + 2]
+        if length < 4:
+            break
+        if record == 0x06:
+            names.append(data[at + 4:at + length].rstrip(b"\0").decode())
+        at += length
+    return names
+
+
+@pytest.fixture(scope="session")
+def cases(tmp_path_factory):
+    if shutil.which("klayout") is None:
+        pytest.fail("klayout is not on the PATH, so the rule cases can't be drawn")
+    folder = tmp_path_factory.mktemp("rule_cases")
+    done = klayout("-rd", f"out={folder}", "-r", str(GENERATOR))
+    assert done.returncode == 0, done.stdout + done.stderr
+    return folder
+
+
+def test_the_generator_draws_each_case_in_its_own_cell(cases):
+    names = [case[0] for case in CASES]
+    assert len(set(names)) == len(names)
+    assert {path.stem for path in cases.glob("*.gds")} == set(names) | {"no_top_cell"}
+    for name in names:
+        assert structures(cases / f"{name}.gds") == [name]
+    assert structures(cases / "no_top_cell.gds") == []
+
+
+@pytest.mark.parametrize(("name", "outcome", "rule", "wide_space", "farthest"), CASES, ids=[case[0] for case in CASES])
+def test_the_script_on_each_case(cases, name, outcome, rule, wide_space, farthest):
+    done = check(cases / f"{name}.gds")
+    output = done.stdout + done.stderr
+    lines = [line.strip() for line in done.stdout.splitlines() if line.strip()]
+    assert lines, output
+    violations = []
+    for line in lines:
+        if line.startswith("violation"):
+            match = VIOLATION.fullmatch(line)
+            assert match and match.group(1) in RULES, f"garbled violation line: {line}"
+            violations.append(match.group(1))
+    if outcome == "pass":
+        assert done.returncode == 0, output
+        assert lines[-1] == "rules: pass"
+        assert violations == []
+    else:
+        assert done.returncode == 1, output
+        assert lines[-1].startswith("rules: fail")
+        assert rule in violations, output
+        assert set(violations) == {rule}, output
+
+    figures = [FIGURE.fullmatch(line) for line in lines if line.startswith("figure")]
+    assert all(figures), output
+    values = {match.group(1): float(match.group(2)) for match in figures}
+    assert len(values) == len(figures), "a figure is printed twice"
+    for key, expected in (("least_wide_space_um", wide_space), ("farthest_nplus_um", farthest)):
+        if expected is not None:
+            assert key in values, output
+            assert values[key] == pytest.approx(expected, abs=0.005)
+
+    if name in RINGS:
+        rings = [RING.fullmatch(line) for line in lines if line.startswith("ring ")]
+        assert len(rings) == 1 and rings[0], output
+        kind, net, x0, y0, x1, y1, count = rings[0].groups()
+        assert (kind, net, int(count)) == RINGS[name]
+        assert float(x0) < DEVICE[0] and float(y0) < DEVICE[1] and float(x1) > DEVICE[2] and float(y1) > DEVICE[3]
+
+
+@pytest.mark.parametrize("kind", ["missing", "garbled"])
+def test_an_unreadable_gds_fails(tmp_path, kind):
+    gds = tmp_path / f"{kind}.gds"
+    if kind == "garbled":
+        gds.write_text("this is a text file, not a GDS stream\n")
+    done = check(gds)
+    assert done.returncode != 0
+    assert "rules: pass" not in done.stdout + done.stderr
+    assert "ERROR" in done.stderr
+
+
+def test_a_gds_without_a_top_cell_fails(cases):
+    done = check(cases / "no_top_cell.gds")
+    assert done.returncode != 0
+    assert "rules: pass" not in done.stdout + done.stderr
+    assert "ERROR" in done.stderr
