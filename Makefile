@@ -11,7 +11,7 @@ BENCHES := $(patsubst xschem/tb_%.sch,build/benches/%.spice,$(wildcard xschem/tb
 GDS := build/gds/miller_ota.gds
 TABLES := build/tables/.built
 
-.PHONY: all test size search measure stamp views pytest tables predict signoff report clean
+.PHONY: all test size search measure stamp views rules pytest tables predict signoff report clean
 .DELETE_ON_ERROR:
 
 all: size
@@ -35,7 +35,7 @@ include layout/layout.mk
 
 views: $(NETLIST) $(BENCHES) $(GDS)
 
-signoff: views
+signoff: views rules
 	signoff run signoff/miller_ota.toml
 
 # The predictions beside the figures of the last sign-off, and the layout's own offset beside the schematic's.

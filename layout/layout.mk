@@ -7,3 +7,7 @@ SG13_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 build/gds/miller_ota.gds: layout/miller_ota.py layout/placement.py sizing/miller_ota.toml
 	mkdir -p build/klayout_tmp
 	TMPDIR=$(abspath build/klayout_tmp) KLAYOUT_PATH=$(SG13_KLAYOUT) $(KLAYOUT) -zz -r layout/miller_ota.py
+
+# Our own layout rules (guard rings, LU.b, wide-line spacing) on the drawn GDS.
+rules: build/gds/miller_ota.gds naspole/rules/check.py
+	$(KLAYOUT) -zz -rd gds=build/gds/miller_ota.gds -r naspole/rules/check.py

@@ -111,7 +111,7 @@ def draw():
                          right_edge + CLEAR, vdd_top)
     sources.to_ring("vdd", vdd_inner.top)
     pullup.to_ring("vdd", vdd_inner.bottom)
-    vdd_well = Ring(canvas, vdd_inner, "n")
+    vdd_well = Ring(canvas, vdd_inner, "n", "sources")
 
     # Bias NMOS, right aligned under the sources
     bias_top = vdd_well.extent.bottom - 0.5 - RING
@@ -121,7 +121,7 @@ def draw():
     pbias_track = bias.track("pbias", snap(max(s["y1"] for s in bias.stripes) + 0.7))
     bias_inner = pya.DBox(bias.bbox().left - CLEAR, bias.bbox().bottom - CLEAR, vdd_inner.right, bias_top)
     bias.to_ring("vss", bias_inner.bottom)
-    bias_ring = Ring(canvas, bias_inner, "p")
+    bias_ring = Ring(canvas, bias_inner, "p", "bias")
 
     # Input pair in the tail well, the gate straps of both rows facing the input lines between them
     pair_top = vdd_well.extent.bottom - 1.8 - 0.3 - RING
@@ -137,7 +137,7 @@ def draw():
                           max(upper.bbox().right, lower.bbox().right) + CLEAR, pair_top)
     upper.to_ring("tail", pair_inner.top)
     lower.to_ring("tail", pair_inner.bottom)
-    pair_well = Ring(canvas, pair_inner, "n")
+    pair_well = Ring(canvas, pair_inner, "n", "pair")
 
     # Mirror load and second stage
     sinks_top = pair_well.extent.bottom - 0.5 - RING
@@ -147,7 +147,7 @@ def draw():
     m6_out = sinks.track("out", snap(max(s["y1"] for s in sinks.stripes) / 2))
     sinks_inner = pya.DBox(left_inner, sinks.bbox().bottom - CLEAR, sinks.bbox().right + CLEAR, sinks_top)
     sinks.to_ring("vss", sinks_inner.bottom)
-    sinks_ring = Ring(canvas, sinks_inner, "p")
+    sinks_ring = Ring(canvas, sinks_inner, "p", "sinks")
 
     # Cc: bottom plate tab on the left, top plate out to the right on TopMetal1
     cc, rz_size, rb_size = sizes.capacitor("Cc"), sizes.resistor("Rz"), sizes.resistor("RB")
@@ -299,7 +299,8 @@ def draw():
 
     # Bounding box from the origin
     extent = canvas.top.dbbox()
-    canvas.top.transform(pya.DTrans(pya.DVector(-extent.left, -extent.bottom)))
+    canvas.shift = pya.DTrans(pya.DVector(-extent.left, -extent.bottom))
+    canvas.top.transform(canvas.shift)
     return canvas
 
 
@@ -309,6 +310,10 @@ def main():
     canvas.layout.write(str(GDS))
     extent = canvas.top.dbbox()
     print(f"area_um2 = {extent.width() * extent.height():.1f}")
+    # The inner edge of each tap ring, for the tests of our own layout rules.
+    for ring in canvas.rings:
+        box = ring.inner.transformed(canvas.shift)
+        print(f"ring {ring.name} {ring.kind} inner ({box.left:.3f}, {box.bottom:.3f}; {box.right:.3f}, {box.top:.3f})")
     if "gds" not in globals():
         picture(GDS, PNG)
 

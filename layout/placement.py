@@ -76,6 +76,7 @@ class Canvas:
         self.layout.technology_name = "sg13g2"
         self.top = self.layout.create_cell(name)
         self.cells = {}
+        self.rings = []
 
     def layer(self, spec):
         return self.layout.layer(*spec)
@@ -311,7 +312,9 @@ class Ring:
     """A closed tap ring of Activ, contacts and Metal1 around the box inner: "p" for a ptap ring, or "n" for
     an ntap ring with its n-well. tap is the ring's outer edge, extent that of its pSD or n-well."""
 
-    def __init__(self, canvas, inner, kind):
+    def __init__(self, canvas, inner, kind, name):
+        self.name, self.kind = name, kind
+        canvas.rings.append(self)
         ix0, iy0, ix1, iy1 = inner.left, inner.bottom, inner.right, inner.top
         ox0, oy0, ox1, oy1 = ix0 - RING, iy0 - RING, ix1 + RING, iy1 + RING
         self.inner, self.tap = inner, pya.DBox(ox0, oy0, ox1, oy1)

@@ -1,5 +1,6 @@
 """naspole/rules/check.py on small layouts drawn by tests/cases/rules/make_cases.py, each rule just inside
 and just past its limit, and its refusals."""
+import concurrent.futures
 import re
 import shutil
 import subprocess
@@ -110,6 +111,14 @@ def cases(tmp_path_factory):
     return folder
 
 
+@pytest.fixture(scope="session")
+def results(cases):
+    """The script's run on every case, four at a time, because KLayout takes about 3 s to start."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
+        runs = dict(zip([case[0] for case in CASES], pool.map(lambda case: check(cases / f"{case[0]}.gds"), CASES)))
+    return runs
+
+
 def test_the_generator_draws_each_case_in_its_own_cell(cases):
     names = [case[0] for case in CASES]
     assert len(set(names)) == len(names)
@@ -120,8 +129,8 @@ def test_the_generator_draws_each_case_in_its_own_cell(cases):
 
 
 @pytest.mark.parametrize(("name", "outcome", "rule", "wide_space", "farthest"), CASES, ids=[case[0] for case in CASES])
-def test_the_script_on_each_case(cases, name, outcome, rule, wide_space, farthest):
-    done = check(cases / f"{name}.gds")
+def test_the_script_on_each_case(results, name, outcome, rule, wide_space, farthest):
+    done = results[name]
     output = done.stdout + done.stderr
     lines = [line.strip() for line in done.stdout.splitlines() if line.strip()]
     assert lines, output

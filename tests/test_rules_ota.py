@@ -1,0 +1,67 @@
+"""Our own layout rules on the drawn OTA, held to what the layout script placed."""
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
+NUMBER = r"(-?[\d.]+)"
+BOX = rf"\({NUMBER}, {NUMBER}; {NUMBER}, {NUMBER}\)"
+
+
+def constant(name):
+    found = re.search(rf"^{name} = ([\d.]+)", (ROOT / "layout/placement.py").read_text(), re.M)
+    return float(found.group(1))
+
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    """The layout script's rings and the rule script's output on the committed record."""
+    folder = tmp_path_factory.mktemp("rules_ota")
+    gds = folder / "miller_ota.gds"
+    environment = dict(os.environ, TMPDIR=str(folder), KLAYOUT_PATH=str(KIT))
+    drawing = subprocess.run(["klayout", "-zz", "-rd", f"sizes={ROOT / 'sizing/miller_ota.toml'}", "-rd", f"gds={gds}",
+                              "-r", str(ROOT / "layout/miller_ota.py")],
+                             capture_output=True, text=True, env=environment, timeout=300)
+    assert drawing.returncode == 0, drawing.stdout + drawing.stderr
+    rules = subprocess.run(["klayout", "-zz", "-rd", f"gds={gds}", "-r", str(ROOT / "naspole/rules/check.py")],
+                           capture_output=True, text=True, timeout=300)
+    assert rules.returncode == 0 and rules.stdout.splitlines()[-1] == "rules: pass", rules.stdout + rules.stderr
+    placed = {match.group(1): (match.group(2), [float(v) for v in match.groups()[2:]])
+              for match in re.finditer(rf"^ring (\w+) ([pn]) inner {BOX}$", drawing.stdout, re.M)}
+    found = [(match.group(1), match.group(2), [float(v) for v in match.groups()[2:6]], int(match.group(7)))
+             for match in re.finditer(rf"^ring (ptap|ntap) net (\S+) box {BOX} devices (\d+)$", rules.stdout, re.M)]
+    figures = {match.group(1): float(match.group(2))
+               for match in re.finditer(rf"^figure (\w+) = {NUMBER}$", rules.stdout, re.M)}
+    return placed, found, figures
+
+
+def test_each_placed_ring_is_found_with_its_tap_net_and_devices(drawn):
+    placed, found, _ = drawn
+    ring = constant("RING")
+    nets = {"sources": "vdd", "bias": "vss", "pair": "unnamed", "sinks": "vss"}
+    assert set(placed) == set(nets) and len(found) == len(placed)
+    for name, (kind, (x0, y0, x1, y1)) in placed.items():
+        outer = [x0 - ring, y0 - ring, x1 + ring, y1 + ring]
+        match = [entry for entry in found if all(abs(a - b) < 0.002 for a, b in zip(entry[2], outer))]
+        assert len(match) == 1, f"no ring of the rule script at the {name} ring's place {outer}"
+        tap, net, _, devices = match[0]
+        assert (tap, net) == ({"p": "ptap", "n": "ntap"}[kind], nets[name]) and devices > 0
+
+
+def test_the_farthest_n_plus_is_half_the_tallest_ptap_ring(drawn):
+    # The NMOS rows span their rings' width and cross the middle of their height, so the farthest
+    # N+ point lies halfway between a ring's top and bottom sides.
+    placed, _, figures = drawn
+    expected = max((y1 - y0) / 2 for kind, (_, y0, _, y1) in placed.values() if kind == "p")
+    assert figures["farthest_nplus_um"] == pytest.approx(expected, abs=0.005)
+
+
+def test_the_least_wide_space_is_the_clearance_of_a_row_to_its_ring(drawn):
+    # The tap rings are the only lines wider than 0.3 um beside a long run, and each row's gate
+    # strap runs along its ring at the clearance the layout script keeps.
+    _, _, figures = drawn
+    assert figures["least_wide_space_um"] == pytest.approx(constant("CLEAR"), abs=0.0005)

@@ -48,6 +48,16 @@ DRC, LVS and extraction pass, and every planted fault below is caught. Every row
 
 `layout/miller_ota.py` draws the floorplan from the sizing record with the placement helpers of `layout/placement.py`, and `make` writes a picture to `build/miller_ota.png`. The input pair is drawn in common centroid, four units each in rows ABBA over BAAB with dummies, the mirror M3, M4 interdigitated with dummies, and the PMOS sources as units of one device. `doc/floorplan.md` tells where each device sits and why, and what the dummies and rings are tied to.
 
+## Layout rules
+
+`make rules` checks three rules of our own on the drawn GDS, which `make` and `make test` run before signoff and which fail CI when they fail. `doc/layout_rules.md` explains them. The figures are those of the CI run named in the section CI time.
+
+| rule | what holds | figure on the OTA |
+|---|---|---|
+| guard_ring | every MOS gate lies in a closed ring of its tap, ptap tied to vss around NMOS, ntap in the same n-well tied to the well's potential around PMOS | least ring margin 0.90 um, four rings |
+| lu_b | every point of the N+ areas outside the n-wells lies within 20 um of a substrate tie | farthest N+ 4.125 um from a tie |
+| wide_space | the kit's wide-line spaces beside lines wider than 0.3 um (Metal1), 0.39 um (Metal2 to Metal5), 10 um and 5 um (TopMetal2) over long runs | least space 0.90 um |
+
 ## Benches
 
 Each bench is an xschem testbench in `xschem/`, netlisted into `build/benches/` by `make views`. All but cmrr hold the OTA as a follower, at 0.3 V unless the table says otherwise.
@@ -80,7 +90,7 @@ For the hand-sized OTA of the previous release, slew missed at ss_cold, at 15.05
 
 ## Planted faults
 
-Each fault is a patch in `tests/faults/` that `signoff` applies to a copy of the project. It then rebuilds the views there, or runs the named tests.
+Each fault is a patch in `tests/faults/` that `signoff` applies to a copy of the project. It then rebuilds the views there, or runs the named tests or command.
 
 | fault | patch | must fail |
 |---|---|---|
@@ -90,6 +100,7 @@ Each fault is a patch in `tests/faults/` that `signoff` applies to a copy of the
 | no_startup_hold | the same patch | startup_hold_current |
 | cmim_open | leaves out the TopMetal1 wire from the top plate of Cc in the layout script | lvs |
 | zero_gm1 | puts Gm1 in place of Gm2 in the zero of the equation engine | the worked-example tests |
+| guard_ring_removed | leaves the tap out of the top side of the sinks ring in the layout script, which the kit's DRC passes | `make rules` (our own rule script) |
 
 ## Equation engine
 
@@ -265,7 +276,7 @@ Both make a virtual environment in `build/venv` and install the Python packages 
 
 | folder | contents |
 |---|---|
-| naspole/ | the Python package (equation engine, device tables and lookups, predictions, sizing, the search of the choices, stamp, the loop bench's fit, the pole-zero analysis, the report, our own ngspice runs, sense check, command line) |
+| naspole/ | the Python package (equation engine, device tables and lookups, predictions, sizing, the search of the choices, stamp, the loop bench's fit, the pole-zero analysis, the report, the layout offset check, our own ngspice runs, sense check, command line) and our own layout rule script in rules/ |
 | sizing/ | the sizes of every device |
 | xschem/ | schematics, symbols and testbenches with their netlist rules |
 | layout/ | the floorplan script, its placement helpers and its make rule |
