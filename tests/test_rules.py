@@ -57,7 +57,15 @@ CASES = [
     ("topmetal2_width_5p5_space_5p1_run_51", "pass", None, 5.1, None),
     ("topmetal2_width_5p5_space_4p9_run_49", "pass", None, None, None),
     ("topmetal2_width_4p9_space_4p9_run_51", "pass", None, None, None),
+    ("two_nmos_margins_0p3_0p5", "pass", None, None, 1.5),
+    ("two_nmos_margins_0p5_0p3", "pass", None, None, 1.5),
+    ("two_nplus_5_10_from_tie", "pass", None, None, 10.0),
+    ("two_nplus_10_5_from_tie", "pass", None, None, 10.0),
+    ("metal1_width_0p5_spaces_0p25_0p3", "pass", None, 0.25, None),
+    ("metal1_width_0p5_spaces_0p3_0p25", "pass", None, 0.25, None),
 ]
+# The least ring margin, from a device's active to its ring's inner edge, where a case gives it exactly.
+MARGINS = {"nmos_in_ptap_ring": 1.0, "two_nmos_margins_0p3_0p5": 0.3, "two_nmos_margins_0p5_0p3": 0.3}
 
 # The ring line of each case whose ring encloses a device of its own kind: tap, net and device count.
 RINGS = {
@@ -183,3 +191,10 @@ def test_a_gds_without_a_top_cell_fails(cases):
     assert done.returncode != 0
     assert "rules: pass" not in done.stdout + done.stderr
     assert "ERROR" in done.stderr
+
+
+@pytest.mark.parametrize(("name", "margin"), MARGINS.items())
+def test_the_least_ring_margin_in_both_orders(results, name, margin):
+    figures = dict(FIGURE.fullmatch(line.strip()).groups() for line in results[name].stdout.splitlines()
+                   if line.startswith("figure"))
+    assert float(figures["least_ring_margin_um"]) == pytest.approx(margin, abs=0.005)

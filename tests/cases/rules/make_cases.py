@@ -250,6 +250,39 @@ def nplus_from_tie_diagonal(scale):
     return draw
 
 
+def two_nmos_in_ptap_ring(left_margin, right_margin):
+    """Two NMOS in one ptap ring, the left one left_margin from the ring's left side and the right one
+    right_margin from its right side, the left one drawn first. Both lie 1 um from the top and bottom."""
+    def draw(drawing):
+        x0, _, x1, _ = RING_INNER
+        for box in ((x0 + left_margin, -0.5, x0 + left_margin + 1.0, 0.5), (x1 - right_margin - 1.0, -0.5, x1 - right_margin, 0.5)):
+            drawing.box(ACTIV, box)
+            drawing.box(GATPOLY, ((box[0] + box[2]) / 2 - 0.065, -0.68, (box[0] + box[2]) / 2 + 0.065, 0.68))
+        tap_ring(drawing, "ptap", "vss")
+    return draw
+
+
+def two_nplus_from_tie(first, second):
+    """Two plain N+ actives 2 um high on either side of a ptap that spans their height, the first drawn
+    on the right with its far edge first um from the tie, the second on the left second um from it."""
+    def draw(drawing):
+        tie(drawing, (-0.15, -1.0, 0.15, 3.0), "vss")
+        drawing.box(ACTIV, (0.65, 0.0, 0.15 + first, 2.0))
+        drawing.box(ACTIV, (-0.15 - second, 0.0, -0.65, 2.0))
+    return draw
+
+
+def wide_line_two_neighbours(above, below):
+    """A Metal1 line 0.5 um wide with a neighbour above it drawn first and one below it drawn second,
+    each over a run of 1.5 um."""
+    def draw(drawing):
+        layer = METALS["metal1"]
+        drawing.box(layer, (0.0, -0.5, 3.5, 0.0))
+        drawing.box(layer, (OVERHANG, above, OVERHANG + 1.5, above + NEIGHBOUR["metal1"]))
+        drawing.box(layer, (OVERHANG, -0.5 - below - NEIGHBOUR["metal1"], OVERHANG + 1.5, -0.5 - below))
+    return draw
+
+
 def wide_pair(metal, width, space, run):
     """A line of the given width, OVERHANG longer than the run at each end, and a separate neighbour of
     the layer's least width above it over the run."""
@@ -281,6 +314,12 @@ def cases():
     listed += [(f"nplus_{tag(5 * scale)}_from_tie_diagonal", nplus_from_tie_diagonal(scale)) for scale in (3.98, 4.02)]
     listed += [(f"{metal}_width_{tag(width)}_space_{tag(space)}_run_{tag(run)}", wide_pair(metal, width, space, run))
                for metal, width, space, run in SPACING]
+    for first, second in ((0.3, 0.5), (0.5, 0.3)):
+        listed.append((f"two_nmos_margins_{tag(first)}_{tag(second)}", two_nmos_in_ptap_ring(first, second)))
+    for first, second in ((5.0, 10.0), (10.0, 5.0)):
+        listed.append((f"two_nplus_{tag(first)}_{tag(second)}_from_tie", two_nplus_from_tie(first, second)))
+    for above, below in ((0.25, 0.3), (0.3, 0.25)):
+        listed.append((f"metal1_width_0p5_spaces_{tag(above)}_{tag(below)}", wide_line_two_neighbours(above, below)))
     return listed
 
 
