@@ -50,7 +50,7 @@ DRC, LVS and extraction pass, and every planted fault below is caught. Every row
 
 ## Layout rules
 
-`make rules` checks three rules of our own on the drawn GDS, which `make` and `make test` run before signoff and which fail CI when they fail. `doc/layout_rules.md` explains them. The figures are those of the CI run named in the section CI time.
+`make rules` checks three rules of our own on the drawn GDS, which `make` and `make test` run before signoff and which fail CI when they fail. `doc/layout_rules.md` explains them. The figures are those of the CI run at d75b3a6 (section CI time).
 
 | rule | what holds | figure on the OTA |
 |---|---|---|
@@ -286,10 +286,11 @@ Both make a virtual environment in `build/venv` and install the Python packages 
 
 ## CI time
 
-We timed `bash .ci/run` with an empty HOME on a clean clone at commit aaba210, which brought in the finished layout, on this 8-core machine with the tables built from source and every corner of the configuration. It ended with `SIGNOFF PASS`, the report without a miss at tt and the layout's offset within its limit, and it is the CI run of the section Results. We did not time it held to two cores again. The figures held to two cores are from commit d1bb4bb, before the finished layout.
+We timed `bash .ci/run` with an empty HOME on a clean clone on this 8-core machine, with the tables built from source and every corner of the configuration. At aaba210, which brought in the finished layout, it ended with `SIGNOFF PASS`, the report without a miss at tt and the layout's offset within its limit, and that is the CI run of the section Results. At d75b3a6, which added our own layout rules, it passed again with the same figures of signoff and the rules' figures of the section Layout rules. We did not time either held to two cores. The figures held to two cores are from commit d1bb4bb, before the finished layout.
 
 | commit | cores | wall time | CPU time |
 |---|---|---|---|
+| d75b3a6 | 8 | 329 s | 25.0 minutes |
 | aaba210 | 8 | 291 s | 24.4 minutes |
 | d1bb4bb | 8 | 255 s | 21.1 minutes |
 | d1bb4bb | 2 | 526 s | 16.1 minutes |

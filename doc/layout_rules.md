@@ -22,7 +22,7 @@ The kit's own LU.b flags only an N+ area that lies wholly beyond 20 um of a tie.
 | farthest N+ from a tie | 4.125 um | half the inner height of the sinks ring, 8.25 um, since the sinks row crosses the ring's middle |
 | least space beside a wide line | 0.90 um | the same clearance, between the ring's Metal1 and the bias row's gate strap |
 
-These come from `make rules` on the GDS of the CI run named in the README. `tests/test_rules_ota.py` draws the committed record again and holds the second and third figure to the ring boxes and the clearance that the layout script prints and uses, and matches each ring that the layout script places to one that the rule script finds.
+These come from `make rules` in the CI run at d75b3a6. `tests/test_rules_ota.py` draws the committed record again and holds the second and third figure to the ring boxes and the clearance that the layout script prints and uses, and matches each ring that the layout script places to one that the rule script finds.
 
 ## The planted fault
 
