@@ -66,10 +66,16 @@ def main(argv=None):
                                help="the schematic's offsets (default: %(default)s)")
     offset_parser.add_argument("--run", default="build/signoff/miller_ota",
                                help="signoff's run folder (default: %(default)s)")
+    cace_parser = commands.add_parser("cace-compare", help="compare CACE's figures at tt with signoff's of the same bench")
+    cace_parser.add_argument("--cace", default="build/cace/tt", help="CACE's run folder (default: %(default)s)")
+    cace_parser.add_argument("--run", default="build/signoff/miller_ota", help="signoff's run folder (default: %(default)s)")
     arguments = parser.parse_args(argv)
 
     if arguments.command == "report":
         return report(arguments)
+
+    if arguments.command == "cace-compare":
+        return cace_compare(arguments)
 
     if arguments.command == "layout-offset":
         return layout_offset(arguments)
@@ -139,6 +145,20 @@ def report(arguments) -> int:
     for problem in problems:
         print(f"naspole report: error: {problem}", file=sys.stderr)
     return 1 if problems else 0
+
+
+def cace_compare(arguments) -> int:
+    from naspole.cace_compare import LIMIT, CompareError, compare, run_folder
+
+    try:
+        lines, parted = compare(run_folder(Path(arguments.cace)), Path(arguments.run))
+    except CompareError as error:
+        print(f"naspole cace-compare: error: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    for name in parted:
+        print(f"naspole cace-compare: error: {name} parts from signoff's by more than {LIMIT:.0%}", file=sys.stderr)
+    return 1 if parted else 0
 
 
 def layout_offset(arguments) -> int:
