@@ -34,7 +34,11 @@ FIGURES = {
     "gbw": Source("loop", "gbw_mhz", 1e-6),
     "pm_deg": Source("loop", "pm_deg", 1.0),
     "p2": Source("loop", "p2_mhz", 1e-6),
+    "p2_pair": Source("loop", "p2_pair", 1.0),
     "zero": Source("loop", "zero_mhz", 1e-6),
+    "zero_lead_deg": Source("loop", "zero_lead_deg", 1.0),
+    "linear_low_v": Source("tran", "linear_low_v", 1.0),
+    "linear_high_v": Source("tran", "linear_high_v", 1.0),
     "slew_rise": Source("tran", "slew_rise_vus", 1e-6),
     "slew_fall": Source("tran", "slew_fall_vus", 1e-6),
     "settle_rise": Source("tran", "settle_rise_ns", 1e9),
@@ -43,7 +47,10 @@ FIGURES = {
     "psrr_1mhz_db": Source("psrr", "psrr_1mhz_db", 1.0),
     "psrr_dc_db": Source("psrr", "psrr_dc_db", 1.0),
     "cmrr_db": Source("cmrr", "cmrr_db", 1.0),
+    "adm_db": Source("cmrr", "adm_db", 1.0),
+    "acm_db": Source("cmrr", "acm_db", 1.0),
     "vn_1mhz": Source("noise", "vn_1mhz_nv", 1e9),
+    "vn_10khz": Source("noise", "vn_10khz_nv", 1e9),
     "vos": Source("offset", "vos_mv", 1e3),
     "vos_sigma": Source("row", "offset_sigma", 1e3),
 }
@@ -94,12 +101,12 @@ def typical(row: dict[str, str]) -> bool:
     return True
 
 
-def cace_figures(run: Path) -> dict[str, float]:
-    """Every figure of every parameter of a CACE run at the typical conditions."""
+def cace_figures(run: Path) -> list[tuple[str, str, float]]:
+    """Every parameter's figures of a CACE run at the typical conditions, each as parameter, figure and value."""
     folder = run / "parameters"
     if not folder.is_dir():
         raise CompareError(f"{folder} is missing, so CACE has not run")
-    found: dict[str, float] = {}
+    found = []
     parameters = sorted(path for path in folder.iterdir() if path.is_dir())
     if not parameters:
         raise CompareError(f"{folder} holds no parameter")
@@ -119,9 +126,7 @@ def cace_figures(run: Path) -> dict[str, float]:
                 if cell.startswith("["):
                     continue
                 raise CompareError(f"{parameter.name} gives {name} as {cell!r}, not a number") from None
-            if name in found:
-                raise CompareError(f"{name} stands in two parameters")
-            found[name] = value
+            found.append((parameter.name, name, value))
     return found
 
 
@@ -143,15 +148,15 @@ def compare(cace_run: Path, signoff_run: Path) -> tuple[list[str], list[str]]:
     """A line for each figure, and the figures that part by more than LIMIT."""
     try:
         figures = cace_figures(cace_run)
-        lines, parted, cache = [f"{'figure':<14} {'CACE':>12} {'signoff':>12} {'difference':>11}"], [], {}
-        for name, value in figures.items():
+        lines, parted, cache = [f"{'figure':<36} {'CACE':>12} {'signoff':>12} {'difference':>11}"], [], {}
+        for parameter, name, value in figures:
             source = FIGURES[name]
             theirs = signoff_figure(source, signoff_run, cache)
             ours = value * source.scale
-            difference = math.inf if theirs == 0 else ours / theirs - 1
-            lines.append(f"{name:<14} {ours:>12.6g} {theirs:>12.6g} {difference:>+11.3%}")
+            difference = (0.0 if ours == 0 else math.inf) if theirs == 0 else ours / theirs - 1
+            lines.append(f"{parameter + '.' + name:<36} {ours:>12.6g} {theirs:>12.6g} {difference:>+11.3%}")
             if not abs(difference) <= LIMIT:
-                parted.append(name)
+                parted.append(f"{parameter}.{name}")
     except ReportError as error:
         raise CompareError(str(error)) from None
     return lines, parted

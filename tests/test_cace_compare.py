@@ -40,21 +40,21 @@ def test_equal_figures_agree_and_only_the_typical_row_is_read(tmp_path):
     cace, signoff = project(tmp_path)
     lines, parted = compare(run_folder(cace), signoff)
     assert parted == []
-    assert [line.split()[0] for line in lines[1:]] == ["vos_sigma", "idd"]
+    assert [line.split()[0] for line in lines[1:]] == ["offset_mismatch.vos_sigma", "supply_current.idd"]
 
 
 @pytest.mark.parametrize(("scale", "parts"), [(1.0099, False), (1.0101, True), (0.9901, False), (0.9899, True)])
 def test_a_figure_just_inside_and_just_past_one_percent(tmp_path, scale, parts):
     cace, signoff = project(tmp_path, idd_at_tt=2.1e-4 * scale)
     _, parted = compare(run_folder(cace), signoff)
-    assert parted == (["idd"] if parts else [])
+    assert parted == (["supply_current.idd"] if parts else [])
 
 
 @pytest.mark.parametrize("scale", [1.02, 0.98])
 def test_the_sigma_is_read_at_27_degc_in_both_senses(tmp_path, scale):
     cace, signoff = project(tmp_path, sigma_at_27=1.2e-3 * scale)
     _, parted = compare(run_folder(cace), signoff)
-    assert parted == ["vos_sigma"]
+    assert parted == ["offset_mismatch.vos_sigma"]
 
 
 def edit(path, old, new):
@@ -116,3 +116,10 @@ def test_the_command_fails_past_the_limit(tmp_path, capsys, scale, code):
     cace, signoff = project(tmp_path, idd_at_tt=2.1e-4 * scale)
     assert main(["cace-compare", "--cace", str(cace), "--run", str(signoff)]) == code
     assert "idd" in capsys.readouterr().out
+
+
+def test_a_figure_that_two_parameters_give_is_compared_in_each(tmp_path):
+    cace, signoff = project(tmp_path)
+    summary(cace / "RUN_1", "supply_current_plot", ["corner", "temperature", "idd"], [["tt", "27", "2.2e-04"]])
+    _, parted = compare(run_folder(cace), signoff)
+    assert parted == ["supply_current_plot.idd"]
