@@ -67,7 +67,7 @@ def main(argv=None):
     offset_parser.add_argument("--run", default="build/signoff/miller_ota",
                                help="signoff's run folder (default: %(default)s)")
     cace_parser = commands.add_parser("cace-compare", help="compare CACE's figures at tt with signoff's of the same bench")
-    cace_parser.add_argument("--cace", default="build/cace/tt", help="CACE's run folder (default: %(default)s)")
+    cace_parser.add_argument("--cace", default="build/cace/runs/tt", help="CACE's run folder (default: %(default)s)")
     cace_parser.add_argument("--run", default="build/signoff/miller_ota", help="signoff's run folder (default: %(default)s)")
     arguments = parser.parse_args(argv)
 
