@@ -165,13 +165,16 @@ def step(folder: Path, edges: tuple[float, float], path: Path) -> None:
     files = sorted(folder.glob("step*.txt"))
     if len(files) != 1:
         raise DatasheetError(f"{folder} holds {len(files)} step waveforms, not one")
-    data = columns(files[0], 2)
+    # The tran bench writes the time, inp and out.
+    data = columns(files[0], 3)
     figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), sharey=True)
     for axis, (edge, name) in zip(axes, zip(edges, ("rising", "falling"))):
         window = (data[:, 0] >= edge - 10e-9) & (data[:, 0] <= edge + 90e-9)
-        axis.plot((data[window, 0] - edge) * 1e9, data[window, 1])
+        axis.plot((data[window, 0] - edge) * 1e9, data[window, 1], label="inp", linewidth=0.8)
+        axis.plot((data[window, 0] - edge) * 1e9, data[window, 2], label="out")
         axis.set_xlabel(f"time after the {name} edge (ns)")
-    axes[0].set_ylabel("out (V)")
+    axes[0].set_ylabel("voltage (V)")
+    axes[0].legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(path, dpi=80)
     plt.close(figure)
