@@ -11,7 +11,7 @@ BENCHES := $(patsubst xschem/tb_%.sch,build/benches/%.spice,$(wildcard xschem/tb
 GDS := build/gds/miller_ota.gds
 TABLES := build/tables/.built
 
-.PHONY: all test size search measure stamp views rules pytest tables predict signoff report clean
+.PHONY: all test size search measure stamp views rules pytest tables predict signoff report datasheet datasheet-tt clean
 .DELETE_ON_ERROR:
 
 all: size
@@ -23,7 +23,7 @@ all: size
 INSTALLED := $(VENV)/.installed
 $(INSTALLED): pyproject.toml
 	$(PYTHON311) -m venv $(VENV)
-	$(PY) -m pip install -q -e '.[test]'
+	$(PY) -m pip install -q -e '.[test,cace]'
 	touch $@
 
 stamp: $(INSTALLED)
@@ -32,6 +32,7 @@ stamp: $(INSTALLED)
 include xschem/netlist.mk
 include xschem/benches.mk
 include layout/layout.mk
+include cace/cace.mk
 
 views: $(NETLIST) $(BENCHES) $(GDS)
 
@@ -76,6 +77,7 @@ pytest: $(INSTALLED) $(NETLIST) $(BENCHES) $(TABLES)
 # fails where a miss at tt has no row in signoff/pending, and layout-offset where the layout moves the offset at tt.
 test: pytest
 	$(MAKE) signoff
+	$(MAKE) datasheet-tt
 	$(PY) -m naspole.cli report --pending signoff/pending
 	$(PY) -m naspole.cli layout-offset
 
