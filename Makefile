@@ -74,12 +74,14 @@ pytest: $(INSTALLED) $(NETLIST) $(BENCHES) $(TABLES)
 	$(PY) -m pytest -q
 
 # The tests read the committed schematics, so `make test` never stamps first. The report then
-# fails where a miss at tt has no row in signoff/pending, and layout-offset where the layout moves the offset at tt.
+# fails where a miss at tt has no row in signoff/pending, layout-offset where the layout moves the offset at tt,
+# and cace-compare where CACE's short run parts from signoff's figures at tt.
 test: pytest
 	$(MAKE) signoff
 	$(MAKE) datasheet-tt
 	$(PY) -m naspole.cli report --pending signoff/pending
 	$(PY) -m naspole.cli layout-offset
+	$(PY) -m naspole.cli cace-compare
 
 clean:
 	rm -rf build

@@ -25,7 +25,8 @@ build/cace/miller_ota_tt.yaml: cace/miller_ota.yaml cace/make_datasheet.py signo
 $(CACE_NETLIST): $(GDS)
 	signoff extract signoff/miller_ota.toml --out build/cace/extract --to $(@D)
 
-# The full grid on the schematic and on the extracted netlist, each in its own run folder.
+# The full grid on the schematic and on the extracted netlist, each in its own run folder, and then
+# doc/miller_ota_datasheet.md from those runs and signoff's last run.
 datasheet: $(CACE_TEMPLATES) build/cace/miller_ota.yaml $(CACE_NETLIST)
 	rm -rf build/cace/runs/schematic build/cace/runs/rcx
 	failed=0; \
@@ -34,6 +35,7 @@ datasheet: $(CACE_TEMPLATES) build/cace/miller_ota.yaml $(CACE_NETLIST)
 		$(PY) cace/check_run.py --misses-allowed build/cace/miller_ota.yaml build/cace/runs/$$source $$? || failed=1; \
 	done; \
 	exit $$failed
+	$(PY) -m naspole.datasheet
 
 # Every parameter once at tt, 27 degC and 1.2 V, on the netlist of signoff's last run.
 datasheet-tt: $(CACE_TEMPLATES) build/cace/miller_ota_tt.yaml $(GDS)
