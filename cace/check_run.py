@@ -38,6 +38,11 @@ def grid(parameter: dict) -> tuple[int, int]:
     return sets, runs
 
 
+def collated(parameter: dict) -> bool:
+    """Whether CACE nests one folder per collated run inside each condition set's folder, even for one run."""
+    return bool(parameter["tool"]["ngspice"].get("collate"))
+
+
 def check_parameter(folder: Path, name: str, parameter: dict) -> tuple[list[str], int]:
     """What is missing from one parameter's folder, and how many runs it holds."""
     problems = []
@@ -55,7 +60,7 @@ def check_parameter(folder: Path, name: str, parameter: dict) -> tuple[list[str]
     for index in range(sets):
         outer = folder / f"run_{index:0{digits}d}"
         # CACE numbers the collated runs with as many digits as the condition sets.
-        inner = [outer / f"run_{number:0{digits}d}" for number in range(runs)] if runs > 1 else [outer]
+        inner = [outer / f"run_{number:0{digits}d}" for number in range(runs)] if collated(parameter) else [outer]
         for run in inner:
             missing = [file for file in ("conditions.yaml", f"{template}_{index}.data") if not (run / file).is_file()]
             if missing:
@@ -123,9 +128,11 @@ def main(argv=None) -> int:
             problems.append(f"{run} has no summary.md")
         else:
             rows = summary_rows(summary)
-            wanted = sum(len(parameter.get("spec", {})) for parameter in datasheet["parameters"].values())
-            if len(rows) != wanted:
-                problems.append(f"the summary has {len(rows)} rows, the datasheet {wanted} spec entries")
+            wanted = sorted(entry for parameter in datasheet["parameters"].values() for entry in parameter.get("spec", {}))
+            if len(rows) != len(wanted):
+                problems.append(f"the summary has {len(rows)} rows, the datasheet {len(wanted)} spec entries")
+            elif sorted(result for result, _, _ in rows) != wanted:
+                problems.append("the summary's rows are not the datasheet's spec entries, one for each")
             for result, status, beyond in rows:
                 if status.startswith("Pass") and beyond:
                     notes.append(f"summary row {result}: a stretch limit is missed, which fails nothing")

@@ -206,8 +206,6 @@ def test_a_summary_without_one_row_per_spec_entry_fails(tmp_path, capsys, rows, 
     assert f"the summary has {count} rows, the datasheet 5 spec entries" in err
 
 
-@pytest.mark.xfail(strict=True, reason="check_run counts the summary's rows and does not match them to the spec "
-                                      "entries, so a repeated row hides a missing one")
 def test_a_summary_that_repeats_one_row_and_lacks_another_fails(tmp_path, capsys):
     code, _, _ = judge(capsys, *project(tmp_path, ROWS[:-1] + ROWS[:1]), 0)
     assert code == 1
@@ -336,8 +334,6 @@ def test_a_missing_or_garbled_datasheet_or_status_fails(tmp_path, change):
     assert result.stderr
 
 
-@pytest.mark.xfail(strict=True, reason="check_run looks for the data of a collated parameter with one seed in the "
-                                      "condition set's folder, where CACE still writes it one folder deeper")
 def test_a_collated_parameter_with_one_seed_passes(tmp_path, capsys):
     content = yaml.safe_load(yaml.safe_dump(DATASHEET))
     content["parameters"]["offset_mismatch"]["conditions"]["seed"]["enumerate"] = [1]
