@@ -58,6 +58,14 @@ DRC, LVS and extraction pass, and every planted fault below is caught. Every row
 | lu_b | every point of the N+ areas outside the n-wells lies within 20 um of a substrate tie | farthest N+ 4.125 um from a tie |
 | wide_space | the kit's wide-line spaces beside lines wider than 0.3 um (Metal1), 0.39 um (Metal2 to Metal5), 10 um and 5 um (TopMetal2) over long runs | least space 0.90 um |
 
+## Datasheet
+
+`make datasheet` characterises the OTA with CACE 2.13.0, which the set-up installs from the registry into `build/venv`. Its datasheet `cace/miller_ota.yaml` runs the project's own benches op, loop, tran, psrr, cmrr, noise and offset at the five process corners, -40, 27 and 125 degC and 1.08, 1.2 and 1.32 V, on the schematic and on the netlist that signoff extracts, and the offset under mismatch with the 40 fixed seeds of signoff. The limits come from signoff's configuration. `cace/README.md` explains the parameters, the run folders and how CACE's templates are written from `xschem/` at build time. Then `naspole/datasheet.py` writes `doc/miller_ota_datasheet.md` and its plots in `doc/datasheet/` from CACE's runs and signoff's table. Every bench that the datasheet names runs in CACE, so none falls back to batch ngspice. The start-up benches stay with signoff alone.
+
+The full grid is 555 simulations on each netlist. `make datasheet` took 8.0 minutes of wall time and 30.5 minutes of CPU time on this 8-core machine with 6 jobs, for the committed document. At 1.08 V it finds the GBW, step_gain, slew and settling rows missed at ss, which `signoff/pending` lists under naspole:corner:low_supply for the crossing study.
+
+`make test` runs a short form of the datasheet, every parameter once at tt, 27 degC and 1.2 V on the netlist of signoff's run, and `naspole cace-compare` then fails where a CACE figure parts from signoff's figure of the same bench by more than 1 percent.
+
 ## Benches
 
 Each bench is an xschem testbench in `xschem/`, netlisted into `build/benches/` by `make views`. All but cmrr hold the OTA as a follower, at 0.3 V unless the table says otherwise.
@@ -268,15 +276,16 @@ The project needs `signoff`, the project's sign-off command, together with ngspi
 On a fresh machine these two commands are all that is needed:
 
     make        # size, stamp, netlist, draw and sign off the OTA on the default specification, then print the report
-    make test   # sweep the device tables, run the tests, sign off the OTA without stamping and check the report
+    make test   # sweep the device tables, run the tests, sign off the OTA without stamping, check the report and run the datasheet at tt
 
-Both make a virtual environment in `build/venv` and install the Python packages of `pyproject.toml` there from the registry: sympy, numpy, matplotlib, scipy (for `naspole search`) and pytest. `make test` leaves the committed schematics alone, because a test compares them with a fresh stamp, and fails where the report finds a miss at tt without its row in `signoff/pending`. `.ci/run` installs the Debian packages it needs, makes a `~/.xschem` folder for xschem, calls `make test` and prints `signoff/pending`.
+Both make a virtual environment in `build/venv` and install the Python packages of `pyproject.toml` there from the registry: sympy, numpy, matplotlib, scipy (for `naspole search`), pytest, and CACE 2.13.0 with PyYAML (for the datasheet). `make test` leaves the committed schematics alone, because a test compares them with a fresh stamp. It fails where our layout rules fail, where the report finds a miss at tt without its row in `signoff/pending`, where the layout moves the offset at tt by more than 0.1 mV, and where CACE's short run fails or parts from signoff by more than 1 percent. `.ci/run` installs the Debian packages it needs, makes a `~/.xschem` folder for xschem, calls `make test` and prints `signoff/pending`.
 
 ## Repository
 
 | folder | contents |
 |---|---|
-| naspole/ | the Python package (equation engine, device tables and lookups, predictions, sizing, the search of the choices, stamp, the loop bench's fit, the pole-zero analysis, the report, the layout offset check, our own ngspice runs, sense check, command line) and our own layout rule script in rules/ |
+| naspole/ | the Python package (equation engine, device tables and lookups, predictions, sizing, the search of the choices, stamp, the loop bench's fit, the pole-zero analysis, the report, the layout offset check, the comparison of CACE with signoff, the datasheet document, our own ngspice runs, sense check, command line) and our own layout rule script in rules/ |
+| cace/ | the CACE datasheet, the writers of its templates and of its limits, the check of its runs and its scripts |
 | sizing/ | the sizes of every device |
 | xschem/ | schematics, symbols and testbenches with their netlist rules |
 | layout/ | the floorplan script, its placement helpers and its make rule |
