@@ -11,7 +11,7 @@ BENCHES := $(patsubst xschem/tb_%.sch,build/benches/%.spice,$(wildcard xschem/tb
 GDS := build/gds/miller_ota.gds
 TABLES := build/tables/.built
 
-.PHONY: all test size search measure stamp views rules pytest tables predict signoff report datasheet datasheet-tt clean
+.PHONY: all test size search measure stamp views rules pytest tables predict signoff report datasheet datasheet-tt crossings clean
 .DELETE_ON_ERROR:
 
 all: size
@@ -38,6 +38,12 @@ views: $(NETLIST) $(BENCHES) $(GDS)
 
 signoff: views rules
 	signoff run signoff/miller_ota.toml
+
+# The crossing study, outside CI (doc/crossings.md). signoff sim extracts the layout itself.
+# Another job may be timing CI on this machine, so the study keeps to three cores unless told.
+CROSSING_JOBS ?= 3
+crossings: views $(INSTALLED)
+	$(PY) -m naspole.cli crossings --jobs $(CROSSING_JOBS)
 
 # The predictions beside the figures of the last sign-off, and the layout's own offset beside the schematic's.
 report: $(INSTALLED)

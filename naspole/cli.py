@@ -69,7 +69,19 @@ def main(argv=None):
     cace_parser = commands.add_parser("cace-compare", help="compare CACE's figures at tt with signoff's of the same bench")
     cace_parser.add_argument("--cace", default="build/cace/runs/tt", help="CACE's run folder (default: %(default)s)")
     cace_parser.add_argument("--run", default="build/signoff/miller_ota", help="signoff's run folder (default: %(default)s)")
+    crossings_parser = commands.add_parser("crossings",
+                                           help="run the op, loop and tran benches at every crossing of the corner table")
+    crossings_parser.add_argument("--table", default="signoff/crossings.toml", help="crossing table (default: %(default)s)")
+    crossings_parser.add_argument("--config", default="signoff/miller_ota.toml",
+                                  help="signoff configuration to include (default: %(default)s)")
+    crossings_parser.add_argument("--out", default="build/crossings",
+                                  help="folder of the written configuration, the run and table.md (default: %(default)s)")
+    crossings_parser.add_argument("--jobs", type=int, default=3, help="ngspice runs at once (default: %(default)s)")
+    crossings_parser.add_argument("--no-sim", action="store_true", help="judge the last run again without running signoff")
     arguments = parser.parse_args(argv)
+
+    if arguments.command == "crossings":
+        return crossings(arguments)
 
     if arguments.command == "report":
         return report(arguments)
@@ -171,6 +183,26 @@ def layout_offset(arguments) -> int:
         return 1
     print(text)
     return 0 if held else 1
+
+
+def crossings(arguments) -> int:
+    from naspole.crossings import CrossingError, binding_misses, study
+
+    if arguments.jobs < 1:
+        print("naspole crossings: error: --jobs needs at least 1", file=sys.stderr)
+        return 1
+    out = Path(arguments.out)
+    try:
+        text, judged, timing = study(Path(arguments.table), Path(arguments.config), out, arguments.jobs,
+                                     not arguments.no_sim)
+    except CrossingError as error:
+        print(f"naspole crossings: error: {error}", file=sys.stderr)
+        return 1
+    print(text)
+    if timing:
+        print(timing)
+    print(f"every crossing's figures are in {out / 'table.md'}")
+    return 1 if binding_misses(judged) else 0
 
 
 def sizing_arguments(parser) -> None:
