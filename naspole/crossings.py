@@ -84,7 +84,7 @@ class Row:
 
 @dataclass(frozen=True)
 class Place:
-    """A row at one crossing: its worst value there, or what a voided run printed, and whether the value came from the log."""
+    """A row at one crossing: its worst value there or what a voided run printed, and whether it came from a log."""
     crossing: Crossing
     value: float | None
     printed: float | None = None
@@ -157,11 +157,7 @@ def read_table(path: Path) -> list[Crossing]:
         if len(set(values)) != len(values):
             raise CrossingError(f"{path}: crossings.{key} repeats an entry: {values}")
         entries[key] = [float(value) if key in RANGED else value for value in values]
-    crossings = [Crossing(*values) for values in itertools.product(*(entries[key] for key in KEYS))]
-    names = [crossing.name for crossing in crossings]
-    if len(set(names)) != len(names):
-        raise CrossingError(f"{path}: two crossings take one name, so two supplies or temperatures round alike")
-    return crossings
+    return [Crossing(*values) for values in itertools.product(*(entries[key] for key in KEYS))]
 
 
 def read_ranges(path: Path, ranges) -> dict[str, tuple[float, float]]:
