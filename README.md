@@ -66,6 +66,10 @@ The full grid is 555 simulations on each netlist. `make datasheet` took 8.0 minu
 
 `make test` runs a short form of the datasheet, every parameter once at tt, 27 degC and 1.2 V on the netlist of signoff's run, and `naspole cace-compare` then fails where a CACE figure parts from signoff's figure of the same bench by more than 1 percent.
 
+## Crossing study
+
+`make crossings` runs the op, loop and tran benches outside CI at 120 crossings on the extracted netlist, every process corner at -40, 27 and 125 degC with the resistors and the capacitors each at bcs and wcs, at 1.2 V and at 1.08 V. The crossings come from `signoff/crossings.toml` through `naspole crossings`, which checks them against the specification's ranges and picks the worst crossing of each row. `doc/crossings.md` gives the first run. Every row holds at 1.2 V, and 12 crossings at 1.08 V miss a binding row, which `signoff/pending` lists.
+
 ## Benches
 
 Each bench is an xschem testbench in `xschem/`, netlisted into `build/benches/` by `make views`. All but cmrr hold the OTA as a follower, at 0.3 V unless the table says otherwise.
@@ -295,10 +299,11 @@ Both make a virtual environment in `build/venv` and install the Python packages 
 
 ## CI time
 
-We timed `bash .ci/run` with an empty HOME on a clean clone on this 8-core machine, with the tables built from source and every corner of the configuration. At aaba210, which brought in the finished layout, it ended with `SIGNOFF PASS`, the report without a miss at tt and the layout's offset within its limit, and that is the CI run of the section Results. At d75b3a6, which added our own layout rules, it passed again with the same figures of signoff and the rules' figures of the section Layout rules. We did not time either held to two cores. The figures held to two cores are from commit d1bb4bb, before the finished layout.
+We timed `bash .ci/run` with an empty HOME on a clean clone on this 8-core machine, with the tables built from source and every corner of the configuration. At aaba210, which brought in the finished layout, it ended with `SIGNOFF PASS`, the report without a miss at tt and the layout's offset within its limit, and that is the CI run of the section Results. At d75b3a6, which added our own layout rules, it passed again with the same figures of signoff and the rules' figures of the section Layout rules. At 92b6716, which added the datasheet and its short run in `make test`, it passed again with the same figures, while the crossing study ran beside it with 3 jobs, so its wall time reads high. The figures held to two cores are from commit d1bb4bb, before the finished layout.
 
 | commit | cores | wall time | CPU time |
 |---|---|---|---|
+| 92b6716 | 8 | 405 s | 22.3 minutes |
 | d75b3a6 | 8 | 329 s | 25.0 minutes |
 | aaba210 | 8 | 291 s | 24.4 minutes |
 | d1bb4bb | 8 | 255 s | 21.1 minutes |
