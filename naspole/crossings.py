@@ -7,7 +7,6 @@ there with `signoff sim` on the RC-extracted netlist, and gives the worst crossi
 that those benches judge. doc/crossings.md gives the study's run.
 """
 
-import csv
 import itertools
 import math
 import os
@@ -19,6 +18,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from naspole.ngspice import FIGURE, failure
+from naspole.report import ReportError, value_rows
 
 # The sections of cornerMOSlv.lib, and those of cornerRES.lib and cornerCAP.lib besides typ.
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
@@ -26,7 +26,6 @@ PASSIVES = ("bcs", "wcs")
 KEYS = ("process", "temp", "res", "cap", "vdd")
 RANGED = {"temp": "degC", "vdd": "V"}
 BENCHES = ("op", "loop", "tran")
-VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 EXTRACTED = "layout"
 
 
@@ -247,19 +246,13 @@ def read_values(path: Path, crossings: list[Crossing]) -> dict[tuple[str, str], 
     """Each row's values at each crossing from the run's values.csv, which must hold only crossings."""
     if not path.is_file():
         raise CrossingError(f"{path} is missing, so the study has not run")
-    with path.open(newline="") as handle:
-        lines = list(csv.reader(handle))
-    if not lines or lines[0] != VALUES_HEADER:
-        raise CrossingError(f"{path} does not start with the columns {','.join(VALUES_HEADER)}")
+    try:
+        lines = value_rows(path)
+    except ReportError as error:
+        raise CrossingError(str(error)) from None
     names = {crossing.name for crossing in crossings}
     values: dict[tuple[str, str], list[float]] = {}
-    for line_number, line in enumerate(lines[1:], start=2):
-        try:
-            if len(line) != len(VALUES_HEADER):
-                raise ValueError
-            value = float(line[2])
-        except ValueError:
-            raise CrossingError(f"{path} line {line_number} is garbled: {','.join(line)}") from None
+    for line_number, line, value in lines:
         if line[1] not in names:
             raise CrossingError(f"{path} line {line_number} is at {line[1]}, which is no crossing of the table")
         if line[4] != EXTRACTED:

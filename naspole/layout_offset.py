@@ -5,15 +5,15 @@ schematic's figures are a committed run of the offset bench on the schematic net
 record whose sha256 they carry.
 """
 
-import csv
 import hashlib
 import math
 import tomllib
 from pathlib import Path
 
+from naspole.report import ReportError, value_rows
+
 LIMIT_MV = 0.1
 GATED = "tt"
-VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 
 
 class LayoutOffsetError(Exception):
@@ -46,20 +46,14 @@ def read_extracted(path: Path) -> dict[str, float]:
     """The offset_systematic row of a signoff run's values.csv, which signoff measures on the extracted netlist."""
     if not path.is_file():
         raise LayoutOffsetError(f"{path} is missing, so signoff has not run")
-    with path.open(newline="") as handle:
-        rows = list(csv.reader(handle))
-    if not rows or rows[0] != VALUES_HEADER:
-        raise LayoutOffsetError(f"{path} does not start with the columns {','.join(VALUES_HEADER)}")
+    try:
+        lines = value_rows(path)
+    except ReportError as error:
+        raise LayoutOffsetError(str(error)) from None
     offsets = {}
-    for number, row in enumerate(rows[1:], start=2):
-        if len(row) != len(VALUES_HEADER):
-            raise LayoutOffsetError(f"{path} line {number} is garbled: {','.join(row)}")
+    for number, row, value in lines:
         if row[0] != "offset_systematic":
             continue
-        try:
-            value = float(row[2])
-        except ValueError:
-            raise LayoutOffsetError(f"{path} line {number} is garbled: {','.join(row)}") from None
         if row[4] != "layout" or row[1] in offsets:
             raise LayoutOffsetError(f"{path} line {number} gives offset_systematic at {row[1]} on the {row[4]} "
                                     "netlist, where one value on the extracted one was expected")

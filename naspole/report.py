@@ -216,21 +216,28 @@ def read_run(folder: Path, configuration: Configuration, record: Path) -> Run:
     return Run(folder, verdict, values, worst)
 
 
-def read_values(path: Path) -> dict[tuple[str, str], list[float]]:
+def value_rows(path: Path) -> list[tuple[int, list[str], float]]:
+    """Each line of a run's values.csv after its header, with its number, its cells and its value."""
     if not path.is_file():
         raise ReportError(f"{path} is missing")
     with path.open(newline="") as handle:
         rows = list(csv.reader(handle))
     if not rows or rows[0] != VALUES_HEADER:
         raise ReportError(f"{path} does not start with the columns {','.join(VALUES_HEADER)}")
-    values: dict[tuple[str, str], list[float]] = {}
+    found = []
     for number, row in enumerate(rows[1:], start=2):
         try:
             if len(row) != len(VALUES_HEADER):
                 raise ValueError
-            value = float(row[2])
+            found.append((number, row, float(row[2])))
         except ValueError:
             raise ReportError(f"{path} line {number} is garbled: {','.join(row)}") from None
+    return found
+
+
+def read_values(path: Path) -> dict[tuple[str, str], list[float]]:
+    values: dict[tuple[str, str], list[float]] = {}
+    for _, row, value in value_rows(path):
         values.setdefault((row[0], row[1]), []).append(value)
     return values
 
