@@ -147,8 +147,8 @@ Cases of the second review
      - covered by
    * - 1
      - a fast supply ramp starts the bias cell by itself, so the start-up rows pass with a useless branch
-     - It holds in part. With M16 to M18 removed, the 1 us ramp started the cell at six corners and left it off only at ss_cold and sf_cold. A 10 ms ramp and each dip with a 1 ms recovery restarted the bare cell at every corner in scratch runs, so the slow cases cannot tell a good branch from none. Let go from its zero-current state at full supply, the bare cell stayed off at tt, ss_cold, ff_cold and sf_cold in the CI run, and with the branch it started at all eight. A branch that fires only on an edge would fail that bench at those corners.
-     - our own rows startup_hold_current, startup_slow_current (10 ms ramp) and startup_dip_current (dips to 0.2, 0.4 and 0.6 V) at all eight corners, held to 50 uA, and the no_startup_hold fault. No fault plants an edge-only branch yet.
+     - It holds in part. With M16 to M18 removed, the 1 us ramp started the cell at six corners and left it off only at ss_cold and sf_cold. A 10 ms ramp and each dip with a 1 ms recovery restarted the bare cell at every corner in scratch runs, so the slow cases cannot tell a good branch from none. Let go from its zero-current state at full supply, the bare cell stayed off at tt, ss_cold, ff_cold and sf_cold in the CI run, and with the branch it started at all eight. The startup_edge_only fault plants a branch that fires only on an edge, M17 turned into a MOS capacitor from vdd to the start node. In a trial run of the resized OTA with the common-centroid layout it started the cell on the 1 us ramp at all eleven corners, and the hold bench left the cell off at tt (0.002 uA).
+     - our own rows startup_hold_current, startup_slow_current (10 ms ramp) and startup_dip_current (dips to 0.2, 0.4 and 0.6 V) at all eight corners, held to 50 uA, and the no_startup_hold and startup_edge_only faults.
    * - 2
      - the comparator's inverter reverses the sense of ``inp`` and ``inn``
      - It holds for the plan. The comparator needs its own port table with the output high while ``inp`` is above ``inn``, its input gates swapped to allow for the inverter, and a delay bench that fails on the wrong output level.

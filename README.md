@@ -112,6 +112,7 @@ Each fault is a patch in `tests/faults/` that `signoff` applies to a copy of the
 | no_startup_hold | the same patch | startup_hold_current |
 | cmim_open | leaves out the TopMetal1 wire from the top plate of Cc in the layout script | lvs |
 | zero_gm1 | puts Gm1 in place of Gm2 in the zero of the equation engine | the worked-example tests |
+| startup_edge_only | turns M17 into a MOS capacitor from vdd to `start` in the schematic and the layout, so the start-up branch fires only on a supply edge | startup_hold_current |
 | guard_ring_removed | leaves the tap out of the top side of the sinks ring in the layout script, which the kit's DRC passes | `make rules` (our own rule script) |
 
 ## Equation engine
