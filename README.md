@@ -300,10 +300,12 @@ Both make a virtual environment in `build/venv` and install the Python packages 
 
 ## CI time
 
-We timed `bash .ci/run` with an empty HOME on a clean clone on this 8-core machine, with the tables built from source and every corner of the configuration. At aaba210, which brought in the finished layout, it ended with `SIGNOFF PASS`, the report without a miss at tt and the layout's offset within its limit, and that is the CI run of the section Results. At d75b3a6, which added our own layout rules, it passed again with the same figures of signoff and the rules' figures of the section Layout rules. At 92b6716, which added the datasheet and its short run in `make test`, it passed again with the same figures, while the crossing study ran beside it with 3 jobs, so its wall time reads high. Held to two cores with `taskset -c 0,1` it passed in 720 s, for its first 7 minutes beside the same study. The earlier figures held to two cores are from commit d1bb4bb, before the finished layout.
+We timed `bash .ci/run` with an empty HOME on a clean clone on this 8-core machine, with the tables built from source and every corner of the configuration. At aaba210, which brought in the finished layout, it ended with `SIGNOFF PASS`, the report without a miss at tt and the layout's offset within its limit, and that is the CI run of the section Results. At d75b3a6, which added our own layout rules, it passed again with the same figures of signoff and the rules' figures of the section Layout rules. At 92b6716, which added the datasheet and its short run in `make test`, it passed again with the same figures, while the crossing study ran beside it with 3 jobs, so its wall time reads high. Held to two cores with `taskset -c 0,1` it passed in 720 s, for its first 7 minutes beside the same study. At d894dd5, which added the eighth fault, it passed on eight cores and held to two, with nothing else running. The earlier figures held to two cores are from commit d1bb4bb, before the finished layout.
 
 | commit | cores | wall time | CPU time |
 |---|---|---|---|
+| d894dd5 | 8 | 362 s | 23.4 minutes |
+| d894dd5 | 2 | 734 s | 20.6 minutes |
 | 92b6716 | 8 | 405 s | 22.3 minutes |
 | 92b6716 | 2 | 720 s | 20.7 minutes |
 | d75b3a6 | 8 | 329 s | 25.0 minutes |
