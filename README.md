@@ -305,7 +305,7 @@ We timed `bash .ci/run` with an empty HOME on a clean clone on this 8-core machi
 | commit | cores | wall time | CPU time |
 |---|---|---|---|
 | d894dd5 | 8 | 362 s | 23.4 minutes |
-| d894dd5 | 2 | 734 s | 20.6 minutes |
+| d894dd5 | 2 | 734 s | 21.2 minutes |
 | 92b6716 | 8 | 405 s | 22.3 minutes |
 | 92b6716 | 2 | 720 s | 20.7 minutes |
 | d75b3a6 | 8 | 329 s | 25.0 minutes |
