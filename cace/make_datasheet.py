@@ -15,10 +15,11 @@ import argparse
 import copy
 import os
 import sys
-import tomllib
 from pathlib import Path
 
 import yaml
+
+from naspole.report import ReportError, configuration_parts
 
 SWEPT = ("corner", "temperature", "vdd")
 
@@ -35,13 +36,10 @@ class PlainDumper(yaml.SafeDumper):
 
 
 def spec_rows(config: Path) -> dict[str, dict]:
-    """The [[spec]] rows of a signoff configuration and of the files that it includes."""
+    """The [[spec]] rows of a signoff configuration and of the files that it includes, from the project's root."""
     found = {}
-    data = tomllib.loads(config.read_text())
-    included = data.get("include", [])
-    for path in [included] if isinstance(included, str) else included:
-        found.update(spec_rows(Path(path)))
-    found.update({row["name"]: row for row in data.get("spec", [])})
+    for part in configuration_parts(config, Path(".")):
+        found.update({row["name"]: row for row in part.get("spec", [])})
     return found
 
 
@@ -84,7 +82,11 @@ def main(argv=None) -> int:
     parser.add_argument("output", type=Path)
     args = parser.parse_args(argv)
     datasheet = yaml.safe_load(args.source.read_text())
-    rows = spec_rows(args.config)
+    try:
+        rows = spec_rows(args.config)
+    except ReportError as error:
+        print(f"make_datasheet: error: {error}", file=sys.stderr)
+        return 1
     try:
         for name, parameter in datasheet["parameters"].items():
             for variable, spec in parameter.get("spec", {}).items():

@@ -18,7 +18,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from naspole.ngspice import FIGURE, failure
-from naspole.report import ReportError, value_rows
+from naspole.report import ReportError, configuration_parts, value_rows
 
 # The sections of cornerMOSlv.lib, and those of cornerRES.lib and cornerCAP.lib besides typ.
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
@@ -198,19 +198,12 @@ def configuration(crossings: list[Crossing], include: str, table: str) -> str:
     return "\n".join(lines)
 
 
-def read_parts(path: Path, root: Path, seen: tuple[Path, ...] = ()) -> list[dict]:
-    """A configuration and every file it includes, each relative to the project's root, the included first."""
-    if path.resolve() in seen:
-        raise CrossingError(f"{path} includes itself")
-    top = read_toml(path, "signoff configuration")
-    included = top.get("include", [])
-    included = [included] if isinstance(included, str) else included
-    if not isinstance(included, list) or not all(isinstance(name, str) for name in included):
-        raise CrossingError(f"{path} includes {included!r}, not a list of files")
-    parts = []
-    for name in included:
-        parts += read_parts(root / name, root, seen + (path.resolve(),))
-    return parts + [top]
+def read_parts(path: Path, root: Path) -> list[dict]:
+    """A configuration and every file it includes, the included first."""
+    try:
+        return configuration_parts(path, root)
+    except ReportError as error:
+        raise CrossingError(str(error)) from None
 
 
 def read_rows(config: Path, root: Path, benches: tuple[str, ...] = BENCHES) -> list[Row]:

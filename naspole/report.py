@@ -128,15 +128,25 @@ def read_toml(path: Path) -> dict:
         raise ReportError(f"{path} is not TOML: {error}") from None
 
 
-def read_configuration(path: Path, root: Path) -> Configuration:
-    """The configuration's name, corners and rows, with those of the files it includes."""
+def configuration_parts(path: Path, root: Path, seen: tuple[Path, ...] = ()) -> list[dict]:
+    """A configuration and every file it includes, each relative to the project's root, the included first."""
+    if path.resolve() in seen:
+        raise ReportError(f"{path} includes itself")
     top = read_toml(path)
-    parts = [top]
     included = top.get("include", [])
     included = [included] if isinstance(included, str) else included
     if not isinstance(included, list) or not all(isinstance(name, str) for name in included):
         raise ReportError(f"{path} includes {included!r}, not a list of files")
-    parts += [read_toml(root / name) for name in included]
+    parts = []
+    for name in included:
+        parts += configuration_parts(root / name, root, seen + (path.resolve(),))
+    return parts + [top]
+
+
+def read_configuration(path: Path, root: Path) -> Configuration:
+    """The configuration's name, corners and rows, with those of the files it includes."""
+    parts = configuration_parts(path, root)
+    top = parts[-1]
     name = top.get("name", path.stem)
     if not isinstance(name, str) or "$" in name:
         raise ReportError(f"{path} names its runs {name!r}, which the report can't follow")
