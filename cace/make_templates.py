@@ -93,7 +93,9 @@ def measure(text: str, bench: str) -> str:
     names = [name for name, _, _ in FIGURES[bench]]
     lines[1:1] = ["* each figure for CACE, missing until it is printed"] + [f"set cace_{name} = missing" for name in names]
     for name, figure, scale in FIGURES[bench]:
-        printed = [number for number, line in enumerate(lines) if line.split() == ["print", figure]]
+        # A figure is printed by a print line, or by a meas line of its own name where its measure may fail.
+        printed = [number for number, line in enumerate(lines)
+                   if line.split() == ["print", figure] or (line.split()[:1] == ["meas"] and line.split()[2:3] == [figure])]
         if not printed:
             raise TemplateError(f"the MEASURE block does not print {figure}")
         kept = [f"let {name} = {figure}*{scale:g}"] if name != figure or scale != 1 else []

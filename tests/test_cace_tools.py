@@ -490,6 +490,14 @@ def test_each_template_takes_the_models_from_cace(templates, name):
     assert not any(re.fullmatch(r"\.lib cornerMOSlv\.lib mos_(tt|ss|ff|sf|fs)", line) for line in models)
 
 
+def test_a_figure_of_a_measure_that_may_fail_is_kept_after_its_measure(templates):
+    measure = value((templates / "tb_tran.sch").read_text(), "MEASURE").splitlines()
+    for figure in ("linear_low_v", "linear_high_v"):
+        line = next(index for index, text in enumerate(measure) if text.startswith(f"meas dc {figure} "))
+        assert measure[line + 1] == f"set cace_{figure} = $&{figure}"
+        assert f"set cace_{figure} = missing" in measure[:line]
+
+
 @pytest.mark.parametrize("name", sorted(make_templates.TEMPLATES))
 def test_each_echo_has_the_columns_of_the_datasheet(templates, name):
     measure = value((templates / name).read_text(), "MEASURE").splitlines()
@@ -567,6 +575,7 @@ def test_a_missing_bench_fails(tmp_path, bench):
 
 @pytest.mark.parametrize(("bench", "old", "new", "message"), [
     ("tb_loop.sch", "print gbw_mhz\n", "", "the MEASURE block does not print gbw_mhz"),
+    ("tb_tran.sch", "meas dc linear_high_v when", "meas dc linear_top when", "the MEASURE block does not print linear_high_v"),
     ("tb_tran.sch", "{name=MODELS only_toplevel=true", "{name=MODEL only_toplevel=true", "no single MODELS block"),
     ("tb_op.sch", "print out_v\n.endc\n", "print out_v\n", "the MEASURE block is not one .control section"),
 ])

@@ -67,14 +67,11 @@ meas dc gain_high find gain_db at=$&v_high
 meas dc gain_inside min gain_db from=$&v_low to=$&v_high
 let gain_ends = gain_low - (gain_low - gain_high)*(gain_high lt gain_low)
 let step_gain_db = gain_ends - (gain_ends - gain_inside)*(gain_inside lt gain_ends)
-* the window of 40 dB around the step
-meas dc linear_low when gain_db=40 rise=last to=$&v_low
-meas dc linear_high when gain_db=40 fall=1 from=$&v_high
-let linear_low_v = linear_low
-let linear_high_v = linear_high
 print step_gain_db
-print linear_low_v
-print linear_high_v
+* The window of 40 dB around the step. Where a level of the step lies outside it, its measure
+* fails and prints nothing, which the configuration's may_fail allows, and step_gain_db shows the miss.
+meas dc linear_low_v when gain_db=40 rise=last to=$&v_low
+meas dc linear_high_v when gain_db=40 fall=1 from=$&v_high
 * step of a fixed count of points
 let t_stop = max(t_rise, t_fall) + t_hold
 tran 0.1n $&t_stop 0 0.1n
