@@ -70,9 +70,10 @@ def compare(schematic: dict[str, float], extracted: dict[str, float]) -> tuple[l
                                 f"({', '.join(sorted(extracted))})")
     if GATED not in extracted:
         raise LayoutOffsetError(f"neither names the corner {GATED}")
-    lines = [f"{'corner':<14} {'schematic':>10} {'extracted':>10} {'difference':>11}  (mV)"]
+    width = max(len("corner"), *map(len, extracted))
+    lines = [f"{'corner':<{width}} {'schematic':>10} {'extracted':>10} {'difference':>11}  (mV)"]
     for corner in sorted(extracted, key=lambda name: (name != GATED, name)):
-        lines.append(f"{corner:<14} {schematic[corner]:>10.4f} {extracted[corner]:>10.4f} "
+        lines.append(f"{corner:<{width}} {schematic[corner]:>10.4f} {extracted[corner]:>10.4f} "
                      f"{extracted[corner] - schematic[corner]:>+11.4f}")
     difference = extracted[GATED] - schematic[GATED]
     held = abs(difference) <= LIMIT_MV

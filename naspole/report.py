@@ -17,7 +17,7 @@ from naspole.ngspice import BenchError, figures as printed
 MISS = 0.25
 GOAL = 0.10
 TYPICAL = "tt 27 typ"
-# Every grid point of the sizing record is at the core's supply.
+# The core's supply. The record's few grid points at another supply carry it in their names.
 GRID_VDD = 1.2
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 SIGMA_PLACE = re.compile(r"^(\w+) temp=(-?\d+), sigma of \d+ samples$")
@@ -61,7 +61,8 @@ FIGURES = (
     Figure("cmrr_db", "dB", "row:cmrr", "gain"),
     Figure("settle_rise_ns", "ns", "tran.settle_rise_ns", "ratio"),
     Figure("settle_fall_ns", "ns", "tran.settle_fall_ns", "ratio"),
-    Figure("step_gain_db", "dB", "row:step_gain", "gain"),
+    # From the bench, because the rows step_gain and step_gain_low_supply share it by corner.
+    Figure("step_gain_db", "dB", "tran.step_gain_db", "gain"),
 )
 
 # The rows whose worst over the run stands beside the worst prediction over the grid: the predicted
@@ -169,11 +170,13 @@ def read_configuration(path: Path, root: Path) -> Configuration:
 
 
 def grid_point(corner: Corner, temp: float | None = None) -> str | None:
-    """The record's grid point for a corner, or None where the grid has none."""
+    """The record's grid point for a corner, named as predict names it, or None where the grid has none."""
     temp = corner.temp if temp is None else temp
-    if corner.res != corner.cap or corner.vdd != GRID_VDD or temp != int(temp):
+    if temp != int(temp):
         return None
-    return f"{corner.process} {int(temp)} {corner.res}"
+    supply = "" if corner.vdd == GRID_VDD else f" {corner.vdd:g}V"
+    passives = corner.res if corner.res == corner.cap else f"{corner.res}/{corner.cap}"
+    return f"{corner.process} {int(temp)} {passives}{supply}"
 
 
 def read_predictions(path: Path) -> dict[str, dict[str, float]]:
@@ -270,8 +273,7 @@ def places(figure: Figure, configuration: Configuration, run: Run) -> list[Place
         found = [Place(name, grid_point(corner), name) for name, corner in configuration.corners.items()]
     for place in found:
         if place.point is None:
-            raise ReportError(f"{place.label} has no grid point in the sizing record, whose grid is at "
-                              f"{GRID_VDD} V with both passives at one corner")
+            raise ReportError(f"{place.label} has no grid point in the sizing record, whose grid holds whole degrees")
     return sorted(found, key=lambda place: place.point != TYPICAL)
 
 

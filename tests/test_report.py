@@ -72,7 +72,8 @@ def project(tmp_path, measured=None, predicted=None):
         (loop / "post.log").write_text("\n".join(printed) + "\n")
         tran = folder / "spec/tran" / place
         tran.mkdir(parents=True)
-        (tran / "run.log").write_text("\n".join(f"{name} = {value(measured, name, place)!r}" for name in TRAN) + "\n")
+        (tran / "run.log").write_text("\n".join(f"{name} = {value(measured, name, place)!r}"
+                                                for name in (*TRAN, "step_gain_db")) + "\n")
     csv += [f'offset_sigma,"tt temp={temp}, sigma of 40 samples",{value(measured, "offset_sigma_mv", f"tt temp={temp}")!r},mV,layout'
             for temp in SIGMA_TEMPS]
     (folder / "spec/values.csv").write_text("\n".join(csv) + "\n")
@@ -248,7 +249,28 @@ def test_a_corner_off_the_grid_fails(tmp_path):
     record, config, folder = project(tmp_path)
     limits = tmp_path / "signoff/miller_ota.limits.toml"
     limits.write_text(limits.read_text().replace('res = "wcs"', 'res = "bcs"'))
-    with pytest.raises(ReportError, match="ss_hot has no grid point"):
+    with pytest.raises(ReportError, match="no grid point ss 125 bcs/wcs for ss_hot"):
+        report.report(record, config, folder, tmp_path)
+
+
+@pytest.mark.parametrize("corner, point", [
+    (report.Corner("low", "ss", 125, "wcs", "wcs", 1.08), "ss 125 wcs 1.08V"),
+    (report.Corner("core", "ss", 125, "wcs", "wcs", 1.2), "ss 125 wcs"),
+    (report.Corner("split", "ss", 125, "bcs", "wcs", 1.2), "ss 125 bcs/wcs"),
+    (report.Corner("split", "ss", 125, "wcs", "bcs", 1.08), "ss 125 wcs/bcs 1.08V"),
+    (report.Corner("between", "ss", 26.5, "wcs", "wcs", 1.2), None),
+])
+def test_grid_point_names_the_supply_and_split_passives(corner, point):
+    assert report.grid_point(corner) == point
+
+
+def test_a_corner_at_the_low_supply_needs_its_grid_point(tmp_path):
+    record, config, folder = project(tmp_path)
+    limits = tmp_path / "signoff/miller_ota.limits.toml"
+    text = limits.read_text()
+    limits.write_text(text.replace('name = "ss_hot"\nprocess = "ss"\nvdd = 1.2', 'name = "ss_hot"\nprocess = "ss"\nvdd = 1.08'))
+    assert limits.read_text() != text
+    with pytest.raises(ReportError, match="no grid point ss 125 wcs 1.08V for ss_hot"):
         report.report(record, config, folder, tmp_path)
 
 

@@ -32,16 +32,25 @@ class Device:
 
 @dataclass(frozen=True)
 class Point:
-    """One point of the grid: a process, a temperature, the corner of both passives and the supply."""
+    """One point of the grid: a process, a temperature, the corner of the passives and the supply.
+
+    passives is the corner of the resistors, and of the capacitors too unless cap names another.
+    """
     process: str
     temp: int
     passives: str
     vdd: float = VDD
+    cap: str | None = None
+
+    @property
+    def capacitors(self) -> str:
+        return self.cap or self.passives
 
     @property
     def name(self) -> str:
         supply = "" if self.vdd == VDD else f" {self.vdd:g}V"
-        return f"{self.process} {self.temp} {self.passives}{supply}"
+        corners = self.passives if self.capacitors == self.passives else f"{self.passives}/{self.capacitors}"
+        return f"{self.process} {self.temp} {corners}{supply}"
 
 
 @dataclass
