@@ -53,7 +53,7 @@ report: $(INSTALLED)
 # gm/ID tables of the lv devices and the passives at every corner, with every finger width and
 # length that a candidate of the sizing can have, swept on all the CPUs we may use.
 MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
-$(TABLES): $(INSTALLED) naspole/devices/sweep.py naspole/devices/passives.py naspole/ngspice.py \
+$(TABLES): $(INSTALLED) naspole/size.py naspole/devices/sweep.py naspole/devices/passives.py naspole/ngspice.py \
 		sizing/miller_ota.targets.toml $(MODELS)/cornerMOSlv.lib $(MODELS)/cornerRES.lib $(MODELS)/cornerCAP.lib
 	$(PY) -m naspole.cli tables --out build/tables --targets sizing/miller_ota.targets.toml
 	touch $@

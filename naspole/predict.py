@@ -27,7 +27,10 @@ PASSIVE_CORNERS = ("bcs", "typ", "wcs")
 
 # Slow and cold, and fast and hot, at 10 percent under the core's supply, where the binding rows
 # must hold at the 0.3 V common mode (DR14 of the design review).
-LOW_SUPPLY = (Point("ss", -40, "wcs", 1.08), Point("ff", 125, "bcs", 1.08))
+# The low supply: the two points of DR14, and the two crossings of the study (doc/crossings.md) where the
+# GBW missed at 1.08 V before the bias cell's sources were widened, the second with the resistors at bcs.
+LOW_SUPPLY = (Point("ss", -40, "wcs", 1.08), Point("ff", 125, "bcs", 1.08), Point("ss", 125, "wcs", 1.08),
+              Point("ss", 125, "bcs", 1.08, "wcs"))
 COMMON_MODE = 0.3
 LOAD_F = 2e-12
 NOISE_HZ = 1e6
@@ -110,7 +113,7 @@ def sweep_needs(devices: dict[str, Device]) -> Needs:
 
 
 def grid() -> list[Point]:
-    """The 45 points at the core's 1.2 V, and the two points of DR14 at the low supply."""
+    """The 45 points at the core's 1.2 V, and the points of LOW_SUPPLY."""
     return [Point(process, temp, corner)
             for process in PROCESSES for temp in TEMPERATURES for corner in PASSIVE_CORNERS] + list(LOW_SUPPLY)
 
@@ -170,7 +173,7 @@ def operating_point(devices: dict[str, Device], tables: Tables, level: float = C
         "M12": bias.current, "M14": bias.current, "M13": bias.mirrored, "M15": bias.mirrored,
     }
     try:
-        cc = passives.capacitance(tables.passives, point.passives, point.temp, d["Cc"].w, d["Cc"].l)
+        cc = passives.capacitance(tables.passives, point.capacitors, point.temp, d["Cc"].w, d["Cc"].l)
         rz = passives.resistance(tables.passives, point.passives, point.temp, d["Rz"].w, d["Rz"].l)
     except RangeError as error:
         raise PredictError(f"Cc or Rz at {point.name}: {error}") from None
@@ -319,7 +322,7 @@ def bypass(devices: dict[str, Device], tables: Tables) -> float | None:
         return None
     point, cb = tables.point, devices["Cb"]
     try:
-        return passives.capacitance(tables.passives, point.passives, point.temp, cb.w, cb.l)
+        return passives.capacitance(tables.passives, point.capacitors, point.temp, cb.w, cb.l)
     except RangeError as error:
         raise PredictError(f"Cb at {point.name}: {error}") from None
 

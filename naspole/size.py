@@ -52,13 +52,16 @@ SIGNED = ("offset_systematic",)
 # target there.
 SCREEN = (Point("ff", 125, "bcs"), Point("sf", 125, "bcs"), Point("fs", -40, "wcs"), Point("ss", -40, "wcs"),
           Point("ss", 125, "wcs"), TT, *predict.LOW_SUPPLY)
-# The points where a first cut's GBW is least, cold and slow or hot and slow, which set gm1.
-LEAST_GBW = (Point("fs", -40, "wcs"), Point("ss", -40, "wcs"), Point("ss", 125, "wcs"))
+# The points where a first cut's GBW is least, cold and slow or hot and slow, at 1.2 V and at the low
+# supply, which set gm1.
+LEAST_GBW = (Point("fs", -40, "wcs"), Point("ss", -40, "wcs"), Point("ss", 125, "wcs"), *predict.LOW_SUPPLY[2:])
 
 # The structure that every candidate shares. The PMOS sources and the bias mirror are units of one
-# device, so every mirror ratio is an exact count, and M6 shares the finger of M3 and M4.
+# device, so every mirror ratio is an exact count, and M6 shares the finger of M3 and M4. The unit is
+# 4 um wide, which keeps the VSG of M14 low enough that M12 holds the bias current at 1.08 V at ss
+# and 125 degC (doc/crossings.md).
 PAIR_FINGER = 8.75
-UNIT_FINGER = 2.0
+UNIT_FINGER = 4.0
 MIRROR_FINGER = 4.5
 BIAS_UNITS = 1
 # The layout draws M1 and M2 as four units each in common centroid and M3 and M4 as two units each

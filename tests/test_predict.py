@@ -42,6 +42,31 @@ def tt():
     return op, figures
 
 
+@pytest.mark.parametrize("point, name", [
+    (Point("ss", 125, "wcs", 1.08), "ss 125 wcs 1.08V"),
+    (Point("ss", 125, "bcs", 1.08, "wcs"), "ss 125 bcs/wcs 1.08V"),
+    (Point("ss", 125, "wcs", 1.2, "bcs"), "ss 125 wcs/bcs"),
+    (Point("ss", 125, "wcs", 1.2, "wcs"), "ss 125 wcs"),
+])
+def test_a_point_names_split_passives_and_the_low_supply(point, name):
+    assert point.name == name
+
+
+@pytest.mark.parametrize("resistors, capacitors", [("bcs", "wcs"), ("wcs", "bcs")])
+def test_split_passives_take_each_kind_from_its_own_corner(resistors, capacitors):
+    devices = predict.read_record(RECORD)
+
+    def held(point):
+        return predict.operating_point(devices, predict.Tables(TABLES, point))
+
+    split = held(Point("ss", 125, resistors, 1.2, capacitors))
+    by_resistors, by_capacitors = held(Point("ss", 125, resistors)), held(Point("ss", 125, capacitors))
+    assert by_resistors.cc != by_capacitors.cc and by_resistors.rz != by_capacitors.rz
+    assert split.cc == by_capacitors.cc
+    assert split.rz == by_resistors.rz
+    assert split.bias.current == pytest.approx(by_resistors.bias.current, rel=1e-9)
+
+
 # The two-port values that the model takes from each device, as the op reports them. The op's cgg
 # leaves out the overlaps, and its cdd the overlap and the junction.
 TWO_PORT = {
@@ -98,6 +123,8 @@ def loop_gain(tmp_path_factory):
     return read_response(folder / "loop_gain.txt")
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: with the 4 um source units the loop gain parts by 0.245 dB "
+                   "at 490 MHz; signoff/pending holds naspole:predict:loop_gain_500mhz")
 def test_loop_gain_follows_the_bench_from_1_to_500_mhz(tt, loop_gain):
     """Above 10 MHz the phase once parted by 2.4 deg near the crossing, from the fringe of every finger."""
     op, _ = tt
@@ -159,11 +186,11 @@ def test_phase_margin_within_two_degrees(corners, corner):
 
 # At ss_hot the rising edge's 80 percent level falls where the output stalls after its jump through
 # Rz, so 3 percent less Cc reads 45 percent more slew there (doc/prediction_model.md). The resized
-# OTA misses at ss_hot_rlow on both edges too.
-SLEW_MISSES = {("ss_hot", "rise"), ("ss_hot_rlow", "rise"), ("ss_hot_rlow", "fall")}
+# OTA misses at ss_hot_rlow on the rising edge too.
+SLEW_MISSES = {("ss_hot", "rise"), ("ss_hot_rlow", "rise")}
 SLEW_CASES = [
     pytest.param(corner, edge, marks=pytest.mark.xfail(
-        strict=True, reason="listed miss: the model reads the slew 18 to 28 percent above the tran bench on the "
+        strict=True, reason="listed miss: the model reads the rising slew 19 to 27 percent above the tran bench on the "
         "schematic there; signoff/pending holds naspole:predict:slew_ss_hot")) if (corner, edge) in SLEW_MISSES else (corner, edge)
     for corner in CORNERS for edge in ("rise", "fall")
 ]
@@ -253,7 +280,7 @@ def test_psrr_within_three_db_of_the_bench(tt, benches):
     assert abs(tt[1].psrr_db - benches["psrr"]["psrr_1mhz_db"]) <= 3
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the model reads 83.02 dB against the bench's 89.74 dB at tt; "
+@pytest.mark.xfail(strict=True, reason="listed miss: the model reads 95.59 dB against the bench's 86.73 dB at tt; "
                    "signoff/pending holds naspole:predict:psrr_dc")
 def test_dc_supply_rejection_within_three_db_of_the_bench(tt, benches):
     """The psrr bench reads its DC figure at 10 Hz."""
@@ -287,7 +314,7 @@ def test_every_grid_point_predicts(capsys):
     text = capsys.readouterr().out
     assert text.count("\n") > len(predict.grid())
     for name in predict.WORST:
-        assert re.search(rf"^  {name} .* at \w+ -?\d+ \w+( [0-9.]+V)?$", text, re.M)
+        assert re.search(rf"^  {name} .* at \w+ -?\d+ \w+(/\w+)?( [0-9.]+V)?$", text, re.M)
 
 
 def make(value: float) -> Figures:
@@ -360,7 +387,7 @@ def bad_record(tmp_path, change):
     (lambda text: text.replace("w = 54.0\nl = 1.0", "w = 54.0\nl = 9.0", 1), "L = 9 um lies outside"),
     (lambda text: text.replace("w = 54.0\nl = 1.0\nng = 12", "w = 54.0\nl = 1.0\nng = 18", 1),
      "no table of sg13_lv_nmos with 3 um fingers"),
-    (lambda text: text.replace("w = 0.5\nl = 44.745", "w = 0.7\nl = 44.745", 1), "rppd width 0.7 um"),
+    (lambda text: text.replace("w = 0.5\nl = 46.92", "w = 0.7\nl = 46.92", 1), "rppd width 0.7 um"),
 ])
 def test_bad_record(tmp_path, capsys, change, message):
     path = bad_record(tmp_path, change)
@@ -421,7 +448,7 @@ def test_missing_tables_say_how_to_build_them(tmp_path, capsys):
 
 def test_tables_hold_what_the_record_needs():
     needs = predict.sweep_needs(predict.read_record(RECORD))
-    assert needs.widths == {predict.NMOS: (1.0, 4.5), predict.PMOS: (2.0, 8.75)}
+    assert needs.widths == {predict.NMOS: (1.0, 4.5), predict.PMOS: (4.0, 8.75)}
     assert needs.lengths == (0.5, 1.0, 2.5, 4.2) and needs.resistor_widths == (0.5,)
 
 

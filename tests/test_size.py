@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from naspole import predict, size
+from naspole import predict, report, size
 from naspole.cli import main
 from naspole.predict import Figures, Point
 from naspole.size import Choice, Outcome, SizeError, Target
@@ -186,14 +186,12 @@ def test_our_corners_hold_each_worst_point_of_the_binding_rows():
         ours = tomllib.load(handle)["corner"]
     with open(LIMITS, "rb") as handle:
         locked = tomllib.load(handle)["corner"]
-    corners = {(c["process"], c["temp"], c.get("res", "typ")) for c in ours + locked}
-    assert all(c.get("res", "typ") == c.get("cap", "typ") for c in ours + locked)
-    # The points at the low supply have no corner of signoff until the crossing study gives them one.
-    predictions = {name: figures for name, figures in record()["predictions"].items() if len(name.split()) == 3}
+    corners = {report.grid_point(report.Corner(c["name"], c["process"], c["temp"], c.get("res", "typ"),
+                                               c.get("cap", "typ"), c["vdd"])) for c in ours + locked}
+    predictions = record()["predictions"]
     for name, sense in (("dc_gain_db", -1), ("gbw_mhz", -1), ("phase_margin_deg", -1), ("supply_current_ua", 1)):
         worst = max(predictions, key=lambda point: sense * predictions[point][name])
-        process, temp, passives = worst.split()
-        assert (process, int(temp), passives) in corners, f"{name} is worst at {worst}, which no corner runs"
+        assert worst in corners, f"{name} is worst at {worst}, which no corner runs"
 
 
 def run_size(tmp_path, targets_path, capsys, choices=RECORD):

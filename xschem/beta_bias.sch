@@ -45,7 +45,7 @@ N 540 -30 560 -30 {}
 N 600 -30 600 200 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 20 -240 0 1 {name=M15
 l=2.5u
-w=2u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -53,7 +53,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 180 -240 0 0 {name=M14
 l=2.5u
-w=2u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -77,7 +77,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 200 10 0 0 {name=RB
 w=0.5u
-l=44.745u
+l=46.92u
 model=rppd
 body=vss
 spiceprefix=X

@@ -78,7 +78,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -240 0 0 {name=M5
 l=2.5u
-w=12u
+w=24u
 ng=6
 m=1
 model=sg13_lv_pmos
@@ -94,7 +94,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 880 -240 0 0 {name=M7
 l=2.5u
-w=36u
+w=72u
 ng=18
 m=1
 model=sg13_lv_pmos
@@ -109,7 +109,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 640 -170 0 0 {name=Rz
 w=0.5u
-l=5.3u
+l=5.295u
 model=rppd
 body=vss
 spiceprefix=X
