@@ -223,8 +223,14 @@ def read_rows(config: Path, root: Path, benches: tuple[str, ...] = BENCHES) -> l
             if not any(is_number(bound) for bound in (low, high)) or any(
                     bound is not None and not is_number(bound) for bound in (low, high)):
                 raise CrossingError(f"the row {name} has no numeric min or max")
-            rows.append(Row(name, figure, None if low is None else float(low), None if high is None else float(high),
-                            str(entry.get("unit", "")), entry.get("stretch") is True))
+            row = Row(name, figure, None if low is None else float(low), None if high is None else float(high),
+                      str(entry.get("unit", "")), entry.get("stretch") is True)
+            # A row that another splits by corners, such as step_gain and step_gain_low_supply, is
+            # judged once at every crossing, under the first one's name.
+            if any((kept.figure, kept.low, kept.high, kept.stretch) == (row.figure, row.low, row.high, row.stretch)
+                   for kept in rows):
+                continue
+            rows.append(row)
     if not rows:
         raise CrossingError(f"{config} has no row that the benches {', '.join(benches)} judge")
     return sorted(rows, key=lambda row: row.stretch)
