@@ -68,7 +68,7 @@ The rows of the first round and DR9 to DR12 were written for the hand-sized OTA,
    * - DR8
      - the locked corners miss the worst point for DC gain, sf at 125 degC with both passives at bcs
      - serious
-     - ``naspole size`` keeps its margins at all grid points of ``naspole predict``, 45 at 1.2 V and, since DR14, two at 1.08 V. ``signoff/miller_ota.toml`` adds our own corners at the grid points where the chosen sizes are predicted worst for gbw (ss 125 degC typ) and phase margin (ff 27 degC bcs), and keeps sf_hot_rlow, the hand-sized OTA's worst point for gain. The resized OTA's gain is worst at ff_hot, a locked corner. Since the resize with Cc of 1.35 pF its GBW is predicted least at ss 125 degC bcs, the locked ss_hot_rlow.
+     - ``naspole size`` keeps its margins at all grid points of ``naspole predict``, 45 at 1.2 V and, since DR14 and the crossing study, four at 1.08 V. ``signoff/miller_ota.toml`` adds our own corners at the grid points where the chosen sizes are predicted worst for gbw (ss 125 degC typ) and phase margin (ff 27 degC bcs), and keeps sf_hot_rlow, the hand-sized OTA's worst point for gain. The resized OTA's gain is worst at ff_hot, a locked corner. Since the resize with Cc of 1.35 pF its GBW is predicted least at ss 125 degC bcs, the locked ss_hot_rlow.
      - ``tests/test_size.py``, which fails when a binding row's worst predicted point has no corner, and the rows at all eleven corners in CI. The phase margin's worst measured corner is our own ff_room_rlow.
    * - DR9
      - the engine's two-node transfer function gives 27 percent too much GBW and 14 deg too much phase margin, because the zero of Rz lies below the crossing
@@ -111,7 +111,7 @@ Findings of the third round
    * - DR14
      - the low supply lies outside the search, and at ss_cold and 1.08 V the tail leaves saturation
      - serious
-     - ``naspole predict`` adds ss at -40 degC with wcs passives and ff at 125 degC with bcs passives, both at 1.08 V, to its grid. Every target holds there at the 0.3 V common mode, and they are screening points of every candidate. Where the pair's VSG puts the tail node above the supply, at 0.3 V or while the rising output slews, the model raises a headroom error and the search counts the candidate as failed by headroom, which bounds the pair's gm/ID from below. signoff runs no corner at 1.08 V yet, which the crossing study adds.
+     - ``naspole predict`` adds ss at -40 degC with wcs passives and ff at 125 degC with bcs passives, both at 1.08 V, to its grid. Every target holds there at the 0.3 V common mode, and they are screening points of every candidate. Where the pair's VSG puts the tail node above the supply, at 0.3 V or while the rising output slews, the model raises a headroom error and the search counts the candidate as failed by headroom, which bounds the pair's gm/ID from below. The crossing study (``doc/crossings.md``) added ss at 125 degC at 1.08 V, with wcs passives and with bcs resistors and wcs capacitors, to the grid and to signoff's corners, after the bias cell's wider source units lifted the GBW there from 37.39 to 51.29 MHz. The tran bench's step to 0.6 V still leaves the follower's 40 dB window at 1.08 V, so step_gain_low_supply stands in ``signoff/pending`` out of reach.
      - the record's predictions at both points (58.5 dB, 48.0 MHz and 85.2 deg at ss_cold and 1.08 V), ``tests/test_predict.py`` for the headroom error, and the count of failures by headroom that ``naspole search`` prints
    * - DR15
      - short lengths raise the systematic offset, which the offset condition on W/L alone does not see

@@ -263,9 +263,9 @@ def write(datasheet_path: Path, runs: dict[str, Path], signoff: Path, out: Path,
         "## Characterisation grid", "",
         "CACE runs the project's own benches at the five process corners, -40, 27 and 125 degC and 1.08, 1.2 and "
         "1.32 V, on the schematic and on the extracted netlist. The table gives the least and greatest value of each "
-        "figure with the place where it falls. The specification's rows hold at signoff's corners, all at 1.2 V. "
-        "Where a figure of the grid lies past a limit at 1.08 V, signoff/pending lists it under "
-        "naspole:corner:low_supply until the crossing study closes it.", "",
+        "figure with the place where it falls. The specification's rows hold at signoff's corners, two of them at "
+        "1.08 V. Where a figure of the grid lies past a limit at 1.08 V, signoff/pending lists it under "
+        "miller_ota:spec:step_gain_low_supply or naspole:crossings (doc/crossings.md).", "",
         *grid_table(datasheet, runs), "",
         "## Plots", "",
         "All plots are of the extracted netlist.", "",

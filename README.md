@@ -68,7 +68,17 @@ The full grid is 555 simulations on each netlist. `make datasheet` took 8.0 minu
 
 ## Crossing study
 
-`make crossings` runs the op, loop and tran benches outside CI at 120 crossings on the extracted netlist, every process corner at -40, 27 and 125 degC with the resistors and the capacitors each at bcs and wcs, at 1.2 V and at 1.08 V. The crossings come from `signoff/crossings.toml` through `naspole crossings`, which checks them against the specification's ranges and picks the worst crossing of each row. `doc/crossings.md` gives the first run. Every row holds at 1.2 V, and 12 crossings at 1.08 V miss a binding row, which `signoff/pending` lists.
+`make crossings` runs the op, loop and tran benches outside CI at 120 crossings on the extracted netlist, every process corner at -40, 27 and 125 degC with the resistors and the capacitors each at bcs and wcs, at 1.2 V and at 1.08 V. The crossings come from `signoff/crossings.toml` through `naspole crossings`, which checks them against the specification's ranges and picks the worst crossing of each row. `doc/crossings.md` gives every crossing's figures from the run at 6eb6e96, the mend and the attempts.
+
+The first run found the GBW under 40 MHz at ss, 125 degC and 1.08 V with the capacitor at wcs, because the bias cell's M12 ran out of drain voltage. The PMOS source unit is now 4 um wide, and the GBW there reads 51.29 MHz. Every row holds at all 60 crossings of 1.2 V. These crossings became corners of our own:
+
+| corner | process | temp | res | cap | vdd | why |
+|---|---|---|---|---|---|---|
+| ss_hot_1v08 | ss | 125 degC | wcs | wcs | 1.08 V | GBW missed there before the mend, and is least there now |
+| ss_hot_rbcs_1v08 | ss | 125 degC | bcs | wcs | 1.08 V | GBW missed there before the mend |
+| ss_room_rlow | ss | 27 degC | bcs | bcs | 1.2 V | the least step gain at 1.2 V |
+
+These stay in `signoff/pending`. The tran bench's step from 0.3 to 0.6 V leaves the follower's 40 dB window at 1.08 V, because the top of the input range falls with the supply. The row step_gain_low_supply holds the step gain at the two corners of 1.08 V, where it reads 39.61 and 39.05 dB, and stands out of reach after three recorded attempts, so `signoff run` ends `SIGNOFF OPEN`. The other 18 crossings where the step gain misses (least 37.65 dB), and the stretch misses of slew (5 crossings) and settling (1) at 1.08 V, have rows of their own there.
 
 ## Benches
 
@@ -83,7 +93,7 @@ Each bench is an xschem testbench in `xschem/`, netlisted into `build/benches/` 
 | startup_hold | vdd at full supply, the bias cell let go from its zero-current state, 20 us | `idd_end_ua` |
 | startup_slow | supply ramp of 10 ms, 12 ms in all | `idd_end_ua` |
 | startup_dip | from the operating point at full supply, a dip to `vdip` at 50 us in 10 us, held 100 us, a recovery of 1 ms and 1 ms more | `idd_before_ua`, `vdd_dip_v`, `idd_end_ua` |
-| tran | a DC sweep of the input from 0 to 1.2 V, then with 2 pF a step from 0.3 to 0.6 V at 100 ns and back at 1100 ns, each edge 1 ns, over 2.1 us in fixed steps of 0.1 ns | `step_gain_db`, `linear_low_v`, `linear_high_v`, then for each edge `slew_vus` and `settle_ns` (also as `slew_rise_vus`, `slew_fall_vus`, `settle_rise_ns`, `settle_fall_ns`), `error_high_mv`, `error_low_mv`, `pbias_kick_rise_mv`, `pbias_kick_fall_mv` |
+| tran | a DC sweep of the input from 0 to 1.2 V, then with 2 pF a step from 0.3 to 0.6 V at 100 ns and back at 1100 ns, each edge 1 ns, over 2.1 us in fixed steps of 0.1 ns | `step_gain_db`, `linear_low_v` and `linear_high_v` where the 40 dB window holds the step, then for each edge `slew_vus` and `settle_ns` (also as `slew_rise_vus`, `slew_fall_vus`, `settle_rise_ns`, `settle_fall_ns`), `error_high_mv`, `error_low_mv`, `pbias_kick_rise_mv`, `pbias_kick_fall_mv` |
 | psrr | AC on vdd with 2 pF | `psrr_1mhz_db`, `psrr_dc_db` |
 | cmrr | open loop with 2 pF, `out` held near 0.3 V at DC by 1 GH to `inn`, which 1 F ties to the drive, one AC run for each gain | `cmrr_db`, `adm_db` and `acm_db` at 1 kHz |
 | noise | input-referred noise with 2 pF, and an AC run on the same grid | `vn_1mhz_nv`, `vn_10khz_nv` |
@@ -94,9 +104,9 @@ Our own rows hold the supply monitor to 50 uA after a slow ramp, after dips to 0
 
 ### The step of the tran bench
 
-The tran bench takes the follower's loop gain from the slope s of its DC sweep as s/(1 - s). In the CI run every corner keeps at least 40 dB from 0.246 V (ff_hot, where M6 enters triode at a low output) to 0.637 V (ss_hot_rlow, where the tail leaves saturation). A 0.3 V step fits in that window, and we step from 0.3 to 0.6 V so that the low level is the common mode of the other benches. A step from 0.2 V would start at 24.5 dB of loop gain at ff_hot. Our own row step_gain holds the least loop gain over the step to 40 dB at every corner.
+The tran bench takes the follower's loop gain from the slope s of its DC sweep as s/(1 - s). In the CI run every corner keeps at least 40 dB from 0.246 V (ff_hot, where M6 enters triode at a low output) to 0.637 V (ss_hot_rlow, where the tail leaves saturation). A 0.3 V step fits in that window, and we step from 0.3 to 0.6 V so that the low level is the common mode of the other benches. A step from 0.2 V would start at 24.5 dB of loop gain at ff_hot. Our own row step_gain holds the least loop gain over the step to 40 dB at every corner of 1.2 V. At 1.08 V the window closes below 0.6 V at ss, so the corners there have the row step_gain_low_supply, which `signoff/pending` lists out of reach (section Crossing study).
 
-Each edge is measured in its own window of 1 us from its input edge, by a measure that names its direction, so a rising edge can't stand in for a falling one. Slew is taken between 20 and 80 percent of the output's own swing. Settling is the last exit from a band of 0.3 mV (0.1 percent of the step) around the level at the window's end, counted from the start of the input edge, and the static error at each level is printed beside it. A measure that fails voids the run.
+Each edge is measured in its own window of 1 us from its input edge, by a measure that names its direction, so a rising edge can't stand in for a falling one. Slew is taken between 20 and 80 percent of the output's own swing. Settling is the last exit from a band of 0.3 mV (0.1 percent of the step) around the level at the window's end, counted from the start of the input edge, and the static error at each level is printed beside it. A measure that fails voids the run, except the two of the window's ends, which the configuration's `may_fail` lets print nothing where a level of the step lies outside the window.
 
 For the hand-sized OTA of the previous release, slew missed at ss_cold, at 15.05 V/us rising and 17.69 V/us falling, because the tail carries only 17.3 uA there in an operating point of the schematic netlist. Settling missed there too, at 54.47 and 51.90 ns. In a scratch copy of the schematic netlist with M5 widened from 14 to 20 um, ss_cold slewed at 21.5 and 29.2 V/us and settled in 45 ns. That copy breaks the offset condition, so the resize must raise M7 with the tail current. The slow tail after each edge follows `pbias`, which the edge kicks by 7 to 10 mV in the CI run. In scratch runs the tail decayed with 36 ns at tt and 47 ns at ss_cold. At tt and ss_cold it peaks near 0.25 mV, just inside the settling band, and at ss_hot_rlow it sets the rising edge's settling. A bypass capacitor on `pbias` removes it, which helps the rising edge at ss_hot_rlow (49.4 to 31.6 ns), but it lengthens the settling at tt and ss_cold, so it does not close the row by itself. `doc/stretch_benches.md` gives every corner's figures, the checks at tt and these scratch runs.
 
@@ -233,17 +243,17 @@ Figures per width are per um of the finger the sweep used. Cgg includes the gate
 
 ## Sizing
 
-`naspole size` (or `make size`) writes the sizing record from the design choices that the record keeps: Cc, the pair's and the mirror's gm/ID, the length of each matched group, the second pole, the place of the zero, the bias current, the GBW that gm1 aims at and a bypass capacitor on `pbias`. It sizes the devices in the order of the architecture, predicts them at all 47 grid points of `naspole predict`, holds them to the targets in `sizing/miller_ota.targets.toml`, draws them with the layout script and writes the record in about 6 s. Each target names a row of the specification or of our own and the margin that the predictions keep inside the row's bound, at every grid point, at tt, or at the points of 1.2 V where the file says so. Two more targets hold the figure of merit, GBW times 2 pF over the supply current. A target that the choices miss stops it with the row, the grid point and the figure, leaving the record as it was. A target that the file marks `listed` names its row of `signoff/pending`, and its miss is printed and stops nothing. `naspole size --choices FILE --rank K` sizes the choices of another record or of candidate K of a candidates file.
+`naspole size` (or `make size`) writes the sizing record from the design choices that the record keeps: Cc, the pair's and the mirror's gm/ID, the length of each matched group, the second pole, the place of the zero, the bias current, the GBW that gm1 aims at and a bypass capacitor on `pbias`. It sizes the devices in the order of the architecture, predicts them at all 49 grid points of `naspole predict`, holds them to the targets in `sizing/miller_ota.targets.toml`, draws them with the layout script and writes the record in about 6 s. Each target names a row of the specification or of our own and the margin that the predictions keep inside the row's bound, at every grid point, at tt, or at the points of 1.2 V where the file says so. Two more targets hold the figure of merit, GBW times 2 pF over the supply current. A target that the choices miss stops it with the row, the grid point and the figure, leaving the record as it was. A target that the file marks `listed` names its row of `signoff/pending`, and its miss is printed and stops nothing. `naspole size --choices FILE --rank K` sizes the choices of another record or of candidate K of a candidates file.
 
 `naspole search` searches the choices outside CI with scipy's differential evolution, a fixed seed and a budget of point predictions, both in the targets file. It prints how many candidates it tried and why the rest failed, by the first row each one missed or by headroom at the low supply, how many met each target, and writes its best candidates to `sizing/miller_ota.candidates.toml`. `python -m naspole.measure` (or `make measure`), also outside CI, sizes each of the best candidates into its own copy of the project under `build/measure`, draws it and runs signoff's DRC, LVS, extraction and every bench at every corner there, and holds the figures to the measured targets of the targets file. `doc/sizing.md` gives the steps, the search, its aim, the margins, the measured loop and the attempts.
 
 The targets are those of the resize that signoff measures: 53 dB of gain, 46 MHz of GBW, 60 deg of phase margin, 340 uA, 1.8 mV of offset sigma, 0.3 mV of systematic offset, 4500 um2, 20 V/us, 50 ns, 43 dB of step_gain and the hand-sized OTA's merit, each on the extracted netlist at every corner. The committed record is the search's first candidate. Its predictions meet every target but the gain's 53.25 dB (52.74 dB at ff 125 bcs), which the targets file lists. `tests/test_size.py` fails when the committed record differs from a fresh `naspole size` of its own choices on the tables that CI builds.
 
-`signoff/miller_ota.toml` adds three corners of our own to the eight locked ones: ss at 125 degC with typical passives and ff at 27 degC with both passives at bcs, where the first resize predicted the least GBW and phase margin, and sf at 125 degC with both at bcs, where the hand-sized OTA had its least gain (DR8). The resized OTA is predicted worst for GBW at ss 125 degC wcs and for phase margin at ff -40 degC bcs, the locked ss_hot and ff_cold.
+`signoff/miller_ota.toml` adds six corners of our own to the eight locked ones. ss at 125 degC with typical passives and ff at 27 degC with both passives at bcs are where the first resize predicted the least GBW and phase margin, and sf at 125 degC with both at bcs is where the hand-sized OTA had its least gain (DR8). The crossing study added three more, which the section Crossing study names. `tests/test_size.py` holds the corners to the record, so that the predicted worst point of each binding row is one of them.
 
 ## Predictions
 
-`naspole predict` (or `make predict`) reads the sizing record and the tables and prints the predicted supply current, dc gain, GBW, phase margin, second pole, zero, slew on each edge, offset sigma, input noise at 1 MHz, supply rejection at 1 MHz, common-mode rejection at 1 kHz and settling on each edge at 47 grid points, the five processes at -40, 27 and 125 degC with both passives at bcs, typ and wcs at 1.2 V, and ss -40 wcs and ff 125 bcs at 1.08 V. It also names the worst grid point of each figure. `doc/prediction_model.md` explains the model. On the tables of the timed 8-core CI run below it took 3.9 s for the 45 points at 1.2 V on one core.
+`naspole predict` (or `make predict`) reads the sizing record and the tables and prints the predicted supply current, dc gain, GBW, phase margin, second pole, zero, slew on each edge, offset sigma, input noise at 1 MHz, supply rejection at 1 MHz, common-mode rejection at 1 kHz and settling on each edge at 49 grid points, the five processes at -40, 27 and 125 degC with both passives at bcs, typ and wcs at 1.2 V, and ss -40 wcs, ff 125 bcs, ss 125 wcs and ss 125 with bcs resistors and wcs capacitors at 1.08 V. It also names the worst grid point of each figure. `doc/prediction_model.md` explains the model. On the tables of the timed 8-core CI run below it took 3.9 s for the 45 points at 1.2 V on one core.
 
 `naspole report` (or `make report`, which `make` runs after the sign-off) sets each prediction beside the figure that the last `signoff run` measured for it, at tt and at every other corner of the run, on the netlist extracted with wire resistance. The gains in dB are compared in V/V, and the systematic offset against its row's bound. A figure more than 25 percent off at tt is a miss, and `make test` fails where a miss has no row `naspole:report:FIGURE` in `signoff/pending`. `doc/report.md` explains the errors and the largest ones at the corners. These are its rows at tt and its last lines after the CI run below, at commit 9482e4e.
 
@@ -276,7 +286,7 @@ The phase margin here is the extracted netlist's, which the layout lowers by abo
 
 ## Set-up
 
-The project needs `signoff`, the project's sign-off command, together with ngspice, xschem, KLayout, Magic, Netgen, the IHP SG13G2 kit under `$PDK_ROOT` and Python 3.11. Only a last line of `SIGNOFF PASS` from `signoff` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+The project needs `signoff`, the project's sign-off command, together with ngspice, xschem, KLayout, Magic, Netgen, the IHP SG13G2 kit under `$PDK_ROOT` and Python 3.11. Only a last line of `SIGNOFF PASS` from `signoff` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. The OTA now ends `SIGNOFF OPEN`, because its row step_gain_low_supply is missed at the corners of 1.08 V and stands there out of reach (section Crossing study). Every other row holds.
 
 On a fresh machine these two commands are all that is needed:
 

@@ -64,7 +64,7 @@ Each simulation's folder holds these files.
 | loop_fit.txt | loop_p2 and loop_zero only: the lines that signoff's post prints, with the reason where the fit names no p2 or zero |
 | step.txt | tran bench only: a header `time v(inp) v(out)`, then about 21,000 rows from 0 to 2.1 us in s and V, at ngspice's time points (steps of at most 0.1 ns, plus the edges' breakpoints) |
 
-A figure that the bench could not measure is written as the word `missing`. CACE can't read it, so a parameter that reads that column errs instead of taking the next column's value. The ends of the 40 dB window, linear_low_v and linear_high_v, are written but no parameter reads them. At 1.08 V and ss, -40 and 27 °C, the window closes below the step's top, and the bench's measure of its high end fails there.
+A figure that the bench could not measure is written as the word `missing`. CACE can't read it, so a parameter that reads that column errs instead of taking the next column's value. The ends of the 40 dB window, linear_low_v and linear_high_v, are written but no parameter reads them. At 1.08 V the window closes below the step's top at ss and at some fs corners (`doc/crossings.md`). The bench's measure of its high end then fails and prints nothing, which signoff's configuration allows for this bench, and CACE writes `missing`.
 
 ## Variables
 

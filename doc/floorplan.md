@@ -27,7 +27,7 @@ M3 (A) and M4 (B) are two single-finger units of 4.5 by 1 um each, in the order 
 
 ## The PMOS sources
 
-M5, M7, M14 and M15 are units of one PMOS, one finger of 2 by 2.5 um, so each mirror ratio is the count of units that the sizing writes. M14 stands at the left end and M15 at the right end. Between them the units of M5 and M7 come in pairs that share a drain row, and the pairs of M5 are spread evenly among those of M7, so that the ratio of tail to second stage current sees the same gradient. A dummy unit with every terminal on vdd stands beyond each end. The drains of M5, M7 and M15 each have a Metal2 track at their own height along the row.
+M5, M7, M14 and M15 are units of one PMOS, one finger of 4 by 2.5 um, so each mirror ratio is the count of units that the sizing writes. M14 stands at the left end and M15 at the right end. Between them the units of M5 and M7 come in pairs that share a drain row, and the pairs of M5 are spread evenly among those of M7, so that the ratio of tail to second stage current sees the same gradient. A dummy unit with every terminal on vdd stands beyond each end. The drains of M5, M7 and M15 each have a Metal2 track at their own height along the row.
 
 ## Rings
 

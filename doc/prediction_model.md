@@ -1,10 +1,10 @@
 # The prediction model
 
-`naspole predict` reads a sizing record and predicts the OTA's figures at 47 grid points: the five processes at -40, 27 and 125 degC, each with both passives at bcs, typ and wcs, at the core's 1.2 V, and ss at -40 degC with wcs passives and ff at 125 degC with bcs passives at 1.08 V (DR14). Each point sets its own supply for the bias cell, the operating point and the slew. It reads only the tables that `naspole tables --sizes` builds, and names the worst grid point of each figure. The sizing engine of the next release will search with this model, so the model first has to match ngspice on the OTA we have. This note explains it as a colleague would walk through it.
+`naspole predict` reads a sizing record and predicts the OTA's figures at 49 grid points: the five processes at -40, 27 and 125 degC, each with both passives at bcs, typ and wcs, at the core's 1.2 V, and four points at 1.08 V. These are ss at -40 degC with wcs passives and ff at 125 degC with bcs passives (DR14), and ss at 125 degC with wcs passives and with bcs resistors and wcs capacitors, the crossings of `doc/crossings.md` where the GBW missed. A point with split passives takes its resistors from the first corner of its name and its capacitors from the second. Each point sets its own supply for the bias cell, the operating point and the slew. It reads only the tables that `naspole tables --sizes` builds, and names the worst grid point of each figure. The sizing engine of the next release will search with this model, so the model first has to match ngspice on the OTA we have. This note explains it as a colleague would walk through it.
 
 ## Tables
 
-Every device is looked up at its own finger width, because the lv nmos carries about 20 percent more current per width in a 9 um finger than in a 1 um one. `naspole tables --sizes sizing/miller_ota.toml` sweeps 2 um fingers for both devices and adds every finger width of the record (1 and 4.5 um for the nmos, 8.75 um for the pmos). The lengths run from 0.13 to 8 um and take in every length of the record, so the bias devices at 4.2 um and M6 at 1.2 um sit on swept lengths. Besides ID, gm, gds, gmb and the capacitances, the tables hold cdg, the drain charge's transcapacitance, and the channel's thermal and flicker noise currents sid and sfl. They also hold cfr, the outer fringe capacitance that the model puts into each gate overlap. The kit's model card sets it as `cfrw / ng`, so a device of many fingers carries the fringe of one finger in all. The table's single finger carries it whole, and `Tables.state` takes it out of every finger but one, from cgdol, cgsol and Cgg.
+Every device is looked up at its own finger width, because the lv nmos carries about 20 percent more current per width in a 9 um finger than in a 1 um one. `naspole tables --sizes sizing/miller_ota.toml` sweeps 2 um fingers for both devices and adds every finger width of the record (1 and 4.5 um for the nmos, 4 and 8.75 um for the pmos). The lengths run from 0.13 to 8 um and take in every length of the record, so the bias devices at 4.2 um and M6 at 1.2 um sit on swept lengths. Besides ID, gm, gds, gmb and the capacitances, the tables hold cdg, the drain charge's transcapacitance, and the channel's thermal and flicker noise currents sid and sfl. They also hold cfr, the outer fringe capacitance that the model puts into each gate overlap. The kit's model card sets it as `cfrw / ng`, so a device of many fingers carries the fringe of one finger in all. The table's single finger carries it whole, and `Tables.state` takes it out of every finger but one, from cgdol, cgsol and Cgg.
 
 The same command measures the kit's rppd and cmim in ngspice at bcs, typ and wcs and at each temperature, and stores them in `passives.npz`. The rppd is measured at 0.1 V at each swept width and at lengths from 1 to 100 um, and its resistance is linear in length, so the lookup is exact in between. The cmim is measured at 1 MHz on a grid of sides from 5 to 75 um.
 

@@ -4,7 +4,7 @@
 
 ## The structure every candidate shares
 
-The PMOS sources M5 and M7 and the bias mirror M14 and M15 are units of one device, a 2 um finger of the candidate's source length, and M14 and M15 are one unit each. So the tail carries n5 times the bias current and the second stage n7 times, both exact counts. M3, M4 and M6 use 4.5 um fingers and share one length, and the pair uses 8.75 um fingers, which the tables hold. The layout draws M1 and M2 as four units each of an even finger count, and M3 and M4 as two single-finger units each (`doc/floorplan.md`), so the pair's finger count is a multiple of 8 and the mirror's a multiple of 2. The record writes each such device's count of units as `units`. M12, M13 and the start-up devices keep their hand-picked sizes, and RB is as long as the bias current asks.
+The PMOS sources M5 and M7 and the bias mirror M14 and M15 are units of one device, a 4 um finger of the candidate's source length, and M14 and M15 are one unit each. The section The bias cell at 1.08 V below tells why the unit is 4 um wide. So the tail carries n5 times the bias current and the second stage n7 times, both exact counts. M3, M4 and M6 use 4.5 um fingers and share one length, and the pair uses 8.75 um fingers, which the tables hold. The layout draws M1 and M2 as four units each of an even finger count, and M3 and M4 as two single-finger units each (`doc/floorplan.md`), so the pair's finger count is a multiple of 8 and the mirror's a multiple of 2. The record writes each such device's count of units as `units`. M12, M13 and the start-up devices keep their hand-picked sizes, and RB is as long as the bias current asks.
 
 ## The steps
 
@@ -16,13 +16,13 @@ The steps follow the section Sizing of the architecture. The bias cell comes fir
 4. gm6 from the second pole (`second_pole` times GBW), counting the gate of M6 on n1 and the gate of M1 on out. M6 shares the mirror's length, so its gate grows with gm6 and the wanted gm6 = a + b gm6 solves in closed form. Where b reaches 1, no gm6 gives that pole, and we take b = 0.9, so that the candidate misses by its phase margin and not by an error of the procedure. I6 is gm6 over the mirror's gm/ID (`mirror_gm_id`), and M3 and M4 get their width at that gm/ID.
 5. n5 and n7 as whole units near the tail and I6, chosen so that M6 has a whole number of fingers under the offset condition of the notes, (W/L)6 / (W/L)4 = 2 (W/L)7 / (W/L)5. If no counts near the wanted ones give whole fingers, the window opens down to one unit of M5, which always does. The record writes M6 from that condition applied to the written M4, M5 and M7, so the condition holds exactly in the committed sizes.
 6. Rz = 1/gm6 + 1/(2 pi zero GBW Cc), with gm6 from the tt operating point and the zero's place from the choice `zero`.
-7. One correction of gm1: the candidate is predicted at the three points where a first cut's GBW is least (fs -40 wcs, ss -40 wcs and ss 125 wcs), and gm1 is scaled so that the least of them lands 3 percent above the aim, within 0.7 to 1.5 times.
+7. One correction of gm1: the candidate is predicted at the five points where a first cut's GBW is least (fs -40 wcs, ss -40 wcs and ss 125 wcs at 1.2 V, and ss 125 wcs and ss 125 with bcs resistors and wcs capacitors at 1.08 V), and gm1 is scaled so that the least of them lands 3 percent above the aim, within 0.7 to 1.5 times.
 
 Lengths are the choices `pair_length`, `mirror_length` (M3, M4 and M6) and `source_length` (M5, M7, M14 and M15). The choice `bypass_pf` adds a bypass capacitor Cb from pbias to vdd as a square cmim where it is 0.1 pF or more. The committed choices hold none, because a Cb lengthens the settling in `doc/prediction_model.md`, and the schematic has no place for one yet.
 
 ## The grid and the headroom
 
-A candidate is predicted first at eight screening points (ff 125 bcs, sf 125 bcs, fs -40 wcs, ss -40 wcs, ss 125 wcs, tt, and ss -40 wcs and ff 125 bcs at 1.08 V), and over all 47 grid points only once it meets every target there. The two points at 1.08 V are 10 percent under the core's supply (DR14 of the design review). Every target holds there at the 0.3 V common mode. Where the pair's VSG puts the tail node above the supply, in the follower at 0.3 V or while the rising output slews through the step, the model raises a headroom error and the candidate fails by headroom. That bounds the pair's gm/ID from below, at the point where the headroom runs out, rather than by a fixed range. The settling is predicted only at tt while searching, where its target reads it, and at every point for the record.
+A candidate is predicted first at ten screening points (ff 125 bcs, sf 125 bcs, fs -40 wcs, ss -40 wcs, ss 125 wcs, tt, and the four points at 1.08 V), and over all 49 grid points only once it meets every target there. The points at 1.08 V are 10 percent under the core's supply. ss -40 wcs and ff 125 bcs come from DR14 of the design review, and ss 125 with wcs passives and with bcs resistors and wcs capacitors are the crossings where the GBW missed (`doc/crossings.md`). A point with split passives is named with both corners, as in ss 125 bcs/wcs 1.08V. Every target holds there at the 0.3 V common mode. Where the pair's VSG puts the tail node above the supply, in the follower at 0.3 V or while the rising output slews through the step, the model raises a headroom error and the candidate fails by headroom. That bounds the pair's gm/ID from below, at the point where the headroom runs out, rather than by a fixed range. The settling is predicted only at tt while searching, where its target reads it, and at every point for the record.
 
 The systematic offset is predicted from the tables' currents at the real drain voltages of M3, M4, M5 and M7, and held to 0.3 mV at every point (DR15). Short lengths raise it, because those drain voltages differ, and the offset condition on W/L alone would predict zero.
 
@@ -90,6 +90,23 @@ Candidate 1 meets every measured target but the gain, which it misses by 0.25 dB
 
 The finished layout then split M3 and M4 into two units each, which made the mirror finger 4.5 um and M6 twelve such fingers, and drew the pair in common centroid (`doc/floorplan.md`). `naspole size` wrote the same choices again with the new finger, so the candidates file still holds the 9 um mirror of the search. In the whole `signoff run` of the README the gain fell to 52.63 dB at sf_hot_rlow and the phase margin to 60.15 deg at ff_cold, 0.25 percent inside its target. The area grew to 4302 um2, the 40-sample offset sigma read 1.532 mV and the systematic offset 0.186 mV at ss_hot_rlow. Each other measured target moved by less than 1.5 points of margin.
 
+## The bias cell at 1.08 V
+
+The crossing study found the GBW at 37.39 MHz at ss, 125 degC and 1.08 V with wcs passives, under the 40 MHz row, where the model predicted 36.95 MHz. The supply current fell from 187.8 uA at 1.2 V to 150.6 uA there. The beta multiplier should hold its current against the supply, but M12 had run out of drain voltage. In an operating point of the schematic netlist, M14's diode took a VSG of 0.82 V and RB 0.15 V, which left M12 0.11 V at 1.08 V. With 4 um source units M14 carries its current at about 0.1 V less VSG, so M12 keeps more drain voltage at every supply. At ss, 125 degC and wcs the supply current then reads 233.5 uA at 1.2 V and 193.4 uA at 1.08 V in the crossing study, more than the 187.8 uA that the 2 um units gave at 1.2 V, although it still falls by 17 percent with the supply. The sizing wrote the same choices again, with the same unit counts and a slightly longer RB.
+
+In scratch runs of the schematic netlist, M12 and M13 at 1 um length and twice the width held the current within 7 percent from 1.2 to 1.08 V, but the current then rose so steeply with temperature that the sizing found no gm1 that met the slew at ss -40 wcs and the current at ff 125 bcs together (21.79 V/us at tt -40 typ against the 23 V/us target, and with a GBW aim of 55 MHz 349 uA at ff 125 bcs against 340 uA while the slew still missed). So the bias devices M12 and M13 keep their sizes.
+
+| figure | 2 um units | 4 um units | where |
+|---|---|---|---|
+| GBW, extracted | 37.39 MHz | 51.29 MHz | ss, 125 degC, wcs, 1.08 V |
+| supply current, extracted | 249.9 uA | 314.9 uA | ff_hot |
+| dc gain, extracted | 52.63 dB | 51.81 dB | sf_hot_rlow |
+| phase margin, extracted | 60.1 deg | 59.29 deg | ff_cold and ff_room_rlow |
+| slew, extracted | 21.55 V/us | 20.80 V/us | ss_cold |
+| area | 4302 um2 | 4477 um2 | layout |
+
+The figures with 2 um units come from the CI run at aaba210 and the first crossing study, and those with 4 um units from the signoff run and the crossing study of `doc/crossings.md`. A squeezed M12 had also held the hot corners' current down, so the wider unit raises the current and lowers the gain where it is hot. The predictions still meet every target of the targets file but the listed gain (51.95 dB at sf 125 bcs) and the area has 23 um2 to spare. The search was not run again with the wider unit, so the committed choices are those of the search with 2 um units. The step gain at 1.08 V, which the higher current lowers, stands in `signoff/pending` out of reach (`doc/crossings.md`).
+
 ## The margins
 
 The targets of the resize are signoff's own figures on the RC-extracted netlist at every corner of the configuration. The sizing holds predictions, so each target in the targets file is the measured target moved by the model's own error against signoff, on the side where the error could hurt. The offset sigma's bound is taken as signoff reads it: the sigma of 40 samples lies below 1.183 times the expectation with 95 percent probability (the chi-square quantile of 39 degrees of freedom), so the model's expectation is multiplied by 1.183 before it is held to 1.8 mV.
@@ -109,7 +126,7 @@ The targets of the resize are signoff's own figures on the RC-extracted netlist 
 | merit | | 408 MHz pF/mA at the worst corner, 698 at tt | the same | the model reads the GBW 1 to 3 percent low |
 | psrr, cmrr, noise | | the row at tt | the row at tt | |
 
-Slew is held at the points of 1.2 V only, as signoff measures it. At 1.08 V the rising output leaves the slewing tail little headroom, and no candidate met 23 V/us there with the other targets (attempt 5 below). signoff runs no corner at 1.08 V yet, and the crossing study adds them.
+Slew is held at the points of 1.2 V only. At 1.08 V the rising output leaves the slewing tail little headroom, and no candidate met 23 V/us there with the other targets (attempt 5 below). signoff's corners at 1.08 V, which the crossing study added, read 24.29 V/us at the least.
 
 ## Attempts
 
