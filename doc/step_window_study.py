@@ -25,7 +25,7 @@ VARIANTS = {
     "2 um units, the sizes before the mend": list(zip(SOURCES, (
         "XM5 tail pbias vdd vdd sg13_lv_pmos w=12u", "XM7 out pbias vdd vdd sg13_lv_pmos w=36u",
         "XM15 nbias pbias vdd vdd sg13_lv_pmos w=2u", "XM14 pbias pbias vdd vdd sg13_lv_pmos w=2u"))) + [
-        ("XRB rb_top vss vss rppd w=0.5u l=46.92u", "XRB rb_top vss vss rppd w=0.5u l=44.745u"),
+        ("XRB rb_top vss vss rppd w=0.5u l=47.215u", "XRB rb_top vss vss rppd w=0.5u l=44.745u"),
         ("XRz cap_top out vss rppd w=0.5u l=5.295u", "XRz cap_top out vss rppd w=0.5u l=5.3u")],
     "8 um units": list(zip(SOURCES, (
         "XM5 tail pbias vdd vdd sg13_lv_pmos w=48u", "XM7 out pbias vdd vdd sg13_lv_pmos w=144u",

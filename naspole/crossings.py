@@ -225,10 +225,9 @@ def read_rows(config: Path, root: Path, benches: tuple[str, ...] = BENCHES) -> l
                 raise CrossingError(f"the row {name} has no numeric min or max")
             row = Row(name, figure, None if low is None else float(low), None if high is None else float(high),
                       str(entry.get("unit", "")), entry.get("stretch") is True)
-            # A row that another splits by corners, such as step_gain and step_gain_low_supply, is
-            # judged once at every crossing, under the first one's name.
-            if any((kept.figure, kept.low, kept.high, kept.stretch) == (row.figure, row.low, row.high, row.stretch)
-                   for kept in rows):
+            # A row that another splits by corners, such as step_gain and its stretch row at the low
+            # supply, step_gain_low_supply, is judged once at every crossing, as the first one.
+            if any((kept.figure, kept.low, kept.high) == (row.figure, row.low, row.high) for kept in rows):
                 continue
             rows.append(row)
     if not rows:

@@ -25,10 +25,10 @@ PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 TEMPERATURES = (-40, 27, 125)
 PASSIVE_CORNERS = ("bcs", "typ", "wcs")
 
-# Slow and cold, and fast and hot, at 10 percent under the core's supply, where the binding rows
-# must hold at the 0.3 V common mode (DR14 of the design review).
-# The low supply: the two points of DR14, and the two crossings of the study (doc/crossings.md) where the
-# GBW missed at 1.08 V before the bias cell's sources were widened, the second with the resistors at bcs.
+# Points at 10 percent under the core's supply, where the binding rows must hold at the 0.3 V common
+# mode: slow and cold, and fast and hot (DR14 of the design review), and the two crossings of the
+# study (doc/crossings.md) where the GBW missed before the bias cell's sources were widened, the
+# second with the resistors at bcs.
 LOW_SUPPLY = (Point("ss", -40, "wcs", 1.08), Point("ff", 125, "bcs", 1.08), Point("ss", 125, "wcs", 1.08),
               Point("ss", 125, "bcs", 1.08, "wcs"))
 COMMON_MODE = 0.3

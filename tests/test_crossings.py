@@ -128,7 +128,7 @@ def test_the_rows_of_the_three_benches_and_their_senses():
 
 
 SPLIT = ('[[spec]]\nname = "step_gain"\nfigure = "tran.step_gain_db"\nmin = 40\ncorners = ["tt"]\nreason = "r"\n\n'
-         '[[spec]]\nname = "step_gain_low_supply"\nfigure = "tran.step_gain_db"\nmin = {low}\n'
+         '[[spec]]\nname = "step_gain_low_supply"\nfigure = "tran.step_gain_db"\nmin = {low}\nstretch = true\n'
          'corners = ["low"]\nreason = "r"\n')
 
 
@@ -137,7 +137,9 @@ def test_a_row_split_by_corners_is_judged_once(tmp_path, low, names):
     (tmp_path / "signoff").mkdir()
     config = tmp_path / "signoff/miller_ota.toml"
     config.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.2\ntemp = 27\n\n' + SPLIT.format(low=low))
-    assert [row.name for row in crossings.read_rows(config, tmp_path)] == names
+    rows = crossings.read_rows(config, tmp_path)
+    assert [row.name for row in rows] == names
+    assert not rows[0].stretch
 
 
 A = Crossing("ss", 125.0, "wcs", "wcs", 1.08)

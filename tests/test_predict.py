@@ -387,7 +387,7 @@ def bad_record(tmp_path, change):
     (lambda text: text.replace("w = 54.0\nl = 1.0", "w = 54.0\nl = 9.0", 1), "L = 9 um lies outside"),
     (lambda text: text.replace("w = 54.0\nl = 1.0\nng = 12", "w = 54.0\nl = 1.0\nng = 18", 1),
      "no table of sg13_lv_nmos with 3 um fingers"),
-    (lambda text: text.replace("w = 0.5\nl = 46.92", "w = 0.7\nl = 46.92", 1), "rppd width 0.7 um"),
+    (lambda text: text.replace("w = 0.5\nl = 47.215", "w = 0.7\nl = 47.215", 1), "rppd width 0.7 um"),
 ])
 def test_bad_record(tmp_path, capsys, change, message):
     path = bad_record(tmp_path, change)

@@ -77,7 +77,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 200 10 0 0 {name=RB
 w=0.5u
-l=46.92u
+l=47.215u
 model=rppd
 body=vss
 spiceprefix=X
