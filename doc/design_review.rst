@@ -111,7 +111,7 @@ Findings of the third round
    * - DR14
      - the low supply lies outside the search, and at ss_cold and 1.08 V the tail leaves saturation
      - serious
-     - ``naspole predict`` adds ss at -40 degC with wcs passives and ff at 125 degC with bcs passives, both at 1.08 V, to its grid. Every target holds there at the 0.3 V common mode, and they are screening points of every candidate. Where the pair's VSG puts the tail node above the supply, at 0.3 V or while the rising output slews, the model raises a headroom error and the search counts the candidate as failed by headroom, which bounds the pair's gm/ID from below. The crossing study (``doc/crossings.md``) added ss at 125 degC at 1.08 V, with wcs passives and with bcs resistors and wcs capacitors, to the grid and to signoff's corners, after the bias cell's wider source units lifted the GBW there from 37.39 to 51.29 MHz. The tran bench's step to 0.6 V still leaves the follower's 40 dB window at 1.08 V, so step_gain_low_supply stands in ``signoff/pending`` out of reach.
+     - ``naspole predict`` adds ss at -40 degC with wcs passives and ff at 125 degC with bcs passives, both at 1.08 V, to its grid. Every target holds there at the 0.3 V common mode, and they are screening points of every candidate. Where the pair's VSG puts the tail node above the supply, at 0.3 V or while the rising output slews, the model raises a headroom error and the search counts the candidate as failed by headroom, which bounds the pair's gm/ID from below. The crossing study (``doc/crossings.md``) added ss at 125 degC at 1.08 V, with wcs passives and with bcs resistors and wcs capacitors, to the grid and to signoff's corners, after the bias cell's wider source units lifted the GBW there from 37.39 to 51.00 MHz. The tran bench's step to 0.6 V still leaves the follower's 40 dB window at 1.08 V, so step_gain_low_supply stands in ``signoff/pending`` out of reach.
      - the record's predictions at both points (58.5 dB, 48.0 MHz and 85.2 deg at ss_cold and 1.08 V), ``tests/test_predict.py`` for the headroom error, and the count of failures by headroom that ``naspole search`` prints
    * - DR15
      - short lengths raise the systematic offset, which the offset condition on W/L alone does not see

@@ -123,8 +123,6 @@ def loop_gain(tmp_path_factory):
     return read_response(folder / "loop_gain.txt")
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: with the 4 um source units the loop gain parts by 0.245 dB "
-                   "at 490 MHz; signoff/pending holds naspole:predict:loop_gain_500mhz")
 def test_loop_gain_follows_the_bench_from_1_to_500_mhz(tt, loop_gain):
     """Above 10 MHz the phase once parted by 2.4 deg near the crossing, from the fringe of every finger."""
     op, _ = tt
@@ -280,7 +278,7 @@ def test_psrr_within_three_db_of_the_bench(tt, benches):
     assert abs(tt[1].psrr_db - benches["psrr"]["psrr_1mhz_db"]) <= 3
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the model reads 95.59 dB against the bench's 86.73 dB at tt; "
+@pytest.mark.xfail(strict=True, reason="listed miss: the model reads 95.61 dB against the bench's 86.89 dB at tt; "
                    "signoff/pending holds naspole:predict:psrr_dc")
 def test_dc_supply_rejection_within_three_db_of_the_bench(tt, benches):
     """The psrr bench reads its DC figure at 10 Hz."""

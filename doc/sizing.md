@@ -92,20 +92,20 @@ The finished layout then split M3 and M4 into two units each, which made the mir
 
 ## The bias cell at 1.08 V
 
-The crossing study found the GBW at 37.39 MHz at ss, 125 degC and 1.08 V with wcs passives, under the 40 MHz row, where the model predicted 36.95 MHz. The supply current fell from 187.8 uA at 1.2 V to 150.6 uA there. The beta multiplier should hold its current against the supply, but M12 had run out of drain voltage. In an operating point of the schematic netlist, M14's diode took a VSG of 0.82 V and RB 0.15 V, which left M12 0.11 V at 1.08 V. With 4 um source units M14 carries its current at about 0.1 V less VSG, so M12 keeps more drain voltage at every supply. At ss, 125 degC and wcs the supply current then reads 233.5 uA at 1.2 V and 193.4 uA at 1.08 V in the crossing study, more than the 187.8 uA that the 2 um units gave at 1.2 V, although it still falls by 17 percent with the supply. The sizing wrote the same choices again, with the same unit counts and a slightly longer RB.
+The crossing study found the GBW at 37.39 MHz at ss, 125 degC and 1.08 V with wcs passives, under the 40 MHz row, where the model predicted 36.95 MHz. The supply current fell from 187.8 uA at 1.2 V to 150.6 uA there. The beta multiplier should hold its current against the supply, but M12 had run out of drain voltage. In an operating point of the schematic netlist, M14's diode took a VSG of 0.82 V and RB 0.15 V, which left M12 0.11 V at 1.08 V. With 4 um source units M14 carries its current at about 0.1 V less VSG, so M12 keeps more drain voltage at every supply. At ss, 125 degC and wcs the supply current then reads 232.3 uA at 1.2 V and 192.6 uA at 1.08 V in the crossing study, more than the 187.8 uA that the 2 um units gave at 1.2 V, although it still falls by 17 percent with the supply. The sizing wrote the same choices again, with the same unit counts and a slightly longer RB.
 
 In scratch runs of the schematic netlist, M12 and M13 at 1 um length and twice the width held the current within 7 percent from 1.2 to 1.08 V, but the current then rose so steeply with temperature that the sizing found no gm1 that met the slew at ss -40 wcs and the current at ff 125 bcs together (21.79 V/us at tt -40 typ against the 23 V/us target, and with a GBW aim of 55 MHz 349 uA at ff 125 bcs against 340 uA while the slew still missed). So the bias devices M12 and M13 keep their sizes.
 
 | figure | 2 um units | 4 um units | where |
 |---|---|---|---|
-| GBW, extracted | 37.39 MHz | 51.29 MHz | ss, 125 degC, wcs, 1.08 V |
-| supply current, extracted | 249.9 uA | 314.9 uA | ff_hot |
-| dc gain, extracted | 52.63 dB | 51.81 dB | sf_hot_rlow |
-| phase margin, extracted | 60.1 deg | 59.29 deg | ff_cold and ff_room_rlow |
-| slew, extracted | 21.55 V/us | 20.80 V/us | ss_cold |
+| GBW, extracted | 37.39 MHz | 51.00 MHz | ss, 125 degC, wcs, 1.08 V |
+| supply current, extracted | 249.9 uA | 313.5 uA | ff_hot |
+| dc gain, extracted | 52.63 dB | 51.83 dB | sf_hot_rlow |
+| phase margin, extracted | 60.1 deg | 59.72 deg | ff_cold, then ff_room_rlow |
+| slew, extracted | 21.55 V/us | 20.56 V/us | ss_cold |
 | area | 4302 um2 | 4477 um2 | layout |
 
-The figures with 2 um units come from the CI run at aaba210 and the first crossing study, and those with 4 um units from the signoff run and the crossing study of `doc/crossings.md`. A squeezed M12 had also held the hot corners' current down, so the wider unit raises the current and lowers the gain where it is hot. The predictions still meet every target of the targets file but the listed gain (51.95 dB at sf 125 bcs) and the area has 23 um2 to spare. The search was not run again with the wider unit, so the committed choices are those of the search with 2 um units. The step gain at 1.08 V, which the higher current lowers, stands in `signoff/pending` out of reach (`doc/crossings.md`).
+The figures with 2 um units come from the CI run at aaba210 and the first crossing study, and those with 4 um units from the crossing study at cace935 (`doc/crossings.md`), at the crossings with the conditions of each corner, but the area, which the layout script printed. A squeezed M12 had also held the hot corners' current down, so the wider unit raises the current and lowers the gain where it is hot. The predictions still meet every target of the targets file but the listed gain (51.97 dB at sf 125 bcs) and the area has 23 um2 to spare. The search was not run again with the wider unit, so the committed choices are those of the search with 2 um units. The step gain at 1.08 V, which the higher current lowers, stands in `signoff/pending` out of reach (`doc/crossings.md`).
 
 ## The margins
 
