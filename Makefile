@@ -51,9 +51,11 @@ report: $(INSTALLED)
 	$(PY) -m naspole.cli layout-offset
 
 # gm/ID tables of the lv devices and the passives at every corner, with every finger width and
-# length that a candidate of the sizing can have, swept on all the CPUs we may use.
+# length that a candidate of the sizing can have, swept on all the CPUs we may use. The structure in
+# naspole/size.py sets those widths and lengths, but it is no prerequisite, because the offset_mirror
+# fault patches that file and its copy would sweep again. Delete build/tables after changing it.
 MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
-$(TABLES): $(INSTALLED) naspole/size.py naspole/devices/sweep.py naspole/devices/passives.py naspole/ngspice.py \
+$(TABLES): $(INSTALLED) naspole/devices/sweep.py naspole/devices/passives.py naspole/ngspice.py \
 		sizing/miller_ota.targets.toml $(MODELS)/cornerMOSlv.lib $(MODELS)/cornerRES.lib $(MODELS)/cornerCAP.lib
 	$(PY) -m naspole.cli tables --out build/tables --targets sizing/miller_ota.targets.toml
 	touch $@

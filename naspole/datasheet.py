@@ -265,7 +265,7 @@ def write(datasheet_path: Path, runs: dict[str, Path], signoff: Path, out: Path,
         "1.32 V, on the schematic and on the extracted netlist. The table gives the least and greatest value of each "
         "figure with the place where it falls. The specification's rows hold at signoff's corners, two of them at "
         "1.08 V. Where a figure of the grid lies past a limit at 1.08 V, signoff/pending lists it under "
-        "miller_ota:spec:step_gain_low_supply or naspole:crossings (doc/crossings.md).", "",
+        "naspole:crossings (doc/crossings.md).", "",
         *grid_table(datasheet, runs), "",
         "## Plots", "",
         "All plots are of the extracted netlist.", "",

@@ -18,31 +18,32 @@ Every size lives in `sizing/miller_ota.toml`, which `naspole size` writes and wh
 
 ## Results
 
-These figures come from the CI run of `.ci/run` on a clean clone of the commit that brought in the finished layout, which ended `SIGNOFF PASS`. The commit and its run are named in the section CI time. Each row is judged at the eight locked corners and our three own corners on the netlist extracted with wire resistance (`parasitics = "rc"`), and the table gives the worst case and its margin. The offset sigma is taken over 40 fixed-seed mismatch samples at tt, at each of -40, 27 and 125 degC. The last column gives the side-by-side layout's worst figure from the CI run at f6cc169, on the sizes before the mirror was split into units.
+These figures come from the CI run of `.ci/run` on a clean clone of commit 61571d6, which ended `SIGNOFF PASS`. Each row is judged at the eight locked corners and our six own corners on the netlist extracted with wire resistance (`parasitics = "rc"`), and the table gives the worst case and its margin. Two of our corners are at 1.08 V (section Crossing study). The offset sigma is taken over 40 fixed-seed mismatch samples at tt, at each of -40, 27 and 125 degC. The last column gives the worst figure with the 2 um source units of the bias cell, before the crossing study's mend, from the CI run at aaba210 at the eight locked and three own corners of that time.
 
-| row | limit | worst | where | margin | side-by-side layout |
+| row | limit | worst | where | margin | 2 um source units |
 |---|---|---|---|---|---|
-| dc_gain | at least 50 dB | 52.63 dB | sf_hot_rlow | 2.63 dB | 52.75 dB |
-| gbw | at least 40 MHz | 49.56 MHz | ss_hot | 23.9 percent | 49.84 MHz |
-| phase_margin | at least 55 deg | 60.1 deg | ff_cold | 5.1 deg | 60.6 deg |
-| supply_current | at most 400 uA | 249.9 uA | ff_hot | 37.5 percent | 249.9 uA |
-| offset_sigma | at most 2.5 mV | 1.53 mV | -40 degC | 0.97 mV | 1.16 mV |
-| offset_systematic | within 0.5 mV | 0.19 mV | ss_hot_rlow | 0.31 mV | 0.16 mV |
-| startup | at most 5 us | 0.99 us | tt | 4.01 us | 0.99 us |
-| startup_current | at least 50 uA | 139 uA | ss_cold | 89 uA | 139 uA |
-| area | at most 6000 um2 | 4302 um2 | layout | 1698 um2 | 3658 um2 |
-| startup_hold_current (ours) | at least 50 uA | 139 uA | ss_cold | 89 uA | 139 uA |
-| startup_slow_current (ours) | at least 50 uA | 139 uA | ss_cold | 89 uA | 139 uA |
-| startup_dip_current (ours) | at least 50 uA | 139 uA | ss_cold | 89 uA | 139 uA |
-| step_gain (ours) | at least 40 dB | 45.4 dB | ss_hot_rlow | 5.4 dB | 45.4 dB |
-| slew (stretch) | at least 20 V/us | 21.55 V/us | ss_cold | 1.55 V/us | 21.64 V/us |
-| settling (stretch) | at most 50 ns | 37.5 ns | ss_cold | 12.5 ns | 37.5 ns |
-| psrr (stretch) | at least 30 dB | 47.5 dB | ss_hot | 17.5 dB | 47.5 dB |
-| cmrr (stretch) | at least 60 dB | 67.4 dB | fs_hot | 7.4 dB | 67.1 dB |
-| noise (stretch) | at most 30 nV/rtHz | 17.3 nV/rtHz | ss_hot | 12.7 nV/rtHz | 17.2 nV/rtHz |
-| merit, GBW times 2 pF over the current | 698 MHz pF/mA at tt, 408 at the worst corner (our targets) | 885 and 523 MHz pF/mA | tt and ss_hot_typ | | 894 and 526 MHz pF/mA |
+| dc_gain | at least 50 dB | 51.84 dB | sf_hot_rlow | 1.84 dB | 52.63 dB |
+| gbw | at least 40 MHz | 51.00 MHz | ss_hot_1v08 | 27.5 percent | 49.56 MHz |
+| phase_margin | at least 55 deg | 59.72 deg | ff_room_rlow | 4.72 deg | 60.1 deg |
+| supply_current | at most 400 uA | 313.5 uA | ff_hot | 21.6 percent | 249.9 uA |
+| offset_sigma | at most 2.5 mV | 1.49 mV | -40 degC | 1.01 mV | 1.53 mV |
+| offset_systematic | within 0.5 mV | 0.22 mV | ss_hot_rlow | 0.28 mV | 0.19 mV |
+| startup | at most 5 us | 1.16 us | ff_hot | 3.84 us | 0.99 us |
+| startup_current | at least 50 uA | 131.6 uA | ss_cold | 81.6 uA | 139 uA |
+| area | at most 6000 um2 | 4477 um2 | layout | 1523 um2 | 4302 um2 |
+| startup_hold_current (ours) | at least 50 uA | 131.6 uA | ss_cold | 81.6 uA | 139 uA |
+| startup_slow_current (ours) | at least 50 uA | 131.6 uA | ss_cold | 81.6 uA | 139 uA |
+| startup_dip_current (ours) | at least 50 uA | 131.6 uA | ss_cold | 81.6 uA | 139 uA |
+| step_gain (ours, at 1.2 V) | at least 40 dB | 44.62 dB | ss_room_rlow | 4.62 dB | 45.4 dB |
+| step_gain_low_supply (ours, stretch, at 1.08 V) | at least 40 dB | 39.06 dB | ss_hot_rbcs_1v08 | -0.94 dB, listed in `signoff/pending` | |
+| slew (stretch) | at least 20 V/us | 20.56 V/us | ss_cold | 0.56 V/us | 21.55 V/us |
+| settling (stretch) | at most 50 ns | 57.62 ns | ss_hot_rbcs_1v08 | -7.62 ns, listed in `signoff/pending` | 37.5 ns |
+| psrr (stretch) | at least 30 dB | 47.2 dB | ss_hot_rbcs_1v08 | 17.2 dB | 47.5 dB |
+| cmrr (stretch) | at least 60 dB | 66.0 dB | ss_hot_rbcs_1v08 | 6.0 dB | 67.4 dB |
+| noise (stretch) | at most 30 nV/rtHz | 17.1 nV/rtHz | ss_hot_1v08 | 12.9 nV/rtHz | 17.3 nV/rtHz |
+| merit, GBW times 2 pF over the current | 698 MHz pF/mA at tt, 408 at the worst corner (our targets) | 881 and 471 MHz pF/mA | tt and ss_hot_rbcs_1v08 | | 885 and 523 MHz pF/mA |
 
-DRC, LVS and extraction pass, and every planted fault below is caught. Every row and every stretch row is met. The sizes meet every measured target of `doc/sizing.md` but the gain's 53 dB, which `signoff/pending` lists with its attempts (naspole:size:gain_margin). The 40-sample offset sigma reads higher than on the side-by-side layout because the fixed seeds draw other numbers for the new list of instances. The wider draws of `doc/floorplan.md` put both layouts within 8 percent of each other and of the schematic. At tt the layout moves the systematic offset by -2.9 uV against the schematic, and `make test` fails past 0.1 mV (`naspole layout-offset`).
+DRC, LVS and extraction pass, and every planted fault below is caught. Every binding row is met. Two stretch figures miss at ss_hot_rbcs_1v08, where the tran bench's step leaves the follower's 40 dB window, and `signoff/pending` lists both with the reason. The settling at the corners of 1.2 V is 36.9 ns at the most, at ss_cold. The sizes meet every measured target of `doc/sizing.md` but the gain's 53 dB, which `signoff/pending` lists with its attempts (naspole:size:gain_margin). At tt the layout moves the systematic offset by -3.1 uV against the schematic, and `make test` fails past 0.1 mV (`naspole layout-offset`).
 
 ## Layout
 
@@ -50,7 +51,7 @@ DRC, LVS and extraction pass, and every planted fault below is caught. Every row
 
 ## Layout rules
 
-`make rules` checks three rules of our own on the drawn GDS, which `make` and `make test` run before signoff and which fail CI when they fail. `doc/layout_rules.md` explains them. The figures are those of the CI run at d75b3a6 (section CI time).
+`make rules` checks three rules of our own on the drawn GDS, which `make` and `make test` run before signoff and which fail CI when they fail. `doc/layout_rules.md` explains them. The figures are those of the CI run at d75b3a6, and the CI run at 61571d6 printed the same after the wider source units (section CI time).
 
 | rule | what holds | figure on the OTA |
 |---|---|---|
@@ -62,7 +63,7 @@ DRC, LVS and extraction pass, and every planted fault below is caught. Every row
 
 `make datasheet` characterises the OTA with CACE 2.13.0, which the set-up installs from the registry into `build/venv`. Its datasheet `cace/miller_ota.yaml` runs the project's own benches op, loop, tran, psrr, cmrr, noise and offset at the five process corners, -40, 27 and 125 degC and 1.08, 1.2 and 1.32 V, on the schematic and on the netlist that signoff extracts, and the offset under mismatch with the 40 fixed seeds of signoff. The limits come from signoff's configuration. `cace/README.md` explains the parameters, the run folders and how CACE's templates are written from `xschem/` at build time. Then `naspole/datasheet.py` writes `doc/miller_ota_datasheet.md` and its plots in `doc/datasheet/` from CACE's runs and signoff's table. Every bench that the datasheet names runs in CACE, so none falls back to batch ngspice. The start-up benches stay with signoff alone.
 
-The full grid is 555 simulations on each netlist. `make datasheet` took 8.0 minutes of wall time and 30.5 minutes of CPU time on this 8-core machine with 6 jobs, for the committed document. At 1.08 V it finds the GBW, step_gain, slew and settling rows missed at ss, which `signoff/pending` lists under naspole:corner:low_supply for the crossing study.
+The full grid is 555 simulations on each netlist. The committed document comes from `make datasheet` in the clean clone of the CI run at 61571d6, held to six cores with `taskset -c 2-7` while the two-core CI run of the section CI time ran on the other two, and it took 14.7 minutes of wall time. Its CPU time was not taken. At 1.08 V it finds only the step gain missed, 38.0 dB at the least at ss and 27 degC, which `signoff/pending` lists under naspole:crossings. The GBW holds there since the crossing study's mend (53.26 MHz at ss, 125 degC and 1.08 V on the schematic), and so do the slew and the settling, which the grid takes with typical passives.
 
 `make test` runs a short form of the datasheet, every parameter once at tt, 27 degC and 1.2 V on the netlist of signoff's run, and `naspole cace-compare` then fails where a CACE figure parts from signoff's figure of the same bench by more than 1 percent.
 
@@ -104,7 +105,7 @@ Our own rows hold the supply monitor to 50 uA after a slow ramp, after dips to 0
 
 ### The step of the tran bench
 
-The tran bench takes the follower's loop gain from the slope s of its DC sweep as s/(1 - s). In the CI run every corner keeps at least 40 dB from 0.246 V (ff_hot, where M6 enters triode at a low output) to 0.637 V (ss_hot_rlow, where the tail leaves saturation). A 0.3 V step fits in that window, and we step from 0.3 to 0.6 V so that the low level is the common mode of the other benches. A step from 0.2 V would start at 24.5 dB of loop gain at ff_hot. Our own row step_gain holds the least loop gain over the step to 40 dB at every corner of 1.2 V. At 1.08 V the window closes below 0.6 V at ss, so the corners there have the stretch row step_gain_low_supply, which `signoff/pending` lists out of reach (section Crossing study).
+The tran bench takes the follower's loop gain from the slope s of its DC sweep as s/(1 - s). In the CI run at 61571d6 every corner of 1.2 V keeps at least 40 dB from 0.237 V (sf_hot_rlow, where M6 enters triode at a low output) to 0.675 V (ss_room_rlow, where the tail leaves saturation). A 0.3 V step fits in that window, and we step from 0.3 to 0.6 V so that the low level is the common mode of the other benches. Our own row step_gain holds the least loop gain over the step to 40 dB at every corner of 1.2 V. At 1.08 V the window closes below 0.6 V at ss, so the corners there have the stretch row step_gain_low_supply, which `signoff/pending` lists out of reach (section Crossing study).
 
 Each edge is measured in its own window of 1 us from its input edge, by a measure that names its direction, so a rising edge can't stand in for a falling one. Slew is taken between 20 and 80 percent of the output's own swing. Settling is the last exit from a band of 0.3 mV (0.1 percent of the step) around the level at the window's end, counted from the start of the input edge, and the static error at each level is printed beside it. A measure that fails voids the run, except the two of the window's ends, which the configuration's `may_fail` lets print nothing where a level of the step lies outside the window.
 
@@ -224,7 +225,7 @@ Formulas without a printed example (the cascodes, Darlington, CC-CB, CD-CG and t
 
 ## Device tables
 
-`naspole tables` sweeps sg13_lv_nmos and sg13_lv_pmos at the five sections of cornerMOSlv.lib, at -40, 27 and 125 degC and at eleven lengths from 0.13 to 8 um, in single fingers 2 um wide. With `--sizes FILE` it adds every finger width and length of that sizing record, so that each device is looked up at its own finger. For the committed record that makes four nmos and two pmos finger widths and 13 lengths, 1170 ngspice decks. Each deck runs in its own folder with one thread, and sweeps VGS and VDS from 0 to 1.2 V in steps of 25 and 50 mV at VSB of 0, 0.2, 0.4 and 0.6 V. The same command measures the kit's rppd and cmim at bcs, typ and wcs and at each temperature, in nine more decks. The tables go to `build/tables`, one file per device, corner, temperature and finger width, and are never committed. `make tables` took 41 s of wall time and 4.0 CPU-minutes on this 8-core machine at commit 9482e4e, and 107 s and 3.5 CPU-minutes held to two cores with `taskset -c 0,1`. `make test` builds them from source before the tests, which read them.
+`naspole tables` sweeps sg13_lv_nmos and sg13_lv_pmos at the five sections of cornerMOSlv.lib, at -40, 27 and 125 degC and at eleven lengths from 0.13 to 8 um, in single fingers 2 um wide. With `--sizes FILE` it adds every finger width and length of that sizing record, and with `--targets FILE` every one that a candidate of that targets file can have, so that each device is looked up at its own finger. `make tables` passes the committed targets file, which makes three nmos and three pmos finger widths and 15 lengths, 1350 ngspice decks. Each deck runs in its own folder with one thread, and sweeps VGS and VDS from 0 to 1.2 V in steps of 25 and 50 mV at VSB of 0, 0.2, 0.4 and 0.6 V. The same command measures the kit's rppd and cmim at bcs, typ and wcs and at each temperature, in nine more decks. The tables go to `build/tables`, one file per device, corner, temperature and finger width, and are never committed. `make tables` took 41 s of wall time and 4.0 CPU-minutes on this 8-core machine at commit 9482e4e, and 107 s and 3.5 CPU-minutes held to two cores with `taskset -c 0,1`. `make test` builds them from source before the tests, which read them.
 
 `naspole.devices.lookup` reads the gm/ID tables and looks a device up in the manner of Jespers and Murmann, *Systematic Design of Analog CMOS Circuits*. It interpolates linearly in L, VDS and VSB between the two neighbouring grid points of each, then along VGS. It refuses a lookup outside the swept range of any coordinate, and a gm/ID above the curve's maximum, below which gm/ID has two VGS values.
 
@@ -255,34 +256,35 @@ The targets are those of the resize that signoff measures: 53 dB of gain, 46 MHz
 
 `naspole predict` (or `make predict`) reads the sizing record and the tables and prints the predicted supply current, dc gain, GBW, phase margin, second pole, zero, slew on each edge, offset sigma, input noise at 1 MHz, supply rejection at 1 MHz, common-mode rejection at 1 kHz and settling on each edge at 49 grid points, the five processes at -40, 27 and 125 degC with both passives at bcs, typ and wcs at 1.2 V, and ss -40 wcs, ff 125 bcs, ss 125 wcs and ss 125 with bcs resistors and wcs capacitors at 1.08 V. It also names the worst grid point of each figure. `doc/prediction_model.md` explains the model. On the tables of the timed 8-core CI run below it took 3.9 s for the 45 points at 1.2 V on one core.
 
-`naspole report` (or `make report`, which `make` runs after the sign-off) sets each prediction beside the figure that the last `signoff run` measured for it, at tt and at every other corner of the run, on the netlist extracted with wire resistance. The gains in dB are compared in V/V, and the systematic offset against its row's bound. A figure more than 25 percent off at tt is a miss, and `make test` fails where a miss has no row `naspole:report:FIGURE` in `signoff/pending`. `doc/report.md` explains the errors and the largest ones at the corners. These are its rows at tt and its last lines after the CI run below, at commit 9482e4e.
+`naspole report` (or `make report`, which `make` runs after the sign-off) sets each prediction beside the figure that the last `signoff run` measured for it, at tt and at every other corner of the run, on the netlist extracted with wire resistance. The gains in dB are compared in V/V, and the systematic offset against its row's bound. A figure more than 25 percent off at tt is a miss, and `make test` fails where a miss has no row `naspole:report:FIGURE` in `signoff/pending`. `doc/report.md` explains the errors and the largest ones at the corners. These are its rows at tt and its last lines after the CI run at 61571d6.
 
 ```
-figure                corner        grid point  predicted  measured  unit      error
-supply_current_ua     tt            tt 27 typ       210.3     209.6  uA        +0.3%
-dc_gain_db            tt            tt 27 typ       56.71     56.68  dB        +0.3%
-gbw_mhz               tt            tt 27 typ       63.77     64.26  MHz       -0.8%
-phase_margin_deg      tt            tt 27 typ       67.62     64.05  deg       +5.6%
-p2_mhz                tt            tt 27 typ       82.26     81.09  MHz       +1.4%
-p2_damping            tt            tt 27 typ      0.5897    0.5822            +1.3%
-zero_mhz              tt            tt 27 typ      -32.06    -30.88  MHz       +3.8%
-zero_lead_deg         tt            tt 27 typ       63.31     64.33  deg       -1.6%
-slew_rise_vus         tt            tt 27 typ        23.4     23.35  V/us      +0.2%
-slew_fall_vus         tt            tt 27 typ       25.67     26.93  V/us      -4.7%
-offset_sigma_mv       tt temp=27    tt 27 typ       1.315     1.111  mV       +18.4%
-offset_systematic_mv  tt            tt 27 typ     0.07114    0.1051  mV        -6.8%
-noise_nv              tt            tt 27 typ       16.96     16.97  nV/rtHz   -0.1%
-psrr_db               tt            tt 27 typ       59.99     59.56  dB        +5.1%
-cmrr_db               tt            tt 27 typ       75.78     76.07  dB        -3.3%
-settle_rise_ns        tt            tt 27 typ       59.16     58.91  ns        +0.4%
-settle_fall_ns        tt            tt 27 typ       58.69      53.7  ns        +9.3%
+figure                corner            grid point            predicted  measured  unit       error
+supply_current_ua     tt                tt 27 typ                 210.9     211.1  uA         -0.1%
+dc_gain_db            tt                tt 27 typ                 55.73     55.73  dB         -0.0%
+gbw_mhz               tt                tt 27 typ                 90.12     92.93  MHz        -3.0%
+phase_margin_deg      tt                tt 27 typ                 70.45     66.54  deg        +5.9%
+p2_mhz                tt                tt 27 typ                 139.2     132.6  MHz        +5.0%
+p2_damping            tt                tt 27 typ                0.7949    0.7687             +3.4%
+zero_mhz              tt                tt 27 typ                -63.53    -60.03  MHz        +5.8%
+zero_lead_deg         tt                tt 27 typ                 54.82     57.14  deg        -4.1%
+slew_rise_vus         tt                tt 27 typ                 40.83     35.29  V/us      +15.7%
+slew_fall_vus         tt                tt 27 typ                 43.72     45.29  V/us       -3.5%
+offset_sigma_mv       tt temp=27        tt 27 typ                 1.312     1.447  mV         -9.3%
+offset_systematic_mv  tt                tt 27 typ               0.07604    0.1133  mV         -7.4%
+noise_nv              tt                tt 27 typ                 13.26      13.2  nV/rtHz    +0.4%
+psrr_db               tt                tt 27 typ                 69.52     69.14  dB         +4.5%
+cmrr_db               tt                tt 27 typ                  88.4     89.15  dB         -8.3%
+settle_rise_ns        tt                tt 27 typ                 28.09     26.73  ns         +5.1%
+settle_fall_ns        tt                tt 27 typ                 27.76     26.29  ns         +5.6%
+step_gain_db          tt                tt 27 typ                 50.91     50.64  dB         +3.1%
 
 Misses at tt, more than 25% off
   none
-10 of 17 figures lie within 10% at every place, our own goal, which gates nothing
+7 of 18 figures lie within 10% at every place, our own goal, which gates nothing
 ```
 
-The phase margin here is the extracted netlist's, which the layout lowers by about 3 deg. On the schematic the model is within 0.5 deg at every corner that `tests/test_predict.py` holds. Over the grid the model puts the least dc gain and the most current at ff, 125 degC and bcs (53.20 dB, 320.6 uA), the least GBW at ss, 125 degC and bcs (43.11 MHz) and the least phase margin at ff, 27 degC and bcs (61.3 deg).
+The phase margin here is the extracted netlist's, which the layout lowers by about 3 deg. On the schematic the model is within 2 deg at every corner that `tests/test_predict.py` holds. The rising slew at tt reads 15.7 percent high on the extracted netlist, and `naspole:predict:slew_ss_hot` lists the corners where it reads past 15 percent on the schematic. Over the grid the model puts the least dc gain at sf, 125 degC and bcs (51.97 dB), the most current at ff, 125 degC and bcs (312.6 uA), the least GBW at ss, 125 degC, wcs and 1.08 V (49.67 MHz) and the least phase margin at ff, 27 degC and bcs (63.5 deg).
 
 ## Set-up
 
@@ -310,10 +312,12 @@ Both make a virtual environment in `build/venv` and install the Python packages 
 
 ## CI time
 
-We timed `bash .ci/run` with an empty HOME on a clean clone on this 8-core machine, with the tables built from source and every corner of the configuration. At aaba210, which brought in the finished layout, it ended with `SIGNOFF PASS`, the report without a miss at tt and the layout's offset within its limit, and that is the CI run of the section Results. At d75b3a6, which added our own layout rules, it passed again with the same figures of signoff and the rules' figures of the section Layout rules. At 92b6716, which added the datasheet and its short run in `make test`, it passed again with the same figures, while the crossing study ran beside it with 3 jobs, so its wall time reads high. Held to two cores with `taskset -c 0,1` it passed in 720 s, for its first 7 minutes beside the same study. At d894dd5, which added the eighth fault, it passed on eight cores and held to two, with nothing else running. The earlier figures held to two cores are from commit d1bb4bb, before the finished layout.
+We timed `bash .ci/run` with an empty HOME on a clean clone on this 8-core machine, with the tables built from source and every corner of the configuration. At 61571d6, which brought in the crossing study's three corners and the wider source units, it ended with `SIGNOFF PASS`, the report without a miss at tt and the layout's offset within its limit, and that is the CI run of the section Results. Held to two cores with `taskset -c 0,1` it passed in 37.5 minutes, under the budget of 45, while `make datasheet` ran on the other six cores. On eight cores the tables took 2.9 minutes, pytest 3.4 minutes, signoff 7.2 minutes and CACE's short run with the report 1.7 minutes. BASELINE
 
 | commit | cores | wall time | CPU time |
 |---|---|---|---|
+| 61571d6 | 8 | 974 s | 71.7 minutes |
+| 61571d6 | 2 | 2247 s | 67.7 minutes |
 | d894dd5 | 8 | 362 s | 23.4 minutes |
 | d894dd5 | 2 | 734 s | 21.2 minutes |
 | 92b6716 | 8 | 405 s | 22.3 minutes |
@@ -323,4 +327,4 @@ We timed `bash .ci/run` with an empty HOME on a clean clone on this 8-core machi
 | d1bb4bb | 8 | 255 s | 21.1 minutes |
 | d1bb4bb | 2 | 526 s | 16.1 minutes |
 
-The search and the measuring loop run outside CI (DR17). The budget is 45 minutes on two cores.
+The rows before 61571d6 come from the runs of earlier releases, each on the commit it names. The search, the measuring loop and the crossing study run outside CI (DR17). The budget is 45 minutes on two cores.

@@ -159,7 +159,7 @@ Three crossings became corners of our own in `signoff/miller_ota.toml`, so CI ho
 | ss_hot_rbcs_1v08 | ss_125_rbcs_cwcs_1v08 | it missed the GBW before the mend |
 | ss_room_rlow | ss_27_rbcs_cbcs_1v20 | the least step gain at 1.2 V, 44.62 dB against 44.83 dB at ss_hot_rlow |
 
-The worst crossing of each other binding row at 1.2 V already had a corner: sf_hot_rlow for the dc gain, ff_room_rlow for the phase margin and ff_hot for the supply current. The model's grid has both corners at 1.08 V as points, and a point's name gives split passives as resistors/capacitors, as in ss 125 bcs/wcs 1.08V. So `naspole report` compares its predictions there as at every other corner.
+The worst crossing of each other binding row already had a corner: sf_hot_rlow for the dc gain, ff_room_rlow for the phase margin and ff_hot for the supply current. The model's grid has both corners at 1.08 V as points, and a point's name gives split passives as resistors/capacitors, as in ss 125 bcs/wcs 1.08V. So `naspole report` compares its predictions there as at every other corner.
 
 At both corners of 1.08 V the step gain misses. The row step_gain holds at the twelve corners of 1.2 V, and the stretch row step_gain_low_supply takes the same figure at the two corners of 1.08 V, so CI measures and prints it there. Every binding row of the OTA is met, the locked list of open items admits none of them, and DR14 holds the binding rows at the 0.3 V common mode at 1.08 V, which both corners meet. `signoff/pending` lists the stretch row's miss as naspole:crossings:step_gain_low_supply, out of reach after the three attempts of `doc/step_gain_low_supply/`. The other crossings where step_gain misses are no corner, and `signoff/pending` lists them as naspole:crossings:step_gain. The stretch rows' misses at 1.08 V stand there as naspole:crossings:slew and naspole:crossings:settling. Slew misses only on the rising edge at -40 degC with wcs passives, where the slewing tail leaves M5 little drain voltage, and the sizing holds slew at 1.2 V only.
 
@@ -174,11 +174,11 @@ The follower keeps 40 dB of loop gain while M5 stays in saturation, so the windo
 | 8 um units | 39.06 dB, top 0.587 V | 38.20 dB, top 0.572 V | 36.84 dB, top 0.555 V | 37.28 dB, top 0.567 V | 65.32 MHz | 61.92 deg |
 | pair twice as wide | 42.88 dB, top 0.641 V | 42.11 dB, top 0.633 V | 39.97 dB, top 0.600 V | 39.80 dB, top 0.598 V | 57.17 MHz | 48.79 deg |
 
-Three attempts are recorded in `doc/step_gain_low_supply/`. Wider source units raise the current with RB unchanged, and the VSG of M1 grows more than the saturation voltage of M5 falls. A pair twice as wide lifts the window's top by 25 to 48 mV and holds the step gain at ss and 125 degC, but the phase margin falls to 48.79 deg, past the row's 55 deg. Even that pair misses at ss and 27 or -40 degC. A larger Cc would give back the phase margin, but the slew at ss_cold has only 0.8 V/us to spare. DR14 holds the binding rows at the 0.3 V common mode at 1.08 V, which both corners of 1.08 V meet, so the signal path is not resized for the step's top.
+For the committed sizes at ss_hot_1v08 the script's 39.69 dB and 50.30 MHz on the schematic stand beside signoff's 39.63 dB and 51.00 MHz on the extracted netlist. Three attempts are recorded in `doc/step_gain_low_supply/`. Wider source units raise the current with RB unchanged, and the VSG of M1 grows more than the saturation voltage of M5 falls. A pair twice as wide lifts the window's top by 25 to 48 mV and holds the step gain at ss and 125 degC, but the phase margin falls to 48.79 deg, past the row's 55 deg. Even that pair misses at ss and 27 or -40 degC. A larger Cc would give back the phase margin, but the slew at ss_cold has only 0.8 V/us to spare. DR14 holds the binding rows at the 0.3 V common mode at 1.08 V, which both corners of 1.08 V meet, so the signal path is not resized for the step's top.
 
 ## The run
 
-`make crossings` at commit cace935 ran `build/venv/bin/python -m naspole.cli crossings --jobs 8` on this 8-core machine with the views already built and nothing else running. It calls signoff once with every crossing.
+`make crossings` at commit cace935 ran `build/venv/bin/python -m naspole.cli crossings --jobs 8` on this 8-core machine with the views already built. It calls signoff once with every crossing.
 
     signoff sim build/crossings/miller_ota.toml op loop tran --corner NAMES -j 8 --out build/crossings/run
 

@@ -20,59 +20,60 @@ signoff judges each row on the netlist extracted with wire resistance at the cor
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| open-loop DC gain from the loop probe in unity feedback | at least 50 | 52.626 | dB | sf_hot_rlow | 52.626 | 57.725 | met |
-| unity-gain frequency of the loop gain with 2 pF | at least 40 | 49.563 | MHz | ss_hot | 49.563 | 112.31 | met |
-| phase margin of the loop gain with 2 pF | at least 55 | 60.148 | deg | ff_cold | 60.148 | 77.504 | met |
-| total current from vdd, bias cell included | at most 400 | 249.89 | uA | ff_hot | 138.8 | 249.89 | met |
-| input offset, sigma of 40 fixed-seed mismatch samples | at most 2.5 | 1.5316 | mV | tt temp=-40, sigma of 40 samples | 1.4443 | 1.5316 | met |
-| input offset without mismatch, which the offset condition sets | at least -0.5, at most 0.5 | 0.18559 | mV | ss_hot_rlow | 0.031725 | 0.18559 | met |
-| from the start of a 1 us supply ramp until the supply current stays within 10 percent of its value at 20 us | at most 5 | 0.99383 | us | tt | 0.93022 | 0.99383 | met |
-| supply current 20 us after the supply ramp, which a bias cell that never started can't reach | at least 50 | 138.8 | uA | ss_cold | 138.8 | 249.89 | met |
-| bounding box of the layout, guard rings included | at most 6000 | 4302.3 | um2 | the bounding box of miller_ota | 4302.3 | 4302.3 | met |
-| follower step of 0.3 V, each edge | at least 20 | 21.55 | V/us | ss_cold | 21.55 | 60.247 | met (stretch) |
-| follower step of 0.3 V, to 0.1 percent | at most 50 | 37.511 | ns | ss_cold | 19.005 | 37.511 | met (stretch) |
-| supply rejection at 1 MHz in unity feedback | at least 30 | 47.494 | dB | ss_hot | 47.494 | 72.164 | met (stretch) |
-| common-mode rejection at 1 kHz | at least 60 | 67.357 | dB | fs_hot | 67.357 | 102.51 | met (stretch) |
-| input-referred noise density at 1 MHz | at most 30 | 17.256 | nV/rtHz | ss_hot | 10.964 | 17.256 | met (stretch) |
-| supply current 20 us after the bias cell is let go from its zero-current state at full supply | at least 50 | 138.8 | uA | ss_cold | 138.8 | 249.89 | met |
-| supply current at the end of a 10 ms supply ramp | at least 50 | 138.8 | uA | ss_cold | 138.8 | 249.89 | met |
-| supply current after a dip of the supply to vdip and a 1 ms recovery | at least 50 | 138.8 | uA | ss_cold vdip=0.2 | 138.8 | 249.89 | met |
-| least loop gain of the follower over the step of the tran bench, 0.3 to 0.6 V, from the slope of a DC sweep | at least 40 | 45.366 | dB | ss_hot_rlow | 45.366 | 52.93 | met |
+| open-loop DC gain from the loop probe in unity feedback | at least 50 | 51.835 | dB | sf_hot_rlow | 51.835 | 57.739 | met |
+| unity-gain frequency of the loop gain with 2 pF | at least 40 | 51.004 | MHz | ss_hot_1v08 | 51.004 | 109.23 | met |
+| phase margin of the loop gain with 2 pF | at least 55 | 59.721 | deg | ff_room_rlow | 59.721 | 77.386 | met |
+| total current from vdd, bias cell included | at most 400 | 313.48 | uA | ff_hot | 131.56 | 313.48 | met |
+| input offset, sigma of 40 fixed-seed mismatch samples | at most 2.5 | 1.4896 | mV | tt temp=-40, sigma of 40 samples | 1.3609 | 1.4896 | met |
+| input offset without mismatch, which the offset condition sets | at least -0.5, at most 0.5 | 0.22262 | mV | ss_hot_rlow | 0.057554 | 0.22262 | met |
+| from the start of a 1 us supply ramp until the supply current stays within 10 percent of its value at 20 us | at most 5 | 1.1634 | us | ff_hot | 0.97631 | 1.1634 | met |
+| supply current 20 us after the supply ramp, which a bias cell that never started can't reach | at least 50 | 131.56 | uA | ss_cold | 131.56 | 313.48 | met |
+| bounding box of the layout, guard rings included | at most 6000 | 4477.4 | um2 | the bounding box of miller_ota | 4477.4 | 4477.4 | met |
+| follower step of 0.3 V, each edge | at least 20 | 20.562 | V/us | ss_cold | 20.562 | 70.427 | met (stretch) |
+| follower step of 0.3 V, to 0.1 percent | at most 50 | 57.624 | ns | ss_hot_rbcs_1v08 | 18.371 | 57.624 | missed (stretch) |
+| supply rejection at 1 MHz in unity feedback | at least 30 | 47.171 | dB | ss_hot_rbcs_1v08 | 47.171 | 73.056 | met (stretch) |
+| common-mode rejection at 1 kHz | at least 60 | 66.031 | dB | ss_hot_rbcs_1v08 | 66.031 | 98.649 | met (stretch) |
+| input-referred noise density at 1 MHz | at most 30 | 17.142 | nV/rtHz | ss_hot_1v08 | 11.095 | 17.142 | met (stretch) |
+| supply current 20 us after the bias cell is let go from its zero-current state at full supply | at least 50 | 131.56 | uA | ss_cold | 131.56 | 313.48 | met |
+| supply current at the end of a 10 ms supply ramp | at least 50 | 131.56 | uA | ss_cold | 131.56 | 313.48 | met |
+| supply current after a dip of the supply to vdip and a 1 ms recovery | at least 50 | 131.56 | uA | ss_cold vdip=0.2 | 131.56 | 313.48 | met |
+| least loop gain of the follower over the step of the tran bench, 0.3 to 0.6 V, from the slope of a DC sweep | at least 40 | 44.616 | dB | ss_room_rlow | 44.616 | 57.414 | met |
+| step_gain at the corners of 1.08 V, where the step's top lies above the follower's 40 dB window | at least 40 | 39.062 | dB | ss_hot_rbcs_1v08 | 39.062 | 39.63 | missed (stretch) |
 
 ## Characterisation grid
 
-CACE runs the project's own benches at the five process corners, -40, 27 and 125 degC and 1.08, 1.2 and 1.32 V, on the schematic and on the extracted netlist. The table gives the least and greatest value of each figure with the place where it falls. The specification's rows hold at signoff's corners, all at 1.2 V. Where a figure of the grid lies past a limit at 1.08 V, signoff/pending lists it under naspole:corner:low_supply until the crossing study closes it.
+CACE runs the project's own benches at the five process corners, -40, 27 and 125 degC and 1.08, 1.2 and 1.32 V, on the schematic and on the extracted netlist. The table gives the least and greatest value of each figure with the place where it falls. The specification's rows hold at signoff's corners, two of them at 1.08 V. Where a figure of the grid lies past a limit at 1.08 V, signoff/pending lists it under naspole:crossings (doc/crossings.md).
 
 | parameter | limit | unit | least on the schematic | greatest on the schematic | least on the extracted | greatest on the extracted |
 |---|---|---|---|---|---|---|
-| Supply current | at most 400 | uA | 151.4 (fs -40 degC 1.08 V) | 277.9 (ff 125 degC 1.32 V) | 151.3 (fs -40 degC 1.08 V) | 277.4 (ff 125 degC 1.32 V) |
+| Supply current | at most 400 | uA | 144.8 (fs -40 degC 1.08 V) | 324.5 (ff 125 degC 1.32 V) | 144.8 (fs -40 degC 1.08 V) | 324.1 (ff 125 degC 1.32 V) |
 | Output voltage | none | V | 0.3 (tt -40 degC 1.08 V) | 0.3 (tt -40 degC 1.08 V) | 0.3 (tt -40 degC 1.08 V) | 0.3 (tt -40 degC 1.08 V) |
-| DC gain | at least 50 | dB | 52.56 (sf 125 degC 1.32 V) | 57.73 (fs -40 degC 1.08 V) | 52.36 (sf 125 degC 1.32 V) | 57.68 (fs -40 degC 1.08 V) |
-| Unity-gain frequency | at least 40 | MHz | 39.82 (ss 125 degC 1.08 V) | 105.3 (sf 27 degC 1.32 V) | 39.82 (ss 125 degC 1.08 V) | 106.9 (ff 27 degC 1.32 V) |
-| Phase margin | at least 55 | deg | 65.28 (ff 27 degC 1.32 V) | 76.38 (ss 27 degC 1.08 V) | 61.19 (ff 27 degC 1.32 V) | 74.74 (ss 27 degC 1.08 V) |
-| Second pole | none | MHz | 114.5 (ss 125 degC 1.08 V) | 147.8 (sf -40 degC 1.32 V) | 106.8 (ss 125 degC 1.08 V) | 137.6 (sf -40 degC 1.32 V) |
+| DC gain | at least 50 | dB | 51.92 (sf 125 degC 1.32 V) | 57.74 (fs -40 degC 1.32 V) | 51.61 (sf 125 degC 1.32 V) | 57.69 (fs -40 degC 1.32 V) |
+| Unity-gain frequency | at least 40 | MHz | 53.26 (ss 125 degC 1.08 V) | 99.72 (ff 125 degC 1.32 V) | 53.68 (ss 125 degC 1.08 V) | 100.5 (ff 125 degC 1.32 V) |
+| Phase margin | at least 55 | deg | 63.45 (ff 125 degC 1.32 V) | 74.35 (ss -40 degC 1.08 V) | 60.07 (ff 125 degC 1.32 V) | 72.41 (ss 125 degC 1.08 V) |
+| Second pole | none | MHz | 122.9 (ss 125 degC 1.08 V) | 145.3 (sf -40 degC 1.32 V) | 116 (fs 125 degC 1.08 V) | 135.5 (sf -40 degC 1.32 V) |
 | Second pole is a complex pair | none |  | 1 (tt -40 degC 1.08 V) | 1 (tt -40 degC 1.08 V) | 1 (tt -40 degC 1.08 V) | 1 (tt -40 degC 1.08 V) |
-| Damping of the pair | none |  | 0.761 (ff 27 degC 1.32 V) | 0.947 (ss 125 degC 1.08 V) | 0.745 (ff 27 degC 1.32 V) | 0.926 (ss 125 degC 1.08 V) |
-| Zero | none | MHz | -73.31 (ss 125 degC 1.08 V) | -62.7 (ff 27 degC 1.32 V) | -63.28 (fs 125 degC 1.2 V) | -59.19 (ff 27 degC 1.32 V) |
-| Phase of the zero at the unity-gain frequency | none | deg | 28.51 (ss 125 degC 1.08 V) | 59.21 (ff 27 degC 1.32 V) | 41.38 (fs 125 degC 1.2 V) | 61.02 (ff 27 degC 1.32 V) |
-| Least loop gain over the step | at least 40 | dB | 38.94 (ss 27 degC 1.08 V) | 57.88 (fs -40 degC 1.32 V) | 38.92 (ss 27 degC 1.08 V) | 57.83 (fs -40 degC 1.32 V) |
-| Slew rate, rising | at least 20 | V/us | 19.95 (ss -40 degC 1.08 V) | 42.07 (ff 125 degC 1.32 V) | 19.56 (ss -40 degC 1.08 V) | 41.78 (ff 125 degC 1.32 V) |
-| Slew rate, falling | at least 20 | V/us | 27.14 (ss 125 degC 1.08 V) | 56.65 (ff 125 degC 1.32 V) | 27.01 (ss 125 degC 1.08 V) | 57.69 (ff 125 degC 1.32 V) |
-| Settling to 0.1 percent, rising | at most 50 | ns | 22.47 (sf 125 degC 1.2 V) | 62.8 (ss 125 degC 1.08 V) | 23.57 (sf 125 degC 1.2 V) | 64.95 (ss 125 degC 1.08 V) |
-| Settling to 0.1 percent, falling | at most 50 | ns | 24.49 (ff 125 degC 1.2 V) | 39.28 (ss 125 degC 1.08 V) | 25.18 (ff 125 degC 1.2 V) | 40.34 (ss 125 degC 1.08 V) |
-| Static error at 0.6 V | none | mV | -0.2173 (ff -40 degC 1.32 V) | 1.415 (ss 27 degC 1.08 V) | -0.2212 (ff -40 degC 1.32 V) | 1.428 (ss 27 degC 1.08 V) |
-| Static error at 0.3 V | none | mV | -0.0067 (ff 125 degC 1.08 V) | 0.209 (ss 27 degC 1.08 V) | -0.0079 (ff 125 degC 1.08 V) | 0.2084 (ss 27 degC 1.08 V) |
-| Kick of pbias, rising edge | none | mV | 4.827 (ff -40 degC 1.32 V) | 19.24 (ss -40 degC 1.08 V) | 5.432 (ff -40 degC 1.32 V) | 19.31 (ss -40 degC 1.08 V) |
-| Kick of pbias, falling edge | none | mV | 4.708 (ff -40 degC 1.32 V) | 21.21 (ss -40 degC 1.08 V) | 5.309 (ff -40 degC 1.32 V) | 21.1 (ss -40 degC 1.08 V) |
-| Supply rejection at 1 MHz | at least 30 | dB | 45.92 (ss 125 degC 1.08 V) | 72.93 (ff -40 degC 1.32 V) | 45.75 (ss 125 degC 1.08 V) | 72.5 (ff -40 degC 1.32 V) |
-| Supply rejection at 10 Hz | none | dB | 67.93 (ss -40 degC 1.08 V) | 105.9 (fs 125 degC 1.08 V) | 67.54 (ss -40 degC 1.08 V) | 104.6 (fs 125 degC 1.08 V) |
-| Common-mode rejection at 1 kHz | at least 60 | dB | 61.38 (fs 125 degC 1.08 V) | 96.56 (ss 27 degC 1.32 V) | 61.15 (fs 125 degC 1.08 V) | 99.35 (ss 27 degC 1.32 V) |
-| Differential gain at 1 kHz | none | dB | 52.56 (sf 125 degC 1.32 V) | 57.73 (fs -40 degC 1.08 V) | 52.36 (sf 125 degC 1.32 V) | 57.68 (fs -40 degC 1.08 V) |
-| Common-mode gain at 1 kHz | none | dB | -40.64 (ss 27 degC 1.32 V) | -5.802 (ss 27 degC 1.08 V) | -43.51 (ss 27 degC 1.32 V) | -5.538 (ss 27 degC 1.08 V) |
-| Input noise at 1 MHz | at most 30 | nV/rtHz | 11.3 (ff -40 degC 1.32 V) | 18.19 (ss 125 degC 1.08 V) | 11.31 (ff -40 degC 1.32 V) | 18.21 (ss 125 degC 1.08 V) |
-| Input noise at 10 kHz | none | nV/rtHz | 60.8 (ff -40 degC 1.08 V) | 88.38 (ss 125 degC 1.08 V) | 60.81 (ff -40 degC 1.08 V) | 88.39 (ss 125 degC 1.08 V) |
-| Systematic offset | at least -0.5, at most 0.5 | mV | -0.006696 (ff 125 degC 1.08 V) | 0.209 (ss 27 degC 1.08 V) | -0.007912 (ff 125 degC 1.08 V) | 0.2084 (ss 27 degC 1.08 V) |
-| Offset sigma | at most 2.5 | mV | 1.168 (125 degC) | 1.256 (-40 degC) | 1.444 (125 degC) | 1.532 (-40 degC) |
+| Damping of the pair | none |  | 0.774 (ff 27 degC 1.32 V) | 0.887 (ss 125 degC 1.08 V) | 0.757 (ff 27 degC 1.32 V) | 0.845 (fs 125 degC 1.08 V) |
+| Zero | none | MHz | -66.88 (fs 125 degC 1.08 V) | -62.53 (ff 125 degC 1.32 V) | -63.76 (ss 125 degC 1.08 V) | -59.04 (ff 125 degC 1.32 V) |
+| Phase of the zero at the unity-gain frequency | none | deg | 40.84 (fs 125 degC 1.08 V) | 57.91 (ff 125 degC 1.32 V) | 40.1 (ss 125 degC 1.08 V) | 59.56 (ff 125 degC 1.32 V) |
+| Least loop gain over the step | at least 40 | dB | 38.02 (ss 27 degC 1.08 V) | 57.9 (fs -40 degC 1.32 V) | 38 (ss 27 degC 1.08 V) | 57.86 (fs -40 degC 1.32 V) |
+| Slew rate, rising | at least 20 | V/us | 21.52 (ss -40 degC 1.08 V) | 51.54 (sf 125 degC 1.32 V) | 21.12 (ss -40 degC 1.08 V) | 51.19 (sf 125 degC 1.32 V) |
+| Slew rate, falling | at least 20 | V/us | 30.17 (ff -40 degC 1.08 V) | 72.76 (ff 125 degC 1.32 V) | 30.52 (ff -40 degC 1.08 V) | 74.29 (ff 125 degC 1.32 V) |
+| Settling to 0.1 percent, rising | at most 50 | ns | 21.44 (sf 125 degC 1.32 V) | 38.8 (ss -40 degC 1.08 V) | 21.82 (sf 125 degC 1.32 V) | 39.9 (ss -40 degC 1.08 V) |
+| Settling to 0.1 percent, falling | at most 50 | ns | 23.93 (tt 125 degC 1.08 V) | 27.69 (ff -40 degC 1.2 V) | 24.61 (tt 125 degC 1.08 V) | 28.41 (ff -40 degC 1.2 V) |
+| Static error at 0.6 V | none | mV | -0.292 (ff 125 degC 1.32 V) | 1.33 (ss 27 degC 1.08 V) | -0.2956 (ff 125 degC 1.32 V) | 1.348 (ss 27 degC 1.08 V) |
+| Static error at 0.3 V | none | mV | 0.0264 (ff 125 degC 1.08 V) | 0.2261 (ss 125 degC 1.32 V) | 0.0246 (ff 125 degC 1.08 V) | 0.2252 (ss 125 degC 1.32 V) |
+| Kick of pbias, rising edge | none | mV | 4.541 (ff -40 degC 1.32 V) | 16.64 (ss 27 degC 1.08 V) | 4.97 (ff -40 degC 1.32 V) | 16.79 (ss 27 degC 1.08 V) |
+| Kick of pbias, falling edge | none | mV | 4.392 (ff -40 degC 1.32 V) | 18.16 (ss 27 degC 1.08 V) | 4.817 (ff -40 degC 1.32 V) | 18.35 (ss 27 degC 1.08 V) |
+| Supply rejection at 1 MHz | at least 30 | dB | 48.27 (ss 125 degC 1.08 V) | 73.44 (ff -40 degC 1.32 V) | 48.09 (ss 125 degC 1.08 V) | 72.82 (ff -40 degC 1.32 V) |
+| Supply rejection at 10 Hz | none | dB | 71.92 (sf 125 degC 1.2 V) | 102.3 (ff 27 degC 1.32 V) | 71.82 (sf 125 degC 1.2 V) | 100.8 (ff 27 degC 1.32 V) |
+| Common-mode rejection at 1 kHz | at least 60 | dB | 66.25 (sf 125 degC 1.32 V) | 117.9 (ss 27 degC 1.2 V) | 65.9 (sf 125 degC 1.32 V) | 106.3 (ss 27 degC 1.2 V) |
+| Differential gain at 1 kHz | none | dB | 51.92 (sf 125 degC 1.32 V) | 57.74 (fs -40 degC 1.32 V) | 51.61 (sf 125 degC 1.32 V) | 57.69 (fs -40 degC 1.32 V) |
+| Common-mode gain at 1 kHz | none | dB | -61.94 (ss 27 degC 1.2 V) | -12.89 (fs 125 degC 1.08 V) | -50.46 (ss 27 degC 1.2 V) | -12.72 (fs 125 degC 1.08 V) |
+| Input noise at 1 MHz | at most 30 | nV/rtHz | 11.46 (ff -40 degC 1.32 V) | 16.84 (ss 125 degC 1.08 V) | 11.47 (ff -40 degC 1.32 V) | 16.86 (ss 125 degC 1.08 V) |
+| Input noise at 10 kHz | none | nV/rtHz | 60.8 (ff -40 degC 1.32 V) | 87.79 (ss 125 degC 1.08 V) | 60.81 (ff -40 degC 1.32 V) | 87.8 (ss 125 degC 1.08 V) |
+| Systematic offset | at least -0.5, at most 0.5 | mV | 0.02636 (ff 125 degC 1.08 V) | 0.2261 (ss 125 degC 1.32 V) | 0.02462 (ff 125 degC 1.08 V) | 0.2252 (ss 125 degC 1.32 V) |
+| Offset sigma | at most 2.5 | mV | 1.149 (125 degC) | 1.26 (-40 degC) | 1.361 (125 degC) | 1.49 (-40 degC) |
 
 ## Plots
 
@@ -90,4 +91,4 @@ All plots are of the extracted netlist.
 
 ## Runs
 
-CACE 2.13.0 made the grid in its runs RUN_2026-12-26_03-58-32 (schematic) and RUN_2026-12-26_04-00-30 (extracted) of `make datasheet`. The sign-off rows are signoff's last run before it, whose verdict was PASS.
+CACE 2.13.0 made the grid in its runs RUN_2026-12-26_08-35-49 (schematic) and RUN_2026-12-26_08-39-38 (extracted) of `make datasheet`. The sign-off rows are signoff's last run before it, whose verdict was PASS.

@@ -61,7 +61,7 @@ The candidates file comes from the search of attempt 8 below, `naspole search --
 | candidate 5 | 1.33 pF | 19.8 | 0.5, 1, 2.5 um | 51.9 MHz | 52.64 dB | 50.8 MHz | 67.5 deg | 276 uA | 23.34 V/us | 821 / 489 | 4452 um2 |
 | earlier record, predicted | 1.35 pF | 16 | 1, 1.5, 2 um | 46 MHz | 53.20 dB | 43.1 MHz | 61.3 deg | 321 uA | 13.87 V/us | 607 / 315 | 4370 um2 |
 
-The figures are predictions over all 47 grid points. Against the earlier record every candidate gives more GBW, phase margin, slew and merit at less current, and gives up about 0.5 dB of gain. The search leans to a short pair at a high gm/ID, a 1 um mirror and 2.5 um PMOS sources.
+The figures are predictions over the 47 grid points of that search, with 2 um source units. Against the earlier record every candidate gives more GBW, phase margin, slew and merit at less current, and gives up about 0.5 dB of gain. The search leans to a short pair at a high gm/ID, a 1 um mirror and 2.5 um PMOS sources.
 
 ## Measuring the candidates
 
