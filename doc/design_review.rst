@@ -44,7 +44,7 @@ Findings of the first review
      - CI over 60 minutes on two cores
      - minor
      - CI is timed on 8 cores and held to two cores
-     - the README's CI time, 974 s on 8 cores and 2247 s on two at 61571d6, with the crossing study's corners
+     - the README's CI time, 785 s on 8 cores and 1717 s on two at 8f1f57c, with the crossing study's corners
    * - DR7
      - current growth to ss_hot_rlow taken as 1.6 times tt
      - minor

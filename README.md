@@ -312,12 +312,17 @@ Both make a virtual environment in `build/venv` and install the Python packages 
 
 ## CI time
 
-We timed `bash .ci/run` with an empty HOME on a clean clone on this 8-core machine, with the tables built from source and every corner of the configuration. At 61571d6, which brought in the crossing study's three corners and the wider source units, it ended with `SIGNOFF PASS`, the report without a miss at tt and the layout's offset within its limit, and that is the CI run of the section Results. Held to two cores with `taskset -c 0,1` it passed in 37.5 minutes, under the budget of 45, while `make datasheet` ran on the other six cores. On eight cores the tables took 2.9 minutes, pytest 3.4 minutes, signoff 7.2 minutes and CACE's short run with the report 1.7 minutes. BASELINE
+We timed `bash .ci/run` with an empty HOME on a clean clone on this 8-core machine, with the tables built from source and every corner of the configuration. The CI run of the section Results is the one at 61571d6, which brought in the crossing study's three corners and the wider source units and ended with `SIGNOFF PASS`, the report without a miss at tt and the layout's offset within its limit. There the tables hung on `naspole/size.py`, which the offset_mirror fault patches, so that fault's copy swept them again. At 8f1f57c, which took that prerequisite back out and changed nothing else that CI runs, it passed again on eight cores and held to two with `taskset -c 0,1`. On eight cores the install took 1.0 minute, the tables 2.8, pytest 3.4, the layout and signoff 4.5, and CACE's short run with the report 1.4. The two-core run at 61571d6 shared the machine with `make datasheet` on the other six cores.
+
+The commit before the crossing study's work, 3d21c3d, passed in 747 s and 49.0 CPU-minutes on eight cores on the same machine on the same day. The runs of earlier releases below were faster on their own day, 362 s at d894dd5, and 3d21c3d's tables alone took 2.2 minutes here against the 41 s that the section Device tables gives for 9482e4e, so the machine is slower today and the earlier rows do not compare with the new ones.
 
 | commit | cores | wall time | CPU time |
 |---|---|---|---|
+| 8f1f57c | 8 | 785 s | 52.0 minutes |
+| 8f1f57c | 2 | 1717 s | 50.5 minutes |
 | 61571d6 | 8 | 974 s | 71.7 minutes |
 | 61571d6 | 2 | 2247 s | 67.7 minutes |
+| 3d21c3d | 8 | 747 s | 49.0 minutes |
 | d894dd5 | 8 | 362 s | 23.4 minutes |
 | d894dd5 | 2 | 734 s | 21.2 minutes |
 | 92b6716 | 8 | 405 s | 22.3 minutes |
@@ -327,4 +332,4 @@ We timed `bash .ci/run` with an empty HOME on a clean clone on this 8-core machi
 | d1bb4bb | 8 | 255 s | 21.1 minutes |
 | d1bb4bb | 2 | 526 s | 16.1 minutes |
 
-The rows before 61571d6 come from the runs of earlier releases, each on the commit it names. The search, the measuring loop and the crossing study run outside CI (DR17). The budget is 45 minutes on two cores.
+The search, the measuring loop and the crossing study run outside CI (DR17). The budget is 45 minutes on two cores.
