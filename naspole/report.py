@@ -12,13 +12,12 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from naspole.devices.tables import Point
 from naspole.ngspice import BenchError, figures as printed
 
 MISS = 0.25
 GOAL = 0.10
 TYPICAL = "tt 27 typ"
-# The core's supply. The record's few grid points at another supply carry it in their names.
-GRID_VDD = 1.2
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 SIGMA_PLACE = re.compile(r"^(\w+) temp=(-?\d+), sigma of \d+ samples$")
 PENDING_KEY = "naspole:report:"
@@ -174,9 +173,7 @@ def grid_point(corner: Corner, temp: float | None = None) -> str | None:
     temp = corner.temp if temp is None else temp
     if temp != int(temp):
         return None
-    supply = "" if corner.vdd == GRID_VDD else f" {corner.vdd:g}V"
-    passives = corner.res if corner.res == corner.cap else f"{corner.res}/{corner.cap}"
-    return f"{corner.process} {int(temp)} {passives}{supply}"
+    return Point(corner.process, int(temp), corner.res, corner.vdd, corner.cap).name
 
 
 def read_predictions(path: Path) -> dict[str, dict[str, float]]:

@@ -58,8 +58,8 @@ LEAST_GBW = (Point("fs", -40, "wcs"), Point("ss", -40, "wcs"), Point("ss", 125, 
 
 # The structure that every candidate shares. The PMOS sources and the bias mirror are units of one
 # device, so every mirror ratio is an exact count, and M6 shares the finger of M3 and M4. The unit is
-# 4 um wide, which keeps the VSG of M14 low enough that M12 holds the bias current at 1.08 V at ss
-# and 125 degC (doc/crossings.md).
+# 4 um wide, which lowers the VSG of M14 so that M12 keeps enough drain voltage for the GBW to hold
+# at 1.08 V, ss and 125 degC (doc/crossings.md).
 PAIR_FINGER = 8.75
 UNIT_FINGER = 4.0
 MIRROR_FINGER = 4.5
