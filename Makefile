@@ -10,6 +10,8 @@ NETLIST := build/netlist/miller_ota.spice
 BENCHES := $(patsubst xschem/tb_%.sch,build/benches/%.spice,$(wildcard xschem/tb_*.sch))
 GDS := build/gds/miller_ota.gds
 TABLES := build/tables/.built
+OSDI := build/veriloga/miller_ota.osdi
+EXTRACTED := build/extracted/miller_ota.spice
 
 .PHONY: all test size search measure stamp views rules pytest tables predict signoff report datasheet datasheet-tt crossings clean
 .DELETE_ON_ERROR:
@@ -77,8 +79,16 @@ measure: $(TABLES)
 predict: $(TABLES)
 	$(PY) -m naspole.cli predict
 
-# The predictions' tests read the built tables.
-pytest: $(INSTALLED) $(NETLIST) $(BENCHES) $(TABLES)
+# The Verilog-A model, compiled for ngspice, and the RC-extracted netlist that its test runs beside it.
+$(OSDI): veriloga/miller_ota.va
+	mkdir -p $(@D)
+	openvaf veriloga/miller_ota.va -o $@
+
+$(EXTRACTED): $(GDS) $(NETLIST) signoff/miller_ota.toml
+	signoff extract signoff/miller_ota.toml miller_ota
+
+# The tests read the built tables, the model's OSDI and the extracted netlist.
+pytest: $(INSTALLED) $(NETLIST) $(BENCHES) $(TABLES) $(OSDI) $(EXTRACTED)
 	$(PY) -m pytest -q
 
 # The tests read the committed schematics, so `make test` never stamps first. The report then

@@ -67,6 +67,10 @@ The full grid is 555 simulations on each netlist. The committed document comes f
 
 `make test` runs a short form of the datasheet, every parameter once at tt, 27 degC and 1.2 V on the netlist of signoff's run, and `naspole cace-compare` then fails where a CACE figure parts from signoff's figure of the same bench by more than 1 percent.
 
+## Hand-over views
+
+The block is handed over as four views. The xschem symbol `xschem/miller_ota.sym` places it in a schematic. The LEF abstract `build/lef/miller_ota.lef`, which `layout/lef.py` writes from the GDS, places and routes it, and signoff's lef check judges it in CI. The Verilog-A model `veriloga/miller_ota.va`, with a model card for each corner in `veriloga/miller_ota.models.spice`, serves system simulation. `veriloga/generate.py` writes both from the sizing record and the CI run at 61571d6, OpenVAF compiles the module to `build/veriloga/miller_ota.osdi`, and `tests/test_views.py` runs it beside the extracted netlist at tt and ss_hot within the bounds of `doc/views.md`. The datasheet is the one of the section Datasheet. `tests/test_pins.py` holds the pins of the symbol, the schematic, its netlist, the LEF and the configuration in one order. `doc/views.md` describes each view, how it is made and what checks it.
+
 ## Crossing study
 
 `make crossings` runs the op, loop and tran benches outside CI at 120 crossings on the extracted netlist, every process corner at -40, 27 and 125 degC with the resistors and the capacitors each at bcs and wcs, at 1.2 V and at 1.08 V. The crossings come from `signoff/crossings.toml` through `naspole crossings`, which checks them against the specification's ranges and picks the worst crossing of each row. `doc/crossings.md` gives every crossing's figures from the run at cace935, the mend and the attempts.
@@ -125,6 +129,7 @@ Each fault is a patch in `tests/faults/` that `signoff` applies to a copy of the
 | zero_gm1 | puts Gm1 in place of Gm2 in the zero of the equation engine | the worked-example tests |
 | startup_edge_only | turns M17 into a MOS capacitor from vdd to `start` in the schematic and the layout, so the start-up branch fires only on a supply edge | startup_hold_current |
 | guard_ring_removed | leaves the tap out of the top side of the sinks ring in the layout script, which the kit's DRC passes | `make rules` (our own rule script) |
+| model_tail_from_m7 | takes the Verilog-A model's falling-edge tail current from the units of M7, and the copy writes the model again | the model's comparison with the extracted netlist (`tests/test_views.py`) |
 
 ## Equation engine
 
@@ -288,24 +293,25 @@ The phase margin here is the extracted netlist's, which the layout lowers by abo
 
 ## Set-up
 
-The project needs `signoff`, the project's sign-off command, together with ngspice, xschem, KLayout, Magic, Netgen, the IHP SG13G2 kit under `$PDK_ROOT` and Python 3.11. Only a last line of `SIGNOFF PASS` from `signoff` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+The project needs `signoff`, the project's sign-off command, together with ngspice, xschem, KLayout, Magic, Netgen, OpenVAF (`openvaf`, which compiles the Verilog-A model), the IHP SG13G2 kit under `$PDK_ROOT` and Python 3.11. Only a last line of `SIGNOFF PASS` from `signoff` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 On a fresh machine these two commands are all that is needed:
 
     make        # size, stamp, netlist, draw and sign off the OTA on the default specification, then print the report
     make test   # sweep the device tables, run the tests, sign off the OTA without stamping, check the report and run the datasheet at tt
 
-Both make a virtual environment in `build/venv` and install the Python packages of `pyproject.toml` there from the registry: sympy, numpy, matplotlib, scipy (for `naspole search`), pytest, and CACE 2.13.0 with PyYAML (for the datasheet). `make test` leaves the committed schematics alone, because a test compares them with a fresh stamp. It fails where our layout rules fail, where the report finds a miss at tt without its row in `signoff/pending`, where the layout moves the offset at tt by more than 0.1 mV, and where CACE's short run fails or parts from signoff by more than 1 percent. `.ci/run` installs the Debian packages it needs, makes a `~/.xschem` folder for xschem, calls `make test` and prints `signoff/pending`.
+Both make a virtual environment in `build/venv` and install the Python packages of `pyproject.toml` there from the registry: sympy, numpy, matplotlib, scipy (for `naspole search`), pytest, and CACE 2.13.0 with PyYAML (for the datasheet). `make test` leaves the committed schematics alone, because a test compares them with a fresh stamp. It fails where our layout rules fail, where the Verilog-A model parts from the extracted netlist past the bounds of `doc/views.md`, where the report finds a miss at tt without its row in `signoff/pending`, where the layout moves the offset at tt by more than 0.1 mV, and where CACE's short run fails or parts from signoff by more than 1 percent. `.ci/run` installs the Debian packages it needs, makes a `~/.xschem` folder for xschem, calls `make test` and prints `signoff/pending`.
 
 ## Repository
 
 | folder | contents |
 |---|---|
-| naspole/ | the Python package (equation engine, device tables and lookups, predictions, sizing, the search of the choices, stamp, the loop bench's fit, the pole-zero analysis, the report, the layout offset check, the comparison of CACE with signoff, the datasheet document, our own ngspice runs, sense check, command line) and our own layout rule script in rules/ |
+| naspole/ | the Python package (equation engine, device tables and lookups, predictions, sizing, the search of the choices, stamp, the loop bench's fit, the pole-zero analysis, the report, the layout offset check, the comparison of CACE with signoff, the datasheet document, the Verilog-A model's parameters and its comparison with the extracted netlist, our own ngspice runs, sense check, command line) and our own layout rule script in rules/ |
 | cace/ | the CACE datasheet, the writers of its templates and of its limits, the check of its runs and its scripts |
 | sizing/ | the sizes of every device |
 | xschem/ | schematics, symbols and testbenches with their netlist rules |
-| layout/ | the floorplan script, its placement helpers and its make rule |
+| layout/ | the floorplan script, its placement helpers, the LEF writer and their make rules |
+| veriloga/ | the Verilog-A model, its model cards, the figures and generator they come from, and the decks that compare it with the extracted netlist |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | doc/ | design notes and the table of the design review |
 | tests/ | tests, with our own inputs in cases/ and patches in faults/ |

@@ -1,0 +1,96 @@
+# Hand-over views
+
+The Miller OTA is handed over as four views of one block. Each stands for the signed-off layout and is checked against it or against the schematic that the layout matches.
+
+| view | file | what it is for | made by | checked by |
+|---|---|---|---|---|
+| symbol | `xschem/miller_ota.sym` | placing the block in a schematic | drawn by hand | every bench instantiates it, and the pin-order test |
+| LEF abstract | `build/lef/miller_ota.lef` | placing and routing the block | `layout/lef.py` from the GDS | signoff's lef check, and the pin-order test |
+| Verilog-A model | `veriloga/miller_ota.va` with `veriloga/miller_ota.models.spice` | system simulation | `veriloga/generate.py` from the sizing record and a CI run | the comparison with the extracted netlist below |
+| datasheet | `doc/miller_ota_datasheet.md` | the block's figures over corners | CACE and signoff (see the README) | every figure names the run that made it |
+
+## Pins
+
+All four views give the same pins in the same order, which is also the order of the schematic's pin instances, the `.subckt` line of its netlist and the `ports` of the cell in `signoff/miller_ota.toml`. `tests/test_pins.py` holds them to one another and fails on a pin that any of them lacks.
+
+| pin | direction | LEF use |
+|---|---|---|
+| vdd | inout | POWER |
+| vss | inout | GROUND |
+| inp | input | SIGNAL |
+| inn | input | SIGNAL |
+| out | output | SIGNAL |
+
+## LEF abstract
+
+LEF_SECTION
+
+## Verilog-A model
+
+### What it models
+
+The model is the OTA as a designer uses it at system level. It takes the block's pins in the same order and draws its supply current from vdd to vss.
+
+- The input pair sees the differential input plus the offset and an input-referred noise source with a white and a 1/f part.
+- The first stage is a transconductance into Cc with the resistance that sets the dc gain, so Cc and that resistance make the dominant pole. Its current is limited smoothly to the tail current, with a lower limit on a rising output, where the tail source loses drain voltage as the tail node climbs (the section Slew of the prediction model's notes).
+- The second pole is a pole pair with its natural frequency and damping, followed by the zero.
+- The output stage drives the output pin as a stiff source. It can source the current of M7 less what Cc takes on a rising edge, and sink 1 mA, more than any load of the specification asks.
+- The first stage's output is held between the rails' limits, so the output swings between `swing_low` above vss and `swing_high` below vdd and recovers from a clamp without a long wind-up.
+
+The model leaves out the supply and common-mode rejection, the start-up of the bias cell, mismatch and the input capacitance. Its poles do not move with the load. They are those of the 2 pF of the specification, on which every bench runs.
+
+### How it is made
+
+`veriloga/generate.py --run CLONE/build/signoff/miller_ota --commit HASH` reads the run logs of a CI clone's sign-off and copies the figures that the model takes into `veriloga/miller_ota.figures.toml`, with the sha256 of the sizing record. It then writes the module with the parameters of tt as its defaults, and a model card for each corner of the configuration into `veriloga/miller_ota.models.spice`. Without `--run` it writes both from the committed figures. The committed figures come from the CI run at 61571d6, the run of the README's Results, on the same sizing record. `tests/test_behaviour.py` fails where the committed model or cards differ from what the generator writes, or where the figures come from another record.
+
+| parameter | source |
+|---|---|
+| `gain_db` | the loop bench's dc gain at the corner |
+| `p1_hz`, `p2_hz` | solved so that the model's loop crosses unity at the loop bench's GBW with its phase margin |
+| `p2_damping`, `zero_hz` | the sizing record's prediction at the corner's grid point |
+| `offset_v` | the offset bench at the corner |
+| `cc` | the record's choice `compensation_pf` |
+| `rise_current` | the tran bench's rising slew at the corner times Cc |
+| `fall_current` | the op bench's supply current times the share of M5 among the record's PMOS source units (6 of 26) |
+| `source_current` | the share of M7 (18 of 26) less `rise_current` |
+| `supply_current` | the op bench's supply current |
+| `swing_low`, `swing_high` | the ends of the tran bench's 40 dB window of the follower |
+| `noise_white`, `noise_flicker` | the noise bench at 10 kHz and 1 MHz, split into a white and a 1/f part |
+
+The loop bench's own fit finds no pole pair or no zero at six of the corners, so the pair's damping and the zero come from the prediction model, which gives them at every grid point. The pair also stands for the higher poles that a single pair leaves out. At tt it lies at 108 MHz, below the loop bench's fitted pair at 132.6 MHz, because the model's loop needs their phase at the crossing.
+
+The two corners at 1.08 V get no card. Their step's top of 0.6 V lies above the follower's 40 dB window, so the run gives no upper end of the window there (doc/crossings.md).
+
+### Using it
+
+OpenVAF compiles the module: `make build/veriloga/miller_ota.osdi` runs `openvaf veriloga/miller_ota.va -o build/veriloga/miller_ota.osdi`. ngspice loads it with `osdi build/veriloga/miller_ota.osdi` in `.spiceinit` or a control section. A netlist includes the cards and names the corner's card.
+
+    .include veriloga/miller_ota.models.spice
+    N1 vdd vss inp inn out miller_ota_tt
+
+The model is a view for the user's system simulation. It stands in no signed-off block and in no bench of the specification's rows.
+
+### What checks it
+
+`tests/test_views.py` runs three decks of our own on the model and on the RC-extracted netlist that `signoff extract` writes, each in its own folder, at tt and at ss_hot (ss, 125 degC, both passives at wcs, the slowest corner at 1.2 V). The decks are those of the specification's benches with the same load of 2 pF. `veriloga/compare_loop.spice` holds the follower at 0.3 V, prints the supply current and the offset, and breaks the loop at inn with a voltage and a current injection. `veriloga/compare_step.spice` steps the follower from 0.3 to 0.6 V and back and reads each edge's slew between 20 and 80 percent and its settling into 0.1 percent of the step. `veriloga/compare_noise.spice` reads the input-referred noise. A figure past its bound in the next section fails the test, and so does a figure that either view does not print.
+
+The gain, GBW, phase margin, offset, supply current, noise and rising slew are parameters taken from the same run at the same corner, so their rows show that the model's structure and the loop fit give back what they were given. The falling slew, from the tail current over Cc, and the settling of both edges follow from the model's structure alone. The planted fault `model_tail_from_m7` takes the falling edge's tail current from the units of M7, and the comparison catches it on the falling slew in every CI run.
+
+## Bounds
+
+| figure | printed as | bound |
+|---|---|---|
+| dc gain | `gain_db` | 1 dB |
+| unity crossing of the loop | `gbw_mhz` | 10 percent |
+| phase margin | `pm_deg` | 5 deg |
+| slew of each edge | `slew_rise_vus` and `slew_fall_vus` | 15 percent |
+| supply current | `idd_ua` | 5 percent |
+| settling of each edge | `settle_rise_ns` and `settle_fall_ns` | 20 percent |
+| offset at 0.3 V | `vos_mv` | 10 percent |
+| input noise at 10 kHz and 1 MHz | `noise_10khz_nv` and `noise_1mhz_nv` | 10 percent |
+
+The bounds of the offset and the noise are ours. The offset's 10 percent is the plan's for this view, and the noise's catches a density given as a power.
+
+## Comparison
+
+COMPARISON_SECTION
