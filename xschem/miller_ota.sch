@@ -119,8 +119,8 @@ m=1
 C {beta_bias.sym} -400 -240 0 0 {name=xbias}
 C {devices/iopin.sym} -460 -300 0 1 {name=p1 lab=vdd}
 C {devices/iopin.sym} -460 100 0 1 {name=p2 lab=vss}
-C {devices/ipin.sym} -180 -120 0 0 {name=p3 lab=inn}
-C {devices/ipin.sym} 200 -120 0 1 {name=p4 lab=inp}
+C {devices/ipin.sym} 200 -120 0 1 {name=p3 lab=inp}
+C {devices/ipin.sym} -180 -120 0 0 {name=p4 lab=inn}
 C {devices/opin.sym} 980 -120 0 0 {name=p5 lab=out}
 C {devices/lab_pin.sym} 20 -180 0 0 {name=l1 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} -20 -60 0 1 {name=l2 sig_type=std_logic lab=mirror}
