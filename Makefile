@@ -34,7 +34,7 @@ include xschem/benches.mk
 include layout/layout.mk
 include cace/cace.mk
 
-views: $(NETLIST) $(BENCHES) $(GDS)
+views: $(NETLIST) $(BENCHES) $(GDS) $(LEF)
 
 signoff: views rules
 	signoff run signoff/miller_ota.toml
@@ -78,7 +78,7 @@ predict: $(TABLES)
 	$(PY) -m naspole.cli predict
 
 # The predictions' tests read the built tables.
-pytest: $(INSTALLED) $(NETLIST) $(BENCHES) $(TABLES)
+pytest: $(INSTALLED) $(NETLIST) $(BENCHES) $(LEF) $(TABLES)
 	$(PY) -m pytest -q
 
 # The tests read the committed schematics, so `make test` never stamps first. The report then
