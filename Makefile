@@ -36,7 +36,7 @@ include xschem/benches.mk
 include layout/layout.mk
 include cace/cace.mk
 
-views: $(NETLIST) $(BENCHES) $(GDS)
+views: $(NETLIST) $(BENCHES) $(GDS) $(LEF)
 
 signoff: views rules
 	signoff run signoff/miller_ota.toml
@@ -87,8 +87,8 @@ $(OSDI): veriloga/miller_ota.va
 $(EXTRACTED): $(GDS) $(NETLIST) signoff/miller_ota.toml
 	signoff extract signoff/miller_ota.toml miller_ota
 
-# The tests read the built tables, the model's OSDI and the extracted netlist.
-pytest: $(INSTALLED) $(NETLIST) $(BENCHES) $(TABLES) $(OSDI) $(EXTRACTED)
+# The tests read the built tables, the LEF, the model's OSDI and the extracted netlist.
+pytest: $(INSTALLED) $(NETLIST) $(BENCHES) $(LEF) $(TABLES) $(OSDI) $(EXTRACTED)
 	$(PY) -m pytest -q
 
 # The tests read the committed schematics, so `make test` never stamps first. The report then
