@@ -23,7 +23,21 @@ All four views give the same pins in the same order, which is also the order of 
 
 ## LEF abstract
 
-LEF_SECTION
+`layout/lef.py` reads the drawn GDS in KLayout and writes `build/lef/miller_ota.lef`, and `make views` runs it after the layout script. The abstract is MACRO miller_ota of CLASS BLOCK with its origin at the lower left corner of the cell's bounding box, where the layout script puts it, and a SIZE equal to that box, 87.56 by 51.135 um.
+
+Each pin is the whole merged shape of metal under its text label in the top cell, written as rectangles on the label's layer. The pins come in the symbol's order with the symbol's directions. The vdd pin is the Metal1 of the PMOS sources' tap ring with the source straps joined to it, and the vss pin the Metal1 of the sinks' tap ring. The rest of the supply nets' metal and every other piece of metal from Metal1 to TopMetal2 is obstruction on its own layer. The pins of the kit's PCells inside the subcells are not read.
+
+| pin | layer | DIRECTION | USE |
+|---|---|---|---|
+| vdd | Metal1 | INOUT | POWER |
+| vss | Metal1 | INOUT | GROUND |
+| inp | Metal2 | INPUT | SIGNAL |
+| inn | Metal2 | INPUT | SIGNAL |
+| out | Metal2 | OUTPUT | SIGNAL |
+
+The script writes no file where a pin of the symbol has no label or a label has no metal under it, where a label names no pin of the symbol, where two labels of one name sit on different shapes, or where two pins share a shape.
+
+signoff's lef check judges the abstract against the GDS in every CI run. It holds the size, each pin on its own net's metal and all metal under a PIN or an obstruction. It does not judge the order of the pins, which the pin-order test holds, together with the directions and uses against the symbol.
 
 ## Verilog-A model
 
@@ -72,7 +86,7 @@ The model is a view for the user's system simulation. It stands in no signed-off
 
 ### What checks it
 
-`tests/test_views.py` runs three decks of our own on the model and on the RC-extracted netlist that `signoff extract` writes, each in its own folder, at tt and at ss_hot (ss, 125 degC, both passives at wcs, the slowest corner at 1.2 V). The decks are those of the specification's benches with the same load of 2 pF. `veriloga/compare_loop.spice` holds the follower at 0.3 V, prints the supply current and the offset, and breaks the loop at inn with a voltage and a current injection. `veriloga/compare_step.spice` steps the follower from 0.3 to 0.6 V and back and reads each edge's slew between 20 and 80 percent and its settling into 0.1 percent of the step. `veriloga/compare_noise.spice` reads the input-referred noise. A figure past its bound in the next section fails the test, and so does a figure that either view does not print.
+`tests/test_views.py` runs three decks of our own on the model and on the RC-extracted netlist that `signoff extract` writes, each in its own folder, at tt and at ss_hot (ss, 125 degC, both passives at wcs, the slowest corner at 1.2 V). The decks take their measures from the specification's op, offset, loop, tran and noise benches, with the same load of 2 pF. `veriloga/compare_loop.spice` holds the follower at 0.3 V, prints the supply current and the offset, and breaks the loop at inn with a voltage and a current injection. `veriloga/compare_step.spice` steps the follower from 0.3 to 0.6 V and back and reads each edge's slew between 20 and 80 percent and its settling into 0.1 percent of the step. `veriloga/compare_noise.spice` reads the input-referred noise. A figure past its bound in the next section fails the test, and so does a figure that either view does not print.
 
 The gain, GBW, phase margin, offset, supply current, noise and rising slew are parameters taken from the same run at the same corner, so their rows show that the model's structure and the loop fit give back what they were given. The falling slew, from the tail current over Cc, and the settling of both edges follow from the model's structure alone. The planted fault `model_tail_from_m7` takes the falling edge's tail current from the units of M7, and the comparison catches it on the falling slew in every CI run.
 
