@@ -107,4 +107,31 @@ The bounds of the offset and the noise are ours. The offset's 10 percent is the 
 
 ## Comparison
 
-COMPARISON_SECTION
+The table is `build/views/compare.md` from the clean clone of the CI run at e99ddab, which passed with `SIGNOFF PASS` and caught the fault `model_tail_from_m7`. The difference is the model's less the extracted netlist's, in percent of the extracted figure where the bound is relative.
+
+| corner | figure | model | extracted | difference | bound |
+|---|---|---|---|---|---|
+| tt | gain_db | 55.73 | 55.73 | +0.00 dB | 1 dB |
+| tt | gbw_mhz | 92.93 | 92.93 | +0.00 percent | 10 percent |
+| tt | pm_deg | 66.47 | 66.54 | -0.07 deg | 5 deg |
+| tt | slew_rise_vus | 37.79 | 35.29 | +7.06 percent | 15 percent |
+| tt | slew_fall_vus | 47.99 | 45.29 | +5.95 percent | 15 percent |
+| tt | idd_ua | 211.1 | 211.1 | +0.02 percent | 5 percent |
+| tt | settle_rise_ns | 25.18 | 26.74 | -5.81 percent | 20 percent |
+| tt | settle_fall_ns | 24.07 | 26.29 | -8.45 percent | 20 percent |
+| tt | vos_mv | 0.1131 | 0.1133 | -0.16 percent | 10 percent |
+| tt | noise_10khz_nv | 72.85 | 72.85 | +0.00 percent | 10 percent |
+| tt | noise_1mhz_nv | 13.2 | 13.2 | +0.00 percent | 10 percent |
+| ss_hot | gain_db | 53.39 | 53.39 | -0.00 dB | 1 dB |
+| ss_hot | gbw_mhz | 67.01 | 67.01 | +0.00 percent | 10 percent |
+| ss_hot | pm_deg | 73.79 | 73.84 | -0.05 deg | 5 deg |
+| ss_hot | slew_rise_vus | 33.53 | 33.12 | +1.22 percent | 15 percent |
+| ss_hot | slew_fall_vus | 46.24 | 43.91 | +5.33 percent | 15 percent |
+| ss_hot | idd_ua | 232.3 | 232.3 | +0.02 percent | 5 percent |
+| ss_hot | settle_rise_ns | 31.04 | 31.79 | -2.35 percent | 20 percent |
+| ss_hot | settle_fall_ns | 29.55 | 30.69 | -3.71 percent | 20 percent |
+| ss_hot | vos_mv | 0.1811 | 0.1814 | -0.21 percent | 10 percent |
+| ss_hot | noise_10khz_nv | 87.63 | 87.63 | -0.00 percent | 10 percent |
+| ss_hot | noise_1mhz_nv | 16.29 | 16.29 | -0.00 percent | 10 percent |
+
+Every figure lies within its bound at both corners. The gain, GBW, phase margin, offset, supply current and noise, which the model takes from the run, come back within 0.1 dB, 0.1 deg and 0.3 percent. The rising slew, whose current the model takes from the run's slew, reads 7 and 1 percent fast between the 20 and 80 percent levels. The falling slew, which the model takes from the tail current over Cc alone, reads 6 and 5 percent fast. Both edges settle 2 to 9 percent sooner in the model. We take this to be the bias line's slow mode after each edge, which the prediction model's notes find in the tail of the settling (section Settling) and which the model leaves out, but we have not run a model that has it.
