@@ -60,8 +60,18 @@ def test_the_farthest_n_plus_is_half_the_tallest_ptap_ring(drawn):
     assert figures["farthest_nplus_um"] == pytest.approx(expected, abs=0.005)
 
 
-def test_the_least_wide_space_is_the_clearance_of_a_row_to_its_ring(drawn):
-    # The tap rings are the only lines wider than 0.3 um beside a long run, and each row's gate
-    # strap runs along its ring at the clearance the layout script keeps.
-    _, _, figures = drawn
-    assert figures["least_wide_space_um"] == pytest.approx(constant("CLEAR"), abs=0.0005)
+def test_the_least_wide_space_is_the_nearer_of_two_rings_and_a_row_to_its_ring(drawn):
+    # The tap rings are the only lines wider than 0.3 um beside a long run. Each ring's Metal1 faces that
+    # of its neighbouring ring across the gap between them, and each row's gate strap runs along its ring
+    # at the clearance the layout script keeps.
+    placed, _, figures = drawn
+    ring = constant("RING")
+    outer = [(x0 - ring, y0 - ring, x1 + ring, y1 + ring) for _, (x0, y0, x1, y1) in placed.values()]
+    gaps = [constant("CLEAR")]
+    for a in outer:
+        for b in outer:
+            if b[1] >= a[3] and min(a[2], b[2]) - max(a[0], b[0]) > 1.0:
+                gaps.append(b[1] - a[3])
+            if b[0] >= a[2] and min(a[3], b[3]) - max(a[1], b[1]) > 1.0:
+                gaps.append(b[0] - a[2])
+    assert figures["least_wide_space_um"] == pytest.approx(min(gaps), abs=0.0005)

@@ -225,8 +225,19 @@ def lu_b(design, layers, violations, figures):
     figures["farthest_nplus_um"] = high
 
 
+def wide_run(edge, wide):
+    """The longest part of an edge that runs along the outline of a wide part, in database units."""
+    return max((piece.length() for piece in (pya.Edges(edge) & wide).merged().each()), default=0)
+
+
 def wide_space(design, violations, figures):
-    """The least space beside wide lines over a long parallel run, and each space under the rule's."""
+    """The least space beside wide lines over a long parallel run, and each space under the rule's.
+
+    A separation check of the metal against its own wide part finds no pair between two wide lines or
+    across the notch of one wide polygon, because a wide line then lies in both layers and its copy
+    shields the space. So one space check on the merged metal finds spaces and notches alike, and a
+    pair counts where one of its edges runs along a wide part for longer than the rule's run.
+    """
     least = []
     for metals, width, space, run in WIDE_RULES:
         for metal in metals:
@@ -236,8 +247,11 @@ def wide_space(design, violations, figures):
             if wide.is_empty():
                 continue
             reach = max(design.um(2 * space), design.um(1.0))
-            pairs = lines.separation_check(wide, reach, False, pya.Region.Projection, None, design.um(run) + 1, None)
+            longer = design.um(run) + 1
+            pairs = lines.space_check(reach, False, pya.Region.Projection, None, longer, None)
             for pair in pairs.each():
+                if max(wide_run(pair.first, wide), wide_run(pair.second, wide)) < longer:
+                    continue
                 distance = pair.distance() * design.dbu
                 least.append(distance)
                 if distance < space - design.dbu / 2:
