@@ -21,6 +21,9 @@ TIMEOUT = 300
 # N+ point lies 1.5 um from the ring. A tie beside a device lies 4 um from the far edge of its active.
 # The diagonal N+ squares have their far corner at (11.94, 15.92) and (12.06, 16.08) um from the
 # ptap's corner, which is 19.9 and 20.1 um away while under 20 um in x and in y.
+# A run 5 nm under 10 um still gives the 10 um cases on Metal4 a figure, because the rule of Metal2 to
+# Metal5 measures the same space. A line with a narrow neck beside its neighbour counts the run of its
+# longer wide part only.
 CASES = [
     ("nmos_in_ptap_ring", "pass", None, None, 1.5),
     ("nmos_in_ptap_ring_with_gap", "fail", "guard_ring", None, 1.5),
@@ -63,6 +66,35 @@ CASES = [
     ("two_nplus_10_5_from_tie", "pass", None, None, 10.0),
     ("metal1_width_0p5_spaces_0p25_0p3", "pass", None, 0.25, None),
     ("metal1_width_0p5_spaces_0p3_0p25", "pass", None, 0.25, None),
+    ("metal1_two_lines_width_0p5_space_0p225_run_1p005", "pass", None, 0.225, None),
+    ("metal1_two_lines_width_0p5_space_0p215_run_1p005", "fail", "wide_space", 0.215, None),
+    ("metal1_two_lines_width_0p5_space_0p225_run_0p995", "pass", None, None, None),
+    ("metal1_two_lines_width_0p5_space_0p215_run_0p995", "pass", None, None, None),
+    ("metal1_notch_width_0p5_space_0p225_run_1p005", "pass", None, 0.225, None),
+    ("metal1_notch_width_0p5_space_0p215_run_1p005", "fail", "wide_space", 0.215, None),
+    ("metal1_notch_width_0p5_space_0p225_run_0p995", "pass", None, None, None),
+    ("metal1_notch_width_0p5_space_0p215_run_0p995", "pass", None, None, None),
+    ("metal2_two_lines_width_0p4_space_0p245_run_1p005", "pass", None, 0.245, None),
+    ("metal2_two_lines_width_0p4_space_0p235_run_1p005", "fail", "wide_space", 0.235, None),
+    ("metal2_two_lines_width_0p4_space_0p245_run_0p995", "pass", None, None, None),
+    ("metal2_two_lines_width_0p4_space_0p235_run_0p995", "pass", None, None, None),
+    ("metal2_notch_width_0p4_space_0p245_run_1p005", "pass", None, 0.245, None),
+    ("metal2_notch_width_0p4_space_0p235_run_1p005", "fail", "wide_space", 0.235, None),
+    ("metal2_notch_width_0p4_space_0p245_run_0p995", "pass", None, None, None),
+    ("metal2_notch_width_0p4_space_0p235_run_0p995", "pass", None, None, None),
+    ("metal4_two_lines_width_10p5_space_0p605_run_10p005", "pass", None, 0.605, None),
+    ("metal4_two_lines_width_10p5_space_0p595_run_10p005", "fail", "wide_space", 0.595, None),
+    ("metal4_two_lines_width_10p5_space_0p605_run_9p995", "pass", None, 0.605, None),
+    ("metal4_two_lines_width_10p5_space_0p595_run_9p995", "pass", None, 0.595, None),
+    ("metal4_notch_width_10p5_space_0p605_run_10p005", "pass", None, 0.605, None),
+    ("metal4_notch_width_10p5_space_0p595_run_10p005", "fail", "wide_space", 0.595, None),
+    ("metal4_notch_width_10p5_space_0p605_run_9p995", "pass", None, 0.605, None),
+    ("metal4_notch_width_10p5_space_0p595_run_9p995", "pass", None, 0.595, None),
+    ("metal1_notch_0p25_beside_line_0p3", "pass", None, 0.25, None),
+    ("metal1_notch_0p3_beside_line_0p25", "pass", None, 0.25, None),
+    ("metal1_wide_1p005_neck_wide_0p5_space_0p215", "fail", "wide_space", 0.215, None),
+    ("metal1_wide_0p5_neck_wide_1p005_space_0p215", "fail", "wide_space", 0.215, None),
+    ("metal1_wide_0p995_neck_wide_0p5_space_0p215", "pass", None, None, None),
 ]
 # The least ring margin, from a device's active to its ring's inner edge, where a case gives it exactly.
 MARGINS = {"nmos_in_ptap_ring": 1.0, "two_nmos_margins_0p3_0p5": 0.3, "two_nmos_margins_0p5_0p3": 0.3}

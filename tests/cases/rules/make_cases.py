@@ -294,6 +294,49 @@ def wide_pair(metal, width, space, run):
     return draw
 
 
+def two_wide_lines(metal, width, space, run):
+    """Two lines of the same width, the first OVERHANG longer than the run at each end and the second
+    above it over the run."""
+    def draw(drawing):
+        layer = METALS[metal]
+        drawing.box(layer, (0.0, -width, run + 2 * OVERHANG, 0.0))
+        drawing.box(layer, (OVERHANG, space, OVERHANG + run, space + width))
+    return draw
+
+
+def notch(metal, width, space, run):
+    """One polygon in a U shape, two arms of the given width on a base of the same width, with a slot of
+    the given space between the arms as deep as the run."""
+    def draw(drawing):
+        layer = METALS[metal]
+        drawing.region(layer, region_of((0.0, 0.0, 2 * width + space, width), (0.0, width, width, width + run),
+                                        (width + space, width, 2 * width + space, width + run)))
+    return draw
+
+
+def notch_beside_line(slot, space):
+    """A Metal1 U shape with arms 0.5 um wide and a slot 1.5 um deep, and a separate Metal1 line 0.5 um
+    wide beside its right arm, over the same run."""
+    def draw(drawing):
+        layer = METALS["metal1"]
+        right = 1.0 + slot
+        drawing.region(layer, region_of((0.0, 0.0, right, 0.5), (0.0, 0.5, 0.5, 2.0), (right - 0.5, 0.5, right, 2.0)))
+        drawing.box(layer, (right + space, 0.5, right + space + 0.5, 2.0))
+    return draw
+
+
+def necked_line(left, right):
+    """A Metal1 line 0.5 um wide for left, 0.2 um wide for 0.5 um and 0.5 um wide again for right, with its
+    top edge straight, and a neighbour 0.2 um wide at 0.215 um above it over the whole line."""
+    def draw(drawing):
+        layer = METALS["metal1"]
+        end = left + 0.5 + right
+        drawing.region(layer, region_of((0.0, -0.5, left, 0.0), (left, -0.2, left + 0.5, 0.0),
+                                        (left + 0.5, -0.5, end, 0.0)))
+        drawing.box(layer, (0.0, 0.215, end, 0.215 + NEIGHBOUR["metal1"]))
+    return draw
+
+
 SPACING = [
     ("metal1", 0.5, 0.225, 1.1), ("metal1", 0.5, 0.215, 1.1), ("metal1", 0.5, 0.215, 0.9),
     ("metal1", 0.3, 0.215, 1.1),
@@ -304,6 +347,14 @@ SPACING = [
     ("topmetal2", 5.5, 4.9, 51), ("topmetal2", 5.5, 5.1, 51), ("topmetal2", 5.5, 4.9, 49),
     ("topmetal2", 4.9, 4.9, 51),
 ]
+
+# Two wide lines side by side and a notch between two wide arms, for the rule of Metal1, that of Metal2 to
+# Metal5 and the 10 um rule, each 5 nm inside and past its space with a run 5 nm above and below its length.
+SIDE_BY_SIDE = [(metal, width, space, run)
+                for metal, width, spaces, length in (("metal1", 0.5, (0.225, 0.215), 1.0),
+                                                     ("metal2", 0.4, (0.245, 0.235), 1.0),
+                                                     ("metal4", 10.5, (0.605, 0.595), 10.0))
+                for space in spaces for run in (length + 0.005, length - 0.005)]
 
 
 def cases():
@@ -320,6 +371,15 @@ def cases():
         listed.append((f"two_nplus_{tag(first)}_{tag(second)}_from_tie", two_nplus_from_tie(first, second)))
     for above, below in ((0.25, 0.3), (0.3, 0.25)):
         listed.append((f"metal1_width_0p5_spaces_{tag(above)}_{tag(below)}", wide_line_two_neighbours(above, below)))
+    for metal, width, space, run in SIDE_BY_SIDE:
+        listed.append((f"{metal}_two_lines_width_{tag(width)}_space_{tag(space)}_run_{tag(run)}",
+                       two_wide_lines(metal, width, space, run)))
+        listed.append((f"{metal}_notch_width_{tag(width)}_space_{tag(space)}_run_{tag(run)}",
+                       notch(metal, width, space, run)))
+    for slot, space in ((0.25, 0.3), (0.3, 0.25)):
+        listed.append((f"metal1_notch_{tag(slot)}_beside_line_{tag(space)}", notch_beside_line(slot, space)))
+    for left, right in ((1.005, 0.5), (0.5, 1.005), (0.995, 0.5)):
+        listed.append((f"metal1_wide_{tag(left)}_neck_wide_{tag(right)}_space_0p215", necked_line(left, right)))
     return listed
 
 
