@@ -12,7 +12,9 @@ Extraction sees only resistance and capacitance, so nothing in sign-off would no
 
 Nets come from KLayout's netlist extraction through the contacts, the metals and the vias, named by the labels on the metals. A ring with a gap has no hole, so the gates it was meant to hold have no ring. A gate in a ring of the other tap is named as such.
 
-The kit's own LU.b flags only an N+ area that lies wholly beyond 20 um of a tie. Ours flags any part beyond it. We grow the ties by a 256-sided disc whose corners lie on the 20 um circle, so a point within 19.9985 um always passes. The farthest N+ figure halves the reach down to 1 nm. The wide-line rules take the same form as the kit's M1.e and its like: the line is opened by half the width and 1 nm, and the space is measured with projection metrics to the rest of the metal.
+The kit's own LU.b flags only an N+ area that lies wholly beyond 20 um of a tie. Ours flags any part beyond it. We grow the ties by a 256-sided disc whose corners lie on the 20 um circle, so a point within 19.9985 um always passes. The farthest N+ figure halves the reach down to 1 nm. The wide-line rules are those of the kit's M1.e and its like. The wide part of a metal is what remains after opening it by half the rule's width and 1 nm. One space check with projection metrics on the merged metal finds each space, between two lines or across a notch of one polygon, whose projected run is longer than the rule's run. A space counts where one of its two edges runs along a wide part for longer than the rule's run, so a line that narrows beside its neighbour counts only the run of its wide part. The least space that counts is the figure, and each space under the rule's is a violation.
+
+A separation check from the metal to its own wide part, which is how the kit's deck writes M1.e, finds no space between two wide lines and none across the notch of one wide polygon. A wide line then lies in both layers, and its copy in the other layer shields the space. Only a narrow neighbour of a wide line was flagged that way. The cases in `tests/test_rules.py` therefore hold two wide lines side by side and a U shape with a slot between two wide arms, for Metal1, Metal2 and the 10 um rule on Metal4. Each is drawn 5 nm inside and 5 nm past its space, with a run 5 nm above and 5 nm below its length, and only the cases past the space with the longer run fail.
 
 ## Figures on the OTA
 
