@@ -2,29 +2,25 @@
 
 Each candidate is sized into a copy of the project, stamped, netlisted and drawn there, and run
 through signoff's DRC, LVS, extraction and every bench of signoff/miller_ota.toml at every corner,
-on the RC-extracted netlist. The figures are held to the measured targets of the targets file.
+on the RC-extracted netlist. The figures are held to the measured targets of the targets file, each
+on the side of its bound that the limits file gives, as naspole size reads it.
 """
 
 import csv
 import json
-import math
 import os
 import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from naspole.size import SizeError, read_toml
+from naspole.size import SIGNED, SizeError, number, read_targets, read_toml
 
 ROOT = Path(__file__).resolve().parent.parent
 # signoff's checks that give every row, the area included, without the faults and the lock.
 CHECKS = "drc,lvs,pex,spec"
 DRAWN = ("drc", "lvs", "pex")
 LOAD_PF = 2.0
-# The rows a candidate's worst figure is read from, and whether the worst is the least (+1, a
-# lower bound), the greatest (-1, an upper bound) or the farthest from zero (0).
-SENSES = {"dc_gain": 1, "gbw": 1, "phase_margin": 1, "supply_current": -1, "offset_sigma": -1,
-          "offset_systematic": 0, "area": -1, "slew": 1, "settling": -1, "step_gain": 1}
 
 
 @dataclass(frozen=True)
@@ -33,28 +29,34 @@ class Measured:
     value: float
     where: str
     bound: float
+    # +1 where the bound is a least value, -1 where it is a greatest value, and 0 where it bounds
+    # the figure's distance from zero.
+    sense: int
 
     @property
     def met(self) -> bool:
-        sense = SENSES.get(self.row, 1)
-        if sense == 0:
+        if self.sense == 0:
             return abs(self.value) <= self.bound
-        return sense * (self.value - self.bound) >= 0
+        return self.sense * (self.value - self.bound) >= 0
 
 
-def read_bounds(path: Path) -> dict[str, float]:
-    """The measured targets of the targets file's [measured] table."""
+def read_bounds(path: Path, limits: Path) -> dict[str, tuple[float, int]]:
+    """Each measured target of the targets file's [measured] table, with its sense.
+
+    The sense is that of the row's target in the same file, which naspole size reads from the min or
+    max of the limits file, so a measured row without a target fails. A row of size.SIGNED is held by
+    its magnitude.
+    """
     found = read_toml(Path(path), "targets file").get("measured")
     if not isinstance(found, dict) or not found:
         raise SizeError(f"{path}: no [measured] table")
-    unknown = sorted(set(found) - set(SENSES) - {"merit", "merit_tt"})
-    if unknown:
-        raise SizeError(f"{path}: measured has unknown row {', '.join(unknown)}")
+    targets, _, _ = read_targets(Path(path), Path(limits))
+    senses = {target.row: 0 if target.row in SIGNED else target.sense for target in targets}
     bounds = {}
     for row, value in found.items():
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise SizeError(f"{path}: measured.{row} is not a number: {value!r}")
-        bounds[row] = float(value)
+        if row not in senses:
+            raise SizeError(f"{path}: measured.{row} has no target in [targets], so its sense is unknown")
+        bounds[row] = (number(Path(path), f"measured.{row}", value), senses[row])
     return bounds
 
 
@@ -75,13 +77,20 @@ def read_values(path: Path) -> dict[str, list[tuple[float, str]]]:
     return found
 
 
-def judge(values: dict[str, list[tuple[float, str]]], bounds: dict[str, float]) -> list[Measured]:
+def worst(items: list[tuple[float, str]], sense: int) -> tuple[float, str]:
+    """The least figure for a least bound, the greatest for a greatest one, else the farthest from zero."""
+    if sense == 0:
+        return max(items, key=lambda item: abs(item[0]))
+    return min(items, key=lambda item: sense * item[0])
+
+
+def judge(values: dict[str, list[tuple[float, str]]], bounds: dict[str, tuple[float, int]]) -> list[Measured]:
     """Each measured target beside the candidate's worst figure for it.
 
     The merit is GBW times 2 pF over the supply current at each corner where both are measured.
     """
     judged = []
-    for row, bound in bounds.items():
+    for row, (bound, sense) in bounds.items():
         if row in ("merit", "merit_tt"):
             gbw = {where: value for value, where in values.get("gbw", [])}
             current = {where: value for value, where in values.get("supply_current", [])}
@@ -90,14 +99,11 @@ def judge(values: dict[str, list[tuple[float, str]]], bounds: dict[str, float]) 
                 merits = [item for item in merits if item[1] == "tt"]
             if not merits:
                 raise SizeError(f"no corner measures both gbw and supply_current for {row}")
-            judged.append(Measured(row, *min(merits), bound))
+            judged.append(Measured(row, *worst(merits, sense), bound, sense))
             continue
         if row not in values:
             raise SizeError(f"the run measured no {row}")
-        sense = SENSES[row]
-        value, where = (max(values[row], key=lambda item: abs(item[0])) if sense == 0
-                        else min(values[row], key=lambda item: sense * item[0]))
-        judged.append(Measured(row, value, where, bound))
+        judged.append(Measured(row, *worst(values[row], sense), bound, sense))
     return judged
 
 
@@ -141,13 +147,15 @@ def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="naspole measure", description=__doc__.splitlines()[0])
     parser.add_argument("--candidates", default="sizing/miller_ota.candidates.toml")
     parser.add_argument("--targets", default="sizing/miller_ota.targets.toml")
+    parser.add_argument("--limits", default="signoff/miller_ota.limits.toml",
+                        help="limits file of the specification, whose min or max gives each target's sense")
     parser.add_argument("--ranks", default="1,2,3", help="candidates to measure, with commas between")
     parser.add_argument("--out", default="build/measure", help="folder of the copies")
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     arguments = parser.parse_args(argv)
     failed = False
     try:
-        bounds = read_bounds(Path(arguments.targets))
+        bounds = read_bounds(Path(arguments.targets), Path(arguments.limits))
         for rank in (int(value) for value in arguments.ranks.split(",")):
             values, verdict = measure(Path(arguments.candidates), rank, Path(arguments.out).resolve() / f"rank{rank}",
                                       arguments.jobs)
@@ -181,10 +189,9 @@ def drawn_failures(report: Path) -> list[str]:
 
 def margin(item: Measured) -> float:
     """The figure's distance inside its bound, relative to the bound, negative where it misses."""
-    sense = SENSES.get(item.row, 1)
-    if sense == 0:
+    if item.sense == 0:
         return (item.bound - abs(item.value)) / item.bound
-    return sense * (item.value - item.bound) / abs(item.bound)
+    return item.sense * (item.value - item.bound) / abs(item.bound)
 
 
 if __name__ == "__main__":
