@@ -51,13 +51,13 @@ DRC, LVS and extraction pass, and every planted fault below is caught. Every bin
 
 ## Layout rules
 
-`make rules` checks three rules of our own on the drawn GDS, which `make` and `make test` run before signoff and which fail CI when they fail. `doc/layout_rules.md` explains them. The figures are those of the CI run at d75b3a6, and the CI run at 61571d6 printed the same after the wider source units (section CI time).
+`make rules` checks three rules of our own on the drawn GDS, which `make` and `make test` run before signoff and which fail CI when they fail. `doc/layout_rules.md` explains them. The figures are those of the CI run at 4ccf43a, the first after the wide-line rule was mended to count two wide lines side by side and the notch of one polygon.
 
 | rule | what holds | figure on the OTA |
 |---|---|---|
 | guard_ring | every MOS gate lies in a closed ring of its tap, ptap tied to vss around NMOS, ntap in the same n-well tied to the well's potential around PMOS | least ring margin 0.90 um, four rings |
 | lu_b | every point of the N+ areas outside the n-wells lies within 20 um of a substrate tie | farthest N+ 4.125 um from a tie |
-| wide_space | the kit's wide-line spaces beside lines wider than 0.3 um (Metal1), 0.39 um (Metal2 to Metal5), 10 um and 5 um (TopMetal2) over long runs | least space 0.90 um |
+| wide_space | the kit's wide-line spaces beside lines wider than 0.3 um (Metal1), 0.39 um (Metal2 to Metal5), 10 um and 5 um (TopMetal2) over long runs | least space 0.80 um |
 
 ## Datasheet
 

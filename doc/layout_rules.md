@@ -22,9 +22,9 @@ A separation check from the metal to its own wide part, which is how the kit's d
 |---|---|---|
 | least ring margin, from a device's active to its ring's inner edge | 0.90 um | the clearance of 0.9 um that the layout script keeps from each row to its ring |
 | farthest N+ from a tie | 4.125 um | half the inner height of the sinks ring, 8.25 um, since the sinks row crosses the ring's middle |
-| least space beside a wide line | 0.90 um | the same clearance, between the ring's Metal1 and the bias row's gate strap |
+| least space beside a wide line | 0.80 um | between the Metal1 of a ptap ring and that of the ntap ring beside it, twice (sinks and pair, bias and sources), the 0.5 um from the ptap ring to the n-well and the well's 0.3 um past its ntap ring |
 
-These come from `make rules` in the CI run at d75b3a6. `tests/test_rules_ota.py` draws the committed record again and holds the second and third figure to the ring boxes and the clearance that the layout script prints and uses, and matches each ring that the layout script places to one that the rule script finds.
+These come from `make rules` in the CI run at 4ccf43a. Before the wide-line rule was mended there, it read 0.90 um, because it missed the space between two wide lines, which both rings' Metal1 are. `tests/test_rules_ota.py` draws the committed record again and holds the second and third figure to the ring boxes and the clearance that the layout script prints and uses, and matches each ring that the layout script places to one that the rule script finds.
 
 ## The planted fault
 
