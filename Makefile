@@ -1,4 +1,4 @@
-# Naspole: stamp, netlist, draw and sign off the Miller OTA.
+# Naspole: stamp, netlist, draw and sign off the Miller OTA and the brown-out comparator.
 SHELL := /bin/bash
 VENV := build/venv
 PY := $(VENV)/bin/python
@@ -10,6 +10,9 @@ NETLIST := build/netlist/miller_ota.spice
 BENCHES := $(patsubst xschem/tb_%.sch,build/benches/%.spice,$(wildcard xschem/tb_*.sch))
 GDS := build/gds/miller_ota.gds
 TABLES := build/tables/.built
+COMPARATOR_NETLIST := build/netlist/brownout_comp.spice
+COMPARATOR_BENCHES := $(patsubst xschem/brownout_comp/tb_%.sch,build/benches/brownout_comp/%.spice,\
+	$(wildcard xschem/brownout_comp/tb_*.sch))
 OSDI := build/veriloga/miller_ota.osdi
 EXTRACTED := build/extracted/miller_ota.spice
 
@@ -29,17 +32,22 @@ $(INSTALLED): pyproject.toml
 	touch $@
 
 stamp: $(INSTALLED)
-	$(PY) -m naspole.cli stamp
+	$(PY) -m naspole.cli stamp miller_ota
+	$(PY) -m naspole.cli stamp brownout_comp
 
 include xschem/netlist.mk
 include xschem/benches.mk
 include layout/layout.mk
 include cace/cace.mk
 
-views: $(NETLIST) $(BENCHES) $(GDS) $(LEF)
+views: $(NETLIST) $(BENCHES) $(GDS) $(LEF) $(COMPARATOR_NETLIST) $(COMPARATOR_BENCHES)
 
+# Each block is signed off whole, the comparator also where the OTA fails.
 signoff: views rules
-	signoff run signoff/miller_ota.toml
+	status=0; \
+	signoff run signoff/miller_ota.toml || status=1; \
+	signoff run signoff/brownout_comp.toml || status=1; \
+	exit $$status
 
 # The crossing study, outside CI (doc/crossings.md). signoff sim extracts the layout itself.
 # Another job may be timing CI on this machine, so the study keeps to three cores unless told.

@@ -22,7 +22,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="naspole", description="Sizes, draws and signs off multistage amplifiers.")
     commands = parser.add_subparsers(dest="command", required=True)
     stamp_parser = commands.add_parser("stamp", help="write the sizes file into the xschem schematics")
-    stamp_parser.add_argument("--sizes", default="sizing/miller_ota.toml", help="sizes file (default: %(default)s)")
+    stamp_parser.add_argument("block", nargs="?", default="miller_ota", help="block (default: %(default)s)")
+    stamp_parser.add_argument("--sizes", help="sizes file (default: sizing/BLOCK.toml)")
     stamp_parser.add_argument("--schematics", default="xschem", help="schematic folder (default: %(default)s)")
     commands.add_parser("equations", help="print the worked examples of the notes beside their printed values")
     tables_parser = commands.add_parser("tables", help="sweep the kit's lv devices into gm/ID tables at every corner")
@@ -110,7 +111,7 @@ def main(argv=None):
 
     if arguments.command == "stamp":
         try:
-            changed = stamp(arguments.sizes, arguments.schematics)
+            changed = stamp(arguments.sizes or f"sizing/{arguments.block}.toml", arguments.schematics, arguments.block)
         except StampError as error:
             print(f"naspole stamp: error: {error}", file=sys.stderr)
             return 1

@@ -22,6 +22,12 @@ LENGTHS = ("w", "l")
 # Keys that only the layout reads: a MOS device drawn as this many equal units.
 LAYOUT_KEYS = ("units",)
 RECORD_TABLES = ("choices", "predictions")
+# The schematics that each block's record sizes. The comparator has its own instance of the OTA's
+# bias cell, whose sizes the OTA's record holds.
+BLOCKS = {
+    "miller_ota": ("miller_ota.sch", "beta_bias.sch"),
+    "brownout_comp": ("brownout_comp.sch",),
+}
 
 
 class StampError(Exception):
@@ -51,10 +57,14 @@ class Instance:
         return None
 
 
-def stamp(sizes_path, schematic_dir):
-    """Stamps every schematic in schematic_dir and returns the files it changed."""
+def stamp(sizes_path, schematic_dir, block=None):
+    """Stamps the block's schematics in schematic_dir and returns the files it changed. The block is
+    the one the sizes file is named after unless given."""
+    block = block or Path(sizes_path).stem
+    if block not in BLOCKS:
+        raise StampError(f"{sizes_path}: no block is named {block}")
     sizes = read_sizes(Path(sizes_path))
-    texts = read_schematics(Path(schematic_dir))
+    texts = read_schematics(Path(schematic_dir), BLOCKS[block])
     stamped = apply_sizes(sizes, texts, Path(sizes_path))
     changed = [path for path, text in stamped.items() if text != texts[path]]
     for path in changed:
@@ -121,14 +131,13 @@ def check_size(path, name, key, value):
             raise StampError(f"{where} must not be negative, not {value!r}")
 
 
-def read_schematics(directory):
+def read_schematics(directory, names):
     if not directory.is_dir():
         raise StampError(f"{directory}: schematic folder not found")
-    paths = sorted(directory.glob("*.sch"))
-    if not paths:
-        raise StampError(f"{directory}: no schematics")
     texts = {}
-    for path in paths:
+    for path in (directory / name for name in names):
+        if not path.is_file():
+            raise StampError(f"{path}: schematic not found")
         try:
             with open(path, encoding="utf-8", newline="") as handle:
                 texts[path] = handle.read()

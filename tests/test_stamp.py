@@ -151,3 +151,30 @@ def test_command_line_stamps(work, monkeypatch, capsys):
     assert main(["stamp", "--sizes", "sizing/miller_ota.toml", "--schematics", "xschem"]) == 0
     assert "stamped xschem/beta_bias.sch" in capsys.readouterr().out
     assert "\nl=50.5u\n" in (work / "xschem" / "beta_bias.sch").read_text()
+
+
+def test_each_block_stamps_only_its_own_schematics(work):
+    before = schematics(work)
+    edit_sizes(work, "M3", "w", "w = 12.25")
+    assert [path.name for path in stamp(sizes_path(work), work / "xschem")] == ["miller_ota.sch"]
+    assert schematics(work)["brownout_comp.sch"] == before["brownout_comp.sch"]
+    comparator = work / "sizing" / "brownout_comp.toml"
+    text = comparator.read_text()
+    start = text.index("[M3]")
+    comparator.write_text(text[:start] + text[start:].replace("w = ", "w = 1", 1))
+    assert [path.name for path in stamp(comparator, work / "xschem")] == ["brownout_comp.sch"]
+    assert schematics(work)["beta_bias.sch"] == before["beta_bias.sch"]
+
+
+def test_the_committed_comparator_carries_its_sizes(work):
+    before = schematics(work)
+    assert stamp(work / "sizing" / "brownout_comp.toml", work / "xschem") == []
+    assert schematics(work) == before
+
+
+@pytest.mark.parametrize(("block", "pattern"), [("unknown_block", r"no block is named unknown_block"),
+                                                ("brownout_comp", r"brownout_comp\.sch: schematic not found")])
+def test_an_unknown_block_or_a_missing_schematic_fails(work, block, pattern):
+    (work / "xschem" / "brownout_comp.sch").unlink()
+    with pytest.raises(StampError, match=pattern):
+        stamp(sizes_path(work), work / "xschem", block)
