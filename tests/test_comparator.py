@@ -1,5 +1,6 @@
 """The comparator's hand-sized record against its drawing rules: alpha in whole units and DR19."""
 import copy
+import importlib.util
 import math
 import tomllib
 from pathlib import Path
@@ -7,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from naspole.comparator import ComparatorError, alpha, least_second_stage, problems
+from naspole.stamp import stamp
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -67,3 +69,24 @@ def test_a_missing_device_fails(name):
     del record[name]
     with pytest.raises(ComparatorError, match=name):
         problems(record, ota)
+
+
+def generator(path):
+    spec = importlib.util.spec_from_file_location(path.stem, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_the_schematic_is_its_generator_s_output_stamped(tmp_path):
+    generator(ROOT / "xschem" / "make_brownout_comp.py").main(tmp_path)
+    stamp(ROOT / "sizing" / "brownout_comp.toml", tmp_path)
+    assert (tmp_path / "brownout_comp.sch").read_text() == (ROOT / "xschem" / "brownout_comp.sch").read_text()
+
+
+def test_the_benches_are_their_generator_s_output(tmp_path):
+    generator(ROOT / "xschem" / "brownout_comp" / "make_benches.py").main(tmp_path)
+    written = sorted(path.name for path in tmp_path.glob("tb_*.sch"))
+    assert written == sorted(path.name for path in (ROOT / "xschem" / "brownout_comp").glob("tb_*.sch"))
+    for name in written:
+        assert (tmp_path / name).read_text() == (ROOT / "xschem" / "brownout_comp" / name).read_text()

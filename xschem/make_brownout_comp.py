@@ -31,7 +31,7 @@ PORTS = [("iopin", "vdd", -600, -400), ("iopin", "vss", -600, 200), ("ipin", "in
          ("ipin", "inn", -600, 0), ("opin", "out", 1200, 0)]
 
 
-def main():
+def main(folder=HERE):
     lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}",
              "T {Brown-out comparator. Written by xschem/make_brownout_comp.py} -600 -520 0 0 0.4 0.4 {}"]
     labels = 0
@@ -54,7 +54,7 @@ def main():
     label(-320, -300, "pbias", True)
     for number, (kind, net, x, y) in enumerate(PORTS, 1):
         lines.append(f"C {{devices/{kind}.sym}} {x} {y} 0 {int(kind == 'opin')} {{name=p{number} lab={net}}}")
-    (HERE / "brownout_comp.sch").write_text("\n".join(lines) + "\n")
+    (folder / "brownout_comp.sch").write_text("\n".join(lines) + "\n")
 
 
 if __name__ == "__main__":

@@ -201,9 +201,9 @@ def bench(title, measure, inp=None, supply="\\{vdd\\}", divider=False, hold=Fals
     return "\n".join(lines) + "\n"
 
 
-def main():
+def main(folder=HERE):
     for name, parts in BENCHES.items():
-        (HERE / f"tb_{name}.sch").write_text(bench(**parts))
+        (folder / f"tb_{name}.sch").write_text(bench(**parts))
 
 
 if __name__ == "__main__":
