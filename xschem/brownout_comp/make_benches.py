@@ -20,6 +20,15 @@ meas tran trip_rise_mv find input_mv when v(out)=$&half rise=1
 meas tran trip_fall_mv find input_mv when v(out)=$&half fall=1
 """
 
+# The start-up benches' run, its supply current at the end and the output there.
+START = """\
+.control
+tran 10n 20u 0 10n
+let idd_ua = -i(vsupply)*1e6
+meas tran end_ua find idd_ua at=20u
+meas tran out_end find v(out) at=20u
+"""
+
 BENCHES = {
     "op": {
         "title": "Supply current of the comparator in both output states",
@@ -114,12 +123,7 @@ print level_error_mv
         "supply": "pwl(0 0 1u \\{vdd\\})",
         "divider": True,
         "gear": True,
-        "measure": """\
-.control
-tran 10n 20u 0 10n
-let idd_ua = -i(vsupply)*1e6
-meas tran end_ua find idd_ua at=20u
-meas tran out_end find v(out) at=20u
+        "measure": START + """\
 meas tran supply_end find v(vdd) at=20u
 * distance outside the band of 10 percent around the end value
 * The edge of the band counts as outside and the last point as inside, by 1 aA,
@@ -140,12 +144,7 @@ print idd_end_ua
         "title": "Start-up of the comparator from its zero-current state at full supply",
         "divider": True,
         "hold": True,
-        "measure": """\
-.control
-tran 10n 20u 0 10n
-let idd_ua = -i(vsupply)*1e6
-meas tran end_ua find idd_ua at=20u
-meas tran out_end find v(out) at=20u
+        "measure": START + """\
 * An output that does not end high divides by zero, which voids the run.
 let high = out_end gt 0.9*v(vdd)[0]
 let idd_end_ua = end_ua/high
