@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This is the project's table of the findings in *Design review of the plan* (DR1 to DR7, DR8 to DR13 of its second round, and DR14 to DR18 of its third) and of the cases in *Cases from a second review of the plan* that held for our design. Figures named "CI run" come from the ``signoff run`` inside the timed ``.ci/run`` of the README. Figures named "scratch run" come from ngspice runs made while picking the sizes or probing a case, on a plain netlist or a copy of the schematic netlist, and are not in the repository.
+This is the project's table of the findings in *Design review of the plan* (DR1 to DR7, DR8 to DR13 of its second round, DR14 to DR18 of its third and DR19 to DR23 of its fourth) and of the cases in *Cases from a second review of the plan* that held for our design. Figures named "CI run" come from the ``signoff run`` inside the timed ``.ci/run`` of the README. Figures named "scratch run" come from ngspice runs made while picking the sizes or probing a case, on a plain netlist or a copy of the schematic netlist, and are not in the repository.
 
 Findings of the first review
 ----------------------------
@@ -133,6 +133,40 @@ Findings of the third round
      - minor
      - The model takes Cb, and ``doc/bypass_study.py`` drew 0.5 to 4 pF into the schematic at tt and ss_cold. Every value lengthened the settling, so the search's bounds hold Cb at zero and no candidate has one. The start-up with a Cb is not checked, because no Cb is drawn.
      - the table of ``doc/prediction_model.md``
+
+Findings of the fourth round
+----------------------------
+
+The fourth round read the comparator's plan. Its findings carry no severity in the review. The comparator is signed off on the schematic until its layout is drawn, so the figures below are the schematic's, from the CI run of the README's section Comparator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 40 32
+
+   * - id
+     - failing case
+     - fix
+     - covered by
+   * - DR19
+     - the second stage trips inside a state of the first
+     - M6 is drawn in fingers of M4's, and (W/L)6/(W/L)4 is 5/3 against the rule's least, 1.5 (1 + alpha) I7/I5 = 1.33, with alpha = 5/3 and M7 at one source unit against the tail's three. Our binding rows trip_follow and trip_center hold the output's trip points to the first stage's.
+     - ``tests/test_comparator.py``, with M6 just at the rule and one finger under it, and the rows trip_follow (0.064 mV at the most, at ff_hot) and trip_center (0.151 mV at the most, at ss_hot_rlow)
+   * - DR20
+     - the rule of a current ratio alpha misreads the trip points
+     - The hand sizing read the trip points from the hyst bench alone. The model that solves the first stage's fold comes with the engine's sizing of the comparator.
+     - not covered yet, listed as naspole:comparator:sizing in ``signoff/pending``
+   * - DR21
+     - the spread of the hysteresis does not fit the targets
+     - A pair of 72 by 0.5 um and loads in fingers of 1 by 2 um with alpha = 5/3 kept the spread to 1.46 over 107 scratch runs at five processes, eight temperatures and both supplies (24.3 to 35.5 mV). The first scratch design, a 40 um pair with loads in fingers of 1 by 1 um and alpha = 8/5, spread 1.51, and loads 4 um long or longer slowed the first stage past the delay target.
+     - the hysteresis row at the comparator's 14 corners, from 24.30 mV at ff_hot to 35.41 mV at ss_warm (1.46 to 1)
+   * - DR22
+     - the supply current and the start-up are read in the state that draws least
+     - The op bench runs both states and prints the larger current. The start-up benches drive inp with a quarter of vdd through an ideal divider, fail where out does not end high, and hold our own limit of 10 uA.
+     - the supply_current row (72.58 uA at ff_hot), the startup_current and startup_hold_current rows (24.33 uA at the least, at ss_cold_1v08), and the fault inputs_swapped, which out_levels catches
+   * - DR23
+     - the hysteresis peaks between the locked temperatures
+     - ss at 27 degC at 1.2 and 1.08 V are our corners, and so is ss at 85 degC, where scratch runs put the peak of the hand-sized comparator, whose bias rises with temperature. The grid points of the sizing that are worst for a row come with the engine.
+     - the hysteresis row at ss_room (32.62 mV), ss_room_1v08 (32.29 mV) and ss_warm (35.41 mV, the greatest of the 14 corners)
 
 Cases of the second review
 --------------------------

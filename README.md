@@ -1,6 +1,6 @@
 # Naspole
 
-Naspole turns the multistage-amplifier equations of *Electronics II, Unit 5: Multistage Amplifiers* into sized, drawn and signed-off blocks on IHP SG13G2. Its first block is `miller_ota`, a two-stage Miller OTA for a supply monitor on the 1.2 V core.
+Naspole turns the multistage-amplifier equations of *Electronics II, Unit 5: Multistage Amplifiers* into sized, drawn and signed-off blocks on IHP SG13G2. Its first block is `miller_ota`, a two-stage Miller OTA for a supply monitor on the 1.2 V core, and its second `brownout_comp`, the monitor's brown-out comparator (section Comparator).
 
 ## The design
 
@@ -130,6 +130,43 @@ Each fault is a patch in `tests/faults/` that `signoff` applies to a copy of the
 | startup_edge_only | turns M17 into a MOS capacitor from vdd to `start` in the schematic and the layout, so the start-up branch fires only on a supply edge | startup_hold_current |
 | guard_ring_removed | leaves the tap out of the top side of the sinks ring in the layout script, which the kit's DRC passes | `make rules` (our own rule script) |
 | model_tail_from_m7 | takes the Verilog-A model's falling-edge tail current from the units of M7, and the copy writes the model again | the model's comparison with the extracted netlist (`tests/test_views.py`) |
+| inputs_swapped | swaps `inp` and `inn` at the comparator's pair in its schematic | the comparator's out_levels on the schematic |
+| hysteresis_removed | writes the comparator's M8 and M9 at the diodes' width in its sizes, so alpha is 1 | the comparator's hysteresis_present on the schematic |
+
+## Comparator
+
+`brownout_comp` watches a divided copy of the supply on `inp` against a reference on `inn`, both near 0.3 V, and pulls `out` low when the supply browns out. It has the OTA's PMOS pair M1 and M2 on the tail M5, NMOS diode loads M3 and M4 with the cross-coupled pair M8 and M9 across them, the OTA's second stage M6 and M7 without Cc or Rz, and two inverters M10 to M13 from the second stage's output `o2` to `out`. The cross-coupled pair gives the first stage positive feedback, and its width ratio to the diodes, alpha, sets the hysteresis. The comparator has its own instance of the OTA's bias cell with its start-up branch, drawn from the same schematic and sized by the OTA's record.
+
+| pin | direction | description |
+|---|---|---|
+| vdd | supply | 1.2 V core supply, which may sag to 1.08 V while the comparator decides |
+| vss | supply | ground and substrate tie |
+| inp | input | monitored voltage, a divided copy of the supply |
+| inn | input | reference |
+| out | output | high while `inp` lies above the lower trip point after having passed the upper one, low once it falls below the lower one, drives 50 fF |
+
+`xschem/make_brownout_comp.py` writes the schematic `xschem/brownout_comp.sch`, and `naspole stamp brownout_comp` writes the sizes of `sizing/brownout_comp.toml` into it. The sizes were chosen from the plan's budgets in scratch runs at the comparator's corners, since the engine does not size the comparator yet. The pair is 72 by 0.5 um. The loads and M6 are fingers of 1 by 2 um, three for each diode, five for each cross-coupled device, so alpha is 5/3, and five for M6. M5 and M7 are three and one units of the OTA's PMOS source, 24 and 8 uA at tt. In a scratch run the budget's second stage of five units drew 121 uA at ff_hot, and its loads of 1 by 1 um spread the hysteresis over the corners by 1.51 to 1. DR19 asks (W/L)6/(W/L)4 of at least 1.5 (1 + alpha) I7/I5, 1.33 here, and `tests/test_comparator.py` holds the record to it and to alpha in whole fingers.
+
+The benches in `xschem/brownout_comp/` come from `make_benches.py` there. op prints the larger supply current of the two output states, with `inp` 80 mV above and below `inn`. hyst ramps `inp` from 80 mV below `inn` to 80 mV above and back in 20 us each way and reads both trip points where `out` crosses half the supply, and the first stage's flips where `n1a` and `n1b` cross. delay finds the lower trip point with the same ramp at its own corner, then steps `inp` in 1 ns from 80 mV above `inn` to 20 mV past the lower trip point and back to 20 mV past the upper one. It fails its measures where `out` does not move to the rail that the input calls for, and prints the settled output's distance from that rail. The start-up benches drive `inp` with a quarter of vdd through an ideal divider against 0.25 V on `inn` and void the run where `out` does not end high. At 1.08 V that leaves `inp` 20 mV above `inn`, 2.9 mV past the upper trip point at ss_hot_1v08.
+
+`signoff/brownout_comp.toml` includes the locked limits and adds our own corners, ss at 125 and -40 degC with wcs passives and ff at 125 degC with bcs at 1.08 V, ss at 27 degC at 1.2 and 1.08 V (DR23), and ss at 85 degC at 1.2 V, where scratch runs put the hysteresis's peak. The layout is not drawn yet, so every row is judged on the schematic netlist, and each row fails for want of an extracted netlist and stands in `signoff/pending`. The faults inputs_swapped and hysteresis_removed are caught on the schematic's item of their rows. These are the worst figures over the 14 corners in the CI run at 0907274, which ended `SIGNOFF OPEN` for the comparator, with only the rows that wait for the layout open, and `SIGNOFF PASS` for the OTA.
+
+| row | kind | limit | worst | corner | range over the corners |
+|---|---|---|---|---|---|
+| hysteresis | stretch, locked | 20 to 40 mV | 24.30 mV | ff_hot | 24.30 to 35.41 mV |
+| delay_fall | stretch, locked | at most 50 ns | 18.77 ns | ss_hot_1v08 | 11.14 to 18.77 ns |
+| delay_rise | stretch | at most 50 ns | 19.78 ns | ss_hot_1v08 | 11.93 to 19.78 ns |
+| hysteresis_present | binding | at least 10 mV | 24.30 mV | ff_hot | 24.30 to 35.41 mV |
+| out_levels | binding | at most 50 mV | 0.019 mV | ff_hot_1v08 | under 0.001 to 0.019 mV |
+| supply_current | binding | at most 150 uA | 72.58 uA | ff_hot | 29.22 to 72.58 uA |
+| startup | binding | at most 5 us | 1.025 us | ss_hot_1v08 | 0.917 to 1.025 us |
+| startup_current | binding | at least 10 uA | 24.33 uA | ss_cold_1v08 | 24.33 to 61.11 uA |
+| startup_hold_current | binding | at least 10 uA | 24.33 uA | ss_cold_1v08 | 24.33 to 61.11 uA |
+| trip_follow | binding | at most 3 mV | 0.064 mV | ff_hot | 0.010 to 0.064 mV |
+| trip_center | binding | -3 to 3 mV | 0.151 mV | ss_hot_rlow | -0.009 to 0.151 mV |
+| area | binding | at most 3000 um2 | no layout yet | | |
+
+Every row is met on the schematic. The hysteresis spreads 1.46 to 1 over the corners and peaks at ss_warm. In the same run signoff caught both faults. The Monte Carlo rows trip_offset_sigma and hysteresis_samples are not written yet, since they judge the extracted netlist, and `signoff/pending` lists them with the layout's rows.
 
 ## Equation engine
 
@@ -297,8 +334,8 @@ The project needs `signoff`, the project's sign-off command, together with ngspi
 
 On a fresh machine these two commands are all that is needed:
 
-    make        # size, stamp, netlist, draw and sign off the OTA on the default specification, then print the report
-    make test   # sweep the device tables, run the tests, sign off the OTA without stamping, check the report and run the datasheet at tt
+    make        # size, stamp, netlist, draw and sign off both blocks on the default specification, then print the OTA's report
+    make test   # sweep the device tables, run the tests, sign off both blocks without stamping, check the report and run the datasheet at tt
 
 Both make a virtual environment in `build/venv` and install the Python packages of `pyproject.toml` there from the registry: sympy, numpy, matplotlib, scipy (for `naspole search`), pytest, and CACE 2.13.0 with PyYAML (for the datasheet). `make test` leaves the committed schematics alone, because a test compares them with a fresh stamp. It fails where our layout rules fail, where the Verilog-A model parts from the extracted netlist past the bounds of `doc/views.md`, where the report finds a miss at tt without its row in `signoff/pending`, where the layout moves the offset at tt by more than 0.1 mV, and where CACE's short run fails or parts from signoff by more than 1 percent. `.ci/run` installs the Debian packages it needs, makes a `~/.xschem` folder for xschem, calls `make test` and prints `signoff/pending`.
 
@@ -308,11 +345,11 @@ Both make a virtual environment in `build/venv` and install the Python packages 
 |---|---|
 | naspole/ | the Python package (equation engine, device tables and lookups, predictions, sizing, the search of the choices, stamp, the loop bench's fit, the pole-zero analysis, the report, the layout offset check, the comparison of CACE with signoff, the datasheet document, the Verilog-A model's parameters and its comparison with the extracted netlist, our own ngspice runs, sense check, command line) and our own layout rule script in rules/ |
 | cace/ | the CACE datasheet, the writers of its templates and of its limits, the check of its runs and its scripts |
-| sizing/ | the sizes of every device |
-| xschem/ | schematics, symbols and testbenches with their netlist rules |
+| sizing/ | the sizes of every device, the OTA's written by `naspole size` and the comparator's chosen from its budgets |
+| xschem/ | schematics, symbols and testbenches with their netlist rules, the comparator's benches in brownout_comp/, and the generators of the comparator's schematic and benches |
 | layout/ | the floorplan script, its placement helpers, the LEF writer and their make rules |
 | veriloga/ | the Verilog-A model, its model cards, the figures and generator they come from, and the decks that compare it with the extracted netlist |
-| signoff/ | the sign-off configuration, the locked limits and the open items |
+| signoff/ | the sign-off configuration of each block, the locked limits and the open items |
 | doc/ | design notes and the table of the design review |
 | tests/ | tests, with our own inputs in cases/ and patches in faults/ |
 

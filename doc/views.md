@@ -4,7 +4,7 @@ The Miller OTA is handed over as four views of one block. Each stands for the si
 
 | view | file | what it is for | made by | checked by |
 |---|---|---|---|---|
-| symbol | `xschem/miller_ota.sym` | placing the block in a schematic | drawn by hand | every bench instantiates it, and the pin-order test |
+| symbol | `xschem/miller_ota.sym` | placing the block in a schematic | written in xschem's format, not generated | every bench instantiates it, and the pin-order test |
 | LEF abstract | `build/lef/miller_ota.lef` | placing and routing the block | `layout/lef.py` from the GDS | signoff's lef check, and the pin-order test |
 | Verilog-A model | `veriloga/miller_ota.va` with `veriloga/miller_ota.models.spice` | system simulation | `veriloga/generate.py` from the sizing record and a CI run | the comparison with the extracted netlist below |
 | datasheet | `doc/miller_ota_datasheet.md` | the block's figures over corners | CACE and signoff (see the README) | every figure names the run that made it |
