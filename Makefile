@@ -9,6 +9,7 @@ export PDK := ihp-sg13g2
 NETLIST := build/netlist/miller_ota.spice
 BENCHES := $(patsubst xschem/tb_%.sch,build/benches/%.spice,$(wildcard xschem/tb_*.sch))
 GDS := build/gds/miller_ota.gds
+COMPARATOR_GDS := build/gds/brownout_comp.gds
 TABLES := build/tables/.built
 COMPARATOR_NETLIST := build/netlist/brownout_comp.spice
 COMPARATOR_BENCHES := $(patsubst xschem/brownout_comp/tb_%.sch,build/benches/brownout_comp/%.spice,\
@@ -40,7 +41,7 @@ include xschem/benches.mk
 include layout/layout.mk
 include cace/cace.mk
 
-views: $(NETLIST) $(BENCHES) $(GDS) $(LEF) $(COMPARATOR_NETLIST) $(COMPARATOR_BENCHES)
+views: $(NETLIST) $(BENCHES) $(GDS) $(LEF) $(COMPARATOR_NETLIST) $(COMPARATOR_BENCHES) $(COMPARATOR_GDS)
 
 # Each block is signed off whole, the comparator also where the OTA fails.
 signoff: views rules

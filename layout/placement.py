@@ -135,10 +135,11 @@ class Device:
 class Row:
     """MOS PCells in a row, sharing end contacts where they abut, their gates strapped in poly on the strap
     side (local y < 0). Local y = 0 is the bottom of the active area and x = 0 the first contact row.
-    A flipped row is mirrored about y, so its strap lies above it. Nothing is drawn before at()."""
+    A flipped row is mirrored about y, so its strap lies above it. Nothing is drawn before at().
+    With join=False a diode's drain is left for the caller to wire to its strap."""
 
-    def __init__(self, canvas, parts, flip=False):
-        self.canvas, self.flip = canvas, flip
+    def __init__(self, canvas, parts, flip=False, join=True):
+        self.canvas, self.flip, self.join = canvas, flip, join
         self.stripes, self.gates, self.ops = [], [], []
         self.extent = pya.DBox()
         last, finger = None, None
@@ -224,6 +225,10 @@ class Row:
         self.straps = {}
         for run in runs:
             x0, x1 = run["gates"][0]["x0"], run["gates"][-1]["x1"]
+            # A strap over one short gate is widened to enclose its contact.
+            if x1 - x0 < 0.3:
+                centre = snap((x0 + x1) / 2)
+                x0, x1 = centre - 0.15, centre + 0.15
             self.box(GATPOLY, x0, self.strap_bottom, x1, self.strap_top)
             for gate in run["gates"]:
                 self.box(GATPOLY, gate["x0"], self.strap_bottom, gate["x1"], gate["y0"] + 0.01)
@@ -231,6 +236,8 @@ class Row:
                 self.box(CONT, centre - 0.08, self.strap_middle - 0.08, centre + 0.08, self.strap_middle + 0.08)
             # A diode's drain rows beside the run's end gates join the strap too.
             joined = [s for s in self.stripes if s["net"] == run["net"] and self._beside(s["x"], run["gates"])]
+            if not self.join:
+                joined = []
             left = min([x0] + [s["x"] - 0.08 for s in joined])
             right = max([x1] + [s["x"] + 0.08 for s in joined])
             self.box(M1, left, self.strap_bottom, right, self.strap_top)
