@@ -156,10 +156,11 @@ def draw():
     left_inner = 0.3 + RING
     part_of = lambda row, share: snap(min(s["y1"] for s in row.stripes) * share)
 
-    # Columns: the pair's well on the left, the bias cell and the inverters right of it
+    # Columns: the pair's well on the left, the vdd well, the bias cell and the inverters right of it. The
+    # two n-wells are on different potentials, so they keep 1.8 um apart.
     pair_x = left_inner + CLEAR - upper.size().left
     pair_right = pair_x + max(upper.size().right, lower.size().right) + CLEAR
-    bias_left = pair_right + RING + 0.3 + 0.5 + RING
+    bias_left = pair_right + RING + 0.3 + 1.8 + 0.3 + RING
     bias_x = bias_left + CLEAR - bias.size().left
     loads_x = left_inner + CLEAR - loads.size().left
     right_inner = max(bias_x + bias.size().right, loads_x + loads.size().right) + CLEAR
@@ -179,7 +180,7 @@ def draw():
     pullup.at(m16_gate - pullup.stripes[0]["x"], sources.bbox().bottom - 0.5 + pullup.size().bottom)
     start_track = pullup.track("start", snap(pullup.stripes[0]["y1"] + 0.6), right=m18_drain - m16_gate)
     vdd_bottom = min(pullup.bbox().bottom, sources.bbox().bottom, inverters_p.bbox().bottom) - CLEAR
-    vdd_inner = pya.DBox(left_inner, vdd_bottom, right_inner, vdd_top)
+    vdd_inner = pya.DBox(bias_left, vdd_bottom, right_inner, vdd_top)
     sources.to_ring("vdd", vdd_inner.top)
     inverters_p.to_ring("vdd", vdd_inner.top)
     pullup.to_ring("vdd", vdd_inner.bottom)
@@ -191,7 +192,7 @@ def draw():
     bias.at(bias_x, bias_top - CLEAR + bias.size().bottom)
 
     # Input pair in the tail well, the gate straps of both rows facing the input lines between them
-    pair_top = vdd_well.extent.bottom - 1.8 - 0.3 - RING
+    pair_top = vdd_top
     upper.at(pair_x, pair_top - CLEAR - upper.size().top)
     inn_line = snap(upper.y(upper.strap_bottom) - 0.8)
     inp_line = snap(inn_line - 1.0)
@@ -245,7 +246,7 @@ def draw():
     # Loads along the bottom, their straps facing RB and their drain tracks facing the pair
     top = max(s["y1"] for s in loads.stripes)
     n1a_level, n1b_level = snap(top + 0.75), snap(top + 1.35)
-    loads_top = min(pair_well.extent.bottom, stage_ring.tap.bottom) - 0.5 - RING
+    loads_top = min(pair_well.extent.bottom, stage_ring.extent.bottom) - 0.5 - RING
     loads.at(loads_x, loads_top - CLEAR - max(loads.size().top, n1b_level + 0.2))
 
     # Metal3 columns down into the loads ring: RB's, one for each strap, each of the pair's drains, the gate of M6
