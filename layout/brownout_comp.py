@@ -142,7 +142,7 @@ def draw():
     # Rows
     sources = source_row(canvas, sizes, bias_sizes)
     pullup = Row(canvas, [Device("M17", bias_mos["M17"], "vss", "vdd", "start", mirror=True)], flip=True)
-    inverters_p = Row(canvas, [Device("M11", mos["M11"], "o2", "vdd", "o3"), gap,
+    inverter_pmos = Row(canvas, [Device("M11", mos["M11"], "o2", "vdd", "o3"), gap,
                                Device("M13", mos["M13"], "o3", "vdd", "out")])
     upper, lower = pair_rows(canvas, sizes)
     loads, order = load_row(canvas, sizes)
@@ -165,29 +165,28 @@ def draw():
     loads_x = left_inner + CLEAR - loads.size().left
     right_inner = max(bias_x + bias.size().right, loads_x + loads.size().right) + CLEAR
     gate_of = lambda row, x, k: x + (row.gates[k]["x0"] + row.gates[k]["x1"]) / 2
-    inverters_x = gate_of(bias, bias_x, 0) - gate_of(inverters_p, 0, 0)
-    if abs(gate_of(inverters_p, inverters_x, 1) - gate_of(bias, bias_x, 1)) > 1e-6:
+    inverters_x = gate_of(bias, bias_x, 0) - gate_of(inverter_pmos, 0, 0)
+    if abs(gate_of(inverter_pmos, inverters_x, 1) - gate_of(bias, bias_x, 1)) > 1e-6:
         raise DrawingError("the inverters' PMOS and NMOS gates don't line up")
 
     # vdd well: the current sources at the right, the inverters' PMOS at the left, the pull-up under the sources
     vdd_top = -0.3 - RING
     sources.at(right_inner - CLEAR - sources.size().right, vdd_top - CLEAR - sources.size().top)
-    inverters_p.at(inverters_x, vdd_top - CLEAR - inverters_p.size().top)
-    if inverters_p.bbox().right > sources.bbox().left - 1.0:
+    inverter_pmos.at(inverters_x, vdd_top - CLEAR - inverter_pmos.size().top)
+    if inverter_pmos.bbox().right > sources.bbox().left - 1.0:
         raise DrawingError("the floorplan no longer fits these sizes: the inverters meet the current sources")
     m16_gate = gate_of(bias, bias_x, 2)
     m18_drain = bias_x + [s["x"] for s in bias.stripes if s["net"] == "start"][0]
     pullup.at(m16_gate - pullup.stripes[0]["x"], sources.bbox().bottom - 0.5 + pullup.size().bottom)
     start_track = pullup.track("start", snap(pullup.stripes[0]["y1"] + 0.6), right=m18_drain - m16_gate)
-    vdd_bottom = min(pullup.bbox().bottom, sources.bbox().bottom, inverters_p.bbox().bottom) - CLEAR
+    vdd_bottom = min(pullup.bbox().bottom, sources.bbox().bottom, inverter_pmos.bbox().bottom) - CLEAR
     vdd_inner = pya.DBox(bias_left, vdd_bottom, right_inner, vdd_top)
     sources.to_ring("vdd", vdd_inner.top)
-    inverters_p.to_ring("vdd", vdd_inner.top)
+    inverter_pmos.to_ring("vdd", vdd_inner.top)
     pullup.to_ring("vdd", vdd_inner.bottom)
     vdd_well = Ring(canvas, vdd_inner, "n", "sources")
 
-    # Bias cell and the inverters' NMOS under the vdd well, with M6 in a ring that shares the bias ring's
-    # bottom side
+    # Bias cell and the inverters' NMOS under the vdd well
     bias_top = vdd_well.extent.bottom - 0.5 - RING
     bias.at(bias_x, bias_top - CLEAR + bias.size().bottom)
 
@@ -215,22 +214,25 @@ def draw():
     # Inverter and bias tracks
     rb_track = bias.track("rb_top", snap(min(s["y1"] for s in bias.stripes) / 2))
     start_landing = bias.track("start", snap(min(s["y1"] for s in bias.stripes) / 2))
-    cell_stripes = [s for s in bias.stripes if s["net"] in ("pbias", "rb_top", "start", "nbias")]
-    pbias_track = bias.track("pbias", snap(max(s["y1"] for s in cell_stripes) + 0.7))
+    bias_stripes = [s for s in bias.stripes if s["net"] in ("pbias", "rb_top", "start", "nbias")]
+    pbias_track = bias.track("pbias", snap(max(s["y1"] for s in bias_stripes) + 0.7))
+    # Each inverter's drain tracks, o3 near the strap and out near the far end of the drain rows
+    far = lambda row: snap(max(s["y1"] for s in row.stripes if s["net"] == "out") - 0.45)
     o3_low = track_to(bias, "o3", 0.45, o3_gate + 0.2)
-    out_low = track_to(bias, "out", snap(max(s["y1"] for s in bias.stripes if s["net"] == "out") - 0.45), out_drop)
-    o3_high = track_to(inverters_p, "o3", 0.45, o3_gate + 0.2)
-    out_high = track_to(inverters_p, "out", snap(max(s["y1"] for s in inverters_p.stripes if s["net"] == "out") - 0.45),
-                        out_drop)
+    out_low = track_to(bias, "out", far(bias), out_drop)
+    o3_high = track_to(inverter_pmos, "o3", 0.45, o3_gate + 0.2)
+    out_high = track_to(inverter_pmos, "out", far(inverter_pmos), out_drop)
     o2_high = track_to(sources, "o2", part_of(sources, 0.5), o2_drop)
     tail_track = sources.track("tail", part_of(sources, 0.175))
     nbias_track = sources.track("nbias", part_of(sources, 0.825))
 
-    # M6 under M7, sharing the bias ring's bottom side
+    # M6 under M7, the column from M7 over the gate left of its middle drain, sharing the bias ring's
+    # bottom side
     stage_top = bias.bbox().bottom - CLEAR - RING
     o2_stripes = [s["x"] for s in stage.stripes if s["net"] == "o2"]
     middle = o2_stripes[len(o2_stripes) // 2]
-    stage_x = snap(o2_drop - middle + 1.19)
+    under = max((g["x0"] + g["x1"]) / 2 for g in stage.gates if g["x1"] < middle)
+    stage_x = snap(o2_drop - under)
     stage_x = min(max(stage_x, bias_left + CLEAR - stage.size().left), right_inner - CLEAR - stage.size().right)
     stage.at(stage_x, stage_top - CLEAR - stage.size().top)
     o2_low = track_to(stage, "o2", part_of(stage, 0.5), min(o2_drop, o2_gate) - 0.2)
@@ -322,14 +324,14 @@ def draw():
     canvas.via(o2_drop, o2_high[2], 1, 2)
     canvas.wire(M3, [(o2_drop, o2_high[2]), (o2_drop, o2_low[2])])
     canvas.via(o2_drop, o2_low[2], 1, 2)
-    p_strap, n_strap = inverters_p.strap("o2")[2], bias.strap("o2")[2]
+    p_strap, n_strap = inverter_pmos.strap("o2")[2], bias.strap("o2")[2]
     canvas.via(o2_gate, p_strap, 0, 2)
     canvas.via(o2_gate, n_strap, 0, 2)
     canvas.wire(M3, [(o2_gate, p_strap), (o2_gate, o2_low[2])])
     canvas.via(o2_gate, o2_low[2], 1, 2)
 
     # o3: both drains of the first inverter and the gates of the second
-    p_strap, n_strap = inverters_p.strap("o3")[2], bias.strap("o3")[2]
+    p_strap, n_strap = inverter_pmos.strap("o3")[2], bias.strap("o3")[2]
     for y, lower_metal in [(o3_high[2], 1), (p_strap, 0), (n_strap, 0), (o3_low[2], 1)]:
         canvas.via(o3_gate, y, lower_metal, 2)
     canvas.wire(M3, [(o3_gate, o3_high[2]), (o3_gate, o3_low[2])])
