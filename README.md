@@ -357,10 +357,14 @@ Both make a virtual environment in `build/venv` and install the Python packages 
 
 We timed `bash .ci/run` with an empty HOME on a clean clone on this 8-core machine, with the tables built from source and every corner of the configuration. The CI run of the section Results is the one at 61571d6, which brought in the crossing study's three corners and the wider source units and ended with `SIGNOFF PASS`, the report without a miss at tt and the layout's offset within its limit. There the tables hung on `naspole/size.py`, which the offset_mirror fault patches, so that fault's copy swept them again. At 8f1f57c, which took that prerequisite back out and changed nothing else that CI runs, it passed again on eight cores and held to two with `taskset -c 0,1`. On eight cores the install took 1.0 minute, the tables 2.8, pytest 3.4, the layout and signoff 4.5, and CACE's short run with the report 1.4. The two-core run at 61571d6 shared the machine with `make datasheet` on the other six cores.
 
+At 0907274 CI also builds the LEF and the Verilog-A model, compares the model with the extracted netlist, runs the mended wide-line rule, and signs off the comparator on its schematic at its 14 corners with its two faults. It passed on eight cores in 943 s, alone on the machine, and held to two with `taskset -c 0,1` in 2300 s, while other work of at most two processes ran on the machine and was not kept off those two cores. Of the eight-core run, pytest took 4.8 minutes, the OTA's spec 2.5 and its faults 1.9, and the comparator's spec 0.6 and its faults 1.0.
+
 The commit before the crossing study's work, 3d21c3d, passed in 747 s and 49.0 CPU-minutes on eight cores on the same machine on the same day. The runs of earlier releases below were faster on their own day, 362 s at d894dd5, and 3d21c3d's tables alone took 2.2 minutes here against the 41 s that the section Device tables gives for 9482e4e, so the machine is slower today and the earlier rows do not compare with the new ones.
 
 | commit | cores | wall time | CPU time |
 |---|---|---|---|
+| 0907274 | 8 | 943 s | 69.3 minutes |
+| 0907274 | 2 | 2300 s | 67.7 minutes |
 | 8f1f57c | 8 | 785 s | 52.0 minutes |
 | 8f1f57c | 2 | 1717 s | 50.5 minutes |
 | 61571d6 | 8 | 974 s | 71.7 minutes |
