@@ -101,13 +101,15 @@ pytest: $(INSTALLED) $(NETLIST) $(BENCHES) $(LEF) $(TABLES) $(OSDI) $(EXTRACTED)
 	$(PY) -m pytest -q
 
 # The tests read the committed schematics, so `make test` never stamps first. The report then
-# fails where a miss at tt has no row in signoff/pending, layout-offset where the layout moves the offset at tt,
-# and cace-compare where CACE's short run parts from signoff's figures at tt.
+# fails where a miss at tt has no row in signoff/pending, layout-offset where a block's layout moves its offset
+# at tt, and cace-compare where CACE's short run parts from signoff's figures at tt.
 test: pytest
 	$(MAKE) signoff
 	$(MAKE) datasheet-tt
 	$(PY) -m naspole.cli report --pending signoff/pending
 	$(PY) -m naspole.cli layout-offset
+	$(PY) -m naspole.cli layout-offset --row trip_center --sizes sizing/brownout_comp.toml \
+		--schematic tests/fixtures/comparator_center.toml --run build/signoff/brownout_comp
 	$(PY) -m naspole.cli cace-compare
 
 clean:

@@ -67,6 +67,8 @@ def main(argv=None):
                                help="the schematic's offsets (default: %(default)s)")
     offset_parser.add_argument("--run", default="build/signoff/miller_ota",
                                help="signoff's run folder (default: %(default)s)")
+    offset_parser.add_argument("--row", default="offset_systematic",
+                               help="the row of the offset, trip_center for the comparator (default: %(default)s)")
     cace_parser = commands.add_parser("cace-compare", help="compare CACE's figures at tt with signoff's of the same bench")
     cace_parser.add_argument("--cace", default="build/cace/runs/tt", help="CACE's run folder (default: %(default)s)")
     cace_parser.add_argument("--run", default="build/signoff/miller_ota", help="signoff's run folder (default: %(default)s)")
@@ -178,7 +180,8 @@ def layout_offset(arguments) -> int:
     from naspole.layout_offset import LayoutOffsetError, check
 
     try:
-        text, held = check(Path(arguments.schematic), Path(arguments.sizes), Path(arguments.run) / "spec" / "values.csv")
+        text, held = check(Path(arguments.schematic), Path(arguments.sizes), Path(arguments.run) / "spec" / "values.csv",
+                           arguments.row)
     except LayoutOffsetError as error:
         print(f"naspole layout-offset: error: {error}", file=sys.stderr)
         return 1

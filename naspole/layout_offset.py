@@ -42,8 +42,9 @@ def read_schematic(path: Path, record: Path) -> dict[str, float]:
     return {corner: float(value) for corner, value in offsets.items()}
 
 
-def read_extracted(path: Path) -> dict[str, float]:
-    """The offset_systematic row of a signoff run's values.csv, which signoff measures on the extracted netlist."""
+def read_extracted(path: Path, row_name: str = "offset_systematic") -> dict[str, float]:
+    """The offset's row of a signoff run's values.csv, which signoff measures on the extracted netlist: the
+    OTA's offset_systematic, or the comparator's trip_center."""
     if not path.is_file():
         raise LayoutOffsetError(f"{path} is missing, so signoff has not run")
     try:
@@ -52,14 +53,14 @@ def read_extracted(path: Path) -> dict[str, float]:
         raise LayoutOffsetError(str(error)) from None
     offsets = {}
     for number, row, value in lines:
-        if row[0] != "offset_systematic":
+        if row[0] != row_name:
             continue
         if row[4] != "layout" or row[1] in offsets:
-            raise LayoutOffsetError(f"{path} line {number} gives offset_systematic at {row[1]} on the {row[4]} "
+            raise LayoutOffsetError(f"{path} line {number} gives {row_name} at {row[1]} on the {row[4]} "
                                     "netlist, where one value on the extracted one was expected")
         offsets[row[1]] = value
     if not offsets:
-        raise LayoutOffsetError(f"{path} has no offset_systematic row")
+        raise LayoutOffsetError(f"{path} has no {row_name} row")
     return offsets
 
 
@@ -82,6 +83,6 @@ def compare(schematic: dict[str, float], extracted: dict[str, float]) -> tuple[l
     return lines, held
 
 
-def check(schematic_path: Path, record: Path, values: Path) -> tuple[str, bool]:
-    lines, held = compare(read_schematic(schematic_path, record), read_extracted(values))
+def check(schematic_path: Path, record: Path, values: Path, row_name: str = "offset_systematic") -> tuple[str, bool]:
+    lines, held = compare(read_schematic(schematic_path, record), read_extracted(values, row_name))
     return "\n".join(lines), held

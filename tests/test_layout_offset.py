@@ -106,3 +106,12 @@ def test_the_command_fails_without_a_run(tmp_path, capsys):
     arguments = ["layout-offset", "--sizes", str(record), "--schematic", str(fixture), "--run", str(tmp_path / "none")]
     assert main(arguments) == 1
     assert "signoff has not run" in capsys.readouterr().err
+
+
+def test_the_comparator_s_trip_center_is_read_by_its_row(tmp_path):
+    fixture, record, values = project(tmp_path, {"tt": 0.2}, {"tt": 0.2})
+    values.write_text(values.read_text().replace("offset_systematic,", "trip_center,"))
+    with pytest.raises(LayoutOffsetError, match="no offset_systematic row"):
+        check(fixture, record, values)
+    text, held = check(fixture, record, values, "trip_center")
+    assert held and "+0.0 uV" in text

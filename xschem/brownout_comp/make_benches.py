@@ -93,16 +93,16 @@ set fall_at = $&fall_at
 set rise_at = $&rise_at
 set half = $&half
 * steps of 1 ns from 80 mV above inn past the lower trip point, and back past the upper one
-alter @vinp[pwl] = [ 0 0.38 1u 0.38 1.001u $below 2u $below 2.001u $above 3u $above ]
-tran 0.1n 3u 0 0.1n
-meas tran input_fall_s when v(inp)=$fall_at fall=1 from=1u to=1.1u
-meas tran output_fall_s when v(out)=$half fall=1 from=1u to=2u
-meas tran input_rise_s when v(inp)=$rise_at rise=1 from=2u to=2.1u
-meas tran output_rise_s when v(out)=$half rise=1 from=2u to=3u
+alter @vinp[pwl] = [ 0 0.38 200n 0.38 201n $below 600n $below 601n $above 1u $above ]
+tran 0.2n 1u 0 0.2n
+meas tran input_fall_s when v(inp)=$fall_at fall=1 from=200n to=202n
+meas tran output_fall_s when v(out)=$half fall=1 from=200n to=600n
+meas tran input_rise_s when v(inp)=$rise_at rise=1 from=600n to=602n
+meas tran output_rise_s when v(out)=$half rise=1 from=600n to=1u
 * settled output before the first step and after each
-meas tran high_before find v(out) at=0.999u
-meas tran low_after find v(out) at=1.999u
-meas tran high_after find v(out) at=2.999u
+meas tran high_before find v(out) at=199n
+meas tran low_after find v(out) at=599n
+meas tran high_after find v(out) at=999n
 let supply = v(vdd)[0]
 let error_before = abs(high_before - supply)
 let error_low = abs(low_after)
