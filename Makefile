@@ -17,7 +17,7 @@ COMPARATOR_BENCHES := $(patsubst xschem/brownout_comp/tb_%.sch,build/benches/bro
 OSDI := build/veriloga/miller_ota.osdi
 EXTRACTED := build/extracted/miller_ota.spice
 
-.PHONY: all test size search measure stamp views rules pytest tables predict signoff report datasheet datasheet-tt crossings clean
+.PHONY: all test size search measure stamp views ota-views comparator-views rules pytest tables predict signoff report datasheet datasheet-tt crossings clean
 .DELETE_ON_ERROR:
 
 all: size
@@ -41,7 +41,10 @@ include xschem/benches.mk
 include layout/layout.mk
 include cace/cace.mk
 
-views: $(NETLIST) $(BENCHES) $(GDS) $(LEF) $(COMPARATOR_NETLIST) $(COMPARATOR_BENCHES) $(COMPARATOR_GDS)
+# Each block's views, so that a fault's copy builds only the block it tests.
+ota-views: $(NETLIST) $(BENCHES) $(GDS) $(LEF)
+comparator-views: $(COMPARATOR_NETLIST) $(COMPARATOR_BENCHES) $(COMPARATOR_GDS)
+views: ota-views comparator-views
 
 # Each block is signed off whole, the comparator also where the OTA fails.
 signoff: views rules
