@@ -44,7 +44,7 @@ Findings of the first review
      - CI over 60 minutes on two cores
      - minor
      - CI is timed on 8 cores and held to two cores
-     - the README's CI time, 785 s on 8 cores and 1717 s on two at 8f1f57c, with the crossing study's corners
+     - the README's CI time, 1437 s on 8 cores and 3030 s on two at 7836249, with the comparator's sign-off on its extracted layout, which passes the budget of 45 minutes on two cores and stands in ``signoff/pending`` as naspole:ci:two_core_time
    * - DR7
      - current growth to ss_hot_rlow taken as 1.6 times tt
      - minor
@@ -137,7 +137,7 @@ Findings of the third round
 Findings of the fourth round
 ----------------------------
 
-The fourth round read the comparator's plan. Its findings carry no severity in the review. The comparator is signed off on the schematic until its layout is drawn, so the figures below are the schematic's, from the CI run of the README's section Comparator.
+The fourth round read the comparator's plan. Its findings carry no severity in the review. The figures below are those of the extracted layout in the CI run of the README's section Comparator.
 
 .. list-table::
    :header-rows: 1
@@ -150,7 +150,7 @@ The fourth round read the comparator's plan. Its findings carry no severity in t
    * - DR19
      - the second stage trips inside a state of the first
      - M6 is drawn in fingers of M4's, and (W/L)6/(W/L)4 is 5/3 against the rule's least, 1.5 (1 + alpha) I7/I5 = 1.33, with alpha = 5/3 and M7 at one source unit against the tail's three. Our binding rows trip_follow and trip_center hold the output's trip points to the first stage's.
-     - ``tests/test_comparator.py``, with M6 just at the rule and one finger under it, and the rows trip_follow (0.064 mV at the most, at ff_hot) and trip_center (0.151 mV at the most, at ss_hot_rlow)
+     - ``tests/test_comparator.py``, with M6 just at the rule and one finger under it, and the rows trip_follow (0.070 mV at the most, at ff_hot) and trip_center (0.156 mV at the most, at ss_hot_rlow)
    * - DR20
      - the rule of a current ratio alpha misreads the trip points
      - The hand sizing read the trip points from the hyst bench alone. The model that solves the first stage's fold comes with the engine's sizing of the comparator.
@@ -158,15 +158,15 @@ The fourth round read the comparator's plan. Its findings carry no severity in t
    * - DR21
      - the spread of the hysteresis does not fit the targets
      - A pair of 72 by 0.5 um and loads in fingers of 1 by 2 um with alpha = 5/3 kept the spread to 1.46 over 107 scratch runs at five processes, eight temperatures and both supplies (24.3 to 35.5 mV). The first scratch design, a 40 um pair with loads in fingers of 1 by 1 um and alpha = 8/5, spread 1.51, and loads 4 um long or longer slowed the first stage past the delay target.
-     - the hysteresis row at the comparator's 14 corners, from 24.30 mV at ff_hot to 35.41 mV at ss_warm (1.46 to 1)
+     - the hysteresis row at the comparator's 14 corners, from 24.46 mV at ff_hot to 35.67 mV at ss_warm (1.46 to 1), and hysteresis_samples, 22.94 to 34.21 mV over 40 mismatch samples at each of three temperatures
    * - DR22
      - the supply current and the start-up are read in the state that draws least
      - The op bench runs both states and prints the larger current. The start-up benches drive inp with a quarter of vdd through an ideal divider, fail where out does not end high, and hold our own limit of 10 uA.
-     - the supply_current row (72.58 uA at ff_hot), the startup_current and startup_hold_current rows (24.33 uA at the least, at ss_cold_1v08), and the fault inputs_swapped, which out_levels catches
+     - the supply_current row (72.46 uA at ff_hot), the startup_current and startup_hold_current rows (24.30 uA at the least, at ss_cold_1v08), and the fault inputs_swapped, which out_levels catches
    * - DR23
      - the hysteresis peaks between the locked temperatures
      - ss at 27 degC at 1.2 and 1.08 V are our corners, and so is ss at 85 degC, where scratch runs put the peak of the hand-sized comparator, whose bias rises with temperature. The grid points of the sizing that are worst for a row come with the engine.
-     - the hysteresis row at ss_room (32.62 mV), ss_room_1v08 (32.29 mV) and ss_warm (35.41 mV, the greatest of the 14 corners)
+     - the hysteresis row at ss_room, ss_room_1v08 and ss_warm, where it is greatest of the 14 corners (35.67 mV)
 
 Cases of the second review
 --------------------------

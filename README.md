@@ -51,13 +51,13 @@ DRC, LVS and extraction pass, and every planted fault below is caught. Every bin
 
 ## Layout rules
 
-`make rules` checks three rules of our own on the drawn GDS, which `make` and `make test` run before signoff and which fail CI when they fail. `doc/layout_rules.md` explains them. The figures are those of the CI run at 4ccf43a, the first after the wide-line rule was mended to count two wide lines side by side and the notch of one polygon.
+`make rules` checks three rules of our own on the drawn GDS of each block, which `make` and `make test` run before signoff and which fail CI when they fail. `doc/layout_rules.md` explains them. The OTA's figures are those of the CI run at 4ccf43a, the first after the wide-line rule was mended to count two wide lines side by side and the notch of one polygon, and the comparator's those of the CI run at 7836249.
 
-| rule | what holds | figure on the OTA |
-|---|---|---|
-| guard_ring | every MOS gate lies in a closed ring of its tap, ptap tied to vss around NMOS, ntap in the same n-well tied to the well's potential around PMOS | least ring margin 0.90 um, four rings |
-| lu_b | every point of the N+ areas outside the n-wells lies within 20 um of a substrate tie | farthest N+ 4.125 um from a tie |
-| wide_space | the kit's wide-line spaces beside lines wider than 0.3 um (Metal1), 0.39 um (Metal2 to Metal5), 10 um and 5 um (TopMetal2) over long runs | least space 0.80 um |
+| rule | what holds | figure on the OTA | figure on the comparator |
+|---|---|---|---|
+| guard_ring | every MOS gate lies in a closed ring of its tap, ptap tied to vss around NMOS, ntap in the same n-well tied to the well's potential around PMOS | least ring margin 0.90 um, four rings | least ring margin 0.90 um, five rings |
+| lu_b | every point of the N+ areas outside the n-wells lies within 20 um of a substrate tie | farthest N+ 4.125 um from a tie | farthest N+ 2.450 um from a tie |
+| wide_space | the kit's wide-line spaces beside lines wider than 0.3 um (Metal1), 0.39 um (Metal2 to Metal5), 10 um and 5 um (TopMetal2) over long runs | least space 0.80 um | least space 0.68 um |
 
 ## Datasheet
 
@@ -130,8 +130,9 @@ Each fault is a patch in `tests/faults/` that `signoff` applies to a copy of the
 | startup_edge_only | turns M17 into a MOS capacitor from vdd to `start` in the schematic and the layout, so the start-up branch fires only on a supply edge | startup_hold_current |
 | guard_ring_removed | leaves the tap out of the top side of the sinks ring in the layout script, which the kit's DRC passes | `make rules` (our own rule script) |
 | model_tail_from_m7 | takes the Verilog-A model's falling-edge tail current from the units of M7, and the copy writes the model again | the model's comparison with the extracted netlist (`tests/test_views.py`) |
-| inputs_swapped | swaps `inp` and `inn` at the comparator's pair in its schematic | the comparator's out_levels on the schematic |
-| hysteresis_removed | writes the comparator's M8 and M9 at the diodes' width in its sizes, so alpha is 1 | the comparator's hysteresis_present on the schematic |
+| inputs_swapped | swaps `inp` and `inn` at the comparator's pair in its schematic and its layout script | the comparator's out_levels |
+| hysteresis_removed | writes the comparator's four loads at four fingers each in its sizes, so alpha is 1 | the comparator's hysteresis_present |
+| cross_coupling_open | leaves out the Metal3 column from the gate strap of a unit of M8 in the comparator's layout script | the comparator's lvs |
 
 ## Comparator
 
@@ -147,26 +148,32 @@ Each fault is a patch in `tests/faults/` that `signoff` applies to a copy of the
 
 `xschem/make_brownout_comp.py` writes the schematic `xschem/brownout_comp.sch`, and `naspole stamp brownout_comp` writes the sizes of `sizing/brownout_comp.toml` into it. The sizes were chosen from the plan's budgets in scratch runs at the comparator's corners, since the engine does not size the comparator yet. The pair is 72 by 0.5 um. The loads and M6 are fingers of 1 by 2 um, three for each diode, five for each cross-coupled device, so alpha is 5/3, and five for M6. M5 and M7 are three and one units of the OTA's PMOS source, 24 and 8 uA at tt. In a scratch run the budget's second stage of five units drew 121 uA at ff_hot, and its loads of 1 by 1 um spread the hysteresis over the corners by 1.51 to 1. DR19 asks (W/L)6/(W/L)4 of at least 1.5 (1 + alpha) I7/I5, 1.33 here, and `tests/test_comparator.py` holds the record to it and to alpha in whole fingers.
 
-The benches in `xschem/brownout_comp/` come from `make_benches.py` there. op prints the larger supply current of the two output states, with `inp` 80 mV above and below `inn`. hyst ramps `inp` from 80 mV below `inn` to 80 mV above and back in 20 us each way and reads both trip points where `out` crosses half the supply, and the first stage's flips where `n1a` and `n1b` cross. delay finds the lower trip point with the same ramp at its own corner, then steps `inp` in 1 ns from 80 mV above `inn` to 20 mV past the lower trip point and back to 20 mV past the upper one. It fails its measures where `out` does not move to the rail that the input calls for, and prints the settled output's distance from that rail. The start-up benches drive `inp` with a quarter of vdd through an ideal divider against 0.25 V on `inn` and void the run where `out` does not end high. At 1.08 V that leaves `inp` 20 mV above `inn`, 2.9 mV past the upper trip point at ss_hot_1v08.
+The benches in `xschem/brownout_comp/` come from `make_benches.py` there. op prints the larger supply current of the two output states, with `inp` 80 mV above and below `inn`. hyst ramps `inp` from 80 mV below `inn` to 80 mV above and back in 20 us each way and reads both trip points where `out` crosses half the supply, and the first stage's flips where `n1a` and `n1b` cross. delay finds the lower trip point with the same ramp at its own corner, then steps `inp` in 1 ns from 80 mV above `inn` to 20 mV past the lower trip point and back to 20 mV past the upper one. It fails its measures where `out` does not move to the rail that the input calls for, and prints the settled output's distance from that rail. The start-up benches drive `inp` with a quarter of vdd through an ideal divider against 0.25 V on `inn` and void the run where `out` does not end high. At 1.08 V that leaves `inp` 20 mV above `inn`, 2.8 mV past the upper trip point at ss_hot_1v08 after extraction.
 
-`signoff/brownout_comp.toml` includes the locked limits and adds our own corners, ss at 125 and -40 degC with wcs passives and ff at 125 degC with bcs at 1.08 V, ss at 27 degC at 1.2 and 1.08 V (DR23), and ss at 85 degC at 1.2 V, where scratch runs put the hysteresis's peak. The layout is not drawn yet, so every row is judged on the schematic netlist, and each row fails for want of an extracted netlist and stands in `signoff/pending`. The faults inputs_swapped and hysteresis_removed are caught on the schematic's item of their rows. These are the worst figures over the 14 corners in the CI run at 0907274, which ended `SIGNOFF OPEN` for the comparator, with only the rows that wait for the layout open, and `SIGNOFF PASS` for the OTA.
+`layout/brownout_comp.py` draws the comparator with the OTA's placement helpers, and `make` writes the picture below to `build/brownout_comp.png` (`doc/brownout_comp_layout.png` is that picture from the CI run named below). The pair is in common centroid over two rows with dummies, as in the OTA, and M3, M4, M8 and M9 share one row in common centroid about a middle dummy, because alpha is a ratio of those devices. The bias cell, RB, the second stage and the inverters lie beside them, each MOS group in a closed guard ring of its tap. The cell is 56.02 by 30.83 um, 1726.8 um2. `doc/floorplan.md` tells where each device sits.
 
-| row | kind | limit | worst | corner | range over the corners |
+![The comparator's layout](doc/brownout_comp_layout.png)
+
+`signoff/brownout_comp.toml` includes the locked limits and adds our own corners, ss at 125 and -40 degC with wcs passives and ff at 125 degC with bcs at 1.08 V, ss at 27 degC at 1.2 and 1.08 V (DR23), and ss at 85 degC at 1.2 V, where scratch runs put the hysteresis's peak. Every row is judged on the netlist that Magic extracts with wire resistance, and trip_offset_sigma and hysteresis_samples over 40 fixed-seed mismatch samples at tt at -40, 27 and 125 degC. The table gives each row's range over the 14 corners in the CI run at 7836249 and where the worst lies, beside the range on the schematic in the CI run at 0907274, before the layout. The run at 7836249 ended `SIGNOFF PASS` for both blocks. The Monte Carlo rows' range is that of the three sigmas and of the 120 samples.
+
+| row | kind | limit | after extraction | worst at | schematic at 0907274 |
 |---|---|---|---|---|---|
-| hysteresis | stretch, locked | 20 to 40 mV | 24.30 mV | ff_hot | 24.30 to 35.41 mV |
-| delay_fall | stretch, locked | at most 50 ns | 18.77 ns | ss_hot_1v08 | 11.14 to 18.77 ns |
-| delay_rise | stretch | at most 50 ns | 19.78 ns | ss_hot_1v08 | 11.93 to 19.78 ns |
-| hysteresis_present | binding | at least 10 mV | 24.30 mV | ff_hot | 24.30 to 35.41 mV |
-| out_levels | binding | at most 50 mV | 0.019 mV | ff_hot_1v08 | under 0.001 to 0.019 mV |
-| supply_current | binding | at most 150 uA | 72.58 uA | ff_hot | 29.22 to 72.58 uA |
-| startup | binding | at most 5 us | 1.025 us | ss_hot_1v08 | 0.917 to 1.025 us |
-| startup_current | binding | at least 10 uA | 24.33 uA | ss_cold_1v08 | 24.33 to 61.11 uA |
-| startup_hold_current | binding | at least 10 uA | 24.33 uA | ss_cold_1v08 | 24.33 to 61.11 uA |
-| trip_follow | binding | at most 3 mV | 0.064 mV | ff_hot | 0.010 to 0.064 mV |
-| trip_center | binding | -3 to 3 mV | 0.151 mV | ss_hot_rlow | -0.009 to 0.151 mV |
-| area | binding | at most 3000 um2 | no layout yet | | |
+| hysteresis | stretch, locked | 20 to 40 mV | 24.46 to 35.67 mV | ff_hot and ss_warm | 24.30 to 35.41 mV |
+| delay_fall | stretch, locked | at most 50 ns | 13.24 to 22.11 ns | ss_hot_1v08 | 11.14 to 18.77 ns |
+| delay_rise | stretch | at most 50 ns | 14.01 to 22.98 ns | ss_hot_1v08 | 11.93 to 19.77 ns |
+| hysteresis_present | binding | at least 10 mV | 24.46 to 35.67 mV | ff_hot | 24.30 to 35.41 mV |
+| out_levels | binding | at most 50 mV | 0.183 to 0.461 mV | ff_hot | under 0.001 to 0.019 mV |
+| supply_current | binding | at most 150 uA | 29.21 to 72.46 uA | ff_hot | 29.22 to 72.58 uA |
+| startup | binding | at most 5 us | 0.919 to 1.03 us | ss_hot_1v08 | 0.917 to 1.02 us |
+| startup_current | binding | at least 10 uA | 24.30 to 60.99 uA | ss_cold_1v08 | 24.33 to 61.11 uA |
+| startup_hold_current | binding | at least 10 uA | 24.30 to 60.99 uA | ss_cold_1v08 | 24.33 to 61.11 uA |
+| trip_follow | binding | at most 3 mV | 0.009 to 0.070 mV | ff_hot | 0.010 to 0.064 mV |
+| trip_center | binding | -3 to 3 mV | -0.009 to 0.156 mV | ff_cold and ss_hot_rlow | -0.009 to 0.151 mV |
+| trip_offset_sigma | binding | sigma at most 2.5 mV | 0.795 to 0.837 mV | tt, -40 degC | not run |
+| hysteresis_samples | stretch | 20 to 40 mV in every sample | 22.94 to 34.21 mV | tt, -40 degC, sample 25, and tt, 27 degC, sample 4 | not run |
+| area | binding | at most 3000 um2 | 1726.8 um2 | the bounding box | no layout |
 
-Every row is met on the schematic. The hysteresis spreads 1.46 to 1 over the corners and peaks at ss_warm. In the same run signoff caught both faults. The Monte Carlo rows trip_offset_sigma and hysteresis_samples are not written yet, since they judge the extracted netlist, and `signoff/pending` lists them with the layout's rows.
+Every row is met after extraction. The hysteresis spreads 1.46 to 1 over the corners and peaks at ss_warm. Both edges are about 2.4 ns slower at tt than on the schematic, which we take to be the wiring of `n1a` and `n1b`, about 25 and 31 fF, without a run that tests it apart. out_levels does not compare with the schematic's at 0907274, since the delay bench then held each level for 1 us with steps of 0.1 ns, and now holds it for 400 ns with steps of 0.2 ns, which cut its run at tt to less than half. `naspole layout-offset --row trip_center` sets the extracted trip-point centre beside the schematic's of `tests/fixtures/comparator_center.toml`, and `make test` fails where the layout moves it at tt by more than 0.1 mV. In the CI run it moves the centre at tt by -40.0 uV, and by at most 33.5 uV at the other corners. In the same run signoff caught the three faults of the section Planted faults, inputs_swapped on out_levels, whose runs at all 14 corners find the output at the wrong rail and give no value, hysteresis_removed on hysteresis_present (0.63 to 1.03 mV) and cross_coupling_open on lvs.
 
 ## Equation engine
 
@@ -359,10 +366,14 @@ We timed `bash .ci/run` with an empty HOME on a clean clone on this 8-core machi
 
 At 0907274 CI also builds the LEF and the Verilog-A model, compares the model with the extracted netlist, runs the mended wide-line rule, and signs off the comparator on its schematic at its 14 corners with its two faults. It passed on eight cores in 943 s, alone on the machine, and held to two with `taskset -c 0,1` in 2300 s, while other work of at most two processes ran on the machine and was not kept off those two cores. Of the eight-core run, pytest took 4.8 minutes, the OTA's spec 2.5 and its faults 1.9, and the comparator's spec 0.6 and its faults 1.0.
 
+At 7836249 CI also draws the comparator, runs its rows on the extracted layout at its 14 corners with its two Monte Carlo rows of 40 samples at three temperatures, and plants its three faults. It passed on eight cores in 1437 s, alone on the machine, and held to two with `taskset -c 0,1` in 3030 s, alone on the machine. That is past the budget of 45 minutes, and `signoff/pending` lists it as naspole:ci:two_core_time. Of the eight-core run, pytest took 5.9 minutes, the OTA's spec 2.9 and its faults 2.2, and the comparator's spec 3.8 and its faults 2.6. The comparator's spec took 972 s of the two-core run, and 834 s held to two cores in a run of its own with the same benches. Most of it goes to the 120 runs of the hyst bench for the Monte Carlo rows, about 8 s each on the extracted netlist on one core.
+
 The commit before the crossing study's work, 3d21c3d, passed in 747 s and 49.0 CPU-minutes on eight cores on the same machine on the same day. The runs of earlier releases below were faster on their own day, 362 s at d894dd5, and 3d21c3d's tables alone took 2.2 minutes here against the 41 s that the section Device tables gives for 9482e4e, so the machine is slower today and the earlier rows do not compare with the new ones.
 
 | commit | cores | wall time | CPU time |
 |---|---|---|---|
+| 7836249 | 8 | 1437 s | 109.2 minutes |
+| 7836249 | 2 | 3030 s | 92.1 minutes |
 | 0907274 | 8 | 943 s | 69.3 minutes |
 | 0907274 | 2 | 2300 s | 67.7 minutes |
 | 8f1f57c | 8 | 785 s | 52.0 minutes |

@@ -11,7 +11,7 @@ The Miller OTA is handed over as four views of one block. Each stands for the si
 
 ## Pins
 
-All four views give the same pins in the same order, which is also the order of the schematic's pin instances, the `.subckt` line of its netlist and the `ports` of the cell in `signoff/miller_ota.toml`. `tests/test_pins.py` holds them to one another and fails on a pin that any of them lacks.
+The symbol, the LEF abstract and the Verilog-A module give the same pins in the same order, which is also the order of the schematic's pin instances, the `.subckt` line of its netlist and the `ports` of the cell in `signoff/miller_ota.toml`. `tests/test_pins.py` holds the symbol, the LEF, the schematic, the netlist and the configuration to one another and fails on a pin that any of them lacks. The module's order is held only by the comparison below, whose decks connect it by position.
 
 | pin | direction | LEF use |
 |---|---|---|
