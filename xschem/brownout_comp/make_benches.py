@@ -29,6 +29,50 @@ meas tran end_ua find idd_ua at=20u
 meas tran out_end find v(out) at=20u
 """
 
+# The supply monitor's ramps from rest and its dips from the top, with the figure out/vdd read where vdd
+# rises between 0.5 V and 1.1 V, or 1 mV under the top at 1.08 V. Every window is a failed measure where
+# the supply does not pass it. Steps of at most 5 ns take about half the time of 2 ns and still
+# resolve the pulses of 11 ns and longer that this bench was written for.
+POWER_UP = """\
+.control
+let top = @vsupply[dc]
+let upper = 1.1 - (1.1 - top + 1m)*(top lt 1.101)
+set top = $&top
+set upper = $&upper
+set worst = 0
+set ramps = ( 300n 1u 3u 30u )
+foreach run 1 2 3 4 5
+  if $run eq 5
+* down in 100 ns, held 5 us, back in 1 us to 0, 0.2 and 0.3 V, then in 10 us, after a first ramp
+    alter @vsupply[pwl] = [ 0 0 1u $top 6u $top 6.1u 0 11.1u 0 12.1u $top 17.1u $top 17.2u 0.2 22.2u 0.2 23.2u $top 28.2u $top 28.3u 0.3 33.3u 0.3 34.3u $top 39.3u $top 39.4u 0 44.4u 0 54.4u $top 59.4u $top 59.5u 0.2 64.5u 0.2 74.5u $top 79.5u $top 79.6u 0.3 84.6u 0.3 94.6u $top 99.6u $top ]
+    tran 1n 99.6u 0 5n
+    set windows = 7
+  else
+* from rest to the top, and 2 us on
+    set ramp = $ramps[$run]
+    alter @vsupply[pwl] = [ 0 0 $ramp $top ]
+    let stop = $ramp + 2u
+    tran 1n $&stop 0 5n
+    set windows = 1
+  end
+* At vdd = 0 the ratio divides by one instead.
+  let ratio = v(out)/(v(vdd) + (v(vdd) lt 0.1))
+  let window = 1
+  while window le $windows
+    meas tran low_s when v(vdd)=0.5 rise=$&window
+    meas tran high_s when v(vdd)=$upper rise=$&window
+    meas tran peak max ratio from=$&low_s to=$&high_s
+    let was = $worst
+    let now = was - (was - peak)*(peak gt was)
+    set worst = $&now
+    let window = window + 1
+  end
+end
+let out_ratio = $worst
+print out_ratio
+.endc
+"""
+
 BENCHES = {
     "op": {
         "title": "Supply current of the comparator in both output states",
@@ -140,6 +184,13 @@ print idd_end_ua
 .endc
 """,
     },
+    "power_up": {
+        "title": "Output of the comparator while its supply ramps up from rest or back from a dip, watching it",
+        "supply": "dc \\{vdd\\} pwl(0 0 300n \\{vdd\\})",
+        "monitor": True,
+        "gear": True,
+        "measure": POWER_UP,
+    },
     "startup_hold": {
         "title": "Start-up of the comparator from its zero-current state at full supply",
         "divider": True,
@@ -172,7 +223,7 @@ def code(name, x, y, text):
     return f'C {{code_shown.sym}} {x} {y} 0 0 {{name={name} only_toplevel=true\nvalue="{text}"}}'
 
 
-def bench(title, measure, inp=None, supply="\\{vdd\\}", divider=False, hold=False, gear=False):
+def bench(title, measure, inp=None, supply="\\{vdd\\}", divider=False, monitor=False, hold=False, gear=False):
     lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}",
              f"T {{{title}. Written by xschem/brownout_comp/make_benches.py}} -120 -300 0 0 0.4 0.4 {{}}",
              "C {brownout_comp.sym} 400 0 0 0 {name=xdut}"]
@@ -186,6 +237,15 @@ def bench(title, measure, inp=None, supply="\\{vdd\\}", divider=False, hold=Fals
         lines += ["C {vsource.sym} 140 -40 0 0 {name=Vinn value=0.25 savecurrent=false}",
                   "C {vcvs.sym} 240 -40 0 0 {name=Einp value=0.25}"]
         labels += [(200, -60, "vdd", 0), (200, -20, "GND", 0)]
+    elif monitor:
+        # inp at 0.3/1.1 of vdd with 10 kohm behind it, inn at min(0.3 V, 0.3 vdd) through 1 kohm
+        lines += ["C {res.sym} 240 -100 0 0 {name=Rtop value=36.6667k footprint=1206 device=resistor m=1}",
+                  "C {res.sym} 240 -40 0 0 {name=Rbottom value=13.75k footprint=1206 device=resistor m=1}",
+                  "C {bsource.sym} 140 -160 0 0 {name=Bref VAR=V FUNC=\"min(0.3, 0.3*v(vdd))\" m=1}",
+                  "C {res.sym} 140 -40 0 0 {name=Rref value=1k footprint=1206 device=resistor m=1}"]
+        labels = [label for label in labels if label[0] not in (140, 240)]
+        labels += [(240, -130, "vdd", 0), (140, -190, "ref", 0), (140, -130, "GND", 0), (140, -70, "ref", 0), (140, -10, "inn", 0),
+                   (240, -10, "GND", 0), (240, -70, "inp", 0)]
     else:
         lines += ["C {vsource.sym} 140 -40 0 0 {name=Vinn value=0.3 savecurrent=false}",
                   f"C {{vsource.sym}} 240 -40 0 0 {{name=Vinp value=\"{inp}\" savecurrent=false}}"]
