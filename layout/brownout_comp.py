@@ -7,7 +7,7 @@ import pya
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from placement import (CLEAR, M1, M2, M3, M4, RING, Canvas, Device, DrawingError, Ring, Row, Sizes,  # noqa: E402
-                       picture, reach, snap, spread, um, within)
+                       picture, reach, snap, um, within)
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZES = Path(globals().get("sizes") or ROOT / "sizing" / "brownout_comp.toml")
@@ -28,27 +28,27 @@ def dummy_of(params):
 
 
 def source_row(canvas, sizes, bias_sizes):
-    """M5, M7, M14 and M15 as units of one PMOS, M14 and M15 at the ends, the units of M5 and M7 spread
-    between them in pairs that share a drain, with a dummy at each end."""
-    nets = {"M5": "tail", "M7": "o2", "M14": "pbias", "M15": "nbias"}
-    units = {name: sizes.units(name) for name in ("M5", "M7")}
+    """The mirror M20 and M7 at the left end, sharing their source, then M14, M5 and M15 as units of one
+    PMOS, the units of M5 in pairs that share a drain, with a dummy at each end."""
+    nets = {"M20": "mirror", "M7": "o2", "M5": "tail", "M14": "pbias", "M15": "nbias"}
+    gates = {"M20": "mirror", "M7": "mirror"}
+    units = {name: sizes.units(name) for name in ("M20", "M7", "M5")}
     units.update({name: bias_sizes.units(name) for name in ("M14", "M15")})
     shapes = {(unit["w"], unit["l"]) for _, unit in units.values()}
     if len(shapes) != 1 or any(unit["ng"] != 1 for _, unit in units.values()):
-        raise DrawingError("M5, M7, M14 and M15 are not units of one single-finger PMOS")
+        raise DrawingError("M20, M7, M5, M14 and M15 are not units of one single-finger PMOS")
+    if units["M20"][0] != 1 or units["M7"][0] != 1:
+        raise DrawingError("M20 and M7 are not one unit each")
     unit = units["M5"][1]
 
     def device(name, mirror=False):
-        return Device(name, unit, "pbias", "vdd", nets[name], mirror=mirror)
+        return Device(name, unit, gates.get(name, "pbias"), "vdd", nets[name], mirror=mirror)
 
-    groups = []
-    for name in ("M7", "M5"):
-        count = units[name][0]
-        groups.append([[device(name), device(name, mirror=True)] for _ in range(count // 2)]
-                      + [[device(name)]] * (count % 2))
-    parts = [Device("dummy", unit, "vdd", "vdd", "vdd", gate_side="ring")]
+    count = units["M5"][0]
+    tail = [device("M5", mirror=bool(k % 2)) for k in range(count)]
+    parts = [Device("dummy", unit, "vdd", "vdd", "vdd", gate_side="ring"), device("M20", mirror=True), device("M7")]
     parts += [device("M14", mirror=True) for _ in range(units["M14"][0])]
-    parts += [part for group in spread(groups) for part in group]
+    parts += tail
     parts += [device("M15") for _ in range(units["M15"][0])]
     parts.append(Device("dummy", unit, "vdd", "vdd", "vdd", gate_side="ring"))
     return Row(canvas, parts)
@@ -136,7 +136,7 @@ def draw():
     sizes, bias_sizes = Sizes(SIZES), Sizes(BIAS_SIZES)
     canvas = Canvas("brownout_comp")
     bias_mos = {name: bias_sizes.mos(name) for name in ("M12", "M13", "M16", "M17", "M18")}
-    mos = {name: sizes.mos(name) for name in ("M6", "M10", "M11", "M12", "M13")}
+    mos = {name: sizes.mos(name) for name in ("M6", "M19", "M21", "M10", "M11", "M12", "M13")}
     gap = 1.0
 
     # Rows
@@ -152,7 +152,8 @@ def draw():
                         Device("M18", bias_mos["M18"], "nbias", "vss", "start"), gap,
                         Device("M13", bias_mos["M13"], "nbias", "vss", "nbias"), gap,
                         Device("M12", bias_mos["M12"], "nbias", "rb_top", "pbias")], flip=True)
-    stage = Row(canvas, [Device("M6", mos["M6"], "n1b", "vss", "o2")])
+    stage = Row(canvas, [Device("M19", mos["M19"], "n1a", "vss", "mirror", mirror=True),
+                         Device("M6", mos["M6"], "n1b", "vss", "o2"), Device("M21", mos["M21"], "pbias", "vss", "o2")])
     left_inner = 0.3 + RING
     part_of = lambda row, share: snap(min(s["y1"] for s in row.stripes) * share)
 
@@ -163,9 +164,11 @@ def draw():
     bias_left = pair_right + RING + 0.3 + 1.8 + 0.3 + RING
     bias_x = bias_left + CLEAR - bias.size().left
     loads_x = left_inner + CLEAR - loads.size().left
-    right_inner = max(bias_x + bias.size().right, loads_x + loads.size().right) + CLEAR
     gate_of = lambda row, x, k: x + (row.gates[k]["x0"] + row.gates[k]["x1"]) / 2
     inverters_x = gate_of(bias, bias_x, 0) - gate_of(inverter_pmos, 0, 0)
+    sources_left = inverters_x + inverter_pmos.size().right + 1.0
+    right_inner = max(bias_x + bias.size().right, loads_x + loads.size().right,
+                      sources_left + sources.size().right - sources.size().left) + CLEAR
     if abs(gate_of(inverter_pmos, inverters_x, 1) - gate_of(bias, bias_x, 1)) > 1e-6:
         raise DrawingError("the inverters' PMOS and NMOS gates don't line up")
 
@@ -208,6 +211,7 @@ def draw():
     # Columns of the sources and the inverters that run down through the bias row
     m7_drain = sources.stripe_x("o2")[0]
     o2_drop = snap(m7_drain - 1.0)
+    mirror_drop = snap(sources.stripe_x("mirror")[0] + 1.0)
     o2_gate, o3_gate = gate_of(bias, bias_x, 0), gate_of(bias, bias_x, 1)
     out_drop = snap(bias.stripe_x("out")[0] + 0.8)
 
@@ -215,7 +219,7 @@ def draw():
     rb_track = bias.track("rb_top", snap(min(s["y1"] for s in bias.stripes) / 2))
     start_landing = bias.track("start", snap(min(s["y1"] for s in bias.stripes) / 2))
     bias_stripes = [s for s in bias.stripes if s["net"] in ("pbias", "rb_top", "start", "nbias")]
-    pbias_track = bias.track("pbias", snap(max(s["y1"] for s in bias_stripes) + 0.7))
+    pbias_level = snap(max(s["y1"] for s in bias_stripes) + 0.7)
     # Each inverter's drain tracks, o3 near the strap and out near the far end of the drain rows
     far = lambda row: snap(max(s["y1"] for s in row.stripes if s["net"] == "out") - 0.45)
     o3_low = track_to(bias, "o3", 0.45, o3_gate + 0.2)
@@ -223,21 +227,25 @@ def draw():
     o3_high = track_to(inverter_pmos, "o3", 0.45, o3_gate + 0.2)
     out_high = track_to(inverter_pmos, "out", far(inverter_pmos), out_drop)
     o2_high = track_to(sources, "o2", part_of(sources, 0.5), o2_drop)
+    mirror_high = track_to(sources, "mirror", part_of(sources, 0.5), mirror_drop)
     tail_track = sources.track("tail", part_of(sources, 0.175))
     nbias_track = sources.track("nbias", part_of(sources, 0.825))
 
-    # M6 under M7, the column from M7 over the gate left of its middle drain, sharing the bias ring's
-    # bottom side
+    # M6 under M7, the column from M7 over the gate left of M6's drain, sharing the bias ring's bottom
+    # side. The tracks' heights are M6's, since the keeper M21 is narrower.
     stage_top = bias.bbox().bottom - CLEAR - RING
-    o2_stripes = [s["x"] for s in stage.stripes if s["net"] == "o2"]
-    middle = o2_stripes[len(o2_stripes) // 2]
-    under = max((g["x0"] + g["x1"]) / 2 for g in stage.gates if g["x1"] < middle)
+    m6_drain = next(s["x"] for s in stage.stripes if s["net"] == "o2")
+    under = max((g["x0"] + g["x1"]) / 2 for g in stage.gates if g["x1"] < m6_drain and g["net"] == "n1b")
     stage_x = snap(o2_drop - under)
     stage_x = min(max(stage_x, bias_left + CLEAR - stage.size().left), right_inner - CLEAR - stage.size().right)
     stage.at(stage_x, stage_top - CLEAR - stage.size().top)
-    o2_low = track_to(stage, "o2", part_of(stage, 0.5), min(o2_drop, o2_gate) - 0.2)
+    stage_height = max(s["y1"] for s in stage.stripes)
+    o2_low = track_to(stage, "o2", snap(stage_height * 0.85), min(o2_drop, o2_gate) - 0.2)
+    mirror_low = track_to(stage, "mirror", snap(stage_height * 0.2), mirror_drop)
     if not o2_low[0] + 0.2 <= o2_drop <= o2_low[1] - 0.2:
         raise DrawingError("the floorplan no longer fits these sizes: M6 lies away from M7")
+    if not mirror_low[0] + 0.2 <= mirror_drop <= mirror_low[1] - 0.2:
+        raise DrawingError("the floorplan no longer fits these sizes: M19 lies away from M20")
     bias_inner = pya.DBox(bias_left, stage_top + RING, right_inner, bias_top)
     stage_inner = pya.DBox(bias_left, stage.bbox().bottom - CLEAR, right_inner, stage_top)
     bias.to_ring("vss", bias_inner.bottom)
@@ -268,9 +276,12 @@ def draw():
         choices = [snap(span[0] + 0.1 * k) for k in range(int((span[1] - span[0]) / 0.1) + 1)]
         inside = [x for x in choices if all(s[0] + 0.2 <= x <= s[1] - 0.2 for s in spans)]
         drops[net] = free_x(inside, taken, f"a drop of {net} through both rows")
-    m6_gate = free_x(stage.gate_x("n1b"), taken, "the gate of M6")
+    along = lambda net: [snap(x0 + 0.15 + 0.1 * k) for x0, x1, _ in [stage.strap(net)]
+                         for k in range(int((x1 - x0 - 0.3) / 0.1) + 1)]
+    m6_gate = free_x(stage.gate_x("n1b") + along("n1b"), taken, "the gate of M6")
+    m19_gate = free_x(stage.gate_x("n1a") + along("n1a"), taken, "the gate of M19")
     ends = {net: [x for other, _, x in columns if other == net] + [drops[net]] for net in drops}
-    n1a_track = track_to(loads, "n1a", n1a_level, *ends["n1a"])
+    n1a_track = track_to(loads, "n1a", n1a_level, *ends["n1a"], m19_gate)
     n1b_track = track_to(loads, "n1b", n1b_level, *ends["n1b"], m6_gate)
     loads_inner = pya.DBox(left_inner, loads.bbox().bottom - CLEAR, right_inner, loads_top)
     loads.to_ring("vss", loads_inner.top)
@@ -306,11 +317,12 @@ def draw():
         canvas.wire(M3, [(x, tracks[upper, net][2]), (x, target[2])])
         canvas.via(x, target[2], 1, 2)
 
-    # n1b to the gate of M6
-    y = stage.strap("n1b")[2]
-    canvas.via(m6_gate, y, 0, 2)
-    canvas.wire(M3, [(m6_gate, y), (m6_gate, n1b_track[2])])
-    canvas.via(m6_gate, n1b_track[2], 1, 2)
+    # n1b to the gate of M6 and n1a to the gate of M19
+    for net, x, track in (("n1b", m6_gate, n1b_track), ("n1a", m19_gate, n1a_track)):
+        y = stage.strap(net)[2]
+        canvas.via(x, y, 0, 2)
+        canvas.wire(M3, [(x, y), (x, track[2])])
+        canvas.via(x, track[2], 1, 2)
 
     # The loads' straps, each to its own drain track. M3 and M4 are diodes by these joins.
     for net, which, x in columns:
@@ -319,6 +331,11 @@ def draw():
         canvas.via(x, y, 0, 2)
         canvas.wire(M3, [(x, y), (x, target[2])])
         canvas.via(x, target[2], 1, 2)
+
+    # mirror: M20 down to M19
+    canvas.via(mirror_drop, mirror_high[2], 1, 2)
+    canvas.wire(M3, [(mirror_drop, mirror_high[2]), (mirror_drop, mirror_low[2])])
+    canvas.via(mirror_drop, mirror_low[2], 1, 2)
 
     # o2: M7 down to M6, and along M6's track to the first inverter's gates
     canvas.via(o2_drop, o2_high[2], 1, 2)
@@ -340,6 +357,17 @@ def draw():
     canvas.via(out_drop, out_high[2], 1, 2)
     canvas.via(out_drop, out_low[2], 1, 2)
     canvas.wire(M3, [(out_drop, out_high[2]), (out_drop, out_low[2])])
+
+    # pbias up from the keeper's gate, at the first place along it clear of the columns through the bias row
+    x0, x1, y = stage.strap("pbias")
+    columns_through = [o2_drop, mirror_drop, o2_gate, o3_gate, out_drop, m16_gate, m18_drain,
+                       sources.stripe_x("nbias")[0], snap(bias.stripe_x("pbias")[-1] - 0.7)]
+    choices = [snap(x0 + 0.3 + 0.1 * k) for k in range(int((x1 - x0 - 0.6) / 0.1) + 1)]
+    m21_gate = free_x(choices, columns_through, "the gate of M21")
+    pbias_track = track_to(bias, "pbias", pbias_level, m21_gate)
+    canvas.via(m21_gate, y, 0, 2)
+    canvas.wire(M3, [(m21_gate, y), (m21_gate, pbias_track[2])])
+    canvas.via(m21_gate, pbias_track[2], 1, 2)
 
     # nbias, pbias, start and the pull-up's gate, down from the vdd well
     nbias_strap = bias.strap("nbias")

@@ -2,10 +2,13 @@
 
 from dataclasses import dataclass
 
-# The devices drawn as whole fingers of one shape: the loads and M6 as fingers of M4's, the current
-# sources as the OTA's PMOS source unit.
-LOADS = ("M3", "M4", "M8", "M9", "M6")
-SOURCES = ("M5", "M7")
+# The devices drawn as whole fingers of one shape: the loads, M6 and M19 as fingers of M4's, the tail and
+# the second stage's mirror as the OTA's PMOS source unit.
+LOADS = ("M3", "M4", "M8", "M9", "M6", "M19")
+SOURCES = ("M5", "M7", "M20")
+# M6 sinks at least this many times what M7 sources when both sides of the first stage carry equal
+# currents, so o2 stays low until the first stage has resolved.
+PULL_DOWN = 2
 
 
 class ComparatorError(Exception):
@@ -39,8 +42,8 @@ def alpha(record: dict) -> float:
 
 
 def least_second_stage(record: dict) -> float:
-    """The least (W/L)6/(W/L)4 of DR19, 1.5 (1 + alpha) I7/I5, with the currents in units of the source."""
-    return 1.5 * (1 + alpha(record)) * fingers(record, "M7") / fingers(record, "M5")
+    """The least (W/L)6/(W/L)19 of DR19, PULL_DOWN times the mirror ratio (W/L)7/(W/L)20."""
+    return PULL_DOWN * fingers(record, "M7") / fingers(record, "M20")
 
 
 def problems(record: dict, ota: dict) -> list[str]:
@@ -58,7 +61,7 @@ def problems(record: dict, ota: dict) -> list[str]:
         found.append("the two sides of the first stage's loads differ")
     if Finger.of(record, "M1") != Finger.of(record, "M2") or fingers(record, "M1") != fingers(record, "M2"):
         found.append("M1 and M2 differ")
-    ratio = fingers(record, "M6") / fingers(record, "M4")
+    ratio = fingers(record, "M6") / fingers(record, "M19")
     if ratio < least_second_stage(record):
-        found.append(f"(W/L)6/(W/L)4 is {ratio:g}, under 1.5 (1 + alpha) I7/I5 = {least_second_stage(record):g} (DR19)")
+        found.append(f"(W/L)6/(W/L)19 is {ratio:g}, under {PULL_DOWN} (W/L)7/(W/L)20 = {least_second_stage(record):g} (DR19)")
     return found

@@ -33,15 +33,15 @@ def test_the_committed_record_keeps_its_rules():
 
 def test_the_second_stage_just_at_and_just_under_dr19():
     record, ota = records()
-    least = math.ceil(least_second_stage(record) * record["M4"]["ng"] - 1e-9)
+    least = math.ceil(least_second_stage(record) * record["M19"]["ng"] - 1e-9)
     assert problems(with_fingers(record, "M6", least), ota) == []
     assert any("DR19" in text for text in problems(with_fingers(record, "M6", least - 1), ota))
 
 
-def test_a_larger_alpha_asks_a_larger_second_stage():
+def test_a_wider_mirror_output_asks_a_larger_pull_down():
     record, _ = records()
-    wider = with_fingers(with_fingers(record, "M8", record["M8"]["ng"] + 1), "M9", record["M9"]["ng"] + 1)
-    assert least_second_stage(wider) > least_second_stage(record)
+    assert least_second_stage(with_fingers(record, "M7", record["M7"]["ng"] + 1)) > least_second_stage(record)
+    assert least_second_stage(with_fingers(record, "M20", record["M20"]["ng"] + 1)) < least_second_stage(record)
 
 
 @pytest.mark.parametrize(("name", "key", "value", "message"), [
@@ -49,6 +49,8 @@ def test_a_larger_alpha_asks_a_larger_second_stage():
     ("M6", "w", 100.0, "M6 is not drawn in fingers of M4's"),
     ("M5", "l", 1.0, "M5 is not drawn in units of the OTA's source"),
     ("M7", "w", 7.0, "M7 is not drawn in units of the OTA's source"),
+    ("M19", "l", 1.0, "M19 is not drawn in fingers of M4's"),
+    ("M20", "l", 1.0, "M20 is not drawn in units of the OTA's source"),
     ("M2", "l", 1.0, "M1 and M2 differ"),
 ])
 def test_a_device_off_its_finger_fails(name, key, value, message):
@@ -63,7 +65,7 @@ def test_unequal_sides_fail_in_either_order(name):
     assert any("two sides" in text for text in problems(with_fingers(record, name, record[name]["ng"] + 1), ota))
 
 
-@pytest.mark.parametrize("name", ["M4", "M7"])
+@pytest.mark.parametrize("name", ["M4", "M7", "M19", "M20"])
 def test_a_missing_device_fails(name):
     record, ota = records()
     del record[name]

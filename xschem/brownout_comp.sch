@@ -89,7 +89,7 @@ C {lab_pin.sym} 420 30 0 1 {name=l25 sig_type=std_logic lab=n1b}
 C {lab_pin.sym} 380 60 0 0 {name=l26 sig_type=std_logic lab=n1b}
 C {lab_pin.sym} 420 90 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 60 0 1 {name=l28 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -300 0 0 {name=M7
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -300 0 0 {name=M20
 l=2.5u
 w=4u
 ng=1
@@ -97,23 +97,59 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 620 -270 0 1 {name=l29 sig_type=std_logic lab=o2}
-C {lab_pin.sym} 580 -300 0 0 {name=l30 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 620 -270 0 1 {name=l29 sig_type=std_logic lab=mirror}
+C {lab_pin.sym} 580 -300 0 0 {name=l30 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 620 -330 0 1 {name=l31 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 -300 0 1 {name=l32 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 60 0 0 {name=M6
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -300 0 0 {name=M7
+l=2.5u
+w=4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 820 -270 0 1 {name=l33 sig_type=std_logic lab=o2}
+C {lab_pin.sym} 780 -300 0 0 {name=l34 sig_type=std_logic lab=mirror}
+C {lab_pin.sym} 820 -330 0 1 {name=l35 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 820 -300 0 1 {name=l36 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 60 0 0 {name=M19
 l=2u
-w=5u
-ng=5
+w=1u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 620 30 0 1 {name=l33 sig_type=std_logic lab=o2}
-C {lab_pin.sym} 580 60 0 0 {name=l34 sig_type=std_logic lab=n1b}
-C {lab_pin.sym} 620 90 0 1 {name=l35 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 60 0 1 {name=l36 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -120 0 0 {name=M11
+C {lab_pin.sym} 620 30 0 1 {name=l37 sig_type=std_logic lab=mirror}
+C {lab_pin.sym} 580 60 0 0 {name=l38 sig_type=std_logic lab=n1a}
+C {lab_pin.sym} 620 90 0 1 {name=l39 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 60 0 1 {name=l40 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 60 0 0 {name=M6
+l=2u
+w=4u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 820 30 0 1 {name=l41 sig_type=std_logic lab=o2}
+C {lab_pin.sym} 780 60 0 0 {name=l42 sig_type=std_logic lab=n1b}
+C {lab_pin.sym} 820 90 0 1 {name=l43 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 820 60 0 1 {name=l44 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 60 0 0 {name=M21
+l=10u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 30 0 1 {name=l45 sig_type=std_logic lab=o2}
+C {lab_pin.sym} 980 60 0 0 {name=l46 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 1020 90 0 1 {name=l47 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1020 60 0 1 {name=l48 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -120 0 0 {name=M11
 l=0.13u
 w=2u
 ng=1
@@ -121,11 +157,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 820 -90 0 1 {name=l37 sig_type=std_logic lab=o3}
-C {lab_pin.sym} 780 -120 0 0 {name=l38 sig_type=std_logic lab=o2}
-C {lab_pin.sym} 820 -150 0 1 {name=l39 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 820 -120 0 1 {name=l40 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 60 0 0 {name=M10
+C {lab_pin.sym} 1220 -90 0 1 {name=l49 sig_type=std_logic lab=o3}
+C {lab_pin.sym} 1180 -120 0 0 {name=l50 sig_type=std_logic lab=o2}
+C {lab_pin.sym} 1220 -150 0 1 {name=l51 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 -120 0 1 {name=l52 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 60 0 0 {name=M10
 l=0.13u
 w=1u
 ng=1
@@ -133,11 +169,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 820 30 0 1 {name=l41 sig_type=std_logic lab=o3}
-C {lab_pin.sym} 780 60 0 0 {name=l42 sig_type=std_logic lab=o2}
-C {lab_pin.sym} 820 90 0 1 {name=l43 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 820 60 0 1 {name=l44 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -120 0 0 {name=M13
+C {lab_pin.sym} 1220 30 0 1 {name=l53 sig_type=std_logic lab=o3}
+C {lab_pin.sym} 1180 60 0 0 {name=l54 sig_type=std_logic lab=o2}
+C {lab_pin.sym} 1220 90 0 1 {name=l55 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1220 60 0 1 {name=l56 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -120 0 0 {name=M13
 l=0.13u
 w=4u
 ng=1
@@ -145,11 +181,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1020 -90 0 1 {name=l45 sig_type=std_logic lab=out}
-C {lab_pin.sym} 980 -120 0 0 {name=l46 sig_type=std_logic lab=o3}
-C {lab_pin.sym} 1020 -150 0 1 {name=l47 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1020 -120 0 1 {name=l48 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 60 0 0 {name=M12
+C {lab_pin.sym} 1420 -90 0 1 {name=l57 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1380 -120 0 0 {name=l58 sig_type=std_logic lab=o3}
+C {lab_pin.sym} 1420 -150 0 1 {name=l59 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1420 -120 0 1 {name=l60 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 60 0 0 {name=M12
 l=0.13u
 w=2u
 ng=1
@@ -157,16 +193,16 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1020 30 0 1 {name=l49 sig_type=std_logic lab=out}
-C {lab_pin.sym} 980 60 0 0 {name=l50 sig_type=std_logic lab=o3}
-C {lab_pin.sym} 1020 90 0 1 {name=l51 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1020 60 0 1 {name=l52 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1420 30 0 1 {name=l61 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1380 60 0 0 {name=l62 sig_type=std_logic lab=o3}
+C {lab_pin.sym} 1420 90 0 1 {name=l63 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1420 60 0 1 {name=l64 sig_type=std_logic lab=vss}
 C {beta_bias.sym} -400 -300 0 0 {name=xbias}
-C {lab_pin.sym} -400 -360 0 1 {name=l53 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -400 -240 0 1 {name=l54 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -320 -300 0 1 {name=l55 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} -400 -360 0 1 {name=l65 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -400 -240 0 1 {name=l66 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -320 -300 0 1 {name=l67 sig_type=std_logic lab=pbias}
 C {devices/iopin.sym} -600 -400 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -600 200 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -600 -40 0 0 {name=p3 lab=inp}
 C {devices/ipin.sym} -600 0 0 0 {name=p4 lab=inn}
-C {devices/opin.sym} 1200 0 0 1 {name=p5 lab=out}
+C {devices/opin.sym} 1600 0 0 1 {name=p5 lab=out}

@@ -15,12 +15,15 @@ DEVICES = [
     ("M8", "nmos", -200, 60, "n1a", "n1b", "vss", "vss"),
     ("M9", "nmos", 200, 60, "n1b", "n1a", "vss", "vss"),
     ("M4", "nmos", 400, 60, "n1b", "n1b", "vss", "vss"),
-    ("M7", "pmos", 600, -300, "o2", "pbias", "vdd", "vdd"),
-    ("M6", "nmos", 600, 60, "o2", "n1b", "vss", "vss"),
-    ("M11", "pmos", 800, -120, "o3", "o2", "vdd", "vdd"),
-    ("M10", "nmos", 800, 60, "o3", "o2", "vss", "vss"),
-    ("M13", "pmos", 1000, -120, "out", "o3", "vdd", "vdd"),
-    ("M12", "nmos", 1000, 60, "out", "o3", "vss", "vss"),
+    ("M20", "pmos", 600, -300, "mirror", "mirror", "vdd", "vdd"),
+    ("M7", "pmos", 800, -300, "o2", "mirror", "vdd", "vdd"),
+    ("M19", "nmos", 600, 60, "mirror", "n1a", "vss", "vss"),
+    ("M6", "nmos", 800, 60, "o2", "n1b", "vss", "vss"),
+    ("M21", "nmos", 1000, 60, "o2", "pbias", "vss", "vss"),
+    ("M11", "pmos", 1200, -120, "o3", "o2", "vdd", "vdd"),
+    ("M10", "nmos", 1200, 60, "o3", "o2", "vss", "vss"),
+    ("M13", "pmos", 1400, -120, "out", "o3", "vdd", "vdd"),
+    ("M12", "nmos", 1400, 60, "out", "o3", "vss", "vss"),
 ]
 # Pin offsets of the kit's MOS symbols, unrotated.
 OFFSETS = {
@@ -28,7 +31,7 @@ OFFSETS = {
     "pmos": {"drain": (20, 30), "gate": (-20, 0), "source": (20, -30), "bulk": (20, 0)},
 }
 PORTS = [("iopin", "vdd", -600, -400), ("iopin", "vss", -600, 200), ("ipin", "inp", -600, -40),
-         ("ipin", "inn", -600, 0), ("opin", "out", 1200, 0)]
+         ("ipin", "inn", -600, 0), ("opin", "out", 1600, 0)]
 
 
 def main(folder=HERE):

@@ -60,20 +60,20 @@ The loop post's fits of order 8 and 9 disagree on the second pole of the extract
 
 # Floorplan of the brown-out comparator
 
-`layout/brownout_comp.py` draws the comparator with the same helpers, reading the comparator's sizes from `sizing/brownout_comp.toml` and its bias cell's from `sizing/miller_ota.toml`, and `make` writes a picture to `build/brownout_comp.png`. The cell is 56.02 by 30.83 um.
+`layout/brownout_comp.py` draws the comparator with the same helpers, reading the comparator's sizes from `sizing/brownout_comp.toml` and its bias cell's from `sizing/miller_ota.toml`, and `make` writes a picture to `build/brownout_comp.png`. The cell is 57.51 by 30.83 um.
 
 ## Where each device sits
 
 | place | devices | ring and its net |
 |---|---|---|
 | left, full height | the input pair M1, M2 in two rows | ntap ring and its own n-well on tail |
-| right, at the top | M5, M7, M14, M15 in one row of PMOS units, the inverters' PMOS M11 and M13 at its left, M17 under them | ntap ring and n-well on vdd |
+| right, at the top | M20, M7, M14, M5, M15 in one row of PMOS units, the inverters' PMOS M11 and M13 at its left, M17 under them | ntap ring and n-well on vdd |
 | right, under the sources | the inverters' NMOS M10 and M12 under their PMOS, then the bias NMOS M16, M18, M13, M12 of the bias cell | ptap ring on vss |
-| right, below that | M6, under M7 | ptap ring on vss, sharing the bias ring's bottom side |
+| right, below that | M19, M6 under M7, and the keeper M21 | ptap ring on vss, sharing the bias ring's bottom side |
 | bottom, full width | the loads M3, M4, M8 and M9 in one row | ptap ring on vss |
 | under the loads | RB, a straight rppd bar, its top end under M12 of the bias cell | none |
 
-The three ptap rings are joined on Metal2. The pair's well sits beside the vdd well, which brought the cell from 2301 um2 in the first floorplan to 1727 um2.
+The three ptap rings are joined on Metal2. The pair's well sits beside the vdd well, which brought the cell from 2301 um2 in the first floorplan to 1727 um2. The second stage's mirror added a unit to the sources' row and widened the cell to 1772.7 um2.
 
 ## The input pair
 
@@ -83,8 +83,10 @@ M1 (A) and M2 (B) are six units each of two fingers of 6 by 0.5 um with the sour
 
 M3, M4, M8 and M9 set alpha, so they are single fingers of 1 by 2 um in one row, three for each diode and five for each cross-coupled device, with a dummy at each end and one in the middle. The right half is the mirror image of the left with M3 and M4, and M8 and M9, exchanged, and every device has its centroid on the middle dummy. Neighbouring units share a drain or a source. Of the orders that put all four centroids on the middle, the script takes the one with the fewest gate straps. A drain that M3 shares with M8 lies between a strap of `n1a` and one of `n1b`, so the row does not join its diodes itself, and each strap reaches its drain track on Metal3. The tracks of `n1a` and `n1b` run along the row on Metal2 and carry the labels that the hyst bench probes.
 
-M6 is five fingers of the loads' finger, so its ratio to M4 is a count of equal fingers (DR19).
+## The second stage
+
+M6 and M19 are four fingers and one of the loads' finger, so their ratios to M4 and M3 are counts of equal fingers (DR19). Their gates reach the tracks of `n1b` and `n1a` on Metal3. M21 is a single finger of 0.15 by 10 um at the row's right end, and its gate rises on Metal3 to the `pbias` track of the bias row.
 
 ## The sources and the bias cell
 
-M5 (three units) and M7 (one unit) are units of the OTA's PMOS source, with M14 and M15 of the comparator's own bias cell and a dummy at each end. The bias cell's NMOS and RB are drawn as in the OTA, from the OTA's record.
+M5 (three units), M7 and M20 (one unit each) are units of the OTA's PMOS source, with M14 and M15 of the comparator's own bias cell and a dummy at each end. M20 and M7 form the second stage's mirror at the row's left end, sharing their source, and `mirror` runs on Metal3 from the drain of M20 down to that of M19. The bias cell's NMOS and RB are drawn as in the OTA, from the OTA's record.
