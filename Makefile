@@ -99,8 +99,8 @@ $(OSDI): veriloga/miller_ota.va
 $(EXTRACTED): $(GDS) $(NETLIST) signoff/miller_ota.toml
 	signoff extract signoff/miller_ota.toml miller_ota
 
-# The tests read the built tables, the LEF, the model's OSDI and the extracted netlist.
-pytest: $(INSTALLED) $(NETLIST) $(BENCHES) $(LEF) $(TABLES) $(OSDI) $(EXTRACTED)
+# The tests read the built benches and tables, the LEF, the model's OSDI and the extracted netlist.
+pytest: $(INSTALLED) $(NETLIST) $(BENCHES) $(COMPARATOR_BENCHES) $(LEF) $(TABLES) $(OSDI) $(EXTRACTED)
 	$(PY) -m pytest -q
 
 # The tests read the committed schematics, so `make test` never stamps first. The report then

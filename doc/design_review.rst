@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This is the project's table of the findings in *Design review of the plan* (DR1 to DR7, DR8 to DR13 of its second round, DR14 to DR18 of its third and DR19 to DR23 of its fourth) and of the cases in *Cases from a second review of the plan* that held for our design. Figures named "CI run" come from the ``signoff run`` inside the timed ``.ci/run`` of the README. Figures named "scratch run" come from ngspice runs made while picking the sizes or probing a case, on a plain netlist or a copy of the schematic netlist, and are not in the repository.
+This is the project's table of the findings in *Design review of the plan* (DR1 to DR7, DR8 to DR13 of its second round, DR14 to DR18 of its third and DR19 to DR23 of its fourth) and of the cases in *Cases from a second review of the plan* that held for our design, with one finding of our own at the end. Figures named "CI run" come from the ``signoff run`` inside the timed ``.ci/run`` of the README. Figures named "scratch run" come from ngspice runs made while picking the sizes or probing a case, on a plain netlist or a copy of the schematic netlist, and are not in the repository.
 
 Findings of the first review
 ----------------------------
@@ -149,7 +149,7 @@ The fourth round read the comparator's plan. Its findings carry no severity in t
      - covered by
    * - DR19
      - the second stage trips inside a state of the first
-     - M6 is drawn in fingers of M4's, and (W/L)6/(W/L)4 is 5/3 against the rule's least, 1.5 (1 + alpha) I7/I5 = 1.33, with alpha = 5/3 and M7 at one source unit against the tail's three. Our binding rows trip_follow and trip_center hold the output's trip points to the first stage's.
+     - M6 copies M4 and pulls ``o2`` down, and M19 copies M3 into the PMOS mirror M20 and M7, which pulls it up, all in whole fingers of one shape. With M6 at four fingers against the one of M19 and M7 equal to M20, the stage trips where M3 carries four times the current of M4, which the first stage passes only while it flips. Our binding rows trip_follow and trip_center hold the output's trip points to the first stage's.
      - ``tests/test_comparator.py``, with M6 just at the rule and one finger under it, and the rows trip_follow (0.070 mV at the most, at ff_hot) and trip_center (0.156 mV at the most, at ss_hot_rlow)
    * - DR20
      - the rule of a current ratio alpha misreads the trip points
@@ -187,3 +187,17 @@ Cases of the second review
      - the comparator's inverter reverses the sense of ``inp`` and ``inn``
      - It holds for the plan. The comparator needs its own port table with the output high while ``inp`` is above ``inn``, its input gates swapped to allow for the inverter, and a delay bench that fails on the wrong output level.
      - not built yet, ``brownout_comp:ports``
+
+Finding of our own
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 30
+
+   * - failing case
+     - fix
+     - covered by
+   * - ``out`` rose with the supply
+     - M7 pulled ``o2`` up before the first stage resolved, on power-up and after dips. The second stage now mirrors both sides, M21 holds ``o2`` low, and RO bleeds ``out``.
+     - the row power_up_out_ratio

@@ -302,6 +302,24 @@ def draw():
     joint = max(rb_left.x, loads_ring.side("left"))
     canvas.wire(M1, [(rb_left.x, rb_left.y), (joint, rb_left.y), (joint, loads_ring.side("bottom"))])
 
+    # RO under RB from the same left end, which both tie to vss. Its right end reaches out on Metal4,
+    # which nothing else crosses here.
+    ro_size = sizes.resistor("RO")
+    ro = canvas.pcell(ro_size["model"], {"model": f"res_{ro_size['model']}", "w": um(ro_size["w"]),
+                                         "l": um(ro_size["l"]), "b": "0"})
+    ro_pads = sorted((b.transformed(turn) for b in canvas.shapes_of(ro, M1)), key=lambda b: b.left)
+    ro_box = ro.dbbox().transformed(turn)
+    ro_shift = pya.DVector(rb_left.x - ro_pads[0].center().x,
+                           rb.dbbox().transformed(turn).bottom + shift.y - 1.0 - ro_box.top)
+    canvas.place(ro, pya.DTrans(ro_shift) * turn)
+    ro_left, ro_right = ro_pads[0].center() + ro_shift, ro_pads[-1].center() + ro_shift
+    if ro_right.x > rb_x - 1.5:
+        raise DrawingError("the floorplan no longer fits these sizes: RO reaches RB's column")
+    canvas.wire(M1, [(ro_left.x, ro_left.y), (rb_left.x, rb_left.y)])
+    canvas.via(out_drop, out_low[2], 1, 3)
+    canvas.wire(M4, [(out_drop, out_low[2]), (out_drop, ro_right.y), (ro_right.x, ro_right.y)])
+    canvas.via(ro_right.x, ro_right.y, 0, 3, pads=(M1,))
+
     # tail, from the drain of M5 nearest the pair, into the middle of the pair ring's top side
     middle = pair_well.tap.center().x
     x = min(sources.stripe_x("tail"), key=lambda x: abs(x - middle))

@@ -58,9 +58,9 @@ class Sizes:
 
     def resistor(self, name):
         entry = self.table[name]
-        if entry["model"] != "rppd" or int(entry["b"]) != 0:
-            raise DrawingError(f"{name}: only a straight rppd bar is drawn")
-        return {"w": float(entry["w"]), "l": float(entry["l"])}
+        if entry["model"] not in ("rppd", "rhigh") or int(entry["b"]) != 0:
+            raise DrawingError(f"{name}: only a straight rppd or rhigh bar is drawn")
+        return {"model": entry["model"], "w": float(entry["w"]), "l": float(entry["l"])}
 
     def capacitor(self, name):
         entry = self.table[name]

@@ -16,6 +16,7 @@ KINDS = {
     "sg13_hv_nmos": ("w", "l", "ng"),
     "sg13_hv_pmos": ("w", "l", "ng"),
     "rppd": ("w", "l", "b"),
+    "rhigh": ("w", "l", "b"),
     "cap_cmim": ("w", "l"),
 }
 LENGTHS = ("w", "l")

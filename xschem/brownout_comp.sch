@@ -197,10 +197,21 @@ C {lab_pin.sym} 1420 30 0 1 {name=l61 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1380 60 0 0 {name=l62 sig_type=std_logic lab=o3}
 C {lab_pin.sym} 1420 90 0 1 {name=l63 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 60 0 1 {name=l64 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rhigh.sym} 1600 100 0 0 {name=RO
+w=0.5u
+l=44u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1600 70 0 1 {name=l65 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1600 130 0 1 {name=l66 sig_type=std_logic lab=vss}
 C {beta_bias.sym} -400 -300 0 0 {name=xbias}
-C {lab_pin.sym} -400 -360 0 1 {name=l65 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -400 -240 0 1 {name=l66 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -320 -300 0 1 {name=l67 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} -400 -360 0 1 {name=l67 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -400 -240 0 1 {name=l68 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -320 -300 0 1 {name=l69 sig_type=std_logic lab=pbias}
 C {devices/iopin.sym} -600 -400 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -600 200 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -600 -40 0 0 {name=p3 lab=inp}

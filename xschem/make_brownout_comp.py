@@ -51,6 +51,10 @@ def main(folder=HERE):
         for terminal, net in zip(("drain", "gate", "source", "bulk"), nets):
             dx, dy = OFFSETS[kind][terminal]
             label(x + dx, y + dy, net, terminal != "gate")
+    lines.append("C {sg13g2_pr/rhigh.sym} 1600 100 0 0 {name=RO\nw=1u\nl=1u\nmodel=rhigh\nbody=vss\n"
+                 "spiceprefix=X\nb=0\nm=1\n}")
+    label(1600, 70, "out", True)
+    label(1600, 130, "vss", True)
     lines.append("C {beta_bias.sym} -400 -300 0 0 {name=xbias}")
     label(-400, -360, "vdd", True)
     label(-400, -240, "vss", True)

@@ -133,10 +133,11 @@ Each fault is a patch in `tests/faults/` that `signoff` applies to a copy of the
 | inputs_swapped | swaps `inp` and `inn` at the comparator's pair in its schematic and its layout script | the comparator's out_levels |
 | hysteresis_removed | writes the comparator's four loads at four fingers each in its sizes, so alpha is 1 | the comparator's hysteresis_present |
 | cross_coupling_open | leaves out the Metal3 column from the gate strap of a unit of M8 in the comparator's layout script | the comparator's lvs |
+| second_stage_from_pbias | gives M7 its gate from `pbias` again in the comparator's schematic and layout script, as before the power-up mend | the comparator's power_up_out_ratio |
 
 ## Comparator
 
-`brownout_comp` watches a divided copy of the supply on `inp` against a reference on `inn`, both near 0.3 V, and pulls `out` low when the supply browns out. It has the OTA's PMOS pair M1 and M2 on the tail M5, NMOS diode loads M3 and M4 with the cross-coupled pair M8 and M9 across them, a second stage that mirrors both sides of the first into its output `o2`, and two inverters M10 to M13 from `o2` to `out`. The cross-coupled pair gives the first stage positive feedback, and its width ratio to the diodes, alpha, sets the hysteresis. In the second stage M6 copies the current of M4 and pulls `o2` down, and M19 copies that of M3 into the PMOS mirror M20 and M7, which pulls `o2` up. M6 has four times the fingers of M19, so `o2` and `out` stay low until the diode M3 carries four times the current of M4, which the first stage passes only as it flips. While the supply comes up, `out` therefore stays low until the first stage has resolved. M21, an NMOS of 0.15 by 10 um gated by `pbias`, holds `o2` low while the bias cell is still off. Once the bias runs it draws 0.28 uA at tt and at most 0.78 uA, at ff and -40 degC, in scratch runs on the schematic with `out` high, against the 8 uA that M7 sources at tt. The comparator has its own instance of the OTA's bias cell with its start-up branch, drawn from the same schematic and sized by the OTA's record.
+`brownout_comp` watches a divided copy of the supply on `inp` against a reference on `inn`, both near 0.3 V, and pulls `out` low when the supply browns out. It has the OTA's PMOS pair M1 and M2 on the tail M5, NMOS diode loads M3 and M4 with the cross-coupled pair M8 and M9 across them, a second stage that mirrors both sides of the first into its output `o2`, and two inverters M10 to M13 from `o2` to `out`. The cross-coupled pair gives the first stage positive feedback, and its width ratio to the diodes, alpha, sets the hysteresis. In the second stage M6 copies the current of M4 and pulls `o2` down, and M19 copies that of M3 into the PMOS mirror M20 and M7, which pulls `o2` up. M6 has four times the fingers of M19, so `o2` and `out` stay low until the diode M3 carries four times the current of M4, which the first stage passes only as it flips. While the supply comes up, `out` therefore stays low until the first stage has resolved. M21, an NMOS of 0.15 by 10 um gated by `pbias`, holds `o2` low while the bias cell is still off. Once the bias runs it draws 0.28 uA at tt and at most 0.78 uA, at ff and -40 degC, in scratch runs on the schematic with `out` high, against the 7.0 uA that M19 draws through M20 at tt. RO, an rhigh bar of 0.5 by 44 um from `out` to `vss`, bleeds the charge that a supply crash can leave on `out`. At -40 degC nothing else conducts below about 0.5 V of supply, and in scratch runs on the extracted netlist at ss_cold, without RO, `out` kept 0.3 V through a 5 us dip to 0 V and read up to 0.5 of vdd on the return. RO reads 143 kohm at tt in a scratch op run of the bar alone, against 130 kohm by hand from 1360 ohm per square over the model's effective width of 0.46 um, so it draws 8.4 uA with `out` high at 1.2 V. The comparator has its own instance of the OTA's bias cell with its start-up branch, drawn from the same schematic and sized by the OTA's record.
 
 | pin | direction | description |
 |---|---|---|
@@ -148,7 +149,7 @@ Each fault is a patch in `tests/faults/` that `signoff` applies to a copy of the
 
 `xschem/make_brownout_comp.py` writes the schematic `xschem/brownout_comp.sch`, and `naspole stamp brownout_comp` writes the sizes of `sizing/brownout_comp.toml` into it. The sizes were chosen from the plan's budgets in scratch runs at the comparator's corners, since the engine does not size the comparator yet. The pair is 72 by 0.5 um. The loads, M6 and M19 are fingers of 1 by 2 um, three for each diode, five for each cross-coupled device, so alpha is 5/3, four for M6 and one for M19. M5 is three units of the OTA's PMOS source, 24 uA at tt, and M20 and M7 are one unit each. Loads of 1 by 1 um spread the hysteresis over the corners by 1.51 to 1 in a scratch run. `tests/test_comparator.py` holds the record to alpha in whole fingers and to the rule of DR19 as the second stage is drawn now, M6 at least twice M19 in fingers for each finger of M7 over M20.
 
-The benches in `xschem/brownout_comp/` come from `make_benches.py` there. op prints the larger supply current of the two output states, with `inp` 80 mV above and below `inn`. hyst ramps `inp` from 80 mV below `inn` to 80 mV above and back in 20 us each way and reads both trip points where `out` crosses half the supply, and the first stage's flips where `n1a` and `n1b` cross. delay finds the lower trip point with the same ramp at its own corner, then steps `inp` in 1 ns from 80 mV above `inn` to 20 mV past the lower trip point and back to 20 mV past the upper one. It fails its measures where `out` does not move to the rail that the input calls for, and prints the settled output's distance from that rail. The start-up benches drive `inp` with a quarter of vdd through an ideal divider against 0.25 V on `inn` and void the run where `out` does not end high. At 1.08 V that leaves `inp` 20 mV above `inn`, 2.8 mV past the upper trip point at ss_hot_1v08 after extraction. power_up watches the supply as the monitor does, with `inp` at 0.3/1.1 of vdd behind 10 kohm and `inn` at min(0.3 V, 0.3 vdd) through 1 kohm, so the rising threshold lies near 1.14 V of supply. It ramps the supply from rest in 300 ns, 1 us, 3 us and 30 us, and after a first ramp takes it down in 100 ns to 0, 0.2 and 0.3 V, holds it there for 5 us and brings it back in 1 us and then in 10 us. It prints the largest `out`/vdd while vdd rises from 0.5 V to 1.1 V, or to 1 mV under the top at 1.08 V, in steps of at most 5 ns.
+The benches in `xschem/brownout_comp/` come from `make_benches.py` there. op prints the larger supply current of the two output states, with `inp` 80 mV above and below `inn`. hyst ramps `inp` from 80 mV below `inn` to 80 mV above and back in 20 us each way and reads both trip points where `out` crosses half the supply, and the first stage's flips where `n1a` and `n1b` cross. delay finds the lower trip point with the same ramp at its own corner, then steps `inp` in 1 ns from 80 mV above `inn` to 20 mV past the lower trip point and back to 20 mV past the upper one. It fails its measures where `out` does not move to the rail that the input calls for, and prints the settled output's distance from that rail. The start-up benches drive `inp` with a quarter of vdd through an ideal divider against 0.25 V on `inn` and void the run where `out` does not end high. At 1.08 V that leaves `inp` 20 mV above `inn`, 2.8 mV past the upper trip point at ss_hot_1v08 after extraction. power_up watches the supply as the monitor does, with `inp` at 0.3/1.1 of vdd behind 10 kohm and `inn` at min(0.3 V, 0.3 vdd) through 1 kohm, so the rising threshold lies near 1.14 V of supply. It ramps the supply from rest in 300 ns, 1 us, 3 us and 30 us, and after a first ramp takes it down in 100 ns to 0, 0.2 and 0.3 V, holds it there for 5 us and brings it back in 1 us and then in 10 us. It prints the largest `out`/vdd while vdd rises from 0.5 V to 1.1 V, or to 1 mV under the top at 1.08 V, in steps of at most 5 ns. `tests/test_power_up_measure.py` runs the bench unchanged on stand-ins that set `out` to a fraction of vdd, and holds it to reading only rising supplies inside that window, to keeping the greatest of two windows in either order, and to failing where the supply never reaches the window.
 
 `layout/brownout_comp.py` draws the comparator with the OTA's placement helpers, and `make` writes the picture below to `build/brownout_comp.png` (`doc/brownout_comp_layout.png` is that picture from the CI run named below). The pair is in common centroid over two rows with dummies, as in the OTA, and M3, M4, M8 and M9 share one row in common centroid about a middle dummy, because alpha is a ratio of those devices. The bias cell, RB, the second stage and the inverters lie beside them, each MOS group in a closed guard ring of its tap. The cell is 56.02 by 30.83 um, 1726.8 um2. `doc/floorplan.md` tells where each device sits.
 

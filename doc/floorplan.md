@@ -60,7 +60,7 @@ The loop post's fits of order 8 and 9 disagree on the second pole of the extract
 
 # Floorplan of the brown-out comparator
 
-`layout/brownout_comp.py` draws the comparator with the same helpers, reading the comparator's sizes from `sizing/brownout_comp.toml` and its bias cell's from `sizing/miller_ota.toml`, and `make` writes a picture to `build/brownout_comp.png`. The cell is 57.51 by 30.83 um.
+`layout/brownout_comp.py` draws the comparator with the same helpers, reading the comparator's sizes from `sizing/brownout_comp.toml` and its bias cell's from `sizing/miller_ota.toml`, and `make` writes a picture to `build/brownout_comp.png`. The cell is 57.51 by 32.73 um.
 
 ## Where each device sits
 
@@ -71,9 +71,9 @@ The loop post's fits of order 8 and 9 disagree on the second pole of the extract
 | right, under the sources | the inverters' NMOS M10 and M12 under their PMOS, then the bias NMOS M16, M18, M13, M12 of the bias cell | ptap ring on vss |
 | right, below that | M19, M6 under M7, and the keeper M21 | ptap ring on vss, sharing the bias ring's bottom side |
 | bottom, full width | the loads M3, M4, M8 and M9 in one row | ptap ring on vss |
-| under the loads | RB, a straight rppd bar, its top end under M12 of the bias cell | none |
+| under the loads | RB, a straight rppd bar, its top end under M12 of the bias cell, and under it RO, a straight rhigh bar from the same left end | none |
 
-The three ptap rings are joined on Metal2. The pair's well sits beside the vdd well, which brought the cell from 2301 um2 in the first floorplan to 1727 um2. The second stage's mirror added a unit to the sources' row and widened the cell to 1772.7 um2.
+The three ptap rings are joined on Metal2. The pair's well sits beside the vdd well, which brought the cell from 2301 um2 in the first floorplan to 1727 um2. The second stage's mirror added a unit to the sources' row and widened the cell, and RO added a row at the bottom, which brought it to 1882.0 um2.
 
 ## The input pair
 
@@ -90,3 +90,7 @@ M6 and M19 are four fingers and one of the loads' finger, so their ratios to M4 
 ## The sources and the bias cell
 
 M5 (three units), M7 and M20 (one unit each) are units of the OTA's PMOS source, with M14 and M15 of the comparator's own bias cell and a dummy at each end. M20 and M7 form the second stage's mirror at the row's left end, sharing their source, and `mirror` runs on Metal3 from the drain of M20 down to that of M19. The bias cell's NMOS and RB are drawn as in the OTA, from the OTA's record.
+
+## The output's bleed
+
+RO lies under RB from the same left end, where a Metal1 wire ties both to vss. Its right end reaches `out` on Metal4, which runs down from the inverters' `out` column and along RO, since nothing else in the cell uses Metal4 there.
