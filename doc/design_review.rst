@@ -44,7 +44,7 @@ Findings of the first review
      - CI over 60 minutes on two cores
      - minor
      - CI is timed on 8 cores and held to two cores
-     - the README's CI time, 1437 s on 8 cores and 3030 s on two at 7836249, with the comparator's sign-off on its extracted layout, which passes the budget of 45 minutes on two cores and stands in ``signoff/pending`` as naspole:ci:two_core_time
+     - the README's CI time, 1115 s on 8 cores and 2173 s on two at b8a83e8, with the comparator's sign-off on its extracted layout and its power-up bench, within the budget of 45 minutes on two cores
    * - DR7
      - current growth to ss_hot_rlow taken as 1.6 times tt
      - minor
@@ -150,7 +150,7 @@ The fourth round read the comparator's plan. Its findings carry no severity in t
    * - DR19
      - the second stage trips inside a state of the first
      - M6 copies M4 and pulls ``o2`` down, and M19 copies M3 into the PMOS mirror M20 and M7, which pulls it up, all in whole fingers of one shape. With M6 at four fingers against the one of M19 and M7 equal to M20, the stage trips where M3 carries four times the current of M4, which the first stage passes only while it flips. Our binding rows trip_follow and trip_center hold the output's trip points to the first stage's.
-     - ``tests/test_comparator.py``, with M6 just at the rule and one finger under it, and the rows trip_follow (0.070 mV at the most, at ff_hot) and trip_center (0.156 mV at the most, at ss_hot_rlow)
+     - ``tests/test_comparator.py``, with M6 just at the rule and one finger under it, and the rows trip_follow (0.288 mV at the most, at ff_hot_1v08) and trip_center (0.315 mV at the most, at ff_hot)
    * - DR20
      - the rule of a current ratio alpha misreads the trip points
      - The hand sizing read the trip points from the hyst bench alone. The model that solves the first stage's fold comes with the engine's sizing of the comparator.
@@ -158,15 +158,15 @@ The fourth round read the comparator's plan. Its findings carry no severity in t
    * - DR21
      - the spread of the hysteresis does not fit the targets
      - A pair of 72 by 0.5 um and loads in fingers of 1 by 2 um with alpha = 5/3 kept the spread to 1.46 over 107 scratch runs at five processes, eight temperatures and both supplies (24.3 to 35.5 mV). The first scratch design, a 40 um pair with loads in fingers of 1 by 1 um and alpha = 8/5, spread 1.51, and loads 4 um long or longer slowed the first stage past the delay target.
-     - the hysteresis row at the comparator's 14 corners, from 24.46 mV at ff_hot to 35.67 mV at ss_warm (1.46 to 1), and hysteresis_samples, 22.94 to 34.21 mV over 40 mismatch samples at each of three temperatures
+     - the hysteresis row at the comparator's 14 corners, from 24.30 mV at ff_hot to 35.66 mV at ss_warm (1.47 to 1), and hysteresis_samples, 24.46 to 34.78 mV over 40 mismatch samples at each of three temperatures
    * - DR22
      - the supply current and the start-up are read in the state that draws least
      - The op bench runs both states and prints the larger current. The start-up benches drive inp with a quarter of vdd through an ideal divider, fail where out does not end high, and hold our own limit of 10 uA.
-     - the supply_current row (72.46 uA at ff_hot), the startup_current and startup_hold_current rows (24.30 uA at the least, at ss_cold_1v08), and the fault inputs_swapped, which out_levels catches
+     - the supply_current row (83.51 uA at ff_hot), the startup_current and startup_hold_current rows (32.59 uA at the least, at ss_cold_1v08), and the fault inputs_swapped, which out_levels catches
    * - DR23
      - the hysteresis peaks between the locked temperatures
      - ss at 27 degC at 1.2 and 1.08 V are our corners, and so is ss at 85 degC, where scratch runs put the peak of the hand-sized comparator, whose bias rises with temperature. The grid points of the sizing that are worst for a row come with the engine.
-     - the hysteresis row at ss_room, ss_room_1v08 and ss_warm, where it is greatest of the 14 corners (35.67 mV)
+     - the hysteresis row at ss_room, ss_room_1v08 and ss_warm, where it is greatest of the 14 corners (35.66 mV)
 
 Cases of the second review
 --------------------------
@@ -186,7 +186,7 @@ Cases of the second review
    * - 2
      - the comparator's inverter reverses the sense of ``inp`` and ``inn``
      - It holds for the plan. The comparator needs its own port table with the output high while ``inp`` is above ``inn``, its input gates swapped to allow for the inverter, and a delay bench that fails on the wrong output level.
-     - not built yet, ``brownout_comp:ports``
+     - the pin table of the README's section Comparator, the delay bench, whose measures fail where ``out`` sits at the wrong rail, and the fault inputs_swapped, which out_levels catches
 
 Finding of our own
 ------------------

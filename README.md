@@ -51,7 +51,7 @@ DRC, LVS and extraction pass, and every planted fault below is caught. Every bin
 
 ## Layout rules
 
-`make rules` checks three rules of our own on the drawn GDS of each block, which `make` and `make test` run before signoff and which fail CI when they fail. `doc/layout_rules.md` explains them. The OTA's figures are those of the CI run at 4ccf43a, the first after the wide-line rule was mended to count two wide lines side by side and the notch of one polygon, and the comparator's those of the CI run at 7836249.
+`make rules` checks three rules of our own on the drawn GDS of each block, which `make` and `make test` run before signoff and which fail CI when they fail. `doc/layout_rules.md` explains them. The OTA's figures are those of the CI run at 4ccf43a, the first after the wide-line rule was mended to count two wide lines side by side and the notch of one polygon, and the comparator's those of the CI run at b8a83e8.
 
 | rule | what holds | figure on the OTA | figure on the comparator |
 |---|---|---|---|
@@ -137,7 +137,7 @@ Each fault is a patch in `tests/faults/` that `signoff` applies to a copy of the
 
 ## Comparator
 
-`brownout_comp` watches a divided copy of the supply on `inp` against a reference on `inn`, both near 0.3 V, and pulls `out` low when the supply browns out. It has the OTA's PMOS pair M1 and M2 on the tail M5, NMOS diode loads M3 and M4 with the cross-coupled pair M8 and M9 across them, a second stage that mirrors both sides of the first into its output `o2`, and two inverters M10 to M13 from `o2` to `out`. The cross-coupled pair gives the first stage positive feedback, and its width ratio to the diodes, alpha, sets the hysteresis. In the second stage M6 copies the current of M4 and pulls `o2` down, and M19 copies that of M3 into the PMOS mirror M20 and M7, which pulls `o2` up. M6 has four times the fingers of M19, so `o2` and `out` stay low until the diode M3 carries four times the current of M4, which the first stage passes only as it flips. While the supply comes up, `out` therefore stays low until the first stage has resolved. M21, an NMOS of 0.15 by 10 um gated by `pbias`, holds `o2` low while the bias cell is still off. Once the bias runs it draws 0.28 uA at tt and at most 0.78 uA, at ff and -40 degC, in scratch runs on the schematic with `out` high, against the 7.0 uA that M19 draws through M20 at tt. RO, an rhigh bar of 0.5 by 44 um from `out` to `vss`, bleeds the charge that a supply crash can leave on `out`. At -40 degC nothing else conducts below about 0.5 V of supply, and in scratch runs on the extracted netlist at ss_cold, without RO, `out` kept 0.3 V through a 5 us dip to 0 V and read up to 0.5 of vdd on the return. RO reads 143 kohm at tt in a scratch op run of the bar alone, against 130 kohm by hand from 1360 ohm per square over the model's effective width of 0.46 um, so it draws 8.4 uA with `out` high at 1.2 V. The comparator has its own instance of the OTA's bias cell with its start-up branch, drawn from the same schematic and sized by the OTA's record.
+`brownout_comp` watches a divided copy of the supply on `inp` against a reference on `inn`, both near 0.3 V, and pulls `out` low when the supply browns out. It has the OTA's PMOS pair M1 and M2 on the tail M5, NMOS diode loads M3 and M4 with the cross-coupled pair M8 and M9 across them, a second stage that mirrors both sides of the first into its output `o2`, and two inverters M10 to M13 from `o2` to `out`. The cross-coupled pair gives the first stage positive feedback, and its width ratio to the diodes, alpha, sets the hysteresis. In the second stage M6 copies the current of M4 and pulls `o2` down, and M19 copies that of M3 into the PMOS mirror M20 and M7, which pulls `o2` up. M6 has four times the fingers of M19, so `o2` and `out` stay low until the diode M3 carries four times the current of M4, which the first stage passes only as it flips. While the supply comes up, `out` therefore stays low until the first stage has resolved. M21, an NMOS of 0.15 by 10 um gated by `pbias`, holds `o2` low while the bias cell is still off. Once the bias runs it draws 0.28 uA at tt and at most 0.78 uA, at ff and -40 degC, in scratch runs on the schematic with `out` high, against the 7.0 uA that M19 draws through M20 at tt. RO, an rhigh bar of 0.5 by 44 um from `out` to `vss`, bleeds the charge that a supply crash can leave on `out`. At -40 degC nothing else conducts below about 0.5 V of supply. Without RO, the CI run at cdd19a0 read 0.497 of vdd at ss_cold on the return from the dip to 0 V, and in scratch runs on its extracted netlist `out` kept 0.3 V through the 5 us at 0 V. RO reads 143 kohm at tt in a scratch op run of the bar alone, against 130 kohm by hand from 1360 ohm per square over the model's effective width of 0.46 um, so it draws 8.4 uA with `out` high at 1.2 V. The comparator has its own instance of the OTA's bias cell with its start-up branch, drawn from the same schematic and sized by the OTA's record.
 
 | pin | direction | description |
 |---|---|---|
@@ -149,32 +149,33 @@ Each fault is a patch in `tests/faults/` that `signoff` applies to a copy of the
 
 `xschem/make_brownout_comp.py` writes the schematic `xschem/brownout_comp.sch`, and `naspole stamp brownout_comp` writes the sizes of `sizing/brownout_comp.toml` into it. The sizes were chosen from the plan's budgets in scratch runs at the comparator's corners, since the engine does not size the comparator yet. The pair is 72 by 0.5 um. The loads, M6 and M19 are fingers of 1 by 2 um, three for each diode, five for each cross-coupled device, so alpha is 5/3, four for M6 and one for M19. M5 is three units of the OTA's PMOS source, 24 uA at tt, and M20 and M7 are one unit each. Loads of 1 by 1 um spread the hysteresis over the corners by 1.51 to 1 in a scratch run. `tests/test_comparator.py` holds the record to alpha in whole fingers and to the rule of DR19 as the second stage is drawn now, M6 at least twice M19 in fingers for each finger of M7 over M20.
 
-The benches in `xschem/brownout_comp/` come from `make_benches.py` there. op prints the larger supply current of the two output states, with `inp` 80 mV above and below `inn`. hyst ramps `inp` from 80 mV below `inn` to 80 mV above and back in 20 us each way and reads both trip points where `out` crosses half the supply, and the first stage's flips where `n1a` and `n1b` cross. delay finds the lower trip point with the same ramp at its own corner, then steps `inp` in 1 ns from 80 mV above `inn` to 20 mV past the lower trip point and back to 20 mV past the upper one. It fails its measures where `out` does not move to the rail that the input calls for, and prints the settled output's distance from that rail. The start-up benches drive `inp` with a quarter of vdd through an ideal divider against 0.25 V on `inn` and void the run where `out` does not end high. At 1.08 V that leaves `inp` 20 mV above `inn`, 2.8 mV past the upper trip point at ss_hot_1v08 after extraction. power_up watches the supply as the monitor does, with `inp` at 0.3/1.1 of vdd behind 10 kohm and `inn` at min(0.3 V, 0.3 vdd) through 1 kohm, so the rising threshold lies near 1.14 V of supply. It ramps the supply from rest in 300 ns, 1 us, 3 us and 30 us, and after a first ramp takes it down in 100 ns to 0, 0.2 and 0.3 V, holds it there for 5 us and brings it back in 1 us and then in 10 us. It prints the largest `out`/vdd while vdd rises from 0.5 V to 1.1 V, or to 1 mV under the top at 1.08 V, in steps of at most 5 ns. `tests/test_power_up_measure.py` runs the bench unchanged on stand-ins that set `out` to a fraction of vdd, and holds it to reading only rising supplies inside that window, to keeping the greatest of two windows in either order, and to failing where the supply never reaches the window.
+The benches in `xschem/brownout_comp/` come from `make_benches.py` there. op prints the larger supply current of the two output states, with `inp` 80 mV above and below `inn`. hyst ramps `inp` from 80 mV below `inn` to 80 mV above and back in 20 us each way and reads both trip points where `out` crosses half the supply, and the first stage's flips where `n1a` and `n1b` cross. delay finds the lower trip point with the same ramp at its own corner, then steps `inp` in 1 ns from 80 mV above `inn` to 20 mV past the lower trip point and back to 20 mV past the upper one. It fails its measures where `out` does not move to the rail that the input calls for, and prints the settled output's distance from that rail. The start-up benches drive `inp` with a quarter of vdd through an ideal divider against 0.25 V on `inn` and void the run where `out` does not end high. At 1.08 V that leaves `inp` 20 mV above `inn`, 2.66 mV past the upper trip point at ss_hot_1v08 after extraction in the CI run at b8a83e8. power_up watches the supply as the monitor does, with `inp` at 0.3/1.1 of vdd behind 10 kohm and `inn` at min(0.3 V, 0.3 vdd) through 1 kohm, so the rising threshold lies near 1.14 V of supply. It ramps the supply from rest in 300 ns, 1 us, 3 us and 30 us, and after a first ramp takes it down in 100 ns to 0, 0.2 and 0.3 V, holds it there for 5 us and brings it back in 1 us and then in 10 us. It prints the largest `out`/vdd while vdd rises from 0.5 V to 1.1 V, or to 1 mV under the top at 1.08 V, in steps of at most 5 ns. `tests/test_power_up_measure.py` runs the bench unchanged on stand-ins that set `out` to a fraction of vdd, and holds it to reading only rising supplies inside that window, to keeping the greatest of two windows in either order, and to failing where the supply never reaches the window.
 
-`layout/brownout_comp.py` draws the comparator with the OTA's placement helpers, and `make` writes the picture below to `build/brownout_comp.png` (`doc/brownout_comp_layout.png` is that picture from the CI run named below). The pair is in common centroid over two rows with dummies, as in the OTA, and M3, M4, M8 and M9 share one row in common centroid about a middle dummy, because alpha is a ratio of those devices. The bias cell, RB, the second stage and the inverters lie beside them, each MOS group in a closed guard ring of its tap. The cell is 56.02 by 30.83 um, 1726.8 um2. `doc/floorplan.md` tells where each device sits.
+`layout/brownout_comp.py` draws the comparator with the OTA's placement helpers, and `make` writes the picture below to `build/brownout_comp.png` (`doc/brownout_comp_layout.png` is that picture from the CI run named below). The pair is in common centroid over two rows with dummies, as in the OTA, and M3, M4, M8 and M9 share one row in common centroid about a middle dummy, because alpha is a ratio of those devices. The bias cell, the second stage and the inverters lie beside them, each MOS group in a closed guard ring of its tap, and RB and RO run along the bottom. The cell is 57.51 by 32.73 um, 1882.0 um2. `doc/floorplan.md` tells where each device sits.
 
 ![The comparator's layout](doc/brownout_comp_layout.png)
 
-`signoff/brownout_comp.toml` includes the locked limits and adds our own corners, ss at 125 and -40 degC with wcs passives and ff at 125 degC with bcs at 1.08 V, ss at 27 degC at 1.2 and 1.08 V (DR23), and ss at 85 degC at 1.2 V, where scratch runs put the hysteresis's peak. Every row is judged on the netlist that Magic extracts with wire resistance, and trip_offset_sigma and hysteresis_samples over 40 fixed-seed mismatch samples at tt at -40, 27 and 125 degC. The table gives each row's range over the 14 corners in the CI run at 7836249 and where the worst lies, beside the range on the schematic in the CI run at 0907274, before the layout. The run at 7836249 ended `SIGNOFF PASS` for both blocks. The Monte Carlo rows' range is that of the three sigmas and of the 120 samples.
+`signoff/brownout_comp.toml` includes the locked limits and adds our own corners, ss at 125 and -40 degC with wcs passives and ff at 125 degC with bcs at 1.08 V, ss at 27 degC at 1.2 and 1.08 V (DR23), and ss at 85 degC at 1.2 V, where scratch runs put the hysteresis's peak. Every row is judged on the netlist that Magic extracts with wire resistance, and trip_offset_sigma and hysteresis_samples over 40 fixed-seed mismatch samples at tt at -40, 27 and 125 degC. The table gives each row's range over the 14 corners in the CI run at b8a83e8 and where the worst lies, beside the range on the schematic from `signoff sim --schematic` runs of each bench on the same design. The CI run ended `SIGNOFF PASS` for both blocks. The Monte Carlo rows' range is that of the three sigmas and of the 120 samples.
 
-| row | kind | limit | after extraction | worst at | schematic at 0907274 |
+| row | kind | limit | after extraction | worst at | schematic |
 |---|---|---|---|---|---|
-| hysteresis | stretch, locked | 20 to 40 mV | 24.46 to 35.67 mV | ff_hot and ss_warm | 24.30 to 35.41 mV |
-| delay_fall | stretch, locked | at most 50 ns | 13.24 to 22.11 ns | ss_hot_1v08 | 11.14 to 18.77 ns |
-| delay_rise | stretch | at most 50 ns | 14.01 to 22.98 ns | ss_hot_1v08 | 11.93 to 19.77 ns |
-| hysteresis_present | binding | at least 10 mV | 24.46 to 35.67 mV | ff_hot | 24.30 to 35.41 mV |
-| out_levels | binding | at most 50 mV | 0.183 to 0.461 mV | ff_hot | under 0.001 to 0.019 mV |
-| supply_current | binding | at most 150 uA | 29.21 to 72.46 uA | ff_hot | 29.22 to 72.58 uA |
-| startup | binding | at most 5 us | 0.919 to 1.03 us | ss_hot_1v08 | 0.917 to 1.02 us |
-| startup_current | binding | at least 10 uA | 24.30 to 60.99 uA | ss_cold_1v08 | 24.33 to 61.11 uA |
-| startup_hold_current | binding | at least 10 uA | 24.30 to 60.99 uA | ss_cold_1v08 | 24.33 to 61.11 uA |
-| trip_follow | binding | at most 3 mV | 0.009 to 0.070 mV | ff_hot | 0.010 to 0.064 mV |
-| trip_center | binding | -3 to 3 mV | -0.009 to 0.156 mV | ff_cold and ss_hot_rlow | -0.009 to 0.151 mV |
-| trip_offset_sigma | binding | sigma at most 2.5 mV | 0.795 to 0.837 mV | tt, -40 degC | not run |
-| hysteresis_samples | stretch | 20 to 40 mV in every sample | 22.94 to 34.21 mV | tt, -40 degC, sample 25, and tt, 27 degC, sample 4 | not run |
-| area | binding | at most 3000 um2 | 1726.8 um2 | the bounding box | no layout |
+| hysteresis | stretch, locked | 20 to 40 mV | 24.30 to 35.66 mV | ff_hot and ss_warm | 24.06 to 35.42 mV |
+| delay_fall | stretch, locked | at most 50 ns | 12.53 to 20.19 ns | ss_hot_1v08 | 10.54 to 17.19 ns |
+| delay_rise | stretch | at most 50 ns | 23.40 to 33.24 ns | ss_hot_1v08 | 20.34 to 28.93 ns |
+| hysteresis_present | binding | at least 10 mV | 24.30 to 35.66 mV | ff_hot | 24.06 to 35.42 mV |
+| power_up_out_ratio | binding | at most 0.5 | 0.0002 to 0.0166 | sf_cold | 0.0001 to 0.0149 |
+| out_levels | binding | at most 50 mV | 3.20 to 9.36 mV | ss_hot_rlow | 2.99 to 8.96 mV |
+| supply_current | binding | at most 150 uA | 33.82 to 83.51 uA | ff_hot | 33.85 to 83.69 uA |
+| startup | binding | at most 5 us | 0.913 to 1.04 us | ss_hot_1v08 | 0.910 to 1.03 us |
+| startup_current | binding | at least 10 uA | 32.59 to 82.25 uA | ss_cold_1v08 | 32.63 to 82.42 uA |
+| startup_hold_current | binding | at least 10 uA | 32.59 to 82.25 uA | ss_cold_1v08 | 32.63 to 82.42 uA |
+| trip_follow | binding | at most 3 mV | 0.081 to 0.288 mV | ff_hot_1v08 | 0.082 to 0.277 mV |
+| trip_center | binding | -3 to 3 mV | 0.031 to 0.315 mV | ff_hot | 0.031 to 0.272 mV |
+| trip_offset_sigma | binding | sigma at most 2.5 mV | 0.819 to 0.852 mV | tt, -40 degC | 0.833 to 0.845 mV |
+| hysteresis_samples | stretch | 20 to 40 mV in every sample | 24.46 to 34.78 mV | tt, -40 degC, sample 39 | 23.66 to 33.74 mV |
+| area | binding | at most 3000 um2 | 1882.0 um2 | the bounding box | no layout |
 
-Every row is met after extraction. The hysteresis spreads 1.46 to 1 over the corners and peaks at ss_warm. Both edges are about 2.4 ns slower at tt than on the schematic, which we take to be the wiring of `n1a` and `n1b`, about 25 and 31 fF, without a run that tests it apart. out_levels does not compare with the schematic's at 0907274, since the delay bench then held each level for 1 us with steps of 0.1 ns, and now holds it for 400 ns with steps of 0.2 ns, which cut its run at tt to less than half. `naspole layout-offset --row trip_center` sets the extracted trip-point centre beside the schematic's of `tests/fixtures/comparator_center.toml`, and `make test` fails where the layout moves it at tt by more than 0.1 mV. In the CI run it moves the centre at tt by -40.0 uV, and by at most 33.5 uV at the other corners. In the same run signoff caught the three faults of the section Planted faults, inputs_swapped on out_levels, whose runs at all 14 corners find the output at the wrong rail and give no value, hysteresis_removed on hysteresis_present (0.63 to 1.03 mV) and cross_coupling_open on lvs.
+Every row is met after extraction. The hysteresis spreads 1.47 to 1 over the corners and peaks at ss_warm. At tt the falling edge is 2.3 ns and the rising edge 3.3 ns slower than on the schematic. The rising edge waits for M19 to pull the gates of the mirror M20 and M7 down, and is 10.4 to 13.1 ns slower than the falling one at each corner. out_levels reads the high level, which RO's current through M13 holds 4.45 mV under vdd at tt. power_up_out_ratio is greatest at sf_cold, 8.6 mV of `out` at 0.52 V of supply early on the 300 ns ramp, before the bias cell starts. In this run ngspice's operating point for startup_hold at ss_cold_1v08 converged only by its transient fallback, which signoff notes without failing the run. `naspole layout-offset --row trip_center` sets the extracted trip-point centre beside the schematic's of `tests/fixtures/comparator_center.toml`, and `make test` fails where the layout moves it at tt by more than 0.1 mV. In the CI run it moves the centre at tt by +4.9 uV, and by at most 43.7 uV at the other corners. In the same run signoff caught the four faults of the section Planted faults, inputs_swapped on out_levels, whose runs at all 14 corners find the output at the wrong rail and give no value, hysteresis_removed on hysteresis_present (0.62 to 1.26 mV), cross_coupling_open on lvs, and second_stage_from_pbias on power_up_out_ratio at 12 of the 14 corners, up to 1.0025.
 
 ## Equation engine
 
@@ -367,12 +368,16 @@ We timed `bash .ci/run` with an empty HOME on a clean clone on this 8-core machi
 
 At 0907274 CI also builds the LEF and the Verilog-A model, compares the model with the extracted netlist, runs the mended wide-line rule, and signs off the comparator on its schematic at its 14 corners with its two faults. It passed on eight cores in 943 s, alone on the machine, and held to two with `taskset -c 0,1` in 2300 s, while other work of at most two processes ran on the machine and was not kept off those two cores. Of the eight-core run, pytest took 4.8 minutes, the OTA's spec 2.5 and its faults 1.9, and the comparator's spec 0.6 and its faults 1.0.
 
-At 7836249 CI also draws the comparator, runs its rows on the extracted layout at its 14 corners with its two Monte Carlo rows of 40 samples at three temperatures, and plants its three faults. It passed on eight cores in 1437 s, alone on the machine, and held to two with `taskset -c 0,1` in 3030 s, alone on the machine. That is past the budget of 45 minutes, and `signoff/pending` lists it as naspole:ci:two_core_time. Of the eight-core run, pytest took 5.9 minutes, the OTA's spec 2.9 and its faults 2.2, and the comparator's spec 3.8 and its faults 2.6. The comparator's spec took 972 s of the two-core run, and 834 s held to two cores in a run of its own with the same benches. Most of it goes to the 120 runs of the hyst bench for the Monte Carlo rows, about 8 s each on the extracted netlist on one core.
+At 7836249 CI also draws the comparator, runs its rows on the extracted layout at its 14 corners with its two Monte Carlo rows of 40 samples at three temperatures, and plants its three faults. It passed on eight cores in 1437 s, alone on the machine, and held to two with `taskset -c 0,1` in 3030 s, alone on the machine. That was past the budget of 45 minutes. Of the eight-core run, pytest took 5.9 minutes, the OTA's spec 2.9 and its faults 2.2, and the comparator's spec 3.8 and its faults 2.6. The comparator's spec took 972 s of the two-core run, and 834 s held to two cores in a run of its own with the same benches. Most of it goes to the 120 runs of the hyst bench for the Monte Carlo rows, about 8 s each on the extracted netlist on one core.
+
+At b8a83e8 CI also runs the comparator's power_up bench at its 14 corners and plants its fourth fault, second_stage_from_pbias, whose copy runs that bench again. It passed on eight cores in 1115 s and held to two with `taskset -c 0,1` in 2173 s, each alone on the machine, so two cores now meet the budget of 45 minutes. Of the eight-core run, pytest took 3.2 minutes, the OTA's spec 1.4 and its faults 1.2, and the comparator's spec 4.1 and its faults 5.1. Of the two-core run, the comparator's spec took 683 s and its faults 543 s. Both runs used less CPU time than those at 7836249 with more work, 85.7 and 62.4 minutes against 109.2 and 92.1, so the machine ran faster that day, which we did not check by timing 7836249 again.
 
 The commit before the crossing study's work, 3d21c3d, passed in 747 s and 49.0 CPU-minutes on eight cores on the same machine on the same day. The runs of earlier releases below were faster on their own day, 362 s at d894dd5, and 3d21c3d's tables alone took 2.2 minutes here against the 41 s that the section Device tables gives for 9482e4e, so the machine is slower today and the earlier rows do not compare with the new ones.
 
 | commit | cores | wall time | CPU time |
 |---|---|---|---|
+| b8a83e8 | 8 | 1115 s | 85.7 minutes |
+| b8a83e8 | 2 | 2173 s | 62.4 minutes |
 | 7836249 | 8 | 1437 s | 109.2 minutes |
 | 7836249 | 2 | 3030 s | 92.1 minutes |
 | 0907274 | 8 | 943 s | 69.3 minutes |
