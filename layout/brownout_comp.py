@@ -377,11 +377,10 @@ def draw():
     canvas.wire(M3, [(out_drop, out_high[2]), (out_drop, out_low[2])])
 
     # pbias up from the keeper's gate, at the first place along it clear of the columns through the bias row
-    x0, x1, y = stage.strap("pbias")
+    y = stage.strap("pbias")[2]
     columns_through = [o2_drop, mirror_drop, o2_gate, o3_gate, out_drop, m16_gate, m18_drain,
                        sources.stripe_x("nbias")[0], snap(bias.stripe_x("pbias")[-1] - 0.7)]
-    choices = [snap(x0 + 0.3 + 0.1 * k) for k in range(int((x1 - x0 - 0.6) / 0.1) + 1)]
-    m21_gate = free_x(choices, columns_through, "the gate of M21")
+    m21_gate = free_x(along("pbias"), columns_through, "the gate of M21")
     pbias_track = track_to(bias, "pbias", pbias_level, m21_gate)
     canvas.via(m21_gate, y, 0, 2)
     canvas.wire(M3, [(m21_gate, y), (m21_gate, pbias_track[2])])

@@ -244,8 +244,8 @@ def bench(title, measure, inp=None, supply="\\{vdd\\}", divider=False, monitor=F
                   "C {bsource.sym} 140 -160 0 0 {name=Bref VAR=V FUNC=\"min(0.3, 0.3*v(vdd))\" m=1}",
                   "C {res.sym} 140 -40 0 0 {name=Rref value=1k footprint=1206 device=resistor m=1}"]
         labels = [label for label in labels if label[0] not in (140, 240)]
-        labels += [(240, -130, "vdd", 0), (140, -190, "ref", 0), (140, -130, "GND", 0), (140, -70, "ref", 0), (140, -10, "inn", 0),
-                   (240, -10, "GND", 0), (240, -70, "inp", 0)]
+        labels += [(240, -130, "vdd", 0), (240, -70, "inp", 0), (240, -10, "GND", 0), (140, -190, "ref", 0),
+                   (140, -130, "GND", 0), (140, -70, "ref", 0), (140, -10, "inn", 0)]
     else:
         lines += ["C {vsource.sym} 140 -40 0 0 {name=Vinn value=0.3 savecurrent=false}",
                   f"C {{vsource.sym}} 240 -40 0 0 {{name=Vinp value=\"{inp}\" savecurrent=false}}"]

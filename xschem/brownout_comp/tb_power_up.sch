@@ -22,12 +22,12 @@ C {lab_pin.sym} 640 90 0 1 {name=l7 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 40 -70 0 0 {name=l8 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 40 -10 0 0 {name=l9 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 240 -130 0 0 {name=l10 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 140 -190 0 0 {name=l11 sig_type=std_logic lab=ref}
-C {lab_pin.sym} 140 -130 0 0 {name=l12 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 140 -70 0 0 {name=l13 sig_type=std_logic lab=ref}
-C {lab_pin.sym} 140 -10 0 0 {name=l14 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 240 -10 0 0 {name=l15 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 240 -70 0 0 {name=l16 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 240 -70 0 0 {name=l11 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 240 -10 0 0 {name=l12 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 140 -190 0 0 {name=l13 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 140 -130 0 0 {name=l14 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 140 -70 0 0 {name=l15 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 140 -10 0 0 {name=l16 sig_type=std_logic lab=inn}
 C {code_shown.sym} -120 220 0 0 {name=MODELS only_toplevel=true
 value="* models and supply for runs outside signoff, which sets its own
 .param vdd=1.2

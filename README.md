@@ -137,7 +137,7 @@ Each fault is a patch in `tests/faults/` that `signoff` applies to a copy of the
 
 ## Comparator
 
-`brownout_comp` watches a divided copy of the supply on `inp` against a reference on `inn`, both near 0.3 V, and pulls `out` low when the supply browns out. It has the OTA's PMOS pair M1 and M2 on the tail M5, NMOS diode loads M3 and M4 with the cross-coupled pair M8 and M9 across them, a second stage that mirrors both sides of the first into its output `o2`, and two inverters M10 to M13 from `o2` to `out`. The cross-coupled pair gives the first stage positive feedback, and its width ratio to the diodes, alpha, sets the hysteresis. In the second stage M6 copies the current of M4 and pulls `o2` down, and M19 copies that of M3 into the PMOS mirror M20 and M7, which pulls `o2` up. M6 has four times the fingers of M19, so `o2` and `out` stay low until the diode M3 carries four times the current of M4, which the first stage passes only as it flips. While the supply comes up, `out` therefore stays low until the first stage has resolved. M21, an NMOS of 0.15 by 10 um gated by `pbias`, holds `o2` low while the bias cell is still off. Once the bias runs it draws 0.28 uA at tt and at most 0.78 uA, at ff and -40 degC, in scratch runs on the schematic with `out` high, against the 7.0 uA that M19 draws through M20 at tt. RO, an rhigh bar of 0.5 by 44 um from `out` to `vss`, bleeds the charge that a supply crash can leave on `out`. At -40 degC nothing else conducts below about 0.5 V of supply. Without RO, the CI run at cdd19a0 read 0.497 of vdd at ss_cold on the return from the dip to 0 V, and in scratch runs on its extracted netlist `out` kept 0.3 V through the 5 us at 0 V. RO reads 143 kohm at tt in a scratch op run of the bar alone, against 130 kohm by hand from 1360 ohm per square over the model's effective width of 0.46 um, so it draws 8.4 uA with `out` high at 1.2 V. The comparator has its own instance of the OTA's bias cell with its start-up branch, drawn from the same schematic and sized by the OTA's record.
+`brownout_comp` watches a divided copy of the supply on `inp` against a reference on `inn`, both near 0.3 V, and pulls `out` low when the supply browns out. It has the OTA's PMOS pair M1 and M2 on the tail M5, NMOS diode loads M3 and M4 with the cross-coupled pair M8 and M9 across them, a second stage that mirrors both sides of the first into its output `o2`, and two inverters M10 to M13 from `o2` to `out`. The cross-coupled pair gives the first stage positive feedback, and its width ratio to the diodes, alpha, sets the hysteresis. In the second stage M6 copies the current of M4 and pulls `o2` down, and M19 copies that of M3 into the PMOS mirror M20 and M7, which pulls `o2` up. M6 has four times the fingers of M19, so `o2` and `out` stay low until the diode M3 carries four times the current of M4, which the first stage passes only as it flips. While the supply comes up, `out` therefore stays low until the first stage has resolved. M21, an NMOS of 0.15 by 10 um gated by `pbias`, holds `o2` low while the bias cell is still off. Once the bias runs it draws 0.28 uA at tt and at most 0.78 uA, at ff and -40 degC, in scratch op runs on the schematic with `out` high at tt and at ff and ss at -40 and 125 degC. In the run at tt M19 draws 7.0 uA through M20. RO, an rhigh bar of 0.5 by 44 um from `out` to `vss`, bleeds the charge that a supply crash can leave on `out`. Without RO, the CI run at cdd19a0 read 0.497 of vdd at ss_cold on the return from the dip to 0 V. A scratch run on its extracted netlist there showed why: `out` kept 0.36 V through the 5 us at 0 V, and nothing pulled it down until the supply was back near 0.5 V. RO reads 143 kohm at tt in a scratch op run of the bar alone, against the 130 kohm that 1360 ohm per square gives over 44 um at the model's effective width of 0.46 um, so it draws 8.4 uA with `out` high at 1.2 V. The comparator has its own instance of the OTA's bias cell with its start-up branch, drawn from the same schematic and sized by the OTA's record.
 
 | pin | direction | description |
 |---|---|---|
