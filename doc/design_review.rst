@@ -137,7 +137,7 @@ Findings of the third round
 Findings of the fourth round
 ----------------------------
 
-The fourth round read the comparator's plan. Its findings carry no severity in the review. The figures below are those of the extracted layout in the CI run of the README's section Comparator.
+The fourth round read the comparator's plan. Its findings carry no severity in the review. The figures below are those of the extracted layout in the signoff run of the README's section Comparator.
 
 .. list-table::
    :header-rows: 1
@@ -150,7 +150,7 @@ The fourth round read the comparator's plan. Its findings carry no severity in t
    * - DR19
      - the second stage trips inside a state of the first
      - M6 copies M4 and pulls ``o2`` down, and M19 copies M3 into the PMOS mirror M20 and M7, which pulls it up, all in whole fingers of one shape. With M6 at four fingers against the one of M19 and M7 equal to M20, the stage trips where M3 carries four times the current of M4, which the first stage passes only while it flips. Our binding rows trip_follow and trip_center hold the output's trip points to the first stage's.
-     - ``tests/test_comparator.py``, with M6 just at the rule and one finger under it, and the rows trip_follow (0.288 mV at the most, at ff_hot_1v08) and trip_center (0.315 mV at the most, at ff_hot)
+     - ``tests/test_comparator.py``, with M6 just at the rule and one finger under it, and the rows trip_follow (0.310 mV at the most, at ff_hot) and trip_center (0.314 mV at the most, at ff_hot)
    * - DR20
      - the rule of a current ratio alpha misreads the trip points
      - The hand sizing read the trip points from the hyst bench alone. The model that solves the first stage's fold comes with the engine's sizing of the comparator.
@@ -158,7 +158,7 @@ The fourth round read the comparator's plan. Its findings carry no severity in t
    * - DR21
      - the spread of the hysteresis does not fit the targets
      - A pair of 72 by 0.5 um and loads in fingers of 1 by 2 um with alpha = 5/3 kept the spread to 1.46 over 107 scratch runs at five processes, eight temperatures and both supplies (24.3 to 35.5 mV). The first scratch design, a 40 um pair with loads in fingers of 1 by 1 um and alpha = 8/5, spread 1.51, and loads 4 um long or longer slowed the first stage past the delay target.
-     - the hysteresis row at the comparator's 14 corners, from 24.30 mV at ff_hot to 35.66 mV at ss_warm (1.47 to 1), and hysteresis_samples, 24.46 to 34.78 mV over 40 mismatch samples at each of three temperatures
+     - the hysteresis row at the comparator's 14 corners, from 24.24 mV at ff_hot to 35.70 mV at ss_warm (1.47 to 1), and hysteresis_samples, 24.49 to 34.83 mV over 40 mismatch samples at each of three temperatures
    * - DR22
      - the supply current and the start-up are read in the state that draws least
      - The op bench runs both states and prints the larger current. The start-up benches drive inp with a quarter of vdd through an ideal divider, fail where out does not end high, and hold our own limit of 10 uA.
@@ -166,7 +166,7 @@ The fourth round read the comparator's plan. Its findings carry no severity in t
    * - DR23
      - the hysteresis peaks between the locked temperatures
      - ss at 27 degC at 1.2 and 1.08 V are our corners, and so is ss at 85 degC, where scratch runs put the peak of the hand-sized comparator, whose bias rises with temperature. The grid points of the sizing that are worst for a row come with the engine.
-     - the hysteresis row at ss_room, ss_room_1v08 and ss_warm, where it is greatest of the 14 corners (35.66 mV)
+     - the hysteresis row at ss_room, ss_room_1v08 and ss_warm, where it is greatest of the 14 corners (35.70 mV)
 
 Cases of the second review
 --------------------------

@@ -149,33 +149,33 @@ Each fault is a patch in `tests/faults/` that `signoff` applies to a copy of the
 
 `xschem/make_brownout_comp.py` writes the schematic `xschem/brownout_comp.sch`, and `naspole stamp brownout_comp` writes the sizes of `sizing/brownout_comp.toml` into it. The sizes were chosen from the plan's budgets in scratch runs at the comparator's corners, since the engine does not size the comparator yet. The pair is 72 by 0.5 um. The loads, M6 and M19 are fingers of 1 by 2 um, three for each diode, five for each cross-coupled device, so alpha is 5/3, four for M6 and one for M19. M5 is three units of the OTA's PMOS source, 24 uA at tt, and M20 and M7 are one unit each. Loads of 1 by 1 um spread the hysteresis over the corners by 1.51 to 1 in a scratch run. `tests/test_comparator.py` holds the record to alpha in whole fingers and to the rule of DR19 as the second stage is drawn now, M6 at least twice M19 in fingers for each finger of M7 over M20.
 
-The benches in `xschem/brownout_comp/` come from `make_benches.py` there. op prints the larger supply current of the two output states, with `inp` 80 mV above and below `inn`. hyst ramps `inp` from 80 mV below `inn` to 80 mV above and back in 20 us each way and reads both trip points where `out` crosses half the supply, and the first stage's flips where `n1a` and `n1b` cross. delay finds the lower trip point with the same ramp at its own corner, then steps `inp` in 1 ns from 80 mV above `inn` to 20 mV past the lower trip point and back to 20 mV past the upper one. It fails its measures where `out` does not move to the rail that the input calls for, and prints the settled output's distance from that rail. The start-up benches drive `inp` with a quarter of vdd through an ideal divider against 0.25 V on `inn` and void the run where `out` does not end high. At 1.08 V that leaves `inp` 20 mV above `inn`, 2.66 mV past the upper trip point at ss_hot_1v08 after extraction in the CI run at b8a83e8. power_up watches the supply as the monitor does, with `inp` at 0.3/1.1 of vdd behind 10 kohm and `inn` at min(0.3 V, 0.3 vdd) through 1 kohm, so the rising threshold lies near 1.14 V of supply. It ramps the supply from rest in 300 ns, 1 us, 3 us and 30 us, and after a first ramp takes it down in 100 ns to 0, 0.2 and 0.3 V, holds it there for 5 us and brings it back in 1 us and then in 10 us. It prints the largest `out`/vdd while vdd rises from 0.5 V to 1.1 V, or to 1 mV under the top at 1.08 V, in steps of at most 5 ns. `tests/test_power_up_measure.py` runs the bench unchanged on stand-ins that set `out` to a fraction of vdd, and holds it to reading only rising supplies inside that window, to keeping the greatest of two windows in either order, and to failing where the supply never reaches the window.
+The benches in `xschem/brownout_comp/` come from `make_benches.py` there. op prints the larger supply current of the two output states, with `inp` 80 mV above and below `inn`. hyst ramps `inp` from 80 mV below `inn` to 80 mV above and back in 20 us each way and reads both trip points where `out` crosses half the supply, and the first stage's flips where `n1a` and `n1b` cross. delay finds the lower trip point with the same ramp at its own corner, then steps `inp` in 1 ns from 80 mV above `inn` to 20 mV past the lower trip point and back to 20 mV past the upper one. It fails its measures where `out` does not move to the rail that the input calls for, and prints the settled output's distance from that rail. The start-up benches drive `inp` with a quarter of vdd through an ideal divider against 0.25 V on `inn` and void the run where `out` does not end high. At 1.08 V that leaves `inp` 20 mV above `inn`, 2.68 mV past the upper trip point at ss_hot_1v08 after extraction in the signoff run named below. power_up watches the supply as the monitor does, with `inp` at 0.3/1.1 of vdd behind 10 kohm and `inn` at min(0.3 V, 0.3 vdd) through 1 kohm, so the rising threshold lies near 1.14 V of supply. It ramps the supply from rest in 300 ns, 1 us, 3 us and 30 us, and after a first ramp takes it down in 100 ns to 0, 0.2 and 0.3 V, holds it there for 5 us and brings it back in 1 us and then in 10 us. It prints the largest `out`/vdd while vdd rises from 0.5 V to 1.1 V, or to 1 mV under the top at 1.08 V, in steps of at most 5 ns. `tests/test_power_up_measure.py` runs the bench unchanged on stand-ins that set `out` to a fraction of vdd, and holds it to reading only rising supplies inside that window, to keeping the greatest of two windows in either order, and to failing where the supply never reaches the window.
 
-`layout/brownout_comp.py` draws the comparator with the OTA's placement helpers, and `make` writes the picture below to `build/brownout_comp.png` (`doc/brownout_comp_layout.png` is that picture from the CI run named below). The pair is in common centroid over two rows with dummies, as in the OTA, and M3, M4, M8 and M9 share one row in common centroid about a middle dummy, because alpha is a ratio of those devices. The bias cell, the second stage and the inverters lie beside them, each MOS group in a closed guard ring of its tap, and RB and RO run along the bottom. The cell is 57.51 by 32.73 um, 1882.0 um2. `doc/floorplan.md` tells where each device sits.
+`layout/brownout_comp.py` draws the comparator with the OTA's placement helpers, and `make` writes the picture below to `build/brownout_comp.png` (`doc/brownout_comp_layout.png` is that picture at e1d9e7e). The pair is in common centroid over two rows with dummies, as in the OTA, and M3, M4, M8 and M9 share one row in common centroid about a middle dummy, because alpha is a ratio of those devices. The bias cell, the second stage and the inverters lie beside them, each MOS group in a closed guard ring of its tap, and RB and RO run along the bottom. The cell is 57.51 by 32.73 um, 1882.0 um2. `doc/floorplan.md` tells where each device sits.
 
 ![The comparator's layout](doc/brownout_comp_layout.png)
 
-`signoff/brownout_comp.toml` includes the locked limits and adds our own corners, ss at 125 and -40 degC with wcs passives and ff at 125 degC with bcs at 1.08 V, ss at 27 degC at 1.2 and 1.08 V (DR23), and ss at 85 degC at 1.2 V, where scratch runs put the hysteresis's peak. Every row is judged on the netlist that Magic extracts with wire resistance, and trip_offset_sigma and hysteresis_samples over 40 fixed-seed mismatch samples at tt at -40, 27 and 125 degC. The table gives each row's range over the 14 corners in the CI run at b8a83e8 and where the worst lies, beside the range on the schematic from `signoff sim --schematic` runs of each bench on the same design. The CI run ended `SIGNOFF PASS` for both blocks. The Monte Carlo rows' range is that of the three sigmas and of the 120 samples.
+`signoff/brownout_comp.toml` includes the locked limits and adds our own corners, ss at 125 and -40 degC with wcs passives and ff at 125 degC with bcs at 1.08 V, ss at 27 degC at 1.2 and 1.08 V (DR23), and ss at 85 degC at 1.2 V, where scratch runs put the hysteresis's peak. Every row is judged on the netlist that Magic extracts with wire resistance, and trip_offset_sigma and hysteresis_samples over 40 fixed-seed mismatch samples at tt at -40, 27 and 125 degC. Every simulation runs at reltol=1e-4, because at ngspice's default two Monte Carlo samples of the hyst bench stopped on a time step too small at `out`. The table gives each row's range over the 14 corners in a `signoff run` of the comparator at e1d9e7e and where the worst lies, beside the range on the schematic from `signoff sim --schematic` runs of each bench at the same commit. That run ended `SIGNOFF PASS`. The Monte Carlo rows' range is that of the three sigmas and of the 120 samples.
 
 | row | kind | limit | after extraction | worst at | schematic |
 |---|---|---|---|---|---|
-| hysteresis | stretch, locked | 20 to 40 mV | 24.30 to 35.66 mV | ff_hot and ss_warm | 24.06 to 35.42 mV |
-| delay_fall | stretch, locked | at most 50 ns | 12.53 to 20.19 ns | ss_hot_1v08 | 10.54 to 17.19 ns |
-| delay_rise | stretch | at most 50 ns | 23.40 to 33.24 ns | ss_hot_1v08 | 20.34 to 28.93 ns |
-| hysteresis_present | binding | at least 10 mV | 24.30 to 35.66 mV | ff_hot | 24.06 to 35.42 mV |
-| power_up_out_ratio | binding | at most 0.5 | 0.0002 to 0.0166 | sf_cold | 0.0001 to 0.0149 |
+| hysteresis | stretch, locked | 20 to 40 mV | 24.24 to 35.70 mV | ff_hot and ss_warm | 24.10 to 35.47 mV |
+| delay_fall | stretch, locked | at most 50 ns | 12.54 to 20.18 ns | ss_hot_1v08 | 10.53 to 17.19 ns |
+| delay_rise | stretch | at most 50 ns | 23.38 to 33.27 ns | ss_hot_1v08 | 20.35 to 28.93 ns |
+| hysteresis_present | binding | at least 10 mV | 24.24 to 35.70 mV | ff_hot | 24.10 to 35.47 mV |
+| power_up_out_ratio | binding | at most 0.5 | 0.0002 to 0.0166 | sf_cold | 0.0001 to 0.0155 |
 | out_levels | binding | at most 50 mV | 3.20 to 9.36 mV | ss_hot_rlow | 2.99 to 8.96 mV |
 | supply_current | binding | at most 150 uA | 33.82 to 83.51 uA | ff_hot | 33.85 to 83.69 uA |
-| startup | binding | at most 5 us | 0.913 to 1.04 us | ss_hot_1v08 | 0.910 to 1.03 us |
+| startup | binding | at most 5 us | 0.914 to 1.04 us | ss_hot_1v08 | 0.911 to 1.03 us |
 | startup_current | binding | at least 10 uA | 32.59 to 82.25 uA | ss_cold_1v08 | 32.63 to 82.42 uA |
 | startup_hold_current | binding | at least 10 uA | 32.59 to 82.25 uA | ss_cold_1v08 | 32.63 to 82.42 uA |
-| trip_follow | binding | at most 3 mV | 0.081 to 0.288 mV | ff_hot_1v08 | 0.082 to 0.277 mV |
-| trip_center | binding | -3 to 3 mV | 0.031 to 0.315 mV | ff_hot | 0.031 to 0.272 mV |
-| trip_offset_sigma | binding | sigma at most 2.5 mV | 0.819 to 0.852 mV | tt, -40 degC | 0.833 to 0.845 mV |
-| hysteresis_samples | stretch | 20 to 40 mV in every sample | 24.46 to 34.78 mV | tt, -40 degC, sample 39 | 23.66 to 33.74 mV |
+| trip_follow | binding | at most 3 mV | 0.107 to 0.310 mV | ff_hot | 0.089 to 0.296 mV |
+| trip_center | binding | -3 to 3 mV | 0.055 to 0.314 mV | ff_hot | 0.051 to 0.299 mV |
+| trip_offset_sigma | binding | sigma at most 2.5 mV | 0.821 to 0.853 mV | tt, -40 degC | 0.832 to 0.848 mV |
+| hysteresis_samples | stretch | 20 to 40 mV in every sample | 24.49 to 34.83 mV | tt, -40 degC, sample 39 | 23.70 to 33.79 mV |
 | area | binding | at most 3000 um2 | 1882.0 um2 | the bounding box | no layout |
 
-Every row is met after extraction. The hysteresis spreads 1.47 to 1 over the corners and peaks at ss_warm. At tt the falling edge is 2.3 ns and the rising edge 3.3 ns slower than on the schematic. The rising edge waits for M19 to pull the gates of the mirror M20 and M7 down, and is 10.4 to 13.1 ns slower than the falling one at each corner. out_levels reads the high level, which RO's current through M13 holds 4.45 mV under vdd at tt. power_up_out_ratio is greatest at sf_cold, 8.6 mV of `out` at 0.52 V of supply early on the 300 ns ramp, before the bias cell starts. In this run ngspice's operating point for startup_hold at ss_cold_1v08 converged only by its transient fallback, which signoff notes without failing the run. `naspole layout-offset --row trip_center` sets the extracted trip-point centre beside the schematic's of `tests/fixtures/comparator_center.toml`, and `make test` fails where the layout moves it at tt by more than 0.1 mV. In the CI run it moves the centre at tt by +4.9 uV, and by at most 43.7 uV at the other corners. In the same run signoff caught the four faults of the section Planted faults, inputs_swapped on out_levels, whose runs at all 14 corners find the output at the wrong rail and give no value, hysteresis_removed on hysteresis_present (0.62 to 1.26 mV), cross_coupling_open on lvs, and second_stage_from_pbias on power_up_out_ratio at 12 of the 14 corners, up to 1.0025.
+Every row is met after extraction. The hysteresis spreads 1.47 to 1 over the corners and peaks at ss_warm. At tt the falling edge is 2.3 ns and the rising edge 3.3 ns slower than on the schematic. The rising edge waits for M19 to pull the gates of the mirror M20 and M7 down, and is 10.4 to 13.1 ns slower than the falling one at each corner. out_levels reads the high level, which RO's current through M13 holds 4.45 mV under vdd at tt. power_up_out_ratio is greatest at sf_cold, 8.6 mV of `out` at 0.52 V of supply early on the 300 ns ramp, before the bias cell starts. In this run ngspice's operating point for startup_hold at ss_cold converged only by its transient fallback, which signoff notes without failing the run. `naspole layout-offset --row trip_center` sets the extracted trip-point centre beside the schematic's of `tests/fixtures/comparator_center.toml`, and `make test` fails where the layout moves it at tt by more than 0.1 mV. In the signoff run it moves the centre at tt by +2.0 uV, and by at most 16.5 uV at the other corners. In the same run signoff caught the four faults of the section Planted faults, inputs_swapped on out_levels, whose runs at all 14 corners find the output at the wrong rail and give no value, hysteresis_removed on hysteresis_present (0.62 to 1.26 mV), cross_coupling_open on lvs, and second_stage_from_pbias on power_up_out_ratio at 12 of the 14 corners, up to 0.995.
 
 ## Equation engine
 
